@@ -1,0 +1,40 @@
+# phalanx-rx: the two commands of the README, and their parts.
+#   make lane   the main job: the typical-corner transistor lane (bits counted, eye, energy, eye plot)
+#   make test   the tests: pytest, then the whole sign-off run (what CI runs)
+PYTHON  := .venv/bin/python
+SIGNOFF := signoff
+CORNER  ?= tt
+
+.PHONY: all venv lane model bench test pytest signoff clean
+all: lane
+
+venv: .venv/.done
+.venv/.done: requirements.txt
+	python3.11 -m venv .venv
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	touch $@
+
+# The typical-corner lane through signoff (one bench, one corner); the eye plot is copied to docs/.
+lane: venv
+	$(SIGNOFF) sim signoff/rx.toml lane --corner $(CORNER)
+	cp build/signoff/rx.sim.lane/spec/lane/$(CORNER)/eye_$(CORNER).png docs/eye_$(CORNER).png
+
+model: venv
+	$(SIGNOFF) sim signoff/rx.toml model --corner $(CORNER)
+
+# One block bench at one corner while designing: make bench B=vga
+bench: venv
+	$(SIGNOFF) sim signoff/rx.toml $(B) --corner $(CORNER)
+
+pytest: venv
+	MPLCONFIGDIR=$(CURDIR)/build/mpl $(PYTHON) -m pytest -q tests
+
+# The sign-off run; its last line is the verdict. The pending list is printed with it.
+signoff: venv
+	@echo "== signoff/pending (unmet or not built) =="; cat signoff/pending
+	$(SIGNOFF) run signoff/rx.toml
+
+test: pytest signoff
+
+clean:
+	rm -rf build

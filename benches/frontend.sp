@@ -1,0 +1,130 @@
+* frontend: CTLE output CM against vtrip, CTLE peaking, and CTLE + VGA boost at 1 GHz over 10 MHz, from the termination
+* rx_bias + rx_term + ctle + vga. Source: 100 ohm differential (50 ohm a side), board AC caps 100 nF, pad + ESD 200 fF a side.
+* Gains are taken against (padp - padn). VGA load: 4 slicer inputs, 15 fF a side each. Supplies split per block for currents.
+Vdd_term vdd_term 0 {vdd}
+Vdd_bias vdd_bias 0 {vdd}
+Vdd_ctle vdd_ctle 0 {vdd}
+Vdd_vga vdd_vga 0 {vdd}
+* bench reference: 20 uA pushed into iref behind 10 Mohm || 5 pF
+Iref 0 iref 20u
+Rref iref 0 10meg
+Cref iref 0 5p
+Xbias iref vcm_t vtrip nbias_ctle nbias_pi vdd_bias 0 rx_bias
+* transmitter stand-in: differential AC source, 50 ohm a side, AC-coupled on the board
+Vsrcp srcp 0 dc 0 ac 0.5
+Vsrcn srcn 0 dc 0 ac -0.5
+Rsrcp srcp txp 50
+Rsrcn srcn txn 50
+Cacp txp padp 100n
+Cacn txn padn 100n
+Cpadp padp 0 200f
+Cpadn padn 0 200f
+Xterm padp padn vcm_t vdd_term 0 rx_term
+* code bits, set per code in the control block
+Vc2 ctle2 0 dc 0
+Vc1 ctle1 0 dc 0
+Vc0 ctle0 0 dc 0
+Xctle padp padn cp cn ctle2 ctle1 ctle0 vtrip nbias_ctle vdd_ctle 0 ctle
+Vg2 vga2 0 dc 0
+Vg1 vga1 0 dc 0
+Vg0 vga0 0 dc 0
+Xvga cp cn sp sn vga2 vga1 vga0 vdd_vga 0 vga
+Cslp sp 0 60f
+Csln sn 0 60f
+.control
+op
+let vsup = v(vdd_ctle)
+set vs = "$&vsup"
+* ---- CTLE codes (VGA at code 0): output CM against vtrip, CTLE peaking, VGA output CM
+set cmmax = 0
+set pkmax = -100
+foreach code 0 1 2 3 4 5 6 7
+  let v2 = floor($code/4)*$vs
+  let v1 = (floor($code/2) - 2*floor($code/4))*$vs
+  let v0 = ($code - 2*floor($code/2))*$vs
+  alter vc2 dc = $&v2
+  alter vc1 dc = $&v1
+  alter vc0 dc = $&v0
+  op
+  let cmerr = abs((v(cp)+v(cn))/2 - v(vtrip))*1000
+  set cme = "$&cmerr"
+  let vgacm = (v(sp)+v(sn))/2*1000
+  set vcm = "$&vgacm"
+  if $code = 0
+    let ictle = -i(vdd_ctle)*1000
+    let ibias = -i(vdd_bias)*1000
+    let ivga = -i(vdd_vga)*1000
+    let vcmt = v(vcm_t)
+    let vtr = v(vtrip)
+    echo "info: vcm_t $&vcmt V, vtrip $&vtr V, supply ctle $&ictle mA, bias $&ibias mA, vga $&ivga mA"
+  end
+  ac lin 1 10meg 10meg
+  let g10m = db((v(cp)-v(cn))/(v(padp)-v(padn)))
+  set g10 = "$&g10m"
+  ac lin 1 1g 1g
+  let g1g = db((v(cp)-v(cn))/(v(padp)-v(padn)))
+  set g1 = "$&g1g"
+  let pk = $g1 - $g10
+  echo "info: ctle code $code gain10m $g10 dB gain1g $g1 dB peaking $&pk dB, cm error $cme mV, vga out cm $vcm mV"
+  if $cme > $cmmax
+    set cmmax = $cme
+  end
+  if pk > $pkmax
+    set pkmax = "$&pk"
+  end
+end
+* ---- CTLE + VGA boost over all 64 code pairs, from the termination's input
+set bmax = -100
+foreach code 0 1 2 3 4 5 6 7
+  let v2 = floor($code/4)*$vs
+  let v1 = (floor($code/2) - 2*floor($code/4))*$vs
+  let v0 = ($code - 2*floor($code/2))*$vs
+  alter vc2 dc = $&v2
+  alter vc1 dc = $&v1
+  alter vc0 dc = $&v0
+  foreach gcode 0 1 2 3 4 5 6 7
+    let w2 = floor($gcode/4)*$vs
+    let w1 = (floor($gcode/2) - 2*floor($gcode/4))*$vs
+    let w0 = ($gcode - 2*floor($gcode/2))*$vs
+    alter vg2 dc = $&w2
+    alter vg1 dc = $&w1
+    alter vg0 dc = $&w0
+    ac lin 1 10meg 10meg
+    let g10m = db((v(sp)-v(sn))/(v(padp)-v(padn)))
+    set g10 = "$&g10m"
+    ac lin 1 1g 1g
+    let g1g = db((v(sp)-v(sn))/(v(padp)-v(padn)))
+    let bst = g1g - $g10
+    if bst > $bmax
+      set bmax = "$&bst"
+      set bpair = "ctle $code vga $gcode gain10m $g10 dB gain1g $&g1g dB"
+      set bc = $code
+      set bg = $gcode
+    end
+  end
+end
+echo "info: best boost pair: $bpair"
+* ---- VGA output CM (and CTLE CM error) at the best pair
+let v2 = floor($bc/4)*$vs
+let v1 = (floor($bc/2) - 2*floor($bc/4))*$vs
+let v0 = ($bc - 2*floor($bc/2))*$vs
+let w2 = floor($bg/4)*$vs
+let w1 = (floor($bg/2) - 2*floor($bg/4))*$vs
+let w0 = ($bg - 2*floor($bg/2))*$vs
+alter vc2 dc = $&v2
+alter vc1 dc = $&v1
+alter vc0 dc = $&v0
+alter vg2 dc = $&w2
+alter vg1 dc = $&w1
+alter vg0 dc = $&w0
+op
+let vgacm = (v(sp)+v(sn))/2*1000
+let vgadiff = (v(sp)-v(sn))*1000
+let ctlecm = abs((v(cp)+v(cn))/2 - v(vtrip))*1000
+echo "info: at the best pair: ctle cm error $&ctlecm mV, vga output differential $&vgadiff mV"
+echo "ctle_cm_error_mv = $cmmax"
+echo "ctle_peaking_db = $pkmax"
+echo "boost_db = $bmax"
+echo "vga_cm_mv = $&vgacm"
+.endc
+.end

@@ -1,0 +1,410 @@
+#!/usr/bin/env python3
+"""Lane bench of phalanx-rx: one script, two signoff benches.
+
+Bench `model` (no flag): the model's figures at the corner -- the channel's loss through scikit-rf.
+Bench `lane` (--transistor): the same, then the whole transistor lane at the corner:
+  1. the PI's phase table: pi + clkbuf into the clock loads, the code stepped through 0..63;
+  2. a front-end pre-run (TX, link, rx_term, rx_bias, ctle, vga into the slicer loads) at the documented
+     default codes, whose eye centre is mapped to a PI code through that table (design review DR13);
+  3. the whole lane (spice/rx_lane.spice) with that code: a 16-bit preamble, 127 PRBS7 bits counted at the
+     demux outputs after the one bit offset that the comparison finds, the eye height at the slicer input over
+     the counted bits, and the energy from the receiver supply over the counted bits.
+Each step is an ngspice run in its own folder under $SIGNOFF_DIR; nothing is cached. Figures are printed as
+`name = number`; a failed simulation or measurement exits non-zero.
+
+--reference FILE runs the lane on behavioural stand-ins (tests/cases/reference_lane.spice) without the kit.
+"""
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from channel.tx import write_tx_subckt  # noqa: E402
+from model.prbs import prbs7  # noqa: E402
+
+UI_S = 500e-12             # 2 GBd
+T0_S = 1e-9                # the TX sits at zero differential until its first bit
+PREAMBLE_BITS = 16
+COUNTED_BITS = 127
+SENT_BITS = 160            # preamble + counted + what fills the pipeline
+TX_SEED = 0x7F             # fixed non-zero PRBS7 seed
+CLK_PERIOD_S = 1e-9
+T_STOP_S = 92e-9           # last counted bit at the pads about 73 ns, + channel, slicer and demux latency
+RSTB_RELEASE_S = 2e-9
+
+# Documented default codes of the first lane (before the model trains): CTLE 5, VGA 3, error thresholds at
+# code 47 (about +150 mV, the data level the training aims at), trims at 32 (no trim), cal off.
+DEFAULT_CODES = {"ctle": 5, "vga": 3, "thr": 47, "trim": 32}
+
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             "set ngbehavior=hsa"]
+
+
+# ---------------------------------------------------------------------------------------------- running
+class SimulationFailed(RuntimeError):
+    pass
+
+
+def run_ngspice(folder, name, deck):
+    """Write deck to folder/name.sp, run ngspice in batch in that folder, return the log text."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log_file:          # written as it runs, to follow a long run
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
+                              stdout=log_file, stderr=subprocess.STDOUT, text=True)
+    log = log_path.read_text()
+    bad = [ln for ln in log.splitlines()
+           if ln.lower().startswith(("error", "fatal")) or "timestep too small" in ln.lower()
+           or "simulation(s) aborted" in ln.lower()]
+    if proc.returncode != 0 or bad:
+        raise SimulationFailed(f"{name}: ngspice failed ({proc.returncode}): {bad[:3]}; see {folder / name}.log")
+    return log
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames: dict of arrays."""
+    lines = Path(path).read_text().splitlines()
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[0] < 10:
+        raise SimulationFailed(f"{path}: only {data.shape[0]} rows")
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+# ---------------------------------------------------------------------------------------------- decks
+def gray(k):
+    """Gray code of the PI phase code k (the pi's code port carries it)."""
+    return k ^ (k >> 1)
+
+
+def code_nodes(value, width, hi="vdd_rx", lo="0"):
+    """A code as CMOS tie-offs, most significant bit first."""
+    return [hi if (value >> b) & 1 else lo for b in range(width - 1, -1, -1)]
+
+
+def deck_head(ctx, title):
+    lines = [title]
+    if ctx.reference:
+        lines += [f".param vdd={ctx.vdd}", f".temp {ctx.temp}", f".include {ctx.reference}"]
+    else:
+        lines += [f".include {ctx.header}", f".include {ctx.netlist}"]
+    lines += [f".include {ROOT / 'spice' / 'rx_lane.spice'}",
+              f".include {ROOT / 'channel' / 'channel.spice'}",
+              f".include {ROOT / 'channel' / 'clock_source.spice'}",
+              "Vrx vdd_rx 0 {vdd}",
+              "Iref 0 iref 20u",
+              "Rref iref 0 10meg",
+              "Cref iref 0 5p",
+              ".options klu"]
+    return lines
+
+
+def tx_lines(ctx, folder):
+    bits = prbs7(SENT_BITS, seed=TX_SEED)
+    write_tx_subckt(folder / "tx.spice", bits, ui_s=UI_S, t0_s=T0_S)
+    return bits, [f".include {folder / 'tx.spice'}",
+                  "Vtxcm txcm 0 0",
+                  "Xtx txp txn txcm tx_src",
+                  "Xlink txp txn padp padn link"]
+
+
+# clock pin loads of the lane, for the phase table: 2 slicers + 2 demuxes + clkdiv on ck, 2 slicers on ckb
+CK_LOAD_F = 2 * 10e-15 + 2 * 15e-15 + 5e-15
+CKB_LOAD_F = 2 * 10e-15
+# slicer input load of four slicers, for the front-end pre-run
+SLICER_IN_F = 4 * 15e-15
+
+
+def pi_phase_table(ctx):
+    """Phase of ck's rising edge against ckip's rising crossing, in degrees, for each of the 64 codes.
+
+    One transient with the (Gray) code stepped every step_s; each code's phase is the mean over the ck
+    edges after the decode has settled."""
+    step_s = 3e-9
+    settle_s = 1.9e-9          # the decode settles within this after a code step (pi bench)
+    folder = ctx.dir / "pi_table"
+    lines = deck_head(ctx, "* lane bench: PI phase table at the slicers' clock pins")
+    lines += ["Xclk ckip ckin ckqp ckqn clock_source",
+              "Xbias iref vcm_t vtrip nbias_ctle nbias_pi vdd_rx 0 rx_bias",
+              "Xpi ckip ckin ckqp ckqn g5 g4 g3 g2 g1 g0 vdd_rx nbias_pi pip pin vdd_rx 0 pi",
+              "Xbuf pip pin vdd_rx ck ckb vdd_rx 0 clkbuf",
+              f"Cck ck 0 {CK_LOAD_F}", f"Cckb ckb 0 {CKB_LOAD_F}"]
+    warm_s = 3e-9              # code 0 held this long first: the PI and clkbuf start from the operating point
+    for b in range(6):
+        pts = []
+        for k in range(64):
+            level = ctx.vdd if (gray(k) >> b) & 1 else 0.0
+            t = warm_s + k * step_s
+            pts += [f"{t + 1e-12 if k else 0:.4e} {level}", f"{t + step_s:.4e} {level}"]
+        lines.append(f"Vg{b} g{b} 0 pwl({' '.join(pts)})")
+    t_stop = warm_s + 64 * step_s
+    lines += [".save v(ckip) v(ckin) v(ck)", f".tran 5p {t_stop:.4e} 0 10p",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              "wrdata pi_table.txt v(ckip) v(ckin) v(ck)", ".endc", ".end"]
+    run_ngspice(folder, "pi_table", "\n".join(lines) + "\n")
+    w = read_wrdata(folder / "pi_table.txt")
+    t = w["time"]
+    t_i = rising_crossings(t, w["v(ckip)"] - w["v(ckin)"], 0.0)
+    t_ck = rising_crossings(t, w["v(ck)"], ctx.vdd / 2)
+    phase = np.empty(64)
+    for k in range(64):
+        t_start = warm_s + k * step_s
+        sel = t_ck[(t_ck > t_start + settle_s) & (t_ck < t_start + step_s)]
+        if len(sel) < 1:
+            raise SimulationFailed(f"pi_table: code {k} has {len(sel)} ck edges")
+        d = []
+        for tc in sel:
+            ti = t_i[t_i <= tc]
+            if len(ti) == 0:
+                raise SimulationFailed("pi_table: no I edge before a ck edge")
+            d.append(((tc - ti[-1]) % CLK_PERIOD_S) / CLK_PERIOD_S * 360.0)
+        phase[k] = circular_mean_deg(np.array(d))
+    np.savetxt(folder / "phase_table.txt", np.c_[np.arange(64), phase], fmt="%d %.3f",
+               header="code phase_deg (ck rise against ckip rise, at the slicers' clock pins)")
+    return phase
+
+
+def frontend_prerun(ctx, codes):
+    """The front end alone at the corner: returns (t, v_slicer_in, tx bits)."""
+    folder = ctx.dir / "frontend"
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = deck_head(ctx, "* lane bench: front-end pre-run (TX, link, termination, CTLE, VGA)")
+    bits, tx = tx_lines(ctx, folder)
+    lines += tx
+    lines += ["Xterm padp padn vcm_t vdd_rx 0 rx_term",
+              "Xbias iref vcm_t vtrip nbias_ctle nbias_pi vdd_rx 0 rx_bias",
+              "Xctle padp padn cp cn " + " ".join(code_nodes(codes["ctle"], 3)) +
+              " vtrip nbias_ctle vdd_rx 0 ctle",
+              "Xvga cp cn sp sn " + " ".join(code_nodes(codes["vga"], 3)) + " vdd_rx 0 vga",
+              f"Csp sp 0 {SLICER_IN_F}", f"Csn sn 0 {SLICER_IN_F}"]
+    t_stop = T0_S + (SENT_BITS - 8) * UI_S
+    lines += [".save v(sp) v(sn)", f".tran 2p {t_stop:.4e} 0 10p",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              "wrdata frontend.txt v(sp) v(sn)", ".endc", ".end"]
+    run_ngspice(folder, "frontend", "\n".join(lines) + "\n")
+    w = read_wrdata(folder / "frontend.txt")
+    return w["time"], w["v(sp)"] - w["v(sn)"], bits
+
+
+def whole_lane(ctx, codes, pi_code):
+    """The whole lane at the corner with the given codes; returns its waveforms and the TX bits."""
+    folder = ctx.dir / "lane"
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = deck_head(ctx, "* lane bench: the whole receiver lane, PRBS7 through the channel")
+    bits, tx = tx_lines(ctx, folder)
+    lines += tx
+    lines += ["Xclk ckip ckin ckqp ckqn clock_source",
+              f"Vrstb rstb 0 pwl(0 0 {RSTB_RELEASE_S:.3e} 0 {RSTB_RELEASE_S + 50e-12:.3e} {{vdd}})"]
+    ports = (["padp", "padn", "iref", "ckip", "ckin", "ckqp", "ckqn"]
+             + code_nodes(codes["ctle"], 3) + code_nodes(codes["vga"], 3) + code_nodes(gray(pi_code), 6)
+             + code_nodes(codes["thr"], 6) * 2 + code_nodes(codes["trim"], 6) * 4
+             + ["0", "vdd_rx", "rstb"]
+             + [f"d{i}" for i in range(7, -1, -1)] + [f"e{i}" for i in range(7, -1, -1)]
+             + ["clk250", "clk125", "vdd_rx", "0"])
+    lines.append("Xlane " + " ".join(ports) + " rx_lane")
+    for n in ["clk250", "clk125"] + [f"d{i}" for i in range(8)] + [f"e{i}" for i in range(8)]:
+        lines.append(f"Cl_{n} {n} 0 20f")
+    vecs = ["v(xlane.sp)", "v(xlane.sn)", "v(clk250)", "i(vrx)"] + [f"v(d{i})" for i in range(8)]
+    lines += [".save " + " ".join(vecs), f".tran 2p {T_STOP_S:.4e} 0 10p",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              "wrdata lane.txt " + " ".join(vecs), ".endc", ".end"]
+    run_ngspice(folder, "lane", "\n".join(lines) + "\n")
+    return read_wrdata(folder / "lane.txt"), bits
+
+
+# ---------------------------------------------------------------------------------------------- measures
+def rising_crossings(t, v, level):
+    """Times at which v rises through level (linear interpolation)."""
+    above = v > level
+    idx = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def circular_mean_deg(a_deg):
+    a = np.deg2rad(a_deg)
+    return np.rad2deg(np.arctan2(np.sin(a).mean(), np.cos(a).mean())) % 360.0
+
+
+def counted_range():
+    return np.arange(PREAMBLE_BITS, PREAMBLE_BITS + COUNTED_BITS)
+
+
+def eye_scan(t, v_diff, bits, tau_s):
+    """Eye height at each sampling delay tau: samples at T0 + n UI + tau over the counted bits n;
+    height = lowest sample of a 1 less the highest sample of a 0 (negative when closed)."""
+    n = counted_range()
+    ones = bits[n] == 1
+    height = np.empty(len(tau_s))
+    for i, tau in enumerate(tau_s):
+        s = np.interp(T0_S + n * UI_S + tau, t, v_diff)
+        height[i] = s[ones].min() - s[~ones].max()
+    return height
+
+
+def best_eye(t, v_diff, bits):
+    """The best sampling delay (s) and the eye height there (V), over delays of 0 to 8 UI in 2 ps steps."""
+    tau = np.arange(0.0, 8 * UI_S, 2e-12)
+    tau = tau[T0_S + (PREAMBLE_BITS + COUNTED_BITS) * UI_S + tau < t[-1]]
+    h = eye_scan(t, v_diff, bits, tau)
+    i = int(np.argmax(h))
+    return tau[i], h[i], tau, h
+
+
+def pick_pi_code(phase_deg, tau_s, t_i0_s):
+    """The code whose ck rise lands on the eye centre, modulo one UI (the even and odd slicers share it)."""
+    want = (T0_S + tau_s - t_i0_s) % UI_S
+    have = (phase_deg / 360.0 * CLK_PERIOD_S) % UI_S
+    err = (have - want + UI_S / 2) % UI_S - UI_S / 2
+    return int(np.argmin(np.abs(err))), float(np.min(np.abs(err)))
+
+
+def demux_stream(w, vdd):
+    """The data bits in time order, read from d0..d7 at each rising edge of clk250 (d0 the earliest)."""
+    t = w["time"]
+    edges = rising_crossings(t, w["v(clk250)"], vdd / 2)
+    edges = edges[edges > RSTB_RELEASE_S + 4e-9]
+    stream = []
+    for te in edges:
+        stream += [int(np.interp(te, t, w[f"v(d{j})"]) > vdd / 2) for j in range(8)]
+    return np.array(stream, dtype=int)
+
+
+def count_errors(stream, bits):
+    """Errors over the counted bits at the lag that the comparison finds: (errors, compared, lag)."""
+    n = counted_range()
+    best = None
+    for lag in range(-int(n[0]), len(stream)):
+        idx = n + lag
+        ok = (idx >= 0) & (idx < len(stream))
+        if ok.sum() < COUNTED_BITS // 2:
+            continue
+        err = int(np.sum(stream[idx[ok]] != bits[n[ok]]))
+        key = (err / ok.sum(), -ok.sum())
+        if best is None or key < best[0]:
+            best = (key, err, int(ok.sum()), lag)
+    if best is None:
+        raise SimulationFailed("demux stream too short to compare")
+    return best[1], best[2], best[3]
+
+
+def energy_pj_per_bit(w, vdd, tau_s):
+    """Mean receiver supply current over the counted bits, times vdd, over 2 Gb/s."""
+    t = w["time"]
+    t_a = T0_S + PREAMBLE_BITS * UI_S + tau_s
+    t_b = T0_S + (PREAMBLE_BITS + COUNTED_BITS) * UI_S + tau_s
+    sel = (t >= t_a) & (t <= t_b)
+    i_mean = -np.trapezoid(w["i(vrx)"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
+    return round(vdd * i_mean / (1.0 / UI_S) * 1e12, 6) + 0.0   # + 0.0: no "-0.0" from a supply with no current
+
+
+def plot_eye(path, t, v_diff, bits, tau_s, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    n = counted_range()
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    grid = np.linspace(-UI_S, UI_S, 201)
+    for k in n:
+        tc = T0_S + k * UI_S + tau_s
+        ax.plot(grid * 1e12, np.interp(tc + grid, t, v_diff) * 1e3,
+                color="tab:blue" if bits[k] else "tab:red", lw=0.4, alpha=0.5)
+    ax.axvline(0, color="k", lw=0.6, ls=":")
+    ax.set_xlabel("time from the sampling point (ps)")
+    ax.set_ylabel("slicer input (mV, differential)")
+    ax.set_title(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+# ---------------------------------------------------------------------------------------------- main
+class Context:
+    def __init__(self, args):
+        self.dir = Path(os.environ.get("SIGNOFF_DIR") or args.out).resolve()
+        self.dir.mkdir(parents=True, exist_ok=True)
+        self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+        self.header = os.environ.get("SIGNOFF_HEADER")
+        self.netlist = os.environ.get("SIGNOFF_NETLIST")
+        self.reference = str(Path(args.reference).resolve()) if args.reference else None
+        if not self.reference and not (self.header and self.netlist):
+            raise SystemExit("lane.py: SIGNOFF_HEADER and SIGNOFF_NETLIST are not set (run it through signoff, "
+                             "or give --reference)")
+
+
+def model_figures(ctx):
+    from model.channel import channel_loss_db, sparams
+    net = sparams(ctx.dir / "channel", f_hz=np.linspace(1e6, 20e9, 2000))
+    print(f"channel_loss_db = {channel_loss_db(net, f_hz=1e9):.3f}")
+
+
+def lane_figures(ctx, args):
+    codes = dict(DEFAULT_CODES)
+    phase = pi_phase_table(ctx)
+    steps = np.diff(np.r_[phase, phase[0] + 360.0]) % 360.0
+    print(f"info: PI phase table: smallest step {steps.min():.2f} deg, largest {steps.max():.2f} deg")
+    t, v, bits = frontend_prerun(ctx, codes)
+    tau, h, _, _ = best_eye(t, v, bits)
+    print(f"info: front-end pre-run: eye {h * 1e3:.1f} mV at {tau * 1e12:.0f} ps after launch")
+    t_i0 = clock_i_zero_s(ctx)
+    pi_code, miss = pick_pi_code(phase, tau, t_i0)
+    print(f"info: PI code {pi_code} (ck rise {miss * 1e12:.1f} ps from the eye centre)")
+    w, bits = whole_lane(ctx, codes, pi_code)
+    v_s = w["v(xlane.sp)"] - w["v(xlane.sn)"]
+    tau_l, h_l, _, _ = best_eye(w["time"], v_s, bits)
+    stream = demux_stream(w, ctx.vdd)
+    errors, compared, lag = count_errors(stream, bits)
+    print(f"info: lane: demux lag {lag} bits, eye centre {tau_l * 1e12:.0f} ps after launch")
+    print(f"prbs_errors = {errors}")
+    print(f"prbs_bits = {compared}")
+    print(f"eye_height_mv = {h_l * 1e3:.2f}")
+    print(f"energy_pj_per_bit = {energy_pj_per_bit(w, ctx.vdd, tau_l):.3f}")
+    plot_eye(ctx.dir / f"eye_{ctx.corner}.png", w["time"], v_s, bits, tau_l,
+             f"phalanx-rx slicer input, {ctx.corner}, 127 counted PRBS7 bits (bench lane)")
+
+
+def clock_i_zero_s(ctx):
+    """Time of a rising zero crossing of the bench's I clock (ckip - ckin), from a short run of the source."""
+    folder = ctx.dir / "clock"
+    lines = [f"* lane bench: the bench clock's phase", f".param vdd={ctx.vdd}",
+             f".include {ROOT / 'channel' / 'clock_source.spice'}",
+             "Xclk ckip ckin ckqp ckqn clock_source",
+             "Rip ckip 0 1meg", "Rin ckin 0 1meg", "Rqp ckqp 0 1meg", "Rqn ckqn 0 1meg",
+             ".tran 1p 4n", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+             "wrdata clock.txt v(ckip) v(ckin)", ".endc", ".end"]
+    run_ngspice(folder, "clock", "\n".join(lines) + "\n")
+    w = read_wrdata(folder / "clock.txt")
+    tr = rising_crossings(w["time"], w["v(ckip)"] - w["v(ckin)"], 0.0)
+    return float(tr[-1] % CLK_PERIOD_S)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--transistor", action="store_true", help="run the whole transistor lane (bench lane)")
+    ap.add_argument("--reference", help="behavioural stand-ins for the leaf blocks (no kit)")
+    ap.add_argument("--out", default="build/lane", help="work folder when SIGNOFF_DIR is not set")
+    args = ap.parse_args()
+    ctx = Context(args)
+    try:
+        model_figures(ctx)
+        if args.transistor or args.reference:
+            lane_figures(ctx, args)
+    except SimulationFailed as exc:
+        print(f"lane.py: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,179 @@
+slicer: input-referred threshold at trim 32, 0, 63 (binary search), resolve time for 5 mV, supply current at 1 GHz
+* One slicer, thp = thn = input CM (the replica trip point below). Each threshold is a binary search (11 steps over +-200 mV, 0.2 mV) on a
+* DC input, two clock cycles a step, the decision read 450 ps after the second rising edge. The resolve time alternates +-5 mV about the
+* trim-32 threshold, so q toggles every cycle, and is the worse of q rising and q falling.
+.param vcm = 0.85
+* input CM: a shorted copy of the VGA's input inverter (Wp = 2 Wn, L 0.15), as rx_bias makes vtrip; the
+* inputs are set to its voltage after the first operating point
+XRn vrep vrep 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XRp vrep vrep vddr vddr sky130_fd_pr__pfet_01v8 w=2 l=0.15
+Vddr vddr 0 {vdd}
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+* 1 GHz CMOS clock, 20 ps edges, rising at 0.5 ns + k ns
+Vck ck 0 PULSE(0 {vdd} 0.5n 20p 20p 480p 1n)
+* input = DC (searched) + an alternating step used only by the resolve run (zero amplitude in the search)
+Vip inp ap {vcm}
+Vin inn an {vcm}
+Vap ap 0 PULSE(0 0 1n 20p 20p 980p 2n)
+Van an 0 PULSE(0 0 1n 20p 20p 980p 2n)
+Vthp thp 0 {vcm}
+Vthn thn 0 {vcm}
+Vcal cal 0 0
+Vt5 trim5 0 {vdd}
+Vt4 trim4 0 0
+Vt3 trim3 0 0
+Vt2 trim2 0 0
+Vt1 trim1 0 0
+Vt0 trim0 0 0
+X1 inp inn thp thn ck q qb cal trim5 trim4 trim3 trim2 trim1 trim0 vdd vss slicer
+* demux-like load on the outputs
+Cq q 0 5f
+Cqb qb 0 5f
+
+.control
+set num_threads=1
+* every vector that outlives one analysis lives in the const plot
+setplot const
+let vsup = 0
+let vh = 0
+let vcmv = 0
+let nstep = 11
+let code = 0
+let b = 0
+let rem = 0
+let w = 0
+let bit = 0
+let bv = 0
+let lo = 0
+let hi = 0
+let mid = 0
+let vp = 0
+let vn = 0
+let k = 0
+let qend = 0
+let qbend = 0
+* thresholds for codes 32, 0, 63 (bits MSB first)
+let codes = vector(3)
+let codes[0] = 32
+let codes[1] = 0
+let codes[2] = 63
+let thr = vector(3)
+let ok = 1
+let ic = 0
+let t1 = 0
+let t2 = 0
+op
+let vsup = v(vdd)
+let vh = vsup/2
+let vcmv = v(vrep)
+alter vthp dc = $&vcmv
+alter vthn dc = $&vcmv
+while ic < 3
+  let code = codes[ic]
+  let b = 5
+  let rem = code
+  while b >= 0
+    let w = 2^b
+    let bit = 0
+    if rem >= w
+      let bit = 1
+      let rem = rem - w
+    end
+    let bv = bit*vsup
+    if b = 5
+      alter vt5 dc = $&bv
+    end
+    if b = 4
+      alter vt4 dc = $&bv
+    end
+    if b = 3
+      alter vt3 dc = $&bv
+    end
+    if b = 2
+      alter vt2 dc = $&bv
+    end
+    if b = 1
+      alter vt1 dc = $&bv
+    end
+    if b = 0
+      alter vt0 dc = $&bv
+    end
+    let b = b - 1
+  end
+  let lo = -0.2
+  let hi = 0.2
+  let k = 0
+  while k < nstep
+    let mid = (lo + hi)/2
+    let vp = vcmv + mid/2
+    let vn = vcmv - mid/2
+    alter vip dc = $&vp
+    alter vin dc = $&vn
+    tran 5p 2n
+    let qend = v(q)[length(v(q))-1]
+    let qbend = v(qb)[length(v(qb))-1]
+    if qend > qbend
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let k = k + 1
+  end
+  let thr[ic] = (lo + hi)/2
+  if abs(thr[ic]) > 0.19
+    let ok = 0
+  end
+  let ic = ic + 1
+end
+* resolve: +-5 mV about the code-32 threshold, toggling each cycle (q rises at 3.5 ns, falls at 4.5 ns)
+alter vt5 dc = $&vsup
+alter vt4 dc = 0
+alter vt3 dc = 0
+alter vt2 dc = 0
+alter vt1 dc = 0
+alter vt0 dc = 0
+let vp = vcmv + thr[0]/2
+let vn = vcmv - thr[0]/2
+alter vip dc = $&vp
+alter vin dc = $&vn
+alter @vap[pulse] = [ -2.5m 2.5m 1n 20p 20p 980p 2n ]
+alter @van[pulse] = [ 2.5m -2.5m 1n 20p 20p 980p 2n ]
+tran 2p 6n
+meas tran tck1 when v(ck)=$&vh rise=4 > /dev/null
+meas tran tq1 when v(q)=$&vh rise=1 td=3.4n > /dev/null
+meas tran tck2 when v(ck)=$&vh rise=5 > /dev/null
+meas tran tq2 when v(q)=$&vh fall=1 td=4.4n > /dev/null
+meas tran iavg avg i(vdd) from=1.5n to=5.5n > /dev/null
+if ok = 1
+  let off_raw = abs(thr[0])*1e3
+  let lsb = (thr[2] - thr[1])/63*1e3
+  let r_lo = abs(thr[1] - thr[0])
+  let r_hi = abs(thr[2] - thr[0])
+  let rng = r_hi*1e3
+  if r_lo < r_hi
+    let rng = r_lo*1e3
+  end
+  let t1 = (tq1 - tck1)*1e12
+  let t2 = (tq2 - tck2)*1e12
+  let tres = t1
+  if t2 > t1
+    let tres = t2
+  end
+  let idd = -iavg*1e6
+  let th32 = thr[0]*1e3
+  let th0 = thr[1]*1e3
+  let th63 = thr[2]*1e3
+  echo "thr_code32_mv = $&th32"
+  echo "thr_code0_mv = $&th0"
+  echo "thr_code63_mv = $&th63"
+  echo "offset_raw_mv = $&off_raw"
+  echo "trim_lsb_mv = $&lsb"
+  echo "trim_range_mv = $&rng"
+  echo "resolve_ps = $&tres"
+  echo "idd_ua = $&idd"
+else
+  echo "slicer bench: a threshold search left the +-190 mV window or q/qb did not resolve"
+end
+.endc
+.end

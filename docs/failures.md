@@ -1,0 +1,91 @@
+# Design failures
+
+Each failure met while designing, a few lines each: what was seen, its cause, the fix. Figures name the
+bench (or scratch deck) and corner that showed them. Newest block work last.
+
+## Channel and transmitter
+
+- **S-parameter run took 412 s.** ngspice stored every node of four 7800-element copies at 20000 points with
+  the SPARSE solver. Fix: save only the port nodes, KLU, a 5 MHz grid (about 40 s).
+- **PRBS superposition check off by 248 mV.** The comparison ran past the last bit, where the TX holds its
+  level. Fix: compare until the last bit plus the channel delay (agrees within 1 mV).
+- **The 150-section ladder dominated the lane transient** (35.7 s for 80 ns of TX and link alone). Fix: 60
+  sections of 5 mm, four skin and three dielectric branches on fixed corners (7.4 s); -SDD21 at 1 GHz 14.265 dB;
+  the lumped ladder's slow-wave effect moves 3.8 mV from the main cursor to the -1 cursor (2.4 % of the peak).
+- **Skin fit with free corners did not converge under Rs tuning** (14.09 to 14.31 dB). Fix: corners fixed a
+  decade apart, only the resistances fitted by non-negative least squares.
+- **Three skin branches over 10 MHz to 10 GHz left 8 % ripple** (13.1 dB at 1 GHz). Fix: four branches fitted
+  from 3 MHz.
+
+## Front end (rx_term, rx_bias, ctle)
+
+- **CMFB amplifier tail in triode.** The lvt pair at w=4 l=0.3 needed 0.77 V of Vgs at 100 uA and left the tail
+  at 0.08 V: CTLE CM 150 mV low. Fix: a wider pair.
+- **A single CMFB loop left -19 mV at slow.** The amplifier's diode current set the whole PMOS load through an
+  8:1 mirror, so the CM error followed the tail ratio at unequal drain voltages. Fix: half of the load
+  self-biased from the centre tap, half driven by a separate five-transistor amplifier.
+- **That amplifier's gain was 13** (L 0.15/0.35): -11 mV at tt, -20 mV at slow. Fix: L 0.5 pair, L 1 mirror
+  (0.7 / 5.0 / 2.4 mV at tt / slow / fast, bench frontend).
+- **pfet_01v8 at L 0.35 carried 0.37 uA/um at 0.95 V Vgs.** Fix: pfet_01v8_lvt loads (about 33 uA/um).
+- **First degeneration peaked only 11.9 dB at code 7**; a w=2 switch measured 520 ohm, not the 280 ohm
+  estimated. Fix: RL 331 ohm, base RS 1.29 kohm, caps 20 % larger, cap switches twice as wide (13.9 dB, tt).
+- **First vcm_t replica gave 1.13 V.** Fix: tails retargeted to 0.30 V (vcm_t 1.076 V at tt).
+- **Bench printed `g10m = ...` from `meas`**, which signoff reads as figures. Fix: single-point AC runs and `let`,
+  other output as `info:` lines.
+
+## VGA
+
+- **Trip point depends on finger width.** A w=1 replica driving w=16 inverters left the TIA input at 0.80 V and
+  pushed 230 uA through Rf. Fix: every inverter from one w=2/w=4 unit, the rx_bias replica the same unit.
+- **First offset loop limited by its own sense inverter** (gain about 11): 3 to 9 mV closed-loop offsets over
+  six seeds. Fix: a four-high stacked sense inverter, four wide (at most 5.2 mV over 30 samples, bench vga).
+- **`m=N` without `mult=N` overstated mismatch** (15.6 mV closed offset on one seed): the kit then treats N
+  fingers as one device. Fix: always `m=N mult=N`.
+- **First gain legs off** (-1.75 to 13.8 dB). Fix: leg lengths retuned (0.2 to 14.3 dB, tt).
+- **DCOC corner 104 kHz at fast, code 7** (1 Mohm, 2.45 pF). Fix: 1.33 Mohm, 2.9 pF (67 kHz fast, 35 kHz tt).
+- **Bench vectors made inside an analysis plot vanished at the next analysis.** Fix: keep them in the const plot.
+
+## Slicer and threshold DAC
+
+- **Trim stuck at one decision.** One side's trim plates were driven through a minimum inverter, the other
+  straight from the code, so the sides differed by 2 fF. Fix: equal internal drivers on both sides.
+- **NAND SR latch on x/y gave hysteresis** (its input load depended on its state). Fix: equal buffers first.
+- **NOR SR latch added 110 to 160 ps.** Fix: a latch with direct set/reset drivers and a weak keeper (resolve
+  322 to 226 ps at tt).
+- **Full code/complement trim array** put about 30 fF of dead capacitance on dp/dq: resolve 450 ps and a 30 mV
+  residue between cycles. Fix: offset-binary decoded to sign-magnitude inside (half the array), precharge W 2.
+- **Dropping the dp/dq precharge** left wrong decisions. Reverted.
+- **Centre trim step 4.1 to 4.3 mV** (over 4 mV). Fix: six always-on ballast units a side (3.1 mV).
+- **Threshold pair's gain ratio 1.2 to 1.6**: the aux pair saw ideal gates, the main pair a series switch.
+  Fix: always-on copies of the series switch in the aux gate path.
+- **Threshold span 237 mV at slow** (row fails): the DAC's CM (vdd x 63/128) sat below the input CM and the
+  ratio fell to 0.90. Fix: the shunt resistor's centre held by a replica inverter (277 mV at slow, bench thr).
+- **Bench traps**: `>` in a `let` is an output redirection; `vector(1)` drops the assignment; `meas` prints
+  figure-like lines. Fixes: `if`, length >= 2, meas output to /dev/null.
+
+## Phase interpolator and clock buffer
+
+- **4 ns of the pi took 75 s.** A 2 ps maximum step and per-cell multiplexers (about 1100 devices). Fix: 10 ps
+  step, a two-level tail switch with no per-cell logic, KLU (about 12 s per 6 ns).
+- **MIM cap given three pins** ("Too many parameters"). Fix: cap_mim_m3_1 has two.
+- **First phase table: min step -66 deg, INL 60 deg.** Pairs hard-switched at 0.6 Vpp a pin; a five-deep XOR
+  ripple decoding in 1.2 ns; quadrant drivers too weak (all tails off for 0.5 ns). Fix: 0.3 Vpp a pin, an XOR
+  tree at most three deep, stronger drivers (bench pi: min step 1.5 deg, INL 7.0 deg at tt).
+- **Tail headroom**: input CM 1.0 to 1.1 V left the tails at 0.22 to 0.28 V. Fix: input CM 1.2 V.
+- **clkbuf skew 31 ps, then duty error 28 ps**: PMOS at Wp/Wn 2 too weak. Fix: Wp/Wn about 3 through the
+  chain, a slower NAND, a smaller ckb pre-driver (6.9 ps duty error, 10.9 ps skew, bench clkbuf tt).
+
+## Dividers and demultiplexer
+
+- **clk125 led clk250 by 48 ps; ck to clk250 took 400 ps**: outputs taken from loaded complement nodes. Fix:
+  a three-inverter driver from each flop's storage node (4 ps skew, 316 ps, bench clkdiv tt).
+- **Counter on ck's falling edge** left the demux word register 227 ps of hold at tt. Fix: counter on the same
+  rising edge as the shift registers, and a delay pair in the demux's clk250 path (355 / 610 ps at tt).
+- **clkdiv bench: 47 false errors at slow**: it sampled 0.5 ns after the ideal edge. Fix: sample 0.95 ns after.
+
+## Lane bench
+
+- **Reference lane slow**: the behavioural stand-ins' ideal switches cut the time step; the front-end pre-run
+  took 6.7 minutes, the lane about 10 (most of it the stand-ins, not the channel).
+- **PI phase table: code 0 off by 9 deg**: it was measured while the PI and clkbuf were still starting from the
+  operating point. Fix: code 0 held 3 ns longer before the table starts.
