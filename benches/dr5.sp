@@ -2,11 +2,11 @@ dr5: missing or extra clk125 edges and ck runt pulses while the pi code steps on
 * pi + clkbuf + clkdiv on the bench's 1 GHz I/Q; nbias from a diode unit fed 20 uA; ck/ckb loads as in pi.sp.
 * The Gray code steps one code every 2.3 ns (asynchronous to the 1 GHz clock and to the pi's 2 ns retime clock),
 * from 14 up through 15|16, 31|32, 47|48 and the wrap 63|0 to 2, then down through the wrap to 61 (57 steps).
-* clkdiv's rstb is low for the first 2 ns. Edges are counted from its release, so power-up is included (the pi's
-* two-rank retiming brings the first code to its cells at about 3.5 ns; until then they hold the flops' power-up state).
-* Figures: clk125_edge_errors (intervals between successive clk125 rises after 2 ns that are not 8 ns +- 0.25 ns,
+* clkdiv's rstb is low for the first 6 ns, as in the lane (the pi's two-rank retiming brings its first code to the
+* cells within 4.2 ns; a runt before that is held off the dividers by the reset). Edges are counted from its release.
+* Figures: clk125_edge_errors (intervals between successive clk125 rises after 6 ns that are not 8 ns +- 0.25 ns,
 * plus a gap over 8.25 ns at either end), ck_runt_pulses (ck high or low times under 350 ps, from the first ck rise
-* after 2 ns).
+* after 6 ns).
 .include channel/clock_source.spice
 .options klu
 .param vcm=1.2
@@ -21,8 +21,8 @@ Cpin_ck ck 0 55f
 Cpin_ckb ckb 0 20f
 Cl_clk250 clk250 0 30f
 Cl_clk125 clk125 0 20f
-Vrstb rstb 0 PWL(0 0 2n 0 2.02n {vdd})
-* Gray code of 14, 15 ... 63, 0, 1, 2, 1, 0, 63, 62, 61; a step every 2.3 ns from 10 ns (generated, not edited)
+Vrstb rstb 0 PWL(0 0 6n 0 6.02n {vdd})
+* Gray code of 14, 15 ... 63, 0, 1, 2, 1, 0, 63, 62, 61: step n (n = 0, 1, ...) at 10 ns + n x 2.3 ns, each bit a PWL
 Vg5 g5 0 PWL(0.00n 0 49.10n 0 49.12n {vdd} 122.70n {vdd} 122.72n 0 134.20n 0 134.22n {vdd})
 Vg4 g4 0 PWL(0.00n 0 12.30n 0 12.32n {vdd} 85.90n {vdd} 85.92n 0)
 Vg3 g3 0 PWL(0.00n {vdd} 30.70n {vdd} 30.72n 0 67.50n 0 67.52n {vdd} 104.30n {vdd} 104.32n 0)
@@ -45,20 +45,20 @@ let nt = length(time)
 let nm = nt - 1
 let nm2 = nt - 2
 * clk125: count its rises, then check each interval
-let win = time[1,$&nm] gt 2e-9
+let win = time[1,$&nm] gt 6e-9
 let h = v(clk125) gt 0.9
 let dh = h[1,$&nm] - h[0,$&nm2]
 let nr = length(dh)*mean((dh gt 0)*win)
 let clk125_edge_errors = 0
 let n = 1
-meas tran tp when v(clk125)=0.9 rise=1 td=2n > /dev/null
+meas tran tp when v(clk125)=0.9 rise=1 td=6n > /dev/null
 * a clock that stops early or starts late counts too: no gap over 8.25 ns at either end of the window
-if tp - 2e-9 > 8.25e-9
+if tp - 6e-9 > 8.25e-9
   let clk125_edge_errors = clk125_edge_errors + 1
 end
 while n < nr
   let n = n + 1
-  meas tran tc when v(clk125)=0.9 rise=$&n td=2n > /dev/null
+  meas tran tc when v(clk125)=0.9 rise=$&n td=6n > /dev/null
   if abs(tc - tp - 8e-9) > 0.25e-9
     let clk125_edge_errors = clk125_edge_errors + 1
   end
@@ -67,17 +67,17 @@ end
 if 142e-9 - tp > 8.25e-9
   let clk125_edge_errors = clk125_edge_errors + 1
 end
-* ck: every high and low time from the first rise after 2 ns
+* ck: every high and low time from the first rise after 6 ns
 let c = v(ck) gt 0.9
 let dc = c[1,$&nm] - c[0,$&nm2]
 let ncr = length(dc)*mean((dc gt 0)*win)
 let ck_runt_pulses = 0
 let n = 1
 while n < ncr
-  meas tran tr when v(ck)=0.9 rise=$&n td=2n > /dev/null
+  meas tran tr when v(ck)=0.9 rise=$&n td=6n > /dev/null
   meas tran tf when v(ck)=0.9 fall=1 td=$&tr > /dev/null
   let m = n + 1
-  meas tran tr2 when v(ck)=0.9 rise=$&m td=2n > /dev/null
+  meas tran tr2 when v(ck)=0.9 rise=$&m td=6n > /dev/null
   if tf - tr < 350e-12
     let ck_runt_pulses = ck_runt_pulses + 1
   end
@@ -86,7 +86,7 @@ while n < ncr
   end
   let n = n + 1
 end
-echo "counted after 2 ns: $&nr clk125 rises, $&ncr ck rises"
+echo "counted after 6 ns: $&nr clk125 rises, $&ncr ck rises"
 echo "clk125_edge_errors = $&clk125_edge_errors"
 echo "ck_runt_pulses = $&ck_runt_pulses"
 .endc

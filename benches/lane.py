@@ -3,9 +3,9 @@
 
 Bench `model` (no flag): the model's figures at the corner -- the channel's loss through scikit-rf.
 Bench `lane` (--transistor): the same, then the whole transistor lane at the corner:
-  1. the PI's phase table: pi + clkbuf into the clock loads, the code stepped through 0..63;
-  2. a front-end pre-run (TX, link, rx_term, rx_bias, ctle, vga into the slicer loads) at the documented
-     default codes, whose eye centre is mapped to a PI code through that table (design review DR13);
+  1. a front-end pre-run (TX, link, rx_term, rx_bias, ctle, vga into the slicer loads) at the documented
+     default codes, whose eye centre is mapped to a PI code through phases measured in the same run
+     (pi + clkbuf into the clock loads: code 0, then the predicted code and its neighbours; DR13);
   3. the whole lane (spice/rx_lane.spice) with that code: a 16-bit preamble, 127 PRBS7 bits counted at the
      demux outputs after the one bit offset that the comparison finds, the eye height at the slicer input over
      the counted bits, and the energy from the receiver supply over the counted bits.
@@ -36,7 +36,7 @@ SENT_BITS = 160            # preamble + counted + what fills the pipeline
 TX_SEED = 0x7F             # fixed non-zero PRBS7 seed
 CLK_PERIOD_S = 1e-9
 T_STOP_S = 92e-9           # last counted bit at the pads about 73 ns, + channel, slicer and demux latency
-RSTB_RELEASE_S = 2e-9
+RSTB_RELEASE_S = 6e-9     # the pi's first code reaches its cells within 4.2 ns (Block interfaces)
 
 # Documented default codes of the first lane (before the model trains): CTLE 5, VGA 3, error thresholds at
 # code 47 (about +150 mV, the data level the training aims at), trims at 32 (no trim), cal off.
@@ -125,53 +125,81 @@ CKB_LOAD_F = 2 * 10e-15
 SLICER_IN_F = 4 * 15e-15
 
 
-def pi_phase_table(ctx):
-    """Phase of ck's rising edge against ckip's rising crossing, in degrees, for each of the 64 codes.
+# The pi retimes its (Gray) code in two ranks on a 2 ns clock of its own: a code change reaches the cells
+# 2.1 to 4.2 ns later (pi bench, tt), a jump of several Gray bits up to one retime period later still.
+# A code's phase is read at the first ck rise at least READ_S after it was applied, before the next code
+# (applied HOLD_S later) can arrive: single steps READ 5.0 / HOLD 4.5 ns, jumps 7.0 / 6.5 ns.
+STEP_READ_S, STEP_HOLD_S = 5.0e-9, 4.5e-9
+JUMP_READ_S, JUMP_HOLD_S = 7.0e-9, 6.5e-9
+POWER_UP_READ_S, POWER_UP_HOLD_S = 8.0e-9, 9.0e-9
+NOMINAL_STEP_DEG = 360.0 / 64
 
-    One transient with the (Gray) code stepped every step_s; each code's phase is the mean over the ck
-    edges after the decode has settled."""
-    step_s = 3e-9
-    settle_s = 1.9e-9          # the decode settles within this after a code step (pi bench)
-    folder = ctx.dir / "pi_table"
-    lines = deck_head(ctx, "* lane bench: PI phase table at the slicers' clock pins")
+
+def pi_phases(ctx, codes, name):
+    """Phase of ck's rising edge against ckip's rising crossing, in degrees, for each code in turn.
+
+    pi + clkbuf into the lane's clock-pin loads; the codes are applied one after another (Gray-coded)."""
+    folder = ctx.dir / name
+    lines = deck_head(ctx, "* lane bench: PI phase at the slicers' clock pins, code by code")
     lines += ["Xclk ckip ckin ckqp ckqn clock_source",
               "Xbias iref vcm_t vtrip nbias_ctle nbias_pi vdd_rx 0 rx_bias",
               "Xpi ckip ckin ckqp ckqn g5 g4 g3 g2 g1 g0 vdd_rx nbias_pi pip pin vdd_rx 0 pi",
               "Xbuf pip pin vdd_rx ck ckb vdd_rx 0 clkbuf",
               f"Cck ck 0 {CK_LOAD_F}", f"Cckb ckb 0 {CKB_LOAD_F}"]
-    warm_s = 3e-9              # code 0 held this long first: the PI and clkbuf start from the operating point
+    t_apply, t_read = [], []
+    t = 0.0
+    for i, k in enumerate(codes):
+        if i == 0:
+            read, hold = POWER_UP_READ_S, POWER_UP_HOLD_S
+        elif bin(gray(k) ^ gray(codes[i - 1])).count("1") == 1:
+            read, hold = STEP_READ_S, STEP_HOLD_S
+        else:
+            read, hold = JUMP_READ_S, JUMP_HOLD_S
+        t_apply.append(t)
+        t_read.append(t + read)
+        t += hold
+    t_stop = t_read[-1] + 1.5e-9
     for b in range(6):
         pts = []
-        for k in range(64):
+        for i, k in enumerate(codes):
             level = ctx.vdd if (gray(k) >> b) & 1 else 0.0
-            t = warm_s + k * step_s
-            pts += [f"{t + 1e-12 if k else 0:.4e} {level}", f"{t + step_s:.4e} {level}"]
+            t_on = t_apply[i] + 1e-12 if i else 0.0
+            t_off = t_apply[i + 1] if i + 1 < len(codes) else t_stop
+            pts += [f"{t_on:.5e} {level}", f"{t_off:.5e} {level}"]
         lines.append(f"Vg{b} g{b} 0 pwl({' '.join(pts)})")
-    t_stop = warm_s + 64 * step_s
     lines += [".save v(ckip) v(ckin) v(ck)", f".tran 5p {t_stop:.4e} 0 10p",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              "wrdata pi_table.txt v(ckip) v(ckin) v(ck)", ".endc", ".end"]
-    run_ngspice(folder, "pi_table", "\n".join(lines) + "\n")
-    w = read_wrdata(folder / "pi_table.txt")
-    t = w["time"]
-    t_i = rising_crossings(t, w["v(ckip)"] - w["v(ckin)"], 0.0)
-    t_ck = rising_crossings(t, w["v(ck)"], ctx.vdd / 2)
-    phase = np.empty(64)
-    for k in range(64):
-        t_start = warm_s + k * step_s
-        sel = t_ck[(t_ck > t_start + settle_s) & (t_ck < t_start + step_s)]
-        if len(sel) < 1:
-            raise SimulationFailed(f"pi_table: code {k} has {len(sel)} ck edges")
-        d = []
-        for tc in sel:
-            ti = t_i[t_i <= tc]
-            if len(ti) == 0:
-                raise SimulationFailed("pi_table: no I edge before a ck edge")
-            d.append(((tc - ti[-1]) % CLK_PERIOD_S) / CLK_PERIOD_S * 360.0)
-        phase[k] = circular_mean_deg(np.array(d))
-    np.savetxt(folder / "phase_table.txt", np.c_[np.arange(64), phase], fmt="%d %.3f",
+              f"wrdata {name}.txt v(ckip) v(ckin) v(ck)", ".endc", ".end"]
+    run_ngspice(folder, name, "\n".join(lines) + "\n")
+    w = read_wrdata(folder / f"{name}.txt")
+    t_i = rising_crossings(w["time"], w["v(ckip)"] - w["v(ckin)"], 0.0)
+    t_ck = rising_crossings(w["time"], w["v(ck)"], ctx.vdd / 2)
+    phase = []
+    for i, k in enumerate(codes):
+        after = t_ck[t_ck >= t_read[i]]
+        before_i = t_i[t_i <= after[0]] if len(after) else []
+        if len(after) == 0 or after[0] > t_read[i] + 1.5e-9 or len(before_i) == 0:
+            raise SimulationFailed(f"{name}: no ck edge to read code {k} at {t_read[i] * 1e9:.1f} ns")
+        phase.append(((after[0] - before_i[-1]) % CLK_PERIOD_S) / CLK_PERIOD_S * 360.0)
+    return np.array(phase)
+
+
+def choose_pi_code(ctx, tau_s, t_i0_s):
+    """The PI code for the eye centre, from phases measured in this run (design review DR13).
+
+    Code 0's phase and the nominal 5.625 deg a code predict the code; that code and its three neighbours
+    on each side are then measured, and the one whose ck rise lands nearest the eye centre is taken."""
+    phase0 = pi_phases(ctx, [0], "pi_code0")[0]
+    predicted, _ = pick_pi_code(phase0 + NOMINAL_STEP_DEG * np.arange(64), tau_s, t_i0_s)
+    candidates = [(predicted + d) % 64 for d in range(-3, 4)]
+    measured = pi_phases(ctx, candidates, "pi_candidates")
+    table = np.full(64, np.nan)
+    table[candidates] = measured
+    np.savetxt(ctx.dir / "pi_candidates" / "phase_table.txt", np.c_[candidates, measured], fmt="%d %.3f",
                header="code phase_deg (ck rise against ckip rise, at the slicers' clock pins)")
-    return phase
+    code, miss = pick_pi_code(table, tau_s, t_i0_s)
+    steps = (np.diff(measured) + 180.0) % 360.0 - 180.0
+    return code, miss, phase0, predicted, steps
 
 
 def frontend_prerun(ctx, codes):
@@ -261,11 +289,13 @@ def best_eye(t, v_diff, bits):
 
 
 def pick_pi_code(phase_deg, tau_s, t_i0_s):
-    """The code whose ck rise lands on the eye centre, modulo one UI (the even and odd slicers share it)."""
+    """The code whose ck rise lands on the eye centre, modulo one UI (the even and odd slicers share it).
+    Codes whose phase is NaN (not measured) are skipped."""
     want = (T0_S + tau_s - t_i0_s) % UI_S
     have = (phase_deg / 360.0 * CLK_PERIOD_S) % UI_S
-    err = (have - want + UI_S / 2) % UI_S - UI_S / 2
-    return int(np.argmin(np.abs(err))), float(np.min(np.abs(err)))
+    err = np.abs((have - want + UI_S / 2) % UI_S - UI_S / 2)
+    err = np.where(np.isnan(err), np.inf, err)
+    return int(np.argmin(err)), float(np.min(err))
 
 
 def demux_stream(w, vdd):
@@ -351,14 +381,13 @@ def model_figures(ctx):
 
 def lane_figures(ctx, args):
     codes = dict(DEFAULT_CODES)
-    phase = pi_phase_table(ctx)
-    steps = np.diff(np.r_[phase, phase[0] + 360.0]) % 360.0
-    print(f"info: PI phase table: smallest step {steps.min():.2f} deg, largest {steps.max():.2f} deg")
     t, v, bits = frontend_prerun(ctx, codes)
     tau, h, _, _ = best_eye(t, v, bits)
     print(f"info: front-end pre-run: eye {h * 1e3:.1f} mV at {tau * 1e12:.0f} ps after launch")
     t_i0 = clock_i_zero_s(ctx)
-    pi_code, miss = pick_pi_code(phase, tau, t_i0)
+    pi_code, miss, phase0, predicted, steps = choose_pi_code(ctx, tau, t_i0)
+    print(f"info: PI code 0 at {phase0:.1f} deg; predicted code {predicted}; measured steps around it "
+          f"{', '.join(f'{x:.1f}' for x in steps)} deg")
     print(f"info: PI code {pi_code} (ck rise {miss * 1e12:.1f} ps from the eye centre)")
     w, bits = whole_lane(ctx, codes, pi_code)
     v_s = w["v(xlane.sp)"] - w["v(xlane.sn)"]

@@ -1,34 +1,31 @@
 * Reference lane: ideal behavioural stand-ins for the ten leaf blocks of phalanx-rx.
 * Same subcircuit names and port orders as spice/*.spice, so spice/rx_lane.spice runs on either set.
+* Flip-flops are XSPICE digital models behind bridges; the rest B, E, G elements.
 * Use: benches/lane.py --reference tests/cases/reference_lane.spice (proves the bench, the bit counting and
-* the eye measurement without transistors). Not a design: B, E, G and S elements throughout.
+* the eye measurement without transistors). Not a design.
 
 * ---- helpers ----------------------------------------------------------------------------------------
-* bdff: ideal master-slave D flip-flop on the rising edge of ck; vdd/2 thresholds; 1 ps switch RC.
+* bdff: ideal D flip-flop on the rising edge of ck (XSPICE, event-driven: the lane's stand-ins stay fast);
+* vdd/2 thresholds at 1.8 V, 1 ps delays, 10 ps output edges. The reference lane runs at tt only.
 .subckt ref_bdff d ck q vdd vss
-Bckb ckb vss V = v(vdd) - v(ck, vss)
-Sm d m ckb vss ref_sw
-Cm m vss 10f
-Em mb vss m vss 1
-Ss mb s ck vss ref_sw
-Cs s vss 10f
-Eq q vss s vss 1
-.model ref_sw sw(vt=0.9 vh=0.05 ron=100 roff=1e12)
+Ain [d ck] [dd ckd] ref_adc
+Aff dd ckd NULL NULL qd qbd ref_dff
+Aout [qd] [q] ref_dac
+.model ref_adc adc_bridge(in_low=0.89 in_high=0.91 rise_delay=1p fall_delay=1p)
+.model ref_dff d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+.model ref_dac dac_bridge(out_low=0 out_high=1.8 t_rise=10p t_fall=10p)
 .ends ref_bdff
 
 * bdffr: the same with an active-low reset (rstb) that clears q.
 .subckt ref_bdffr d ck rstb q vdd vss
-Bdr dr vss V = v(d, vss) * (v(rstb, vss) > 0.9 ? 1 : 0)
-Bckb ckb vss V = v(vdd) - v(ck, vss)
-Sm dr m ckb vss ref_sw
-Cm m vss 10f
-Bmb mb vss V = v(m, vss) * (v(rstb, vss) > 0.9 ? 1 : 0)
-Ss mb s ck vss ref_sw
-Sr s vss rstlo vss ref_sw
-Brl rstlo vss V = v(vdd) - v(rstb, vss)
-Cs s vss 10f
-Eq q vss s vss 1
-.model ref_sw sw(vt=0.9 vh=0.05 ron=100 roff=1e12)
+Ain [d ck rstb] [dd ckd rd] ref_adc
+Ainv rd rstd ref_inv
+Aff dd ckd NULL rstd qd qbd ref_dff
+Aout [qd] [q] ref_dac
+.model ref_adc adc_bridge(in_low=0.89 in_high=0.91 rise_delay=1p fall_delay=1p)
+.model ref_inv d_inverter(rise_delay=1p fall_delay=1p)
+.model ref_dff d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+.model ref_dac dac_bridge(out_low=0 out_high=1.8 t_rise=10p t_fall=10p)
 .ends ref_bdffr
 
 * ---- the ten blocks -----------------------------------------------------------------------------------
@@ -95,14 +92,26 @@ Bp thp vss V = v(vdd, vss) / 2 + 0.15 * (v(c, vss) - 31.5) / 31.5
 Bn thn vss V = v(vdd, vss) / 2 - 0.15 * (v(c, vss) - 31.5) / 31.5
 .ends thr_dac
 
-* pi: ideal interpolator out = cos(theta) I + sin(theta) Q, theta = k x 5.625 deg, k from the Gray code.
+* pi: ideal interpolator out = cos(theta) I + sin(theta) Q, theta = k x 5.625 deg, k from the Gray code,
+* which reaches the interpolator 3 ns after it changes (the transistor pi's retiming takes 2.1 to 4.2 ns).
 .subckt pi ckip ckin ckqp ckqn pi5 pi4 pi3 pi2 pi1 pi0 en nbias outp outn vdd vss
-Bb5 b5 vss V = v(pi5,vss) > 0.9 ? 1 : 0
-Bb4 b4 vss V = abs(v(b5,vss) - (v(pi4,vss) > 0.9 ? 1 : 0))
-Bb3 b3 vss V = abs(v(b4,vss) - (v(pi3,vss) > 0.9 ? 1 : 0))
-Bb2 b2 vss V = abs(v(b3,vss) - (v(pi2,vss) > 0.9 ? 1 : 0))
-Bb1 b1 vss V = abs(v(b2,vss) - (v(pi1,vss) > 0.9 ? 1 : 0))
-Bb0 b0 vss V = abs(v(b1,vss) - (v(pi0,vss) > 0.9 ? 1 : 0))
+Ain [pi5 pi4 pi3 pi2 pi1 pi0] [a5 a4 a3 a2 a1 a0] ref_adc
+Adly5 a5 l5 ref_dly
+Adly4 a4 l4 ref_dly
+Adly3 a3 l3 ref_dly
+Adly2 a2 l2 ref_dly
+Adly1 a1 l1 ref_dly
+Adly0 a0 l0 ref_dly
+Aout [l5 l4 l3 l2 l1 l0] [g5 g4 g3 g2 g1 g0] ref_dac
+.model ref_adc adc_bridge(in_low=0.89 in_high=0.91 rise_delay=1p fall_delay=1p)
+.model ref_dly d_buffer(rise_delay=3n fall_delay=3n)
+.model ref_dac dac_bridge(out_low=0 out_high=1.8 t_rise=10p t_fall=10p)
+Bb5 b5 vss V = v(g5,vss) > 0.9 ? 1 : 0
+Bb4 b4 vss V = abs(v(b5,vss) - (v(g4,vss) > 0.9 ? 1 : 0))
+Bb3 b3 vss V = abs(v(b4,vss) - (v(g3,vss) > 0.9 ? 1 : 0))
+Bb2 b2 vss V = abs(v(b3,vss) - (v(g2,vss) > 0.9 ? 1 : 0))
+Bb1 b1 vss V = abs(v(b2,vss) - (v(g1,vss) > 0.9 ? 1 : 0))
+Bb0 b0 vss V = abs(v(b1,vss) - (v(g0,vss) > 0.9 ? 1 : 0))
 Bth th vss V = (32*v(b5,vss) + 16*v(b4,vss) + 8*v(b3,vss) + 4*v(b2,vss) + 2*v(b1,vss) + v(b0,vss)) * 2 * pi / 64
 Bx x vss V = cos(v(th,vss)) * v(ckip, ckin) + sin(v(th,vss)) * v(ckqp, ckqn)
 Bop outp vss V = v(vdd, vss) - 0.3 + v(x, vss) / 2

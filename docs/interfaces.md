@@ -54,7 +54,9 @@ disconnected and shorted to their common mode).
 - `clkbuf`: `en` CMOS (1 = run); `ck` and `ckb` CMOS, complementary, 1 GHz. Even slicers and both demuxes
   and `clkdiv` take `ck`; odd slicers take `ckb` on their `ck` pin.
 - `clkdiv`: `rstb` low clears every stage; clk500, clk250, clk125 CMOS, each rising edge of clk125 on a
-  rising edge of clk250. The lane holds `rstb` low for the first 2 ns.
+  rising edge of clk250. The lane holds `rstb` low for the first 6 ns: the pi's two-rank
+  code retiming brings its first code to the cells within 4.2 ns, and a runt from that first load must not
+  reach the dividers.
 - `demux`: `de` from the even slicer (changes just after `ck` rises), `do` from the odd slicer (changes just
   after `ck` falls). `q7..q0` CMOS, q0 the earliest bit (an even sample), changing on the falling edge of
   clk250; the logic samples them on its rising edge.
