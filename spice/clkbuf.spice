@@ -1,6 +1,6 @@
 * clkbuf: CML to CMOS (AC-coupled self-biased inverters), glitch-free gate (en retimed on ck's fall), ck/ckb drivers.
 * In: inp/inn CML from pi (any CM; 0.4 Vpp a side at 1 GHz in the bench); en CMOS (1 = run, asynchronous). Out: ck, ckb CMOS, ckb = !ck (gated: ck 0, ckb 1).
-* Loads: ck 2 slicers + 2 demuxes + clkdiv (55 fF) + cw 50 fF; ckb 2 slicers (20 fF) + cw 50 fF. Budget 2.0 mA (0.62 mA at tt); duty error <= 15 ps (6.9 ps, clkbuf bench tt).
+* Loads: ck 2 slicers + 2 demuxes + clkdiv (55 fF) + cw 50 fF; ckb 2 slicers (20 fF) + cw 50 fF. Budget 2.0 mA (0.62 mA at tt); duty error <= 15 ps (clkbuf bench: 1.4 tt, 5.4 slow, 6.1 fast).
 .subckt clkbuf inp inn en ck ckb vdd vss
 
 * ---- AC coupling and self-biased first inverters: each side settles at its own trip point, so the
@@ -47,11 +47,11 @@ XNxd gckb gck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * ---- drivers: P/N 3 for equal edges, fan-out ~3 a stage into 105 fF (ck) and 70 fF (ckb)
 XP3a ckd  gck vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15     $ fan-out ~3
-XN3a ckd  gck vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15
+XN3a ckd  gck vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15    $ N 1.25 (P/N 2.7): tpHL = tpLH into the driver; 1.1 left ck 6.9 ps short (clkbuf bench tt)
 XP4a ck   ckd vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15       $ 105 fF: ~80 ps stage delay
 XN4a ck   ckd vss vss sky130_fd_pr__nfet_01v8 w=3.7 l=0.15
 XP3b ckbd gckb vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15     $ smaller pre-driver: same fan-out as ck's
-XN3b ckbd gckb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15
+XN3b ckbd gckb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15   $ N 0.75: ckb the complement of ck at mid-rail (skew)
 XP4b ckb  ckbd vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15    $ 70 fF: 2/3 of ck's driver, same edge
 XN4b ckb  ckbd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15
 Cw_ckd ckd vss 3f

@@ -72,8 +72,22 @@ bench (or scratch deck) and corner that showed them. Newest block work last.
   ripple decoding in 1.2 ns; quadrant drivers too weak (all tails off for 0.5 ns). Fix: 0.3 Vpp a pin, an XOR
   tree at most three deep, stronger drivers (bench pi: min step 1.5 deg, INL 7.0 deg at tt).
 - **Tail headroom**: input CM 1.0 to 1.1 V left the tails at 0.22 to 0.28 V. Fix: input CM 1.2 V.
+- **PI code not retimed (first cut)**: the decode's carries moved extra cells for about 250 ps, so the phase
+  table was clean only 1.9 ns after a step and a running-clock code step would glitch (DR5). Registering the
+  decoded lines would not have helped: at each quadrant boundary 15 cells changed both switch levels. Fix: each
+  cell holds an even/odd leg select, the pair behind each leg is shared, so one cell moves a step; two ranks of
+  flops on a 2 ns clock from the pi's own output (rank 1 samples the Gray code: old or new, never a mix).
+- **Retiming without delay** switched the cells 40 deg after an output edge at tt. Fix: four inverters of
+  delay (70 to 100 deg after the falling crossing).
+- **DR5 failed at slow and fast at power-up** (a 279 ps ck pulse at slow; at fast two short pulses and a 7.52 ns
+  clk125 interval), all at 3.4 to 4.1 ns, before the pi's first code reached its cells; none at a code step.
+  Fix: the lane and the bench hold the dividers' reset for 6 ns (0 errors at all three corners, bench dr5).
 - **clkbuf skew 31 ps, then duty error 28 ps**: PMOS at Wp/Wn 2 too weak. Fix: Wp/Wn about 3 through the
   chain, a slower NAND, a smaller ckb pre-driver (6.9 ps duty error, 10.9 ps skew, bench clkbuf tt).
+- **clkbuf duty error 17.4 ps at slow** (budget 15): the ck pre-driver's pull-down too weak for its fan-out
+  left ck 7 to 10 ps short, and the bench's 0.9 V threshold above the slow corner's 0.855 V mid-rail added 8 ps
+  on 100 ps edges. A first retune (N 1.5 / 1.1) overshot (+11 ps at tt): the stage moves duty by 45 ps per um.
+  Fix: N 1.25 in the ck pre-driver, 0.75 in ckb's (1.4 / 5.4 / 6.1 ps at tt / slow / fast, bench clkbuf).
 
 ## Dividers and demultiplexer
 
@@ -85,7 +99,13 @@ bench (or scratch deck) and corner that showed them. Newest block work last.
 
 ## Lane bench
 
-- **Reference lane slow**: the behavioural stand-ins' ideal switches cut the time step; the front-end pre-run
-  took 6.7 minutes, the lane about 10 (most of it the stand-ins, not the channel).
+- **Reference lane slow** (17 minutes): the behavioural flip-flops' ideal switches cut the time step. Fix:
+  XSPICE flip-flops behind bridges (about 2.5 minutes, with the lighter channel ladder).
 - **PI phase table: code 0 off by 9 deg**: it was measured while the PI and clkbuf were still starting from the
-  operating point. Fix: code 0 held 3 ns longer before the table starts.
+  operating point. Fix: the first code is held longer (power-up).
+- **A 64-code phase table per corner cost 10 minutes** before the pi's retiming and more after (230 ns of pi at
+  3.5 ns a code). Fix: the lane reads code 0, predicts the code from the nominal 5.625 deg a step, and measures
+  that code and its three neighbours on each side (the pi bench still measures all 64 for its rows).
+- **Phase readings one code ahead on the reference lane**: the reading waits for the transistor pi's retiming
+  latency, which the ideal pi lacked. Fix: the reference pi delays its code by 3 ns.
+- **Lane ran in 2.5 GB**: ngspice kept every node. Fix: `.save` only the vectors the bench reads.
