@@ -109,6 +109,13 @@ def deck_head(ctx, title):
     return lines
 
 
+def tran_lines(vecs, t_stop_s, out_name, t_step="2p"):
+    """A transient that keeps only vecs and writes them, with one time column, to out_name."""
+    return [".save " + " ".join(vecs), f".tran {t_step} {t_stop_s:.4e} 0 10p",
+            ".control", "run", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {out_name} " + " ".join(vecs), ".endc", ".end"]
+
+
 def tx_lines(ctx, folder):
     bits = prbs7(SENT_BITS, seed=TX_SEED)
     write_tx_subckt(folder / "tx.spice", bits, ui_s=UI_S, t0_s=T0_S)
@@ -167,9 +174,7 @@ def pi_phases(ctx, codes, name):
             t_off = t_apply[i + 1] if i + 1 < len(codes) else t_stop
             pts += [f"{t_on:.5e} {level}", f"{t_off:.5e} {level}"]
         lines.append(f"Vg{b} g{b} 0 pwl({' '.join(pts)})")
-    lines += [".save v(ckip) v(ckin) v(ck)", f".tran 5p {t_stop:.4e} 0 10p",
-              ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {name}.txt v(ckip) v(ckin) v(ck)", ".endc", ".end"]
+    lines += tran_lines(["v(ckip)", "v(ckin)", "v(ck)"], t_stop, f"{name}.txt", t_step="5p")
     run_ngspice(folder, name, "\n".join(lines) + "\n")
     w = read_wrdata(folder / f"{name}.txt")
     t_i = rising_crossings(w["time"], w["v(ckip)"] - w["v(ckin)"], 0.0)
@@ -216,9 +221,7 @@ def frontend_prerun(ctx, codes):
               "Xvga cp cn sp sn " + " ".join(code_nodes(codes["vga"], 3)) + " vdd_rx 0 vga",
               f"Csp sp 0 {SLICER_IN_F}", f"Csn sn 0 {SLICER_IN_F}"]
     t_stop = T0_S + (SENT_BITS - 8) * UI_S
-    lines += [".save v(sp) v(sn)", f".tran 2p {t_stop:.4e} 0 10p",
-              ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              "wrdata frontend.txt v(sp) v(sn)", ".endc", ".end"]
+    lines += tran_lines(["v(sp)", "v(sn)"], t_stop, "frontend.txt")
     run_ngspice(folder, "frontend", "\n".join(lines) + "\n")
     w = read_wrdata(folder / "frontend.txt")
     return w["time"], w["v(sp)"] - w["v(sn)"], bits
@@ -243,9 +246,7 @@ def whole_lane(ctx, codes, pi_code):
     for n in ["clk250", "clk125"] + [f"d{i}" for i in range(8)] + [f"e{i}" for i in range(8)]:
         lines.append(f"Cl_{n} {n} 0 20f")
     vecs = ["v(xlane.sp)", "v(xlane.sn)", "v(clk250)", "i(vrx)"] + [f"v(d{i})" for i in range(8)]
-    lines += [".save " + " ".join(vecs), f".tran 2p {T_STOP_S:.4e} 0 10p",
-              ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              "wrdata lane.txt " + " ".join(vecs), ".endc", ".end"]
+    lines += tran_lines(vecs, T_STOP_S, "lane.txt")
     run_ngspice(folder, "lane", "\n".join(lines) + "\n")
     return read_wrdata(folder / "lane.txt"), bits
 
@@ -256,11 +257,6 @@ def rising_crossings(t, v, level):
     above = v > level
     idx = np.nonzero(~above[:-1] & above[1:])[0]
     return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
-
-
-def circular_mean_deg(a_deg):
-    a = np.deg2rad(a_deg)
-    return np.rad2deg(np.arctan2(np.sin(a).mean(), np.cos(a).mean())) % 360.0
 
 
 def counted_range():
@@ -379,7 +375,7 @@ def model_figures(ctx):
     print(f"channel_loss_db = {channel_loss_db(net, f_hz=1e9):.3f}")
 
 
-def lane_figures(ctx, args):
+def lane_figures(ctx):
     codes = dict(DEFAULT_CODES)
     t, v, bits = frontend_prerun(ctx, codes)
     tau, h, _, _ = best_eye(t, v, bits)
@@ -406,12 +402,11 @@ def lane_figures(ctx, args):
 def clock_i_zero_s(ctx):
     """Time of a rising zero crossing of the bench's I clock (ckip - ckin), from a short run of the source."""
     folder = ctx.dir / "clock"
-    lines = [f"* lane bench: the bench clock's phase", f".param vdd={ctx.vdd}",
+    lines = ["* lane bench: the bench clock's phase", f".param vdd={ctx.vdd}",
              f".include {ROOT / 'channel' / 'clock_source.spice'}",
              "Xclk ckip ckin ckqp ckqn clock_source",
-             "Rip ckip 0 1meg", "Rin ckin 0 1meg", "Rqp ckqp 0 1meg", "Rqn ckqn 0 1meg",
-             ".tran 1p 4n", ".control", "run", "set wr_singlescale", "set wr_vecnames",
-             "wrdata clock.txt v(ckip) v(ckin)", ".endc", ".end"]
+             "Rip ckip 0 1meg", "Rin ckin 0 1meg", "Rqp ckqp 0 1meg", "Rqn ckqn 0 1meg"]
+    lines += tran_lines(["v(ckip)", "v(ckin)"], 4e-9, "clock.txt", t_step="1p")
     run_ngspice(folder, "clock", "\n".join(lines) + "\n")
     w = read_wrdata(folder / "clock.txt")
     tr = rising_crossings(w["time"], w["v(ckip)"] - w["v(ckin)"], 0.0)
@@ -428,7 +423,7 @@ def main():
     try:
         model_figures(ctx)
         if args.transistor or args.reference:
-            lane_figures(ctx, args)
+            lane_figures(ctx)
     except SimulationFailed as exc:
         print(f"lane.py: {exc}", file=sys.stderr)
         return 1
