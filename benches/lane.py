@@ -16,7 +16,6 @@ Each step is an ngspice run in its own folder under $SIGNOFF_DIR; nothing is cac
 """
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -26,7 +25,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from channel.tx import write_tx_subckt  # noqa: E402
+from model.blocks import code_nodes  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
+from model.spice import SimulationFailed, read_wrdata, run_ngspice  # noqa: E402
 
 UI_S = 500e-12             # 2 GBd
 T0_S = 1e-9                # the TX sits at zero differential until its first bit
@@ -42,44 +43,6 @@ RSTB_RELEASE_S = 6e-9     # the pi's first code reaches its cells within 4.2 ns 
 # code 47 (about +150 mV, the data level the training aims at), trims at 32 (no trim), cal off.
 DEFAULT_CODES = {"ctle": 5, "vga": 3, "thr": 47, "trim": 32}
 
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-             "set ngbehavior=hsa"]
-
-
-# ---------------------------------------------------------------------------------------------- running
-class SimulationFailed(RuntimeError):
-    pass
-
-
-def run_ngspice(folder, name, deck):
-    """Write deck to folder/name.sp, run ngspice in batch in that folder, return the log text."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    log_path = folder / f"{name}.log"
-    with open(log_path, "w") as log_file:          # written as it runs, to follow a long run
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
-                              stdout=log_file, stderr=subprocess.STDOUT, text=True)
-    log = log_path.read_text()
-    bad = [ln for ln in log.splitlines()
-           if ln.lower().startswith(("error", "fatal")) or "timestep too small" in ln.lower()
-           or "simulation(s) aborted" in ln.lower()]
-    if proc.returncode != 0 or bad:
-        raise SimulationFailed(f"{name}: ngspice failed ({proc.returncode}): {bad[:3]}; see {folder / name}.log")
-    return log
-
-
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames: dict of arrays."""
-    lines = Path(path).read_text().splitlines()
-    names = lines[0].split()
-    data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape[0] < 10:
-        raise SimulationFailed(f"{path}: only {data.shape[0]} rows")
-    return {n: data[:, i] for i, n in enumerate(names)}
-
 
 # ---------------------------------------------------------------------------------------------- decks
 def gray(k):
@@ -87,17 +50,15 @@ def gray(k):
     return k ^ (k >> 1)
 
 
-def code_nodes(value, width, hi="vdd_rx", lo="0"):
-    """A code as CMOS tie-offs, most significant bit first."""
-    return [hi if (value >> b) & 1 else lo for b in range(width - 1, -1, -1)]
+def cell_lines(ctx):
+    """The corner and the cells: signoff's header and netlist, or the reference lane's stand-ins."""
+    if ctx.reference:
+        return [f".param vdd={ctx.vdd}", f".temp {ctx.temp}", f".include {ctx.reference}"]
+    return [f".include {ctx.header}", f".include {ctx.netlist}"]
 
 
 def deck_head(ctx, title):
-    lines = [title]
-    if ctx.reference:
-        lines += [f".param vdd={ctx.vdd}", f".temp {ctx.temp}", f".include {ctx.reference}"]
-    else:
-        lines += [f".include {ctx.header}", f".include {ctx.netlist}"]
+    lines = [title] + cell_lines(ctx)
     lines += [f".include {ROOT / 'spice' / 'rx_lane.spice'}",
               f".include {ROOT / 'channel' / 'channel.spice'}",
               f".include {ROOT / 'channel' / 'clock_source.spice'}",
@@ -370,9 +331,18 @@ class Context:
 
 
 def model_figures(ctx):
-    from model.channel import channel_loss_db, sparams
+    """The channel through scikit-rf, and the front end at the default codes measured at this corner."""
+    from model.blocks import frontend_ac, gain_db
+    from model.channel import channel_loss_db, sdd21, sparams
     net = sparams(ctx.dir / "channel", f_hz=np.linspace(1e6, 20e9, 2000))
     print(f"channel_loss_db = {channel_loss_db(net, f_hz=1e9):.3f}")
+    f_hz = np.array([10e6, 1e9])
+    h_fe = frontend_ac(ctx.dir / "blocks", cell_lines(ctx), DEFAULT_CODES["ctle"], DEFAULT_CODES["vga"], f_hz)
+    h_ch = np.interp(f_hz, net.f, np.abs(sdd21(net)))
+    g_fe, g_all = gain_db(h_fe), gain_db(h_fe * h_ch)
+    print(f"info: model: front end at CTLE {DEFAULT_CODES['ctle']}, VGA {DEFAULT_CODES['vga']}: "
+          f"{g_fe[0]:.2f} dB at 10 MHz, {g_fe[1]:.2f} dB at 1 GHz; with the channel "
+          f"{g_all[0]:.2f} and {g_all[1]:.2f} dB")
 
 
 def lane_figures(ctx):
