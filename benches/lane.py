@@ -6,7 +6,7 @@ Bench `lane` (--transistor): the same, then the whole transistor lane at the cor
   1. a front-end pre-run (TX, link, rx_term, rx_bias, ctle, vga into the slicer loads) at the documented
      default codes, whose eye centre is mapped to a PI code through phases measured in the same run
      (pi + clkbuf into the clock loads: code 0, then the predicted code and its neighbours; DR13);
-  3. the whole lane (spice/rx_lane.spice) with that code: a 16-bit preamble, 127 PRBS7 bits counted at the
+  2. the whole lane (spice/rx_lane.spice) with that code: a 16-bit preamble, 127 PRBS7 bits counted at the
      demux outputs after the one bit offset that the comparison finds, the eye height at the slicer input over
      the counted bits, and the energy from the receiver supply over the counted bits.
 Each step is an ngspice run in its own folder under $SIGNOFF_DIR; nothing is cached. Figures are printed as
@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from channel.tx import write_tx_subckt  # noqa: E402
-from model.blocks import code_nodes  # noqa: E402
+from model.blocks import bench_supply_lines, code_nodes, frontend_lines  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 from model.spice import SimulationFailed, read_wrdata, run_ngspice  # noqa: E402
 
@@ -62,10 +62,7 @@ def deck_head(ctx, title):
     lines += [f".include {ROOT / 'spice' / 'rx_lane.spice'}",
               f".include {ROOT / 'channel' / 'channel.spice'}",
               f".include {ROOT / 'channel' / 'clock_source.spice'}",
-              "Vrx vdd_rx 0 {vdd}",
-              "Iref 0 iref 20u",
-              "Rref iref 0 10meg",
-              "Cref iref 0 5p",
+              *bench_supply_lines(),
               ".options klu"]
     return lines
 
@@ -86,11 +83,9 @@ def tx_lines(ctx, folder):
                   "Xlink txp txn padp padn link"]
 
 
-# clock pin loads of the lane, for the phase table: 2 slicers + 2 demuxes + clkdiv on ck, 2 slicers on ckb
+# clock pin loads of the lane, for the phase readings: 2 slicers + 2 demuxes + clkdiv on ck, 2 slicers on ckb
 CK_LOAD_F = 2 * 10e-15 + 2 * 15e-15 + 5e-15
 CKB_LOAD_F = 2 * 10e-15
-# slicer input load of four slicers, for the front-end pre-run
-SLICER_IN_F = 4 * 15e-15
 
 
 # The pi retimes its (Gray) code in two ranks on a 2 ns clock of its own: a code change reaches the cells
@@ -104,7 +99,8 @@ NOMINAL_STEP_DEG = 360.0 / 64
 
 
 def pi_phases(ctx, codes, name):
-    """Phase of ck's rising edge against ckip's rising crossing, in degrees, for each code in turn.
+    """Phase of ck's rising edge against ckip's rising crossing, in degrees, for each code in turn, and the
+    time of a rising crossing of the I clock (ckip - ckin) modulo its period.
 
     pi + clkbuf into the lane's clock-pin loads; the codes are applied one after another (Gray-coded)."""
     folder = ctx.dir / name
@@ -147,18 +143,19 @@ def pi_phases(ctx, codes, name):
         if len(after) == 0 or after[0] > t_read[i] + 1.5e-9 or len(before_i) == 0:
             raise SimulationFailed(f"{name}: no ck edge to read code {k} at {t_read[i] * 1e9:.1f} ns")
         phase.append(((after[0] - before_i[-1]) % CLK_PERIOD_S) / CLK_PERIOD_S * 360.0)
-    return np.array(phase)
+    return np.array(phase), float(t_i[-1] % CLK_PERIOD_S)
 
 
-def choose_pi_code(ctx, tau_s, t_i0_s):
+def choose_pi_code(ctx, tau_s):
     """The PI code for the eye centre, from phases measured in this run (design review DR13).
 
     Code 0's phase and the nominal 5.625 deg a code predict the code; that code and its three neighbours
     on each side are then measured, and the one whose ck rise lands nearest the eye centre is taken."""
-    phase0 = pi_phases(ctx, [0], "pi_code0")[0]
+    phase0, t_i0_s = pi_phases(ctx, [0], "pi_code0")
+    phase0 = phase0[0]
     predicted, _ = pick_pi_code(phase0 + NOMINAL_STEP_DEG * np.arange(64), tau_s, t_i0_s)
     candidates = [(predicted + d) % 64 for d in range(-3, 4)]
-    measured = pi_phases(ctx, candidates, "pi_candidates")
+    measured, _ = pi_phases(ctx, candidates, "pi_candidates")
     table = np.full(64, np.nan)
     table[candidates] = measured
     np.savetxt(ctx.dir / "pi_candidates" / "phase_table.txt", np.c_[candidates, measured], fmt="%d %.3f",
@@ -175,12 +172,7 @@ def frontend_prerun(ctx, codes):
     lines = deck_head(ctx, "* lane bench: front-end pre-run (TX, link, termination, CTLE, VGA)")
     bits, tx = tx_lines(ctx, folder)
     lines += tx
-    lines += ["Xterm padp padn vcm_t vdd_rx 0 rx_term",
-              "Xbias iref vcm_t vtrip nbias_ctle nbias_pi vdd_rx 0 rx_bias",
-              "Xctle padp padn cp cn " + " ".join(code_nodes(codes["ctle"], 3)) +
-              " vtrip nbias_ctle vdd_rx 0 ctle",
-              "Xvga cp cn sp sn " + " ".join(code_nodes(codes["vga"], 3)) + " vdd_rx 0 vga",
-              f"Csp sp 0 {SLICER_IN_F}", f"Csn sn 0 {SLICER_IN_F}"]
+    lines += frontend_lines(codes["ctle"], codes["vga"])
     t_stop = T0_S + (SENT_BITS - 8) * UI_S
     lines += tran_lines(["v(sp)", "v(sn)"], t_stop, "frontend.txt")
     run_ngspice(folder, "frontend", "\n".join(lines) + "\n")
@@ -350,8 +342,7 @@ def lane_figures(ctx):
     t, v, bits = frontend_prerun(ctx, codes)
     tau, h, _, _ = best_eye(t, v, bits)
     print(f"info: front-end pre-run: eye {h * 1e3:.1f} mV at {tau * 1e12:.0f} ps after launch")
-    t_i0 = clock_i_zero_s(ctx)
-    pi_code, miss, phase0, predicted, steps = choose_pi_code(ctx, tau, t_i0)
+    pi_code, miss, phase0, predicted, steps = choose_pi_code(ctx, tau)
     print(f"info: PI code 0 at {phase0:.1f} deg; predicted code {predicted}; measured steps around it "
           f"{', '.join(f'{x:.1f}' for x in steps)} deg")
     print(f"info: PI code {pi_code} (ck rise {miss * 1e12:.1f} ps from the eye centre)")
@@ -367,20 +358,6 @@ def lane_figures(ctx):
     print(f"energy_pj_per_bit = {energy_pj_per_bit(w, ctx.vdd, tau_l):.3f}")
     plot_eye(ctx.dir / f"eye_{ctx.corner}.png", w["time"], v_s, bits, tau_l,
              f"phalanx-rx slicer input, {ctx.corner}, 127 counted PRBS7 bits (bench lane)")
-
-
-def clock_i_zero_s(ctx):
-    """Time of a rising zero crossing of the bench's I clock (ckip - ckin), from a short run of the source."""
-    folder = ctx.dir / "clock"
-    lines = ["* lane bench: the bench clock's phase", f".param vdd={ctx.vdd}",
-             f".include {ROOT / 'channel' / 'clock_source.spice'}",
-             "Xclk ckip ckin ckqp ckqn clock_source",
-             "Rip ckip 0 1meg", "Rin ckin 0 1meg", "Rqp ckqp 0 1meg", "Rqn ckqn 0 1meg"]
-    lines += tran_lines(["v(ckip)", "v(ckin)"], 4e-9, "clock.txt", t_step="1p")
-    run_ngspice(folder, "clock", "\n".join(lines) + "\n")
-    w = read_wrdata(folder / "clock.txt")
-    tr = rising_crossings(w["time"], w["v(ckip)"] - w["v(ckin)"], 0.0)
-    return float(tr[-1] % CLK_PERIOD_S)
 
 
 def main():

@@ -20,6 +20,21 @@ def code_nodes(value, width, hi="vdd_rx", lo="0"):
     return [hi if (value >> b) & 1 else lo for b in range(width - 1, -1, -1)]
 
 
+def bench_supply_lines():
+    """The receiver's supply (vdd_rx, measured for energy) and the bench's 20 uA reference behind its
+    10 Mohm and 5 pF."""
+    return ["Vrx vdd_rx 0 {vdd}", "Iref 0 iref 20u", "Rref iref 0 10meg", "Cref iref 0 5p"]
+
+
+def frontend_lines(ctle_code, vga_code):
+    """The front end from the pads padp/padn to the slicer inputs sp/sn, loaded by four slicers."""
+    return ["Xterm padp padn vcm_t vdd_rx 0 rx_term",
+            "Xbias iref vcm_t vtrip nbias_ctle nbias_pi vdd_rx 0 rx_bias",
+            "Xctle padp padn cp cn " + " ".join(code_nodes(ctle_code, 3)) + " vtrip nbias_ctle vdd_rx 0 ctle",
+            "Xvga cp cn sp sn " + " ".join(code_nodes(vga_code, 3)) + " vdd_rx 0 vga",
+            f"Csp sp 0 {SLICER_IN_F}", f"Csn sn 0 {SLICER_IN_F}"]
+
+
 def frontend_ac(folder, head_lines, ctle_code, vga_code, f_hz):
     """Complex H_fe(f) of the front end at the codes, on the points f_hz (ascending).
 
@@ -29,16 +44,11 @@ def frontend_ac(folder, head_lines, ctle_code, vga_code, f_hz):
     deck = "\n".join([
         "* model: front-end differential AC transfer at the corner (model/blocks.py)",
         *head_lines,
-        "Vrx vdd_rx 0 {vdd}",
-        "Iref 0 iref 20u", "Rref iref 0 10meg", "Cref iref 0 5p",
+        *bench_supply_lines(),
         "Vsp sp_src 0 dc 0 ac 0.5", "Vsn sn_src 0 dc 0 ac 0.5 180",
         "Rsp sp_src sp_ac 50", "Rsn sn_src sn_ac 50",
         "Cacp sp_ac padp 100n", "Cacn sn_ac padn 100n",
-        "Xterm padp padn vcm_t vdd_rx 0 rx_term",
-        "Xbias iref vcm_t vtrip nbias_ctle nbias_pi vdd_rx 0 rx_bias",
-        "Xctle padp padn cp cn " + " ".join(code_nodes(ctle_code, 3)) + " vtrip nbias_ctle vdd_rx 0 ctle",
-        "Xvga cp cn sp sn " + " ".join(code_nodes(vga_code, 3)) + " vdd_rx 0 vga",
-        f"Csp sp 0 {SLICER_IN_F}", f"Csn sn 0 {SLICER_IN_F}",
+        *frontend_lines(ctle_code, vga_code),
         ".control",
         f"ac dec 50 {f_hz[0] * 0.99:.6g} {f_hz[-1] * 1.01:.6g}",
         "let hre = real(v(sp) - v(sn))", "let him = imag(v(sp) - v(sn))",

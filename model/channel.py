@@ -9,14 +9,15 @@ the incident wave is 1 V and  S_jj = V_j - 1,  S_ij = V_i  (i != j).
 Pulse responses are y(f) = H(f) P(f) and an inverse FFT, with P the TX's matched-load pulse
     P(f) = A ui sinc(f ui) sinc(f t_ramp) exp(-j pi f (ui + t_ramp)),  A = vppd / 2,  t_ramp = edge / 0.6,
 i.e. a 1-UI trapezoid of height vppd/2 whose first ramp starts at t = 0 (channel/tx.py's edges).
-Each ngspice run is one batch process, one thread, in the given work folder.
+Each ngspice run is one batch process, one thread, in the given work folder (model/spice.py).
 """
-import subprocess
 import time
 from pathlib import Path
 
 import numpy as np
 import skrf as rf
+
+from model.spice import SimulationFailed, run_ngspice
 
 CHANNEL_SPICE = Path(__file__).resolve().parents[1] / "channel" / "channel.spice"
 Z0_OHM = 50.0
@@ -43,18 +44,15 @@ def _ac_line(f_hz):
 def _run_ngspice_ac(workdir, name, netlist, probes, f_hz):
     """Run `netlist` with an AC sweep over f_hz; return complex node voltages, shape (len(probes), nf)."""
     workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
     out = workdir / f"{name}.txt"
     if out.exists():
         out.unlink()
-    deck = workdir / f"{name}.sp"
-    deck.write_text("\n".join([
+    run_ngspice(workdir, name, "\n".join([
         f"* {name}: AC node voltages of the bench channel (written by model/channel.py)",
         f".include {CHANNEL_SPICE}",
         netlist,
         ".options klu",
         ".control",
-        "set num_threads=1",
         "save " + " ".join(f"v({p})" for p in probes),
         _ac_line(f_hz),
         f"wrdata {out.name} " + " ".join(f"v({p})" for p in probes),
@@ -62,13 +60,9 @@ def _run_ngspice_ac(workdir, name, netlist, probes, f_hz):
         ".end",
         "",
     ]))
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
-    (workdir / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or not out.exists():
-        raise RuntimeError(f"ngspice failed on {deck} (see {name}.log)")
     data = np.loadtxt(out, ndmin=2)
     if data.shape != (len(f_hz), 3 * len(probes)) or not np.allclose(data[:, 0], f_hz, rtol=1e-6):
-        raise RuntimeError(f"ngspice output {out} does not match the frequency grid")
+        raise SimulationFailed(f"ngspice output {out} does not match the frequency grid")
     return np.array([data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(len(probes))])
 
 

@@ -1,6 +1,6 @@
 """The lane bench on the behavioural reference lane (tests/cases/reference_lane.spice), no kit.
 
-It proves the bench's chain -- TX, link, PI phase table, front-end pre-run, PI code choice, the whole lane
+It proves the bench's chain -- TX, link, front-end pre-run, PI phase readings and code choice, the whole lane
 top, demux read-out, bit counting and eye -- on ideal blocks: PRBS7 must cross error-free with 127 bits
 counted and an open eye. About 2.5 minutes, one ngspice thread at a time.
 """

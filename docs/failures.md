@@ -109,3 +109,9 @@ bench (or scratch deck) and corner that showed them. Newest block work last.
 - **Phase readings one code ahead on the reference lane**: the reading waits for the transistor pi's retiming
   latency, which the ideal pi lacked. Fix: the reference pi delays its code by 3 ns.
 - **Lane ran in 2.5 GB**: ngspice kept every node. Fix: `.save` only the vectors the bench reads.
+- **`make lane` failed on a clean clone** though the lane met its rows: `signoff sim` exits non-zero while a
+  row of the bench is not built (model_eye_error). Fix: the job keeps the log and checks for the eye plot,
+  which the bench writes only after every figure (removed before the run, so a stale plot cannot pass).
+- **channel_loss errored in the sign-off run**: bench `model` lists every block in `cell` but only ran the
+  channel, so signoff refused its figures ("never read $SIGNOFF_NETLIST"). Fix: the model bench measures the
+  front end's AC transfer at the corner through the netlist (model/blocks.py), the model's first block figure.

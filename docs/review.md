@@ -19,7 +19,7 @@ in the sign-off run's table. "Pending" rows stand in `signoff/pending` with thei
 | DR10 | Model training never compared with the RTL's | logic bench driven by the model's decisions, final codes within one code | pending: logic and model not built |
 | DR11 | Demux-to-logic handover had no timing | bench `demux`: `q_setup_ps`, `q_hold_ps` to clk250's rising edge at every corner | built (printed; the flow's constraints are pending with the flow) |
 | DR12 | Channel loss on the edge of its window | row `channel_loss` (bench `model`): 14.25 dB design | built |
-| DR13 | First lane could not wait for the model's training | bench `lane`: PI phase table, front-end pre-run's eye centre mapped to a PI code, in the same run | built |
+| DR13 | First lane could not wait for the model's training | bench `lane`: front-end pre-run's eye centre mapped to a PI code through the PI's phases measured in the same run (code 0, then the predicted code and three neighbours a side) | built |
 | R2-1 | Held for the plan: a binary PI code crosses into the 1 GHz retimer unaligned | the pi's code port is Gray-coded and decoded inside the pi (`pi` header); a transistor bench sweeping the code's arrival over 1 ns | partly built: Gray port, two-rank retiming on the pi's own 2 ns clock and one-cell-a-step decode in `pi` (bench dr5 steps the code asynchronously); the arrival-time sweep bench and the logic's Gray flops are pending |
 | R2-2 | Held for the plan: offset calibration leaves the error slicers' thresholds at +dLev | rule for `rx_offset_cal` (Block interfaces, "Logic rules"); an RTL bench with the threshold active during `cal` and a second training | pending: logic not built; the rule is written down |
 | R2-3 | Held for the plan: the PI's enable in idle is undefined | `rx_lane` ties `pi.en` high (Block interfaces, "Clock path"); a transistor bench of pi, clkbuf and clkdiv through idle entry and wake counting runt pulses | partly built: the rule is in the lane top; the idle bench is pending |
