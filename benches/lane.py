@@ -68,10 +68,23 @@ def deck_head(ctx, title):
 
 
 def tran_lines(vecs, t_stop_s, out_name, t_step="2p"):
-    """A transient that keeps only vecs and writes them, with one time column, to out_name."""
-    return [".save " + " ".join(vecs), f".tran {t_step} {t_stop_s:.4e} 0 10p",
-            ".control", "run", "set wr_singlescale", "set wr_vecnames",
+    """A transient to t_stop_s that keeps only vecs and writes them, with one time column, to out_name.
+
+    The analysis is set 1 ns longer and paused at t_stop_s: ngspice can end a transient with a step of one
+    rounding unit before its final time, which fails to converge ("timestep too small" at the final time;
+    the lane at tt, met once in CI); read_tran checks that the run reached t_stop_s."""
+    return [".save " + " ".join(vecs), f".tran {t_step} {t_stop_s + 1e-9:.4e} 0 10p",
+            ".control", f"stop when time > {t_stop_s:.4e}", "run", "set wr_singlescale", "set wr_vecnames",
             f"wrdata {out_name} " + " ".join(vecs), ".endc", ".end"]
+
+
+def read_tran(path, t_stop_s):
+    """The columns that tran_lines wrote, after checking that the transient reached t_stop_s."""
+    w = read_wrdata(path)
+    if w["time"][-1] < t_stop_s:
+        raise SimulationFailed(f"{path}: the transient ended at {w['time'][-1] * 1e9:.3f} ns, "
+                               f"before {t_stop_s * 1e9:.3f} ns")
+    return w
 
 
 def tx_lines(ctx, folder):
@@ -133,7 +146,7 @@ def pi_phases(ctx, codes, name):
         lines.append(f"Vg{b} g{b} 0 pwl({' '.join(pts)})")
     lines += tran_lines(["v(ckip)", "v(ckin)", "v(ck)"], t_stop, f"{name}.txt", t_step="5p")
     run_ngspice(folder, name, "\n".join(lines) + "\n")
-    w = read_wrdata(folder / f"{name}.txt")
+    w = read_tran(folder / f"{name}.txt", t_stop)
     t_i = rising_crossings(w["time"], w["v(ckip)"] - w["v(ckin)"], 0.0)
     t_ck = rising_crossings(w["time"], w["v(ck)"], ctx.vdd / 2)
     phase = []
@@ -176,7 +189,7 @@ def frontend_prerun(ctx, codes):
     t_stop = T0_S + (SENT_BITS - 8) * UI_S
     lines += tran_lines(["v(sp)", "v(sn)"], t_stop, "frontend.txt")
     run_ngspice(folder, "frontend", "\n".join(lines) + "\n")
-    w = read_wrdata(folder / "frontend.txt")
+    w = read_tran(folder / "frontend.txt", t_stop)
     return w["time"], w["v(sp)"] - w["v(sn)"], bits
 
 
@@ -201,7 +214,7 @@ def whole_lane(ctx, codes, pi_code):
     vecs = ["v(xlane.sp)", "v(xlane.sn)", "v(clk250)", "i(vrx)"] + [f"v(d{i})" for i in range(8)]
     lines += tran_lines(vecs, T_STOP_S, "lane.txt")
     run_ngspice(folder, "lane", "\n".join(lines) + "\n")
-    return read_wrdata(folder / "lane.txt"), bits
+    return read_tran(folder / "lane.txt", T_STOP_S), bits
 
 
 # ---------------------------------------------------------------------------------------------- measures

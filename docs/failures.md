@@ -115,3 +115,9 @@ bench (or scratch deck) and corner that showed them. Newest block work last.
 - **channel_loss errored in the sign-off run**: bench `model` lists every block in `cell` but only ran the
   channel, so signoff refused its figures ("never read $SIGNOFF_NETLIST"). Fix: the model bench measures the
   front end's AC transfer at the corner through the netlist (model/blocks.py), the model's first block figure.
+- **The lane at tt stopped at its last time point in one CI run** ("timestep too small" at 92 ns, a step of
+  1.25e-23 s, trouble at vrstb#branch): ngspice's last step before the final time was one rounding unit long,
+  so its capacitor companions went singular. The same deck with other file paths passed; its operating point
+  differed (7.786 against 7.809 mA), since the latches' power-up state is not unique. Fix: each transient runs
+  1 ns past what the bench needs and is paused at that time (`stop when`); the bench checks that the run
+  reached it.
