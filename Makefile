@@ -14,13 +14,13 @@ venv: .venv/.done
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 	touch $@
 
-# The typical-corner lane through signoff (one bench, one corner); the eye plot is copied to docs/.
+# The typical-corner lane through signoff (one bench, one corner); the eye plot is copied to doc/.
 # signoff sim exits non-zero while any row of the bench is unmet or not built (model_eye_error is pending),
 # so its log is kept and the job's own check is the eye plot, which the bench writes only after every figure.
 lane: venv
 	@mkdir -p build; rm -f build/signoff/rx.sim.lane/spec/lane/$(CORNER)/eye_$(CORNER).png
 	$(SIGNOFF) sim signoff/rx.toml lane --corner $(CORNER) | tee build/lane_$(CORNER).log
-	cp build/signoff/rx.sim.lane/spec/lane/$(CORNER)/eye_$(CORNER).png docs/eye_$(CORNER).png
+	cp build/signoff/rx.sim.lane/spec/lane/$(CORNER)/eye_$(CORNER).png doc/eye_$(CORNER).png
 	@echo "lane $(CORNER): figures above; rows not met or not built stand in signoff/pending"
 
 model: venv

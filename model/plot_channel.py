@@ -1,7 +1,7 @@
-"""Makes docs/channel_loss.png: SDD21 of `channel` to 5 GHz with the 1 GHz loss marked, and the TX's 1-UI
+"""Makes doc/channel_loss.png: SDD21 of `channel` to 5 GHz with the 1 GHz loss marked, and the TX's 1-UI
 pulse through `channel` (SDD21, 50 ohm ends) and through the whole `link` (pads, AC caps, 100 ohm load).
 
-    .venv/bin/python model/plot_channel.py [--out docs/channel_loss.png] [--work DIR]
+    .venv/bin/python model/plot_channel.py [--out doc/channel_loss.png] [--work DIR]
 (about 16 s: one 4-port AC run and one link AC run of ngspice, in DIR or a temporary folder)
 """
 import argparse
@@ -55,7 +55,7 @@ def plot(out_png, workdir):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", default=str(Path(__file__).resolve().parents[1] / "docs" / "channel_loss.png"))
+    ap.add_argument("--out", default=str(Path(__file__).resolve().parents[1] / "doc" / "channel_loss.png"))
     ap.add_argument("--work", default=None, help="work folder for the ngspice runs (default: temporary)")
     a = ap.parse_args(argv)
     if a.work:

@@ -80,12 +80,12 @@ caught), so nothing is signed off yet. The run took 46 minutes on 8 cores, besid
 | Slicer trim range, the smaller end as a magnitude | at least 50 | 84.57 | mV | tt | 84.57 | 84.57 | met on the schematic |
 | Slicer: ck rise to q at vdd/2 for a 5 mV input | at most 300 | 324.88 | ps | slow | 324.88 | 324.88 | missed on the schematic |
 
-![Eye at the slicer input, tt](docs/eye_tt.png)
+![Eye at the slicer input, tt](doc/eye_tt.png)
 
 The eye at the slicer input at tt over the 127 counted bits (bench `lane` through `make lane` on a clean
 clone of the same commit: 0 errors in 127 bits, eye 556.7 mV, 8.357 pJ/bit). The default codes (CTLE 5,
 VGA 3) drive the VGA past its linear range; the training (not built) sets the VGA as an AGC instead.
-The channel's loss is in `docs/channel_loss.png` (made by `model/plot_channel.py`).
+The channel's loss is in `doc/channel_loss.png` (made by `model/plot_channel.py`).
 
 ## The two commands
 
@@ -95,7 +95,7 @@ On a fresh clone (the machine's ngspice 45, Python 3.11 and `signoff` on PATH):
     make test     # the tests: pytest, then the whole sign-off run (what CI runs: .ci/run)
 
 Both create the virtual environment `.venv` from `requirements.txt` first. `make lane` leaves the eye plot
-in `docs/eye_tt.png` and the runs under `build/signoff/rx.sim.lane/`. While designing, one block bench at one
+in `doc/eye_tt.png` and the runs under `build/signoff/rx.sim.lane/`. While designing, one block bench at one
 corner: `make bench B=vga` (or `signoff sim signoff/rx.toml vga --corner tt`).
 
 ## Sign-off
@@ -114,4 +114,4 @@ each row with its reason and best figure.
 | `channel/` | the bench's link (RLGC ladder, connectors, pads, AC caps), PRBS7 transmitter, clock source |
 | `model/` | the channel's S-parameters through scikit-rf, PRBS7 |
 | `tests/` | pytest tests; `cases/` the behavioural reference lane; `faults/` planted bugs |
-| `docs/` | block interfaces, review table, design failures, plots |
+| `doc/` | block interfaces, review table, design failures, plots |
