@@ -5,7 +5,7 @@ PYTHON  := .venv/bin/python
 SIGNOFF := signoff
 CORNER  ?= tt
 
-.PHONY: all venv lane model bench test pytest signoff clean
+.PHONY: all venv lane model logic bench test pytest signoff clean
 all: lane
 
 venv: .venv/.done
@@ -25,6 +25,14 @@ lane: venv
 
 model: venv
 	$(SIGNOFF) sim signoff/rx.toml model --corner $(CORNER)
+
+# The logic bench (rtl/ in Icarus through cocotb, around the model built at tt); its training-trace plot is
+# drawn into doc/ from that run's trace.
+logic: venv
+	@mkdir -p build; rm -f build/signoff/rx.sim.logic/spec/logic/tt/training_trace.npz
+	$(SIGNOFF) sim signoff/rx.toml logic --corner tt | tee build/logic_tt.log
+	MPLCONFIGDIR=$(CURDIR)/build/mpl $(PYTHON) tb/plot_training.py \
+	    build/signoff/rx.sim.logic/spec/logic/tt/training_trace.npz doc/training_trace.png
 
 # One block bench at one corner while designing: make bench B=vga
 bench: venv

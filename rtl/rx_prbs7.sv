@@ -1,0 +1,119 @@
+// rx_prbs7: PRBS7 (x^7 + x^6 + 1) word generator and self-synchronising checker with an error counter.
+// Convention of the model's PRBS7 (Fibonacci LFSR): state s[6:0], s[0] the latest bit b[n-1], s[6] the
+// oldest b[n-7]; b[n] = s[5] ^ s[6]; s <- {s[5:0], b[n]}. Word bit [0] is the earliest. The checker predicts
+// each received bit from the seven received before it, so it locks on any PRBS7 phase by itself; one
+// flipped bit counts up to three errors (at n, n+6 and n+7), as the model's checker counts them.
+module rx_prbs7 #(
+  parameter int unsigned WordBits  = 16,
+  parameter int unsigned CountBits = 16,
+  parameter logic [6:0]  Seed      = 7'h7F    // the model's and the bench TX's seed
+) (
+  input  logic                 clk_i,         // clk125
+  input  logic                 rst_ni,
+  // generator: the next 16 bits of PRBS7 each word while gen_en_i is high
+  input  logic                 gen_en_i,
+  output logic [WordBits-1:0]  gen_word_o,
+  // checker
+  input  logic                 chk_en_i,      // count while high; the first word after it rises primes the history
+  input  logic                 chk_clear_i,   // clears the count and primes again
+  input  logic [WordBits-1:0]  chk_word_i,
+  output logic [CountBits-1:0] err_count_o,   // saturates at all ones
+  output logic                 err_word_o     // this word held an error (for the bench and the status)
+);
+
+  localparam int unsigned StateBits = 7;
+  localparam int unsigned ErrBits   = $clog2(WordBits + 1);
+  localparam logic [CountBits-1:0] CountMax = '1;
+  localparam logic [StateBits-1:0] Taps     = 7'b110_0000;   // b[n-6] and b[n-7]: s[5] and s[6]
+
+  // The sequence in time order, seq[0] the oldest: the seven state bits (s[6] .. s[0]), then each next bit
+  // from the recurrence seq[m] = seq[m-6] ^ seq[m-7]; all as plain wires, no loop in a process.
+  localparam int unsigned SeqBits = StateBits + WordBits;
+
+  // ---------------------------------------------------------------------------------------- generator
+  logic [StateBits-1:0] gen_q, gen_d;
+  logic [WordBits-1:0]  gen_word_q, gen_word_d;
+  logic [SeqBits-1:0]   gen_seq;
+
+  for (genvar j = 0; j < StateBits; j++) begin : g_gen_state
+    assign gen_seq[j] = gen_q[StateBits-1-j];
+  end
+  for (genvar i = 0; i < WordBits; i++) begin : g_gen_bit
+    assign gen_seq[StateBits+i] = gen_seq[i+1] ^ gen_seq[i];
+  end
+
+  always_comb begin
+    gen_d      = gen_q;
+    gen_word_d = gen_word_q;
+    if (gen_en_i) begin
+      gen_word_d = gen_seq[SeqBits-1:StateBits];
+      for (int k = 0; k < StateBits; k++) begin
+        gen_d[k] = gen_seq[SeqBits-1-k];
+      end
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      gen_q      <= Seed;
+      gen_word_q <= '0;
+    end else begin
+      gen_q      <= gen_d;
+      gen_word_q <= gen_word_d;
+    end
+  end
+
+  assign gen_word_o = gen_word_q;
+
+  // ---------------------------------------------------------------------------------------- checker
+  logic [StateBits-1:0] hist_q, hist_d;     // the last seven received bits, [0] the latest
+  logic                 primed_q, primed_d;
+  logic [CountBits-1:0] count_q, count_d;
+  logic                 err_word_q, err_word_d;
+  logic [SeqBits-1:0]   chk_seq;            // the seven bits before this word, then the word
+  logic [WordBits-1:0]  chk_err;            // bit i received against its prediction seq[i+1] ^ seq[i]
+  logic [ErrBits-1:0]   word_errs;
+
+  for (genvar j = 0; j < StateBits; j++) begin : g_chk_hist
+    assign chk_seq[j] = hist_q[StateBits-1-j];
+    assign hist_d[j]  = chk_seq[SeqBits-1-j];
+  end
+  assign chk_seq[SeqBits-1:StateBits] = chk_word_i;
+  assign chk_err   = chk_word_i ^ chk_seq[WordBits:1] ^ chk_seq[WordBits-1:0];
+  assign word_errs = ErrBits'($countones(chk_err));
+
+  always_comb begin
+    primed_d   = chk_en_i;
+    count_d    = count_q;
+    err_word_d = 1'b0;
+    if (chk_clear_i) begin
+      count_d  = '0;
+      primed_d = 1'b0;
+    end else if (chk_en_i && primed_q) begin
+      err_word_d = (word_errs != '0);
+      if (count_q > CountMax - CountBits'(word_errs)) begin
+        count_d = CountMax;
+      end else begin
+        count_d = count_q + CountBits'(word_errs);
+      end
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      hist_q     <= '0;
+      primed_q   <= 1'b0;
+      count_q    <= '0;
+      err_word_q <= 1'b0;
+    end else begin
+      hist_q     <= hist_d;
+      primed_q   <= primed_d;
+      count_q    <= count_d;
+      err_word_q <= err_word_d;
+    end
+  end
+
+  assign err_count_o = count_q;
+  assign err_word_o  = err_word_q;
+
+endmodule

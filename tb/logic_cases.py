@@ -1,0 +1,636 @@
+"""The logic bench's cases: rtl/rx_logic in Icarus (cocotb), every loop closed around the model's lane.
+
+The cases of the architecture ("Training, the logic bench and the lane's codes") and of issue 7, item 4, in
+the order they run. To fit the bench's 5 CPU minutes, one training from reset serves the mission, DR3, DR2,
+DR10, register and wake cases, which start from its trained state; the second training (R2-2, the lighter
+channel of DR2) starts from that state too, through the register port; only the cases that are about the
+start of a training (no signal, a slicer beyond the trim range, lock placed at PI codes 0 and 32) start
+from reset, and they stop once what they show has happened.
+
+Every check is counted; a case that cannot run (an exception, a word budget run out) is a failed check and
+the bench goes on to the next case. Results go to $LOGIC_OUT/results.json for tb/run.py to print.
+"""
+import json
+import os
+import sys
+import time
+import traceback
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "tb")]
+
+import cocotb  # noqa: E402
+import numpy as np  # noqa: E402
+from cocotb.triggers import First, Timer  # noqa: E402
+
+from logic_bench import (A_CTLE, A_CTRL, A_DLEV, A_ID, A_PI, A_PI_WIN, A_PRBS, A_STATUS, A_THR_E,  # noqa: E402
+                         A_THR_O, A_TRAIN, A_TRIM, A_UNMAPPED, A_VGA, CTRL_DLEV_EN,
+                         CTRL_PRBS_CLEAR, CTRL_PRBS_EN, CTRL_RUN, CTRL_THR_OVR, CTRL_TRAIN, F_CAL, F_CTLE, F_DLEV,
+                         F_PI_GRAY, F_STATE, F_STATUS, F_THR_E, F_THR_O, F_TRIM, F_VGA, F_WORD, S_ACQUIRE,
+                         S_CAL, S_FAIL, ST_BAD_WRITE, ST_BUSY, ST_DONE, ST_FAIL, ST_FROZEN,
+                         ST_LOCK, ST_WR_REFUSED, STATE_NAMES, TRAINING_STATES, CODES_MASK, LaneLoop,
+                         BENCH_PIPE_WORDS, bench_lane, circular_mean, field_of, gray_to_bin, unpack, wrap, wrapped_spread)
+from model.lane import UI_S, ModelLane  # noqa: E402
+from model.offset_cal import sar_trim_code  # noqa: E402
+
+OUT = Path(os.environ.get("LOGIC_OUT", ROOT / "build" / "logic"))
+MODEL = os.environ.get("LOGIC_MODEL", "synthetic")
+W_VGA = int(os.environ.get("LOGIC_W_VGA", "2048"))
+CAL_DECISIONS = int(os.environ.get("LOGIC_CAL_DECISIONS", "256"))
+
+ID_VALUE = 0x5278
+THR_ZERO_CODE = 32                 # the training contract page, "Conventions"
+DLEV_RAIL_CODE = 61
+CAL_TIMEOUT_WORDS, ACQ_TIMEOUT_WORDS = 1024, 8192
+TRAIN_MAX_WORDS = 260000           # more than every time-out of a training together (1024 + 8192 + 200000 + 34816)
+MISSION_WORDS = 4096               # error-free words after training
+DR3_WORDS = 1000                   # locked PI code's peak-to-peak over these
+WAKE_IDLE_NS = 10000               # 10 us: 1250 words
+WAKE_CHECK_WORDS = 2048
+WAKE_STEPS_UI = (0.0, 0.25, -0.25)
+SEED_MAIN, SEED_LIGHT, SEED_NOSIGNAL, SEED_CALFAIL, SEED_LOCK = 1, 2, 3, 4, 5
+CALFAIL_OFFSETS_MV = (12.0, -7.0, 120.0, -15.0)   # ee beyond the trim range (about +-86 mV at 2.7 mV a code)
+LOCK_TARGETS = (0, 32)
+
+
+def load_lane():
+    if MODEL == "synthetic":
+        return ModelLane.synthetic()
+    return ModelLane.load(MODEL)
+
+
+def rtl_lane():
+    """The lane for the RTL's loop (logic_bench.bench_lane: the bench's own two words taken off)."""
+    return bench_lane(load_lane())
+
+
+def bits_of_words(words):
+    """16-bit words (bit 0 the earliest) as one bit stream."""
+    w = np.asarray(words, dtype=np.uint16)
+    return np.unpackbits(w.view(np.uint8), bitorder="little")
+
+
+def prbs7_error_positions(bits):
+    """Indices n >= 7 where b[n] != b[n-6] ^ b[n-7] (model/prbs.py's self-synchronising check)."""
+    b = np.asarray(bits, dtype=np.uint8)
+    if b.size <= 7:
+        return np.zeros(0, dtype=int)
+    return 7 + np.flatnonzero((b[1:-6] ^ b[:-7]) != b[7:])
+
+
+class Book:
+    """Checks, info lines and figures of the run."""
+
+    def __init__(self):
+        self.checks, self.infos, self.figures, self.data = [], [], {}, {}
+        self.case = "-"
+
+    def check(self, name, ok, detail=""):
+        ok = bool(ok)
+        self.checks.append(dict(case=self.case, name=name, ok=ok, detail=str(detail)))
+        cocotb.log.info(f"[{self.case}] {'ok  ' if ok else 'MISS'} {name}: {detail}")
+        return ok
+
+    def info(self, text):
+        self.infos.append(f"{self.case}: {text}")
+        cocotb.log.info(f"[{self.case}] {text}")
+
+    def dump(self):
+        OUT.mkdir(parents=True, exist_ok=True)
+        (OUT / "results.json").write_text(json.dumps(dict(
+            checks=self.checks, infos=self.infos, figures=self.figures, data=self.data), indent=1))
+
+
+class Bench:
+    def __init__(self, dut, book):
+        self.dut, self.book = dut, book
+        self.lane = rtl_lane()
+        self.lane.configure(seed=SEED_MAIN)
+        self.far_phase = 0.0
+        self.loop = LaneLoop(dut, self.lane)
+        self.trained = None          # codes of the first training (dict)
+        self.p0_acquire = None       # circular mean PI code of ACQUIRE's last window in the first training
+
+    # ------------------------------------------------------------------------------------ helpers
+    async def until_trained(self, limit=TRAIN_MAX_WORDS):
+        """Run until the status shows done or fail; returns (words, raw probe)."""
+        def done(p):
+            return field_of(p, F_STATUS) & (ST_DONE | ST_FAIL)
+        n = await self.loop.run(limit, until=done)
+        if not done(self.loop.p):
+            raise RuntimeError(f"training neither done nor failed within {limit} words")
+        return n, self.loop.p
+
+    def codes_text(self, c):
+        return (f"CTLE {c['ctle']} VGA {c['vga']} PI {c['pi']} dLev {c['dlev_code']} "
+                f"({self.lane.thr_mv(c['dlev_code']):.0f} mV) thr {c['thr_e']}/{c['thr_o']} trims {c['trim']}")
+
+    async def clear_sticky(self):
+        await self.loop.write(A_STATUS, ST_BAD_WRITE | ST_WR_REFUSED)
+
+    # ------------------------------------------------------------------------------------ cases
+    async def training_from_reset(self):
+        """Training from reset on the main lane; the training trace for the plot."""
+        trace = {k: [] for k in ("state", "ctle", "vga", "pi", "dlev")}
+
+        def rec(p):
+            if len(trace["state"]) >= self.trace_limit:
+                return
+            trace["state"].append(field_of(p, F_STATE))
+            trace["ctle"].append(field_of(p, F_CTLE))
+            trace["vga"].append(field_of(p, F_VGA))
+            trace["pi"].append(gray_to_bin(field_of(p, F_PI_GRAY)))
+            trace["dlev"].append(field_of(p, F_DLEV))
+        self.trace = trace
+        self.trace_limit = TRAIN_MAX_WORDS
+        self._trace_rec = rec
+        self.loop.recorders.append(rec)
+        t0 = time.process_time()
+
+        def start_lane():
+            self.lane.configure(seed=SEED_MAIN)
+            self.trace_align = len(trace["state"])        # this call is the model training's word 0
+        await self.loop.reset(start_lane=start_lane)
+        words, p = await self.until_trained()
+        st = field_of(p, F_STATUS)
+        b = self.book
+        b.check("training ends done, not fail", (st & ST_DONE) and not (st & ST_FAIL), f"status 0x{st:04x}")
+        train_reg = await self.loop.read(A_TRAIN)
+        b.check("no time-out", (train_reg >> 3) & 0xF == 0, f"TRAIN 0x{train_reg:04x}")
+        b.check("no slicer flagged by calibration", (st >> 8) & 0xF == 0, f"cal_fail 0x{(st >> 8) & 0xF:x}")
+        states = np.asarray(trace["state"])
+        counts = {STATE_NAMES[s]: int(np.sum(states == s)) for s in np.unique(states)}
+        b.info(f"training {words} words from reset ({counts}); cpu {time.process_time() - t0:.1f} s")
+        self.trace_done_at = len(trace["state"])
+        self.trace_limit = self.trace_done_at + MISSION_WORDS + 64      # the trace ends with the mission words
+        acq = np.flatnonzero(states == S_ACQUIRE)
+        if acq.size >= 256:
+            self.p0_acquire = circular_mean(np.asarray(trace["pi"])[acq[-256:]])
+            b.info(f"ACQUIRE's last window: PI mean {self.p0_acquire:.2f}")
+        self.train_words = words
+
+    async def mission(self):
+        """4096 error-free words (the RTL's checker and the bench's), DR3 peak-to-peak, DR2 dLev window."""
+        b = self.book
+        await self.loop.write(A_CTRL, CTRL_RUN | CTRL_PRBS_CLEAR)
+        words, pis = [], []
+
+        def rec(p):
+            words.append(field_of(p, F_WORD))
+            pis.append(gray_to_bin(field_of(p, F_PI_GRAY)))
+        self.loop.recorders.append(rec)
+        try:
+            await self.loop.run(MISSION_WORDS)
+        finally:
+            self.loop.recorders.remove(rec)
+            if self._trace_rec in self.loop.recorders:
+                self.loop.recorders.remove(self._trace_rec)
+        count = await self.loop.read(A_PRBS)
+        b.check("PRBS7 checker counts no error over 4096 mission words", count == 0, f"PRBS count {count}")
+        errs = prbs7_error_positions(bits_of_words(words[2:]))
+        b.check("the word port carries error-free PRBS7 over 4096 words (bench check)", errs.size == 0,
+                f"{errs.size} errored bits")
+        pp = wrapped_spread(pis[-DR3_WORDS:])
+        b.check("DR3: locked PI code peak-to-peak over 1000 words <= 2", pp <= 2, f"{pp} codes")
+        b.info(f"pi_pp_1000 = {pp} codes")
+        self.mission_pi_pp = pp
+        c = await self.loop.read_codes()
+        self.trained = c
+        b.info("trained codes: " + self.codes_text(c))
+        dlev_mv = self.lane.thr_mv(c["dlev_code"])
+        b.check("DR2: final dLev between 100 and 200 mV", 100 <= dlev_mv <= 200, f"{dlev_mv:.1f} mV")
+        b.check("DR2: chosen pair not railed (dLev code < 61)", c["dlev_code"] < DLEV_RAIL_CODE,
+                f"code {c['dlev_code']}")
+        b.figures["final_dlev_mv"] = round(dlev_mv, 2)
+        b.data["trained"] = c
+
+    async def model_training(self):
+        """DR10: the model's own training (model/train.py) on the same lane, same seed: final codes within
+        one code of the RTL's."""
+        from model.train import TrainParams, train
+        b = self.book
+        if self.trained is None:
+            raise RuntimeError("no trained codes from the RTL to compare with")
+        lane = load_lane()
+        lane.configure(seed=SEED_MAIN)
+        t0 = time.process_time()
+        res = train(lane, TrainParams(w_vga=W_VGA, cal_decisions=CAL_DECISIONS))
+        b.info(f"model training: {res.words} words, status {res.status}, codes {res.codes}, dLev "
+               f"{res.dlev_code}, PI mean {res.pi_mean}; cpu {time.process_time() - t0:.1f} s")
+        r = self.trained
+        pairs = [("CTLE", r["ctle"], res.codes.ctle), ("VGA", r["vga"], res.codes.vga),
+                 ("dLev", r["dlev_code"], res.dlev_code), ("thr_e", r["thr_e"], res.codes.thr_e),
+                 ("thr_o", r["thr_o"], res.codes.thr_o)]
+        pairs += [(f"trim {s}", r["trim"][i], res.codes.trim[i]) for i, s in enumerate(("de", "do", "ee", "eo"))]
+        for name, rtl, mod in pairs:
+            b.check(f"DR10: {name} within one code of the model's", abs(int(rtl) - int(mod)) <= 1,
+                    f"RTL {rtl}, model {mod}")
+        # word by word: the RTL's codes against the model's trace, on the same lane words. The RTL's codes
+        # run BENCH_PIPE_WORDS calls behind the lane's word count (its lane object has that much less latency),
+        # so the model's word k is the RTL's call trace_align + BENCH_PIPE_WORDS + k.
+        k0 = getattr(self, "trace_align", None)
+        if k0 is None:
+            raise RuntimeError("the first training's trace has no alignment to the model's word 0")
+        fields = ("state", "ctle", "vga", "pi", "dlev")
+        rtl_tr = np.array([self.trace[f] for f in fields])
+        mod_tr = np.array([res.trace[f] for f in fields])
+        start = k0 + BENCH_PIPE_WORDS
+        n = min(rtl_tr.shape[1] - start, mod_tr.shape[1], self.trace_done_at - start)
+        diff = np.flatnonzero((rtl_tr[:, start:start + n] != mod_tr[:, :n]).any(axis=0))
+        where = ""
+        if diff.size:
+            k = int(diff[0])
+            where = (f"; first at word {k}: RTL " + ", ".join(f"{f} {rtl_tr[i, start + k]}" for i, f in enumerate(fields))
+                     + "; model " + ", ".join(f"{f} {mod_tr[i, k]}" for i, f in enumerate(fields)))
+        b.check("DR10: word by word the RTL takes the model's state and codes (same lane words, to done)",
+                diff.size == 0 and n > 0, f"{diff.size} of {n} words differ{where}")
+        d = wrap(r["pi"] - int(res.pi_mean))
+        b.check("DR10: PI mean within one code of the model's", abs(d) <= 1, f"RTL {r['pi']}, model {res.pi_mean}")
+        b.check("DR10: the model's training ends done", res.status["done"] and not res.status["fail"],
+                str(res.status))
+        b.info(f"training words: RTL {self.train_words}, model {res.words}")
+
+    async def registers(self):
+        """The register map: ID, unmapped and out-of-range writes, every code read and written, the PI ramp,
+        the threshold override."""
+        b, L = self.book, self.loop
+        b.check("ID register", await L.read(A_ID) == ID_VALUE, "")
+        fixed = lambda p: (field_of(p, F_CTLE), field_of(p, F_VGA), tuple(field_of(p, f) for f in F_TRIM))  # noqa
+        ctrl0 = await L.read(A_CTRL)
+        before = fixed(L.p)
+        await L.write(A_UNMAPPED, 0xFFFF)
+        await L.run(2)
+        st = await L.read(A_STATUS)
+        b.check("a write to an unmapped address sets bad_write", st & ST_BAD_WRITE, f"STATUS 0x{st:04x}")
+        b.check("... and changes no code", fixed(L.p) == before, f"{before} -> {fixed(L.p)}")
+        b.check("... nor CTRL", await L.read(A_CTRL) == ctrl0, "")
+        await self.clear_sticky()
+        st = await L.read(A_STATUS)
+        b.check("bad_write clears by writing 1 to it", not st & ST_BAD_WRITE, f"STATUS 0x{st:04x}")
+        ctle0 = field_of(L.p, F_CTLE)
+        await L.write(A_CTLE, 9)
+        await L.run(2)
+        st = await L.read(A_STATUS)
+        b.check("a CTLE write of 9 (wider than 3 bits) is refused and flagged",
+                (st & ST_BAD_WRITE) and field_of(L.p, F_CTLE) == ctle0, f"STATUS 0x{st:04x}")
+        await self.clear_sticky()
+        # every code reads back what the lane gets, and takes a write
+        p = L.p
+        live = {A_CTLE: field_of(p, F_CTLE), A_VGA: field_of(p, F_VGA)}
+        live.update({a: field_of(p, f) for a, f in zip(A_TRIM, F_TRIM)})
+        for addr, val in live.items():
+            got = await L.read(addr)
+            b.check(f"register 0x{addr:02x} reads the live code", got == val, f"{got} vs {val}")
+            new = val - 1 if val > 0 else val + 1
+            await L.write(addr, new)
+            got = await L.read(addr)
+            b.check(f"register 0x{addr:02x} takes a write", got == new, f"wrote {new}, read {got}")
+            await L.write(addr, val)
+            got = await L.read(addr)
+            b.check(f"register 0x{addr:02x} restored", got == val, f"{got}")
+        dlev = await L.read(A_DLEV)
+        await L.write(A_DLEV, dlev + 3)
+        got = await L.read(A_DLEV)
+        b.check("DLEV takes a write (the loop then moves it at 1/8 code a word)", abs(got - (dlev + 3)) <= 1,
+                f"wrote {dlev + 3}, read {got}")
+        # threshold override
+        await L.write(A_THR_E, 40)
+        p = await L.step()
+        dl = field_of(p, F_DLEV)
+        b.check("THR_E write drives the even threshold, the odd one stays at dLev",
+                field_of(p, F_THR_E) == 40 and abs(field_of(p, F_THR_O) - dl) <= 1,
+                f"thr {field_of(p, F_THR_E)}/{field_of(p, F_THR_O)}, dLev {dl}")
+        await L.write(A_THR_O, 41)
+        p = await L.step()
+        b.check("THR_O write drives the odd threshold", field_of(p, F_THR_O) == 41 and field_of(p, F_THR_E) == 40,
+                f"thr {field_of(p, F_THR_E)}/{field_of(p, F_THR_O)}")
+        ctrl = await L.read(A_CTRL)
+        b.check("a threshold write sets CTRL.thr_ovr", ctrl & CTRL_THR_OVR, f"CTRL 0x{ctrl:04x}")
+        await L.write(A_CTRL, CTRL_RUN)
+        p = await L.step()
+        b.check("clearing thr_ovr gives the thresholds back to dLev",
+                field_of(p, F_THR_E) == field_of(p, F_DLEV) == field_of(p, F_THR_O),
+                f"thr {field_of(p, F_THR_E)}/{field_of(p, F_THR_O)}, dLev {field_of(p, F_DLEV)}")
+        # PI: a jump is ramped a code a word (phase loop off, so the code holds where the ramp ends)
+        await L.write(A_CTRL, CTRL_DLEV_EN | CTRL_PRBS_EN)
+        k0 = gray_to_bin(field_of(L.p, F_PI_GRAY))
+        for target in ((k0 + 12) % 64, (k0 - 20) % 64, k0):
+            seq = []
+            rec = lambda p: seq.append(gray_to_bin(field_of(p, F_PI_GRAY)))  # noqa: E731
+            L.recorders.append(rec)
+            await L.write(A_PI, target)
+            await L.run(40)
+            L.recorders.remove(rec)
+            steps = [abs(wrap(b2 - a)) for a, b2 in zip(seq, seq[1:])]
+            b.check(f"PI write {seq[0]} -> {target}: a code a word at most, and arrives",
+                    max(steps) <= 1 and seq[-1] == target and (target == seq[0] or max(steps) == 1),
+                    f"largest step {max(steps)}, ends at {seq[-1]}")
+        await L.write(A_CTRL, CTRL_RUN)
+        await L.run(768)                                # the phase loop pulls back in
+        st = await L.read(A_STATUS)
+        b.check("no write refused or flagged in the register case", not st & (ST_BAD_WRITE | ST_WR_REFUSED),
+                f"STATUS 0x{st:04x}")
+
+    async def wake(self, step_ui):
+        """Idle 10 us with the clocks stopped, the far end's phase moved by step_ui meanwhile; then 2048 words:
+        words from wake to the last errored word (bench's PRBS7 check of the word port), training states
+        entered, and no code moved while idle."""
+        b, L = self.book, self.loop
+        await L.run(256)
+        self.far_phase += step_ui
+        frozen = []
+        rec = lambda p: frozen.append(p) if field_of(p, F_STATUS) & ST_FROZEN else None  # noqa: E731
+        L.recorders.append(rec)
+        entry_words, stop_probe, held_probe, stopped_ns = await L.idle_for(
+            WAKE_IDLE_NS, far_phase_ui=self.far_phase)
+        L.recorders.remove(rec)
+        b.info(f"idle: clocks stopped {entry_words} words after idle rose, for {stopped_ns:.0f} ns")
+        first_frozen = frozen[0] if frozen else stop_probe.codes_key
+        b.check("no code moves from the freeze to the wake",
+                (first_frozen & CODES_MASK) == stop_probe.codes_key == held_probe.codes_key,
+                f"{unpack(first_frozen & CODES_MASK)} / {held_probe}")
+        words, states = [], []
+
+        def rec2(p):
+            words.append(field_of(p, F_WORD))
+            states.append(field_of(p, F_STATE))
+        L.recorders.append(rec2)
+        try:
+            await L.run(WAKE_CHECK_WORDS)
+        finally:
+            L.recorders.remove(rec2)
+        errs = prbs7_error_positions(bits_of_words(words))
+        last = int(errs.max() // 16 + 1) if errs.size else 0
+        entered = sum(1 for a, s in zip([states[0]] + states, states) if s != a and s in TRAINING_STATES)
+        entered += int(states[0] in TRAINING_STATES)
+        b.info(f"wake at {step_ui:+.2f} UI: words to the last errored word {last}, training states entered "
+               f"{entered}, errored bits {errs.size}")
+        b.check(f"wake {step_ui:+.2f} UI: error-free within 256 words", last <= 256, f"{last} words")
+        b.check(f"wake {step_ui:+.2f} UI: no training state entered", entered == 0, f"{entered}")
+        self.wake_words = max(getattr(self, "wake_words", 0), last)
+        self.wake_retrains = getattr(self, "wake_retrains", 0) + entered
+        b.figures["wake_words"] = self.wake_words
+        b.figures["wake_retrains"] = self.wake_retrains
+
+    async def idle_writes(self):
+        """DR9: a write that arrives once the logic sees idle is held, no code moves while idle, the write
+        lands after wake; a second write in the same idle is refused whole; a write after wake lands."""
+        b, L = self.book, self.loop
+        await self.clear_sticky()
+        ctle0 = field_of(L.p, F_CTLE)
+        new = ctle0 + 1 if ctle0 < 7 else ctle0 - 1
+        # idle rises; the synchroniser shows it two words later, when writes start to be held; the freeze
+        # follows a word later and ck_run a word after that, which stops the clocks
+        self.dut.idle.value = 1
+        await L.run(2)
+        self.dut.reg_addr.value = A_CTLE
+        self.dut.reg_wdata.value = new
+        self.dut.reg_we.value = 1                  # taken at the edge where the freeze sets: held
+        p = await L.step()
+        b.check("DR9: the logic freezes three words after idle rises", field_of(p, F_STATUS) & ST_FROZEN,
+                f"STATUS 0x{field_of(p, F_STATUS):04x}")
+        self.dut.reg_wdata.value = ctle0           # a second write in the same idle, at the last edge
+        res = await First(L.fall, Timer(48, "ns"))
+        if res is L.fall:
+            L._after_edge()
+            raise RuntimeError("the clocks still ran a word after the freeze")
+        self.dut.reg_we.value = 0
+        stopped = unpack(self.dut.probe.value.to_unsigned())
+        await Timer(WAKE_IDLE_NS, "ns")
+        held = unpack(self.dut.probe.value.to_unsigned())
+        b.check("DR9: CTLE unchanged while idle (the write is held)", stopped.ctle == held.ctle == ctle0,
+                f"{ctle0} -> {stopped.ctle} -> {held.ctle}")
+        self.dut.idle.value = 0
+        seen = []
+        rec = lambda p: seen.append(field_of(p, F_CTLE))  # noqa: E731
+        L.recorders.append(rec)
+        await L.run(8)
+        L.recorders.remove(rec)
+        b.check("DR9: the held write lands after wake", seen[-1] == new, f"CTLE after wake {seen}")
+        st = await L.read(A_STATUS)
+        b.check("DR9: a second write in the same idle is refused and flagged", st & ST_WR_REFUSED,
+                f"STATUS 0x{st:04x}")
+        await L.write(A_CTLE, ctle0)
+        got = await L.read(A_CTLE)
+        b.check("DR9: a write after wake lands", got == ctle0, f"CTLE {got}")
+        await self.clear_sticky()
+        await L.run(512)
+
+    async def second_training_light(self):
+        """R2-2 and DR2: a second training through CTRL.train, on the lighter channel: the thresholds sit at
+        the 0 V code through CAL, a write during training is refused whole, the AGC picks a lower VGA code
+        than on the main channel, dLev ends between 100 and 200 mV."""
+        b, L = self.book, self.loop
+        if self.trained is None:
+            raise RuntimeError("no first training to compare with")
+        self.lane.configure(seed=SEED_LIGHT, light_channel=True)
+        cal_thr = []
+        acq_seen = []
+
+        def rec(p):
+            s = field_of(p, F_STATE)
+            if field_of(p, F_CAL):
+                cal_thr.append((field_of(p, F_THR_E), field_of(p, F_THR_O)))
+            if s == S_ACQUIRE:
+                acq_seen.append(p)
+        L.recorders.append(rec)
+        try:
+            await L.write(A_CTRL, CTRL_RUN | CTRL_TRAIN)
+            await L.run(CAL_TIMEOUT_WORDS + 64, until=lambda p: field_of(p, F_STATE) == S_ACQUIRE)
+            b.check("R2-2: second training's calibration ran", len(cal_thr) > 0, f"{len(cal_thr)} words with cal")
+            bad = [t for t in cal_thr if t != (THR_ZERO_CODE, THR_ZERO_CODE)]
+            b.check("R2-2: both thresholds at the 0 V code while cal is high", cal_thr and not bad,
+                    f"{len(bad)} of {len(cal_thr)} cal words elsewhere; first {cal_thr[:1]}")
+            # a write during training: refused whole
+            ctle_now = field_of(L.p, F_CTLE)
+            await L.write(A_CTLE, 6 if ctle_now != 6 else 5)
+            await L.run(3)
+            st = await L.read(A_STATUS)
+            b.check("a write during training is refused and flagged", (st & ST_WR_REFUSED) and (st & ST_BUSY),
+                    f"STATUS 0x{st:04x}")
+            b.check("... and changes nothing", field_of(L.p, F_CTLE) == ctle_now,
+                    f"CTLE {ctle_now} -> {field_of(L.p, F_CTLE)}")
+            await self.clear_sticky()
+            words, p = await self.until_trained()
+        finally:
+            L.recorders.remove(rec)
+        st = field_of(p, F_STATUS)
+        b.check("second training (lighter channel) ends done", (st & ST_DONE) and not (st & ST_FAIL),
+                f"status 0x{st:04x}, {words} words")
+        await L.run(512)
+        c = await L.read_codes()
+        b.info("lighter channel's codes: " + self.codes_text(c))
+        b.check("DR2: the lighter channel picks a lower VGA code", c["vga"] < self.trained["vga"],
+                f"VGA {c['vga']} against {self.trained['vga']}")
+        dlev_mv = self.lane.thr_mv(c["dlev_code"])
+        b.check("DR2: lighter channel's dLev between 100 and 200 mV", 100 <= dlev_mv <= 200, f"{dlev_mv:.1f} mV")
+        d = [abs(a - t) for a, t in zip(c["trim"], self.trained["trim"])]
+        b.check("second calibration finds the first one's trims within one code", max(d) <= 1,
+                f"{c['trim']} against {self.trained['trim']}")
+
+    async def no_signal(self):
+        """LR7: nothing at the pads: ACQUIRE ends at its time-out with fail set and the codes kept."""
+        b, L = self.book, self.loop
+        self.lane.configure(seed=SEED_NOSIGNAL, signal=False)
+        states = []
+        L.recorders.append(lambda p: states.append(p))
+        try:
+            await L.reset()
+            await L.run(CAL_TIMEOUT_WORDS + ACQ_TIMEOUT_WORDS + 512,
+                        until=lambda p: field_of(p, F_STATE) == S_FAIL)
+            fail_probe = L.p
+            await L.run(64)
+        finally:
+            L.recorders.pop()
+        st_seq = [field_of(p, F_STATE) for p in states]
+        acq_words = sum(1 for s in st_seq if s == S_ACQUIRE)
+        st = field_of(L.p, F_STATUS)
+        train_reg = await L.read(A_TRAIN)
+        b.check("LR7: fail set", st & ST_FAIL and not st & ST_DONE, f"STATUS 0x{st:04x}")
+        b.check("LR7: ACQUIRE's time-out flag, and only it", (train_reg >> 3) & 0xF == 0b0010,
+                f"TRAIN 0x{train_reg:04x}")
+        b.check("LR7: ACQUIRE lasted its 8192-word time-out", abs(acq_words - ACQ_TIMEOUT_WORDS) <= 2,
+                f"{acq_words} words")
+        i_fail = st_seq.index(S_FAIL) if S_FAIL in st_seq else len(st_seq) - 1
+        last_acq = unpack(states[i_fail - 1])
+        after = {p & CODES_MASK for p in states[i_fail:]}
+        kept = unpack(states[i_fail])
+        b.check("LR7: codes kept from the time-out on (no code moves in FAIL)", len(after) == 1,
+                f"{len(after)} code sets in {len(states) - i_fail} FAIL words")
+        # the time-out's own word takes the loops' last update: one step at most from the last ACQUIRE word
+        moved = (abs(wrap(kept.pi - last_acq.pi)) <= 1 and abs(kept.thr_e - last_acq.thr_e) <= 1
+                 and abs(kept.thr_o - last_acq.thr_o) <= 1 and kept.trim == last_acq.trim
+                 and (kept.ctle, kept.vga) == (last_acq.ctle, last_acq.vga))
+        b.check("LR7: the codes kept are those reached at the time-out", moved,
+                f"last ACQUIRE word {last_acq}; kept {kept}")
+        b.info(f"no signal: FAIL after {i_fail} words; codes {unpack(fail_probe & CODES_MASK)}")
+
+    async def cal_beyond_range(self):
+        """A slicer offset beyond the trim range: that slicer flagged, the others trimmed (to the code the
+        search port gives on the same offsets), CAL within its time-out, training going on to ACQUIRE."""
+        b, L = self.book, self.loop
+        self.lane.configure(seed=SEED_CALFAIL, slicer_offset_mv=CALFAIL_OFFSETS_MV)
+        states = []
+        L.recorders.append(lambda p: states.append(field_of(p, F_STATE)))
+        try:
+            await L.reset()
+            await L.run(CAL_TIMEOUT_WORDS + 64, until=lambda p: field_of(p, F_STATE) not in (0, S_CAL))
+        finally:
+            L.recorders.pop()
+        p = L.p
+        cal_words = sum(1 for s in states if s == S_CAL)
+        st = field_of(p, F_STATUS)
+        trims = [field_of(p, f) for f in F_TRIM]
+        step = self.lane.trim_step_mv
+        # the error slicers see the threshold DAC's 0 V code (half a step above 0 V) during cal
+        ref = [o + (self.lane.thr_mv(THR_ZERO_CODE) if i >= 2 else 0.0) for i, o in enumerate(CALFAIL_OFFSETS_MV)]
+        expect = [sar_trim_code(lambda c, o=o: 1 if o + (c - 32) * step < 0 else 0) for o in ref]
+        b.check("cal_fail flags the ee slicer alone", (st >> 8) & 0xF == 0b0100, f"cal_fail 0x{(st >> 8) & 0xF:x}")
+        b.check("the flagged slicer keeps its end code", trims[2] in (0, 63), f"trim ee {trims[2]}")
+        for i, s in ((0, "de"), (1, "do"), (3, "eo")):
+            b.check(f"slicer {s} trimmed", abs(trims[i] - expect[i]) <= 1, f"{trims[i]} (port: {expect[i]})")
+        b.check("CAL ends within its 1024-word time-out", cal_words <= CAL_TIMEOUT_WORDS, f"{cal_words} words")
+        train_reg = await L.read(A_TRAIN)
+        b.check("no CAL time-out; training goes on to ACQUIRE",
+                (train_reg >> 3) & 1 == 0 and field_of(p, F_STATE) == S_ACQUIRE, f"TRAIN 0x{train_reg:04x}")
+
+    def ck_time_of(self, k):
+        """ck's rise at a fractional PI code, from the lane's PI table (linear between codes)."""
+        k0 = int(np.floor(k))
+        f = k - k0
+        t0, t1 = self.lane.ck_time_s(k0 % 64), self.lane.ck_time_s(k0 % 64 + 1)
+        return t0 + f * (t1 - t0)
+
+    async def lock_at(self, target, from_fail=False):
+        """LR2: the far end's phase placed so that lock sits at PI code `target`: lock declared, the
+        window's circular mean within one code of the target, peak-to-peak <= 2 codes.
+
+        The far end's phase is placed through the lane's PI table. A 1 UI move of the far end is about 32
+        codes, so the codes k and about k + 32 are both lock points (even and odd slicers swap bits) and the
+        CDR takes the one nearer its start. From reset the PI code starts at 0, on the lock point of the case
+        at code 0; the case at code 32 starts the same way on its own lock point: a training through
+        CTRL.train from the FAIL that the no-signal case leaves, with the PI code first written (ramped) to 32.
+        (A pull-in of 8 codes is the wake cases' +-0.25 UI.)"""
+        b, L = self.book, self.loop
+        if self.p0_acquire is None:
+            raise RuntimeError("no ACQUIRE lock point from the first training to place the phase by")
+        # the far end moved by the PI table's phase from ACQUIRE's lock to the target (not 32 codes a UI)
+        move_s = (self.ck_time_of(target) - self.ck_time_of(self.p0_acquire)) % (2 * UI_S)
+        phase_ui = move_s / UI_S - (2.0 if move_s >= UI_S else 0.0)
+        self.lane.configure(seed=SEED_LOCK, far_phase_ui=phase_ui)
+        if from_fail:
+            if field_of(L.p, F_STATE) != S_FAIL:
+                raise RuntimeError("the case at code 32 starts from FAIL, and the logic is not in FAIL")
+            start = target % 64
+            await L.write(A_PI, start)
+            await L.run(72, until=lambda p: gray_to_bin(field_of(p, F_PI_GRAY)) == start)
+            b.check(f"LR2 lock at {target}: PI written to {start} in FAIL", L.last.pi == start, f"PI {L.last.pi}")
+            await L.write(A_CTRL, CTRL_RUN | CTRL_TRAIN)
+            await L.run(4)
+        else:
+            await L.reset()
+        acq_pi = []
+        rec = lambda p: acq_pi.append(gray_to_bin(field_of(p, F_PI_GRAY))) \
+            if field_of(p, F_STATE) == S_ACQUIRE else None  # noqa: E731
+        L.recorders.append(rec)
+        try:
+            await L.run(CAL_TIMEOUT_WORDS + ACQ_TIMEOUT_WORDS + 64,
+                        until=lambda p: field_of(p, F_STATE) not in (0, S_CAL, S_ACQUIRE))
+        finally:
+            L.recorders.remove(rec)
+        last = acq_pi[-256:]
+        b.info(f"lock at {target}: ACQUIRE {len(acq_pi)} words; PI over its last window, by 32 words: "
+               + " ".join(f"{wrapped_spread(last[i:i + 32])}@{round(circular_mean(last[i:i + 32])) % 64}"
+                          for i in range(0, len(last), 32)) + " (spread@mean)")
+        win = await L.read(A_PI_WIN)
+        st = await L.read(A_STATUS)
+        train_reg = await L.read(A_TRAIN)
+        mean, spread = win & 0x3F, (win >> 8) & 0x3F
+        b.info(f"lock at {target}: far phase {phase_ui:+.3f} UI, window mean {mean}, spread {spread}")
+        b.check(f"LR2 lock at {target}: declared (ACQUIRE ended, no time-out)",
+                (st & ST_LOCK) and (train_reg >> 3) & 0xF == 0, f"STATUS 0x{st:04x} TRAIN 0x{train_reg:04x}")
+        b.check(f"LR2 lock at {target}: mean within one code", abs(wrap(mean - target)) <= 1, f"mean {mean}")
+        b.check(f"LR2 lock at {target}: peak-to-peak <= 2 codes", spread <= 2, f"{spread} codes")
+
+CASES = [
+    ("training from reset", lambda B: B.training_from_reset()),
+    ("mission", lambda B: B.mission()),
+    ("DR10 model training", lambda B: B.model_training()),
+    ("registers", lambda B: B.registers()),
+    ("wake 0 UI", lambda B: B.wake(WAKE_STEPS_UI[0])),
+    ("wake +0.25 UI", lambda B: B.wake(WAKE_STEPS_UI[1])),
+    ("wake -0.25 UI", lambda B: B.wake(WAKE_STEPS_UI[2])),
+    ("DR9 idle writes", lambda B: B.idle_writes()),
+    ("second training, lighter channel", lambda B: B.second_training_light()),
+    ("no signal", lambda B: B.no_signal()),
+    ("lock at PI 32", lambda B: B.lock_at(LOCK_TARGETS[1], from_fail=True)),
+    ("slicer beyond trim range", lambda B: B.cal_beyond_range()),
+    ("lock at PI 0", lambda B: B.lock_at(LOCK_TARGETS[0])),
+]
+
+
+@cocotb.test()
+async def logic_bench(dut):
+    book = Book()
+    bench = Bench(dut, book)
+    only = os.environ.get("LOGIC_CASES")
+    for name, run in CASES:
+        if only and name not in only.split(","):
+            continue
+        book.case = name
+        t0, w0 = time.process_time(), bench.loop.words
+        try:
+            await run(bench)
+        except Exception as exc:                     # a case that cannot run is a failed check
+            book.check("case ran to its end", False, f"{type(exc).__name__}: {exc}")
+            cocotb.log.error(traceback.format_exc())
+        book.info(f"{bench.loop.words - w0} words, cpu {time.process_time() - t0:.1f} s")
+        book.dump()
+    tr = getattr(bench, "trace", None)
+    if tr:
+        OUT.mkdir(parents=True, exist_ok=True)
+        np.savez(OUT / "training_trace.npz", **{k: np.asarray(v) for k, v in tr.items()},
+                 dlev_mv=np.array([bench.lane.thr_mv(c) for c in tr["dlev"]]),
+                 done_at=getattr(bench, "trace_done_at", len(tr["state"])), corner=bench.lane.corner)
+    book.dump()

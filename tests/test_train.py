@@ -1,0 +1,216 @@
+"""Training (model/train.py) on ModelLane.synthetic(): known answers and the review's cases (DR2, DR3, LR2,
+LR7, LR8, wake), and rtl/rx_train taking the same decisions on the same bits (tb/unit/replay.py)."""
+import copy
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.cdr import wrap  # noqa: E402
+from model.lane import UI_S, ModelLane  # noqa: E402
+from model.train import (ACQUIRE, AGC, CAL, MISSION, SCAN, Trainer, TrainParams, better,  # noqa: E402
+                         train, wake)
+
+
+def mm_lock_code(lane, ctle, vga, far_phase_ui=0.0, light=False):
+    """The PI codes (fractional) where h(-1) = h(1) on the main cursor, h(-1) - h(1) rising through 0 with
+    the code (the stable points: a late clock, h(-1) > h(1), moves the code down), no noise."""
+    t, p = lane.pulse(ctle, vga, light=light)
+    f = []
+    for k in range(64):
+        tau = lane.sampling_delay_s(k) - far_phase_ui * UI_S
+        v = np.interp(tau + np.arange(-2, 60) * UI_S, t, p, left=0.0, right=0.0)
+        i0 = int(np.argmax(v))
+        f.append(v[i0 - 1] - v[i0 + 1])
+    return [k + f[k] / (f[k] - f[(k + 1) % 64]) for k in range(64) if f[k] < 0 <= f[(k + 1) % 64]]
+
+
+@pytest.fixture(scope="module")
+def lane():
+    return ModelLane.synthetic()
+
+
+@pytest.fixture(scope="module")
+def trained(lane):
+    lane.configure(seed=1)
+    return train(lane)
+
+
+def test_training_from_reset(trained, lane):
+    r = trained
+    print(f"training from reset: done after {r.words} words, codes {r.codes}, dLev code {r.dlev_code} "
+          f"({lane.thr_mv(r.dlev_code):.0f} mV), PI mean {r.pi_mean}, PI peak-to-peak {r.pi_pp}")
+    assert r.status["done"] and not r.status["fail"] and not any(r.status["timeouts"])
+    assert r.words <= 40000                           # the logic bench's budget (about 5000 words a second)
+    assert 100 <= lane.thr_mv(r.dlev_code) <= 200      # DR2
+    assert r.dlev_code < 61                            # not railed
+    assert r.pi_pp <= 2                                # DR3, over the last 1000 words
+    states = r.trace["state"]
+    order = [s for i, s in enumerate(states) if i == 0 or s != states[i - 1]]
+    assert order[:3] == [CAL, ACQUIRE, AGC] and order[-1] == MISSION and SCAN in order
+
+
+def test_trims_cancel_the_offsets(trained, lane):
+    """The search ends with each slicer's threshold (its offset, the trim and, for the error slicers, the
+    threshold DAC at the 0 V code) within one trim step below 0 V, give or take the noise of 256 decisions."""
+    total = lane.offset_mv + np.array([0.0, 0.0, lane.thr_mv(32), lane.thr_mv(32)])
+    threshold = total + (np.array(trained.codes.trim) - 32) * lane.trim_step_mv
+    assert np.all(threshold < 0.5) and np.all(threshold > -lane.trim_step_mv - 0.5), threshold
+    assert not any(trained.status["cal_fail"])
+
+
+def test_lock_sits_on_the_mueller_muller_point(trained, lane):
+    locks = mm_lock_code(lane, trained.codes.ctle, trained.codes.vga)
+    assert min(abs(wrap(round(k) - trained.pi_mean)) for k in locks) <= 1
+
+
+@pytest.mark.parametrize("target", [0, 32])
+def test_lock_at_code_0_and_32(lane, target):
+    """LR2: the far end's phase placed so that the Mueller-Muller point of ACQUIRE's codes (CTLE 4, VGA 0)
+    lands on PI code 0 (or 32; half rate puts a point every 32 codes): ACQUIRE declares lock across the
+    wrap, its window's circular mean within one code of the point; the whole training then ends done with
+    its mean within one code of the point of the codes it picked (that point moves with the CTLE code) and a
+    peak-to-peak within 2 codes."""
+    k0 = min(mm_lock_code(lane, 4, 0), key=lambda k: abs(k - 16))
+    far = (target - k0) / 32.0                          # 32 codes a UI
+    lane.configure(seed=4, far_phase_ui=far)
+    tr = Trainer()
+    words = 0
+    while tr.state in (CAL, ACQUIRE):
+        bits_d, bits_e = lane.word(tr.codes())
+        d = int(np.dot(bits_d.astype(np.int64), 1 << np.arange(16)))
+        e = int(np.dot(bits_e.astype(np.int64), 1 << np.arange(16)))
+        tr.step(d, e)
+        words += 1
+        assert words < 10000
+    points = mm_lock_code(lane, 4, 0, far_phase_ui=far)
+    print(f"lock target {target}: far phase {far:.3f} UI, ACQUIRE's points {[round(k, 2) for k in points]}, "
+          f"locked after {words} words: window mean {tr.cdr.mean}, spread {tr.cdr.spread}")
+    assert tr.state == AGC and not tr.fail
+    assert min(abs(wrap(round(k) - tr.cdr.mean)) for k in points) <= 1
+    assert min(abs(wrap(round(k) - target)) % 32 for k in points) <= 1   # the case does sit at the wrap
+    lane.configure(seed=4, far_phase_ui=far)
+    r = train(lane)
+    locks = mm_lock_code(lane, r.codes.ctle, r.codes.vga, far_phase_ui=far)
+    print(f"  training: codes {r.codes.ctle}/{r.codes.vga}, points {[round(k, 2) for k in locks]}, "
+          f"PI mean {r.pi_mean}, peak-to-peak {r.pi_pp}, {r.words} words")
+    assert r.status["done"]
+    assert min(abs(wrap(round(k) - r.pi_mean)) for k in locks) <= 1
+    assert r.pi_pp <= 2
+
+
+def test_better_is_strict_and_cross_multiplied():
+    assert better(5, 15, 4, 15) and not better(4, 15, 5, 15)      # unequal, both orders
+    assert better(2, 5, 5, 15) and not better(5, 15, 2, 5)        # 0.4 against 0.333, both orders
+    assert not better(4, 12, 5, 15) and not better(5, 15, 4, 12)  # 1/3 = 1/3: a tie is no better
+    assert better(0, 15, 0, 0, best_ok=False)                     # the first valid pair
+
+
+def scan_end(ctle, edge_rel, lev_rel, best):
+    """One Trainer word at the end of CTLE code `ctle`'s scan (the last counted word, no data-1 bit below the
+    threshold), with the best pair so far `best` = (ctle, vga, edge_rel, lev_rel) or None; returns the best
+    CTLE code after it."""
+    tr = Trainer()
+    z = tr.p.thr_zero_code
+    tr.state, tr.sub, tr.wait, tr.ctle, tr.vga = SCAN, 3, 0, ctle, 3
+    tr.scan_thr = z + edge_rel
+    tr.cdr.dlev = (z + lev_rel) << 3
+    if best is not None:
+        tr.best_ok = True
+        tr.best_ctle, tr.best_vga, tr.best_edge, tr.best_lev = best
+    tr.step(0xFFFF, 0xFFFF)                             # every data-1 sample above the threshold: the edge
+    return tr.best_ctle, tr.state
+
+
+def test_scan_ties_go_to_the_lower_ctle_code():
+    """LR8: the scan's score 5/15 ties with a lower code's 4/12: the lower code stays; unequal scores in
+    both orders replace or keep as they should; after code 7 the best pair goes to MISSION."""
+    assert scan_end(5, 5, 15, (2, 3, 4, 12)) == (2, AGC)          # a tie: the lower code stays
+    assert scan_end(5, 5, 15, (2, 3, 4, 13)) == (5, AGC)          # 5/15 > 4/13: replaced
+    assert scan_end(5, 4, 13, (2, 3, 5, 15)) == (2, AGC)          # 4/13 < 5/15: kept
+    assert scan_end(7, 5, 15, (2, 3, 4, 12)) == (2, MISSION)
+    assert scan_end(0, 0, 15, None) == (0, AGC)                   # the first valid pair, even at score 0
+
+
+def test_no_signal_times_out_with_codes_kept(lane):
+    """LR7: nothing at the pads: ACQUIRE ends at its time-out, fail set, the codes kept."""
+    lane.configure(seed=2, signal=False)
+    r = train(lane)
+    assert r.status["fail"] and not r.status["done"]
+    assert r.status["timeouts"] == (False, True, False, False)
+    assert r.words == 242 + 8192                       # CAL's 242 words, then ACQUIRE's time-out
+    assert (r.codes.ctle, r.codes.vga) == (4, 0)
+    assert not r.codes.cal and 0 < min(r.codes.trim) and max(r.codes.trim) < 63
+
+
+def test_calibration_that_cannot_succeed(lane):
+    lane.configure(seed=3, slicer_offset_mv=(12.0, -7.0, 200.0, -15.0))
+    r = train(lane)
+    assert r.status["cal_fail"] == (False, False, True, False)
+    assert r.codes.trim[2] == 0 and 0 < r.codes.trim[0] < 63
+    assert not r.status["timeouts"][0]
+
+
+def test_lighter_channel_picks_a_lower_vga_code(trained, lane):
+    """DR2: less loss, so the AGC needs less gain."""
+    lane.configure(seed=1, light_channel=True)
+    r = train(lane)
+    print(f"light channel: codes {r.codes}, dLev {lane.thr_mv(r.dlev_code):.0f} mV; main: {trained.codes}")
+    assert r.status["done"] and r.codes.vga < trained.codes.vga
+    assert 100 <= lane.thr_mv(r.dlev_code) <= 200
+
+
+@pytest.fixture(scope="module")
+def trained_for_wake():
+    lane = ModelLane.synthetic()
+    lane.configure(seed=6)
+    return lane, train(lane)
+
+
+@pytest.mark.parametrize("step_ui", [0.0, 0.25, -0.25])
+def test_wake_without_retraining(trained_for_wake, step_ui):
+    """The specification's wake cases: idle after training, the far end's phase moved 0 and +-0.25 UI."""
+    lane, r = copy.deepcopy(trained_for_wake)
+    words, entered = wake(lane, r, step_ui)
+    print(f"wake {step_ui:+.2f} UI: {words} words to error-free, {entered} training states entered")
+    assert entered == 0 and words <= 256
+
+
+def test_wake_needs_a_done_training(lane):
+    lane.configure(seed=2, signal=False)
+    r = train(lane)
+    with pytest.raises(ValueError, match="done"):
+        wake(lane, r, 0.0)
+
+
+def test_trainer_outputs_name_every_port():
+    assert len(Trainer().outputs()) == len(Trainer.OUTPUT_NAMES)
+    assert TrainParams().mission_agc_timeout_words == 9 * 2048 + 16384
+
+
+def test_rtl_takes_the_model_decisions():
+    """rtl/rx_train, rx_cdr and rx_offset_cal replay the model's words with every output equal every word
+    (W_VGA 256 to keep it short; the bench's own default run uses 2048)."""
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus (iverilog, vvp) is missing"
+    res = subprocess.run([sys.executable, str(ROOT / "tb" / "unit" / "replay.py"), "--w-vga", "256"],
+                         capture_output=True, text=True, cwd=ROOT)
+    print(res.stdout, res.stderr)
+    assert res.returncode == 0
+    assert "mismatched_cases = 0" in res.stdout
+
+
+def test_rtl_search_with_one_decision_a_step():
+    """LR3: the slicer_offset row's search takes one decision a step; rx_offset_cal at CAL_DECISIONS = 1
+    replays the model's words with every output equal (the model's OffsetCal equals sar_trim_code:
+    tests/test_offset_cal.py)."""
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus (iverilog, vvp) is missing"
+    res = subprocess.run([sys.executable, str(ROOT / "tb" / "unit" / "replay.py"), "--w-vga", "256",
+                          "--cal-decisions", "1", "--case", "calfail"], capture_output=True, text=True, cwd=ROOT)
+    print(res.stdout, res.stderr)
+    assert res.returncode == 0 and "mismatched_cases = 0" in res.stdout

@@ -1,0 +1,296 @@
+# Training, CDR and offset calibration: the word-level contract
+
+This page fixes what `rtl/rx_train.sv`, `rtl/rx_cdr.sv` and `rtl/rx_offset_cal.sv` do, word by word, and
+their ports. `model/train.py`, `model/cdr.py` and `model/offset_cal.py` do the same, register by register,
+so the RTL and the model take the same decisions on the same bits (design review DR10). It follows the
+architecture, "Logic" and "Training, the logic bench and the lane's codes", and the review of the training
+plan (LR1 to LR8).
+
+## Conventions
+
+- One update a word: every register below moves at most once a rising edge of `clk125`, from the 16-bit
+  data word `d` and error word `e` that `rx_deser` presents in that cycle. Bit 0 is the earliest bit; even
+  bits come from the even slicers (`de`, `ee`, on `ck`), odd bits from the odd ones (`do`, `eo`, on `ckb`).
+- An error bit is 1 when the sample exceeds the error slicer's threshold (+dLev); it is used only where its
+  data bit is 1.
+- Registers change on the rising edge of `clk_i` or the falling edge of `rst_ni` (asynchronous reset, active
+  low). Every code leaves a flop, except the two threshold outputs, which are a multiplexer of flops (below).
+- A word counts towards a time-out, a settle, a window or a step only while `freeze_i` is low.
+- The PI code is a phase modulo 64 (LR2):
+  - wrapped difference `wrap(a - b)` = `((a - b + 32) mod 64) - 32`, in -32..31;
+  - wrapped spread of a set = max - min of the wrapped differences from its first code;
+  - circular mean = (first code + round(mean wrapped difference from the first code)) mod 64, with
+    round(s / 256) = floor((s + 128) / 256), an arithmetic shift right by 8 of s + 128 in the RTL.
+    Over the codes 63, 0, 1 (as one window) the mean is 0.
+- A higher PI code delays the slicer clock (PI phase: the specification's definitions), so it samples later.
+- The threshold DAC's 0 V code is `THR_ZERO_CODE` (32: the DAC's transfer is vdd (2 code - 63) / 384, so
+  code 32 lies half a step, about +5 mV at tt, above 0 V; thr_dac header). The 150 mV code is
+  `DLEV_TARGET_CODE` (47: about 156 / 137 / 160 mV at tt / slow / fast from the spans 318 / 277 / 326 mV of
+  bench thr). Both are parameters of `rx_train`.
+
+## States of rx_train
+
+| State | `state_o` | What it does | Time-out (localparam, words) | Status |
+|---|---|---|---|---|
+| CAL | 1 | `cal_o` high; both thresholds at `THR_ZERO_CODE`; `rx_offset_cal` searches the four trims at once | `CAL_TIMEOUT_WORDS` = 1024 (the search takes 6 x (8 + 32) = 240) | `timeout_o[0]`, `cal_fail_o[3:0]` |
+| ACQUIRE | 2 | CTLE 4, VGA 0, dLev loaded with `DLEV_TARGET_CODE`; CDR and dLev loops on; ends at the first locked window whose dLev code is at least `DLEV_MIN_CODE` = THR_ZERO_CODE + 4 (about 40 mV: noise alone also "locks", LR7) | `ACQ_TIMEOUT_WORDS` = 8192 | `timeout_o[1]` |
+| AGC | 3 | for CTLE code c = 0..7 in turn: the VGA stepped towards dLev = `DLEV_TARGET_CODE` | `SCAN_TIMEOUT_WORDS` = 200000, AGC and SCAN together | `timeout_o[2]` |
+| SCAN | 4 | CDR and dLev frozen; the error threshold swept down from dLev to the eye's inner edge; the pair scored | (with AGC) | `timeout_o[2]` |
+| MISSION | 5 | best pair applied, `W_VGA` words, AGC once more, then `done_o`; CDR and dLev keep running | `MISSION_AGC_TIMEOUT_WORDS` = 9 W_VGA + 16384 for the final AGC (34816 at W_VGA = 2048); none once done | `timeout_o[3]`, `done_o` |
+| FAIL | 6 | a time-out or no valid pair: every loop stopped, every code kept | - | `fail_o`, `nopair_o` |
+
+Reset enters CAL: a training starts by itself from reset. `train_i` (one word high) starts a new training at
+CAL from MISSION or FAIL (ignored while a training runs); it clears `done_o`, `fail_o`, `timeout_o`,
+`nopair_o` and `cal_fail_o`. `busy_o` is high in CAL, ACQUIRE, AGC, SCAN and in MISSION until `done_o`.
+
+Idle (the architecture, "Logic"): `freeze_i` high holds every register of the three modules (codes, loops,
+counters, time-outs, state); `rx_logic` drops `ck_run` after it. When `freeze_i` falls the logic goes on from
+the held state, with no training state entered. The phase detector's first word after a freeze uses no bit
+from before it (the two terms that reach into the previous word are left out).
+
+### CAL
+
+`rx_offset_cal` (and `model/offset_cal.py`) runs the successive approximation of `sar_trim_code` on the four
+slicers at once, on the slicers' own bits (de: even `d` bits, do: odd `d` bits, ee: even `e` bits, eo: odd `e`
+bits):
+
+```
+trim = 0 for each slicer
+for b = 5 .. 0:
+    trim |= 1 << b                      (the first trial is 32, offset-binary zero)
+    wait SETTLE_WORDS = 8 words          (the lane's latency; no count)
+    ones = the slicer's 1 decisions among the next CAL_DECISIONS (256; 8 a word, so 32 words)
+    if not 2 ones > CAL_DECISIONS: trim &= ~(1 << b)
+cal_fail[s] = trim[s] is 0 or 63        (the code is kept)
+```
+
+With fewer than 8 decisions (`CAL_DECISIONS` < 8, the slicer_offset row's one decision a step) the first
+`CAL_DECISIONS` of the slicer's bits in one word count. While `cal_o` is high both threshold outputs carry
+`THR_ZERO_CODE`; afterwards they carry dLev again (the dLev register is not touched by CAL). A `cal_fail`
+bit does not end the training: the other slicers are trimmed and training goes on to ACQUIRE; CAL fails only
+by its time-out.
+
+### The CDR (rx_cdr)
+
+Phase detector, sign-sign Mueller-Muller on data-1 bits, over 16 bit pairs a word. The 16 centre bits are
+the previous word's bit 15 and this word's bits 0..14, so each has its neighbours:
+
+```
+for each centre k with d[k] = 1:   term = (e[k] ? +1 : -1) x (d[k+1] - d[k-1])        in {-1, 0, +1}
+vote = sum of the 16 terms (-16..16);  s = sign(vote)
+```
+
+`vote` estimates h(-1) - h(1): positive when the clock samples late. The loop moves the phase against it,
+u = -s. Phase accumulator `phase` with 9 fractional bits below the 6-bit code (15 bits, wrapping modulo 64
+codes), integral register `freq` in the same units:
+
+```
+phase <- phase + KP u + freq            KP = 64 LSB = 1/8 code a word
+freq  <- clamp(freq + KI u, -FREQ_MAX, FREQ_MAX)     KI = 1 LSB = KP / 64, FREQ_MAX = 64 LSB = KP
+pi code = phase[14:9]                   (the integer part, a step of at most 1/4 code a word: one code at most)
+```
+
+Both only while the phase loop is enabled; otherwise they hold. A loaded PI code (register write) is ramped:
+each word the integer part moves one code towards the target along the shorter way (a wrapped difference of
+-32 goes down), the fraction kept and `freq` cleared, the loop paused until the code arrives.
+
+dLev loop, sign-sign LMS on this word's data-1 bits: `up` = count of d[k] & e[k], `dn` = count of
+d[k] & !e[k] over k = 0..15; `dlev` (6 integer bits, 3 fractional) moves by sign(up - dn) x 1/8 code a word,
+held within 0 .. 63 7/8; the dLev code is its integer part and drives both error slicers' thresholds.
+
+Lock windows: 256 counted words each, restarted by the trainer at every code change. Each word samples the
+PI code and the dLev code before their update. At the window's last word:
+`lock = (wrapped spread of the PI code <= 4) and (max - min of the dLev code <= 2)`; the window's circular
+mean of the PI code is kept as `pi_mean_o`, its spread as `pi_spread_o`, the dLev code's mean
+(floor((sum + 128) / 256)) as `dlev_mean_o`, and `win_done` is high for the next word. A window is counted
+whether the loops run or not.
+
+### AGC (one CTLE code c at a time, then once more in MISSION)
+
+```
+on entry to code c: ctle = c (vga kept), dir = none; wait SETTLE_WORDS = 8, restart the window, tries = 0
+on each window end:
+    not locked:  tries += 1; at SETTLE_MAX_WINDOWS = 8 the pair is invalid (in MISSION: keep waiting)
+    locked:      if dlev < DLEV_TARGET_CODE - 1 and vga < 7 and dir != down: vga += 1, dir = up,
+                     wait W_VGA words, restart the window
+                 elif dlev > DLEV_TARGET_CODE + 1 and vga > 0 and dir != up: vga -= 1, dir = down,
+                     wait W_VGA words, restart the window
+                 else the AGC ends at (c, vga):
+                     dlev >= 61 (within 2 codes of the DAC's top) or dlev <= THR_ZERO_CODE: invalid
+                     otherwise SCAN
+an invalid pair: the next CTLE code (AGC), or MISSION after code 7
+```
+
+So the AGC stops inside the dead band of +-1 code around the target (the dLev loop dithers by a code), at the
+first code past it in the direction it started, or at the end of the VGA range. `W_VGA` (parameter, 2048
+until the vga bench's settling figure is given) is the wait after each VGA step: the vga bench's measured
+settling of the output offset at slow. The CDR and dLev loops run during the wait. A CTLE code change waits
+SETTLE_WORDS and the settle window only (the architecture asks W_VGA after VGA steps).
+
+### SCAN (the CTLE code's score)
+
+```
+CDR and dLev frozen, both set from the locked window that ended the AGC: the PI code ramped to the window's
+circular mean (at most 2 codes away), dLev loaded with the window's mean dLev code (rounded); t = that dLev;
+wait SCAN_ENTRY_WORDS = 16 (the ramp and the lane's latency)
+repeat: thresholds = t; count, over SCAN_WORDS = 32 words, data-1 bits with e = 0
+        count = 0          -> edge = t, stop
+        t = THR_ZERO_CODE  -> edge = t, stop (eye closed)
+        else t -= 1, wait SETTLE_WORDS = 8
+score = (edge - THR_ZERO_CODE) / (dlev - THR_ZERO_CODE)
+better = (edge - Z) x (best_dlev - Z) > (best_edge - Z) x (dlev - Z)     (cross-multiplied integers)
+```
+
+The first valid pair becomes the best; a later one replaces it only when strictly better, so with codes
+scanned upwards ties go to the lower CTLE code (LR8). Scanning from the window's means rather than from the
+codes of the moment takes the loops' dither (a code of PI, a code of dLev) out of the score. On the synthetic
+lane the scores of CTLE 2 to 5 lie within about one threshold code of each other, so noise still decides
+among them: twelve runs (seeds 1 to 12, far-end phases 0 to 1.85 UI) picked CTLE 3 or 4 eleven times and
+CTLE 5 once; from the codes of the moment, two of eight runs picked CTLE 5 (scratch sweeps of
+model/train.py, W_VGA 2048). A margin of one threshold code before a higher code wins, or a count of up to
+2 or 8 samples below the edge, spread the choice wider (2 to 6) and were not taken.
+
+After the score the thresholds return to dLev, the loops run again and the next CTLE code starts (AGC); after
+code 7, MISSION. No valid pair: FAIL with `nopair_o`.
+
+### MISSION
+
+Apply the best pair (CTLE, VGA), wait `W_VGA` words, restart the window, AGC once more (as above, from dir =
+none; a window that does not lock is waited out up to the time-out), then `done_o` is set and the state stays
+MISSION with the CDR and dLev loops running (`cdr_en_i`, `dlev_en_i` can stop them). Register writes are
+accepted here (after `done_o`) and in FAIL.
+
+### Words a training takes
+
+CAL 240, ACQUIRE about 256 to 768 (the first locked window), per CTLE code one or two windows plus
+(W_VGA + 256) for each VGA step and 40 words a scanned threshold code, and MISSION W_VGA + the final AGC.
+On `ModelLane.synthetic()` (W_VGA 2048) the model's training reached `done` in 19072 to 21953 words over the
+twelve runs above; tests/test_train.py prints its own run's figure and holds it to 40000 words. Each VGA step
+and the wait in MISSION take W_VGA words (the VGA code changed five or six times in these runs), so a longer
+W_VGA lengthens a training by about six times the difference.
+
+## Implementation notes
+
+- Each module keeps its registers in one packed struct (`cdr_q`/`cdr_d`, `cal_q`/`cal_d`, `tr_q`/`tr_d`), read
+  in its `always_comb` through a whole copy (`*_c`). A clock edge is then one change for the logic, which
+  keeps Icarus near 5000 words a second for rx_train alone (tb/unit/replay.py, the `train` case: 13425 words
+  in 2.6 s including the bench's file reads). Icarus 13 prints "sorry: constant selects in always_* processes"
+  notes for these copies: they say the block is sensitive to the whole vector, which is what it needs.
+- tb/unit/replay.py replays the words of the model's closed-loop runs (synthetic lane) into rx_train and
+  compares every output port every word with model/train.py: cases `train` (training, mission, an idle with
+  a refused write, host writes with the loops held, a second training), `nosignal` and `calfail`. Run with
+  `--w-vga` and `--cal-decisions` to try other parameters; tests/test_train.py runs it at W_VGA 256 and at
+  one decision a step.
+
+## Register writes (through rx_train)
+
+`wr_i` high for one word with `wr_sel_i` and `wr_data_i`: accepted only when no training runs (MISSION after
+`done_o`, or FAIL) and `freeze_i` is low; otherwise refused whole, with `wr_refused_o` high for one word.
+
+| `wr_sel_i` | Code | Effect |
+|---|---|---|
+| 0 | CTLE (`wr_data_i[2:0]`) | set at once |
+| 1 | VGA (`wr_data_i[2:0]`) | set at once |
+| 2 | PI | ramped a code a word (rx_cdr) |
+| 3 | dLev (both thresholds) | set at once, fraction cleared |
+| 4..7 | trim de, do, ee, eo | set at once |
+
+## Ports
+
+All three run on `clk125` (`clk_i`), one update a word, asynchronous active-low reset `rst_ni`. `rx_train`
+instantiates `rx_cdr` and `rx_offset_cal`; `rx_logic` instantiates `rx_train` alone and wires it as below.
+
+### rx_train (top of the three)
+
+Parameters: `W_VGA` = 2048 (words after a VGA step), `CAL_DECISIONS` = 256, `THR_ZERO_CODE` = 32,
+`DLEV_TARGET_CODE` = 47.
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| clk_i | in | 1 | clk125 |
+| rst_ni | in | 1 | asynchronous reset, active low; a training starts when it rises |
+| freeze_i | in | 1 | idle: hold everything (a word is not counted) |
+| d_i | in | 16 | data word from rx_deser, bit 0 earliest, even bits from the even slicer |
+| e_i | in | 16 | error word from rx_deser, same order |
+| train_i | in | 1 | start a training (CAL) from MISSION or FAIL |
+| cdr_en_i | in | 1 | phase loop enable in MISSION (register control; 1 = run) |
+| dlev_en_i | in | 1 | dLev loop enable in MISSION (1 = run) |
+| wr_i | in | 1 | code write strobe (one word) |
+| wr_sel_i | in | 3 | which code (table above) |
+| wr_data_i | in | 6 | the code |
+| ctle_o | out | 3 | CTLE code (0 least peaking) |
+| vga_o | out | 3 | VGA code (0 least gain) |
+| pi_o | out | 6 | PI phase code k, binary (for the registers) |
+| pi_gray_o | out | 6 | Gray code of k, k xor (k >> 1), straight from flops: to the pi |
+| thr_e_o | out | 6 | even error slicer's threshold code: THR_ZERO_CODE while cal_o, the scan's t in SCAN, else dLev |
+| thr_o_o | out | 6 | odd error slicer's threshold code (the same) |
+| trim_de_o, trim_do_o, trim_ee_o, trim_eo_o | out | 6 each | slicer trims, offset-binary (32 = none) |
+| cal_o | out | 1 | slicer inputs shorted (CAL) |
+| dlev_o | out | 6 | dLev code (the loop's integer part) |
+| state_o | out | 3 | 1 CAL, 2 ACQUIRE, 3 AGC, 4 SCAN, 5 MISSION, 6 FAIL |
+| busy_o | out | 1 | a training runs (until done_o or fail_o) |
+| done_o | out | 1 | training ended in MISSION |
+| fail_o | out | 1 | training ended in FAIL (codes kept) |
+| timeout_o | out | 4 | time-out of [0] CAL, [1] ACQUIRE, [2] AGC and SCAN, [3] MISSION's final AGC |
+| nopair_o | out | 1 | no CTLE code gave a valid pair |
+| cal_fail_o | out | 4 | [0] de, [1] do, [2] ee, [3] eo trim ended at code 0 or 63 |
+| lock_o | out | 1 | the last complete window met the lock rule |
+| pi_mean_o | out | 6 | circular mean of the PI code over the last complete window |
+| pi_spread_o | out | 6 | wrapped spread of the PI code over the last complete window |
+| wr_refused_o | out | 1 | a write was refused (one word) |
+
+### rx_cdr
+
+Parameters: `DLEV_RESET_CODE` = 32.
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| clk_i, rst_ni | in | 1 | clk125, reset |
+| freeze_i | in | 1 | hold everything; the next word's phase detector uses no earlier bit |
+| d_i, e_i | in | 16 | this word |
+| pd_en_i | in | 1 | phase loop runs this word |
+| dlev_en_i | in | 1 | dLev loop runs this word |
+| win_restart_i | in | 1 | this word is not counted; the next counted word is a window's first |
+| pi_load_i | in | 1 | ramp the PI code to pi_load_code_i |
+| pi_load_code_i | in | 6 | target |
+| dlev_load_i | in | 1 | set the dLev code (fraction 0) |
+| dlev_load_code_i | in | 6 | the code |
+| pi_o | out | 6 | PI code, binary |
+| pi_gray_o | out | 6 | its Gray code, from a flop |
+| dlev_o | out | 6 | dLev code |
+| ramp_busy_o | out | 1 | a PI ramp runs |
+| win_done_o | out | 1 | a window ended at the last word (one word) |
+| lock_o | out | 1 | lock rule met by the last complete window |
+| pi_mean_o | out | 6 | that window's circular mean |
+| pi_spread_o | out | 6 | that window's wrapped spread |
+| dlev_spread_o | out | 6 | that window's dLev max - min |
+| dlev_mean_o | out | 6 | that window's dLev mean, rounded |
+
+### rx_offset_cal
+
+Parameters: `N_DECISIONS` = 256 (decisions a step), `SETTLE_WORDS` = 8.
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| clk_i, rst_ni | in | 1 | clk125, reset |
+| freeze_i | in | 1 | hold everything |
+| start_i | in | 1 | start the search (ignored while busy) |
+| d_i, e_i | in | 16 | this word |
+| wr_i | in | 1 | write a trim (ignored while busy) |
+| wr_sel_i | in | 2 | 0 de, 1 do, 2 ee, 3 eo |
+| wr_code_i | in | 6 | the trim |
+| cal_o | out | 1 | the search runs (drives the slicers' cal) |
+| done_o | out | 1 | the last search ended (cleared by start_i) |
+| trim_de_o, trim_do_o, trim_ee_o, trim_eo_o | out | 6 each | trims, offset-binary; the trial code during a step |
+| cal_fail_o | out | 4 | [0] de .. [3] eo ended at 0 or 63 |
+
+## The model's side
+
+`model/train.py` holds the same registers as these three modules and steps them once a `ModelLane.word()`:
+the codes handed to `word()` are the registers' outputs before the word, as the RTL drives them during the
+cycle. `train(lane)` runs from reset to `done` (or `fail`), then (when done) `mission_words` = 1024 words
+more, and returns the codes, the status bits, the trace, the PI code's circular mean over the last 256 words
+(`pi_mean`, the code handed to the lane) and its wrapped spread over the last 1000 (`pi_pp`, DR3); `wake(lane, result, step_ui)` holds the state
+for `idle_words` (no words: the clocks stop), moves the far end's phase, and runs `check_words` words with
+the PRBS7 checker restarted at wake (its first 7 bits predict nothing), returning the words from wake to the
+last errored word and the count of training states entered.
