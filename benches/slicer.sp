@@ -1,22 +1,36 @@
 slicer: input-referred threshold at trim 32, 0, 63 (binary search), resolve time for 5 mV, supply current at 1 GHz
 * One slicer, thp = thn = input CM (the replica trip point below). Each threshold is a binary search (11 steps over +-200 mV, 0.2 mV) on a
-* DC input, two clock cycles a step, the decision read 450 ps after the second rising edge. The resolve time alternates +-5 mV about the
-* trim-32 threshold, so q toggles every cycle, and is the worse of q rising and q falling.
+* DC input, two clock cycles a step, the decision read at the end of the second cycle (0.37 ns after ck rises at the slicer, tt).
+* The resolve time alternates +-5 mV about the trim-32 threshold, so q toggles every cycle, and is the worse of q rising and q
+* falling, from ck at vdd/2 on the slicer's pin. idd_ua is the slicer's own supply (the clock driver has its own).
+* Run by benches/slicer.py, which includes the corner's header and cells under the title line.
+* Sources as in the lane: the inputs through 200 ohm (about 1/gm of the VGA's 6-unit output inverter, 5.3 mS), the clock
+* through a copy of clkbuf's pre-driver and driver loaded as the lane's ck net (2 demuxes, clkdiv, a second slicer, wire).
 .param vcm = 0.85
-* input CM: a shorted copy of the VGA's input inverter (Wp = 2 Wn, L 0.15), as rx_bias makes vtrip; the
-* inputs are set to its voltage after the first operating point
-XRn vrep vrep 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XRp vrep vrep vddr vddr sky130_fd_pr__pfet_01v8 w=2 l=0.15
+* input CM: a shorted copy of the VGA's unit inverter (nfet w 2, pfet w 4, L 0.15), as rx_bias makes vtrip (Block
+* interfaces, "Bias"); the inputs are set to its voltage after the first operating point
+XRn vrep vrep 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRp vrep vrep vddr vddr sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vddr vddr 0 {vdd}
 Vdd vdd 0 {vdd}
+Vddc vddc 0 {vdd}
 Vss vss 0 0
-* 1 GHz CMOS clock, 20 ps edges, rising at 0.5 ns + k ns
-Vck ck 0 PULSE(0 {vdd} 0.5n 20p 20p 480p 1n)
+* 1 GHz clock, 20 ps edges at the driver chain's input; ck rises about 50 ps later at 0.5 ns + k ns
+Vck ckin 0 PULSE(0 {vdd} 0.5n 20p 20p 480p 1n)
+* clkbuf's ck pre-driver (P 3.4 / N 1.25) and driver (P 11 / N 3.7) on their own supply (not in idd_ua)
+XPd ckd ckin vddc vddc sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XNd ckd ckin 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XPc ck ckd vddc vddc sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XNc ck ckd 0 0 sky130_fd_pr__nfet_01v8 w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98
+* the rest of ck's load: 50 fF wire, the other slicer, 2 demuxes and clkdiv (clkbuf's header: 105 fF in all)
+Cck ck 0 82f
 * input = DC (searched) + an alternating step used only by the resolve run (zero amplitude in the search)
-Vip inp ap {vcm}
-Vin inn an {vcm}
+Vip ip ap {vcm}
+Vin in an {vcm}
 Vap ap 0 PULSE(0 0 1n 20p 20p 980p 2n)
 Van an 0 PULSE(0 0 1n 20p 20p 980p 2n)
+Rsp ip inp 200
+Rsn in inn 200
 Vthp thp 0 {vcm}
 Vthn thn 0 {vcm}
 Vcal cal 0 0
@@ -146,7 +160,6 @@ meas tran tck2 when v(ck)=$&vh rise=5 > /dev/null
 meas tran tq2 when v(q)=$&vh fall=1 td=4.4n > /dev/null
 meas tran iavg avg i(vdd) from=1.5n to=5.5n > /dev/null
 if ok = 1
-  let off_raw = abs(thr[0])*1e3
   let lsb = (thr[2] - thr[1])/63*1e3
   let r_lo = abs(thr[1] - thr[0])
   let r_hi = abs(thr[2] - thr[0])
@@ -167,7 +180,6 @@ if ok = 1
   echo "thr_code32_mv = $&th32"
   echo "thr_code0_mv = $&th0"
   echo "thr_code63_mv = $&th63"
-  echo "offset_raw_mv = $&off_raw"
   echo "trim_lsb_mv = $&lsb"
   echo "trim_range_mv = $&rng"
   echo "resolve_ps = $&tres"

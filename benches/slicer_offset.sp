@@ -1,0 +1,67 @@
+slicer offset: a data slicer and an error slicer under one mismatch sample, one decision a transient
+* Circuit only: benches/slicer.py includes the corner's header and cells above it, runs ngspice on it in pipe
+* mode and steps the trim searches and threshold searches through `alter` and `tran` in that one process.
+* Each transient starts from the operating point at the sources' values: ck rises once (at the slicers about 0.23 ns, tt) and
+* the decision is read as q - qb at 1 ns, q held by the output latch after ck falls.
+* Sources as in the lane: the inputs through 200 ohm (about 1/gm of the VGA's 6-unit output inverter, 5.3 mS),
+* the clock through a copy of clkbuf's pre-driver and driver loaded as the lane's ck net.
+.param vcm = 0.85
+* input CM and the data slicers' threshold: a shorted copy of the VGA's unit inverter (nfet w 2, pfet w 4,
+* L 0.15), as rx_bias makes vtrip (Block interfaces, "Bias"); the inputs are set to its voltage after an op
+XRn vrep vrep 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRp vrep vrep vddr vddr sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vddr vddr 0 {vdd}
+Vdd vdd 0 {vdd}
+Vddc vddc 0 {vdd}
+Vss vss 0 0
+* one rising clock edge a transient
+Vck ckin 0 PULSE(0 {vdd} 0.1n 20p 20p 480p 1n)
+* clkbuf's ck pre-driver (P 3.4 / N 1.25) and driver (P 11 / N 3.7)
+XPd ckd ckin vddc vddc sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XNd ckd ckin 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XPc ck ckd vddc vddc sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XNc ck ckd 0 0 sky130_fd_pr__nfet_01v8 w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98
+* the rest of ck's load besides these two slicers: 50 fF wire, 2 demuxes and clkdiv
+Cck ck 0 55f
+* cal: both slicers at once, as rx_offset_cal searches the four
+Vcal cal 0 0
+
+* ---- data slicer: thp = thn = vtrip
+Vipd ipd 0 {vcm}
+Vind ind 0 {vcm}
+Rspd ipd inpd 200
+Rsnd ind innd 200
+Vthd thd 0 {vcm}
+Vd5 d5 0 {vdd}
+Vd4 d4 0 0
+Vd3 d3 0 0
+Vd2 d2 0 0
+Vd1 d1 0 0
+Vd0 d0 0 0
+XSd inpd innd thd thd ck qd qbd cal d5 d4 d3 d2 d1 d0 vdd vss slicer
+Cqd qd 0 5f
+Cqbd qbd 0 5f
+
+* ---- error slicer: threshold from a thr_dac at code 31, the DAC's code nearest 0 V at tt, where rx_offset_cal holds
+* it during cal (bench thr, tt: codes 63 and 0 at +410.9 and -409.7 mV, so code 31 near -5.9 mV, code 32 near +7.1 mV)
+Vipe ipe 0 {vcm}
+Vine ine 0 {vcm}
+Rspe ipe inpe 200
+Rsne ine inne 200
+Vr5 r5 0 0
+Vr4 r4 0 {vdd}
+Vr3 r3 0 {vdd}
+Vr2 r2 0 {vdd}
+Vr1 r1 0 {vdd}
+Vr0 r0 0 {vdd}
+XDe r5 r4 r3 r2 r1 r0 thpe thne vdd vss thr_dac
+Ve5 e5 0 {vdd}
+Ve4 e4 0 0
+Ve3 e3 0 0
+Ve2 e2 0 0
+Ve1 e1 0 0
+Ve0 e0 0 0
+XSe inpe inne thpe thne ck qe qbe cal e5 e4 e3 e2 e1 e0 vdd vss slicer
+Cqe qe 0 5f
+Cqbe qbe 0 5f
+.end
