@@ -1,21 +1,44 @@
-vga: pair gain by code, stage bandwidth, DCOC corner, output offset with the loop settled and held open, CM, compression
-* Inputs driven at vtrip from a shorted replica of the VGA's input-inverter unit (kit devices, the finger
-* rx_bias must copy), buffered by an ideal source. Load: 4 slicer inputs, 15 fF a side each.
+vga: pair gain by code, stage bandwidth, DCOC corner, output offset settled and open, CM, compression, offset settling after a code step
+* Inputs: an ideal differential source about vtrip (a shorted replica of the VGA's input-inverter unit, the
+* finger rx_bias must copy) behind the CTLE's output impedance: 288 ohm a side (res_high_po w 2.85 l 1.32, the
+* CTLE load's poly, so it follows the resistor corner: the CTLE measured 288 / 331 / 240 ohm a side at
+* tt / slow / fast, scratch run of the frontend setup) and 58 fF a side (the CTLE's own output capacitance).
+* Gains are the block's, from its input pins; stage 1's bandwidth is taken from the source, so it holds the
+* source pole. Load: 4 slicer inputs, 15 fF a side each.
 * The loop is held open by tying the integrator outputs xvga.qp/xvga.qn through 1 ohm to a source (Rqp/Rqn
 * altered from 1e15 to 1 ohm): at vtrip for offset_open_mv (no correction), at the settled values for the
 * compression sweep (offset kept nulled, the loop cannot follow a DC sweep).
+* Code step settling: each code bit is a(t) + (b - a) x step(t); the transient starts from the settled
+* operating point at code a and steps to code b at 1 us. vga_step_settle_words is the largest, over the
+* single-code steps 0-1-2-3-4-5-4-3-2-1-0 (the codes the AGC visits), of the 8 ns words from the step until
+* the differential output offset stays within 2.38 mV (a quarter of the threshold DAC's 9.52 mV step,
+* 600 mV / 63) of its value 200 us after the step. The offset steps only through mismatch: nominal runs
+* print 0; the sampled runs give the figure.
 Vdd vdd 0 {vdd}
 * the block has its own supply source, so idd_ma is the block's current alone
 Vddv vddv 0 {vdd}
-XNr vtr vtr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XPr vtr vtr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XNr vtr vtr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPr vtr vtr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Evt vcm 0 vtr 0 1
-* differential drive about vtrip: inn mirrors inp; dc 0 = inputs shorted at vtrip
-Vip inp vcm dc 0 ac 0.5
-Ein inn vcm inp vcm -1
-Vc2 vga2 0 0
-Vc1 vga1 0 0
-Vc0 vga0 0 0
+* differential drive about vtrip: srcn mirrors srcp; dc 0 = inputs at vtrip
+Vip srcp vcm dc 0 ac 0.5
+Ein srcn vcm srcp vcm -1
+* the CTLE's output impedance
+XRsp srcp inp 0 sky130_fd_pr__res_high_po w=2.85 l=1.32
+XRsn srcn inn 0 sky130_fd_pr__res_high_po w=2.85 l=1.32
+Cctp inp 0 58f
+Cctn inn 0 58f
+* code bits: a + (b - a) x step; a alone in op, ac and dc
+Va2 a2 0 0
+Va1 a1 0 0
+Va0 a0 0 0
+Vb2 b2 0 0
+Vb1 b1 0 0
+Vb0 b0 0 0
+Vstp stp 0 pwl(0 0 1u 0 1.0011u 1)
+Bc2 vga2 0 v = v(a2) + (v(b2)-v(a2))*v(stp)
+Bc1 vga1 0 v = v(a1) + (v(b1)-v(a1))*v(stp)
+Bc0 vga0 0 v = v(a0) + (v(b0)-v(a0))*v(stp)
 Xvga inp inn outp outn vga2 vga1 vga0 vddv 0 vga
 Cslp outp 0 60f
 Csln outn 0 60f
@@ -43,6 +66,13 @@ let qps = 0
 let qns = 0
 let opos = 0
 let ncmp = 0
+let tol = 2.38
+let wmax = 0
+let w = 0
+let ca = 0
+let cb = 0
+let ua = 0
+let ub = 0
 op
 let const.vd = v(vdd)
 let const.vt = v(vcm)
@@ -57,9 +87,9 @@ while code < 8
   let u2 = b2*vd
   let u1 = b1*vd
   let u0 = b0*vd
-  alter vc2 dc = u2
-  alter vc1 dc = u1
-  alter vc0 dc = u0
+  alter va2 dc = u2
+  alter va1 dc = u1
+  alter va0 dc = u0
 * loop closed: offset, then the transfer
   alter rqp = 1e15
   alter rqn = 1e15
@@ -70,23 +100,27 @@ while code < 8
   let const.qns = v(xvga.qn)
   ac dec 20 100 3e10
   let gd = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+  let gs = db((v(outp)-v(outn))/(v(srcp)-v(srcn)))
   let g1 = db((v(xvga.o1p)-v(xvga.o1n))/(v(inp)-v(inn)))
+  let g1s = db((v(xvga.o1p)-v(xvga.o1n))/(v(srcp)-v(srcn)))
   let g2 = db((v(outp)-v(outn))/(v(xvga.o1p)-v(xvga.o1n)))
   meas ac g0 find gd at=1e8 > /dev/null
+  meas ac gs0 find gs at=1e8 > /dev/null
   meas ac g10 find g1 at=1e8 > /dev/null
+  meas ac g1s0 find g1s at=1e8 > /dev/null
   meas ac g20 find g2 at=1e8 > /dev/null
   meas ac g1g find gd at=1e9 > /dev/null
   let tg = g0-3
-  let t1 = g10-3
+  let t1 = g1s0-3
   let t2 = g20-3
   meas ac fc when gd=tg rise=1 > /dev/null
-  meas ac bw1 when g1=t1 fall=1 from=1e8 > /dev/null
+  meas ac bw1 when g1s=t1 fall=1 from=1e8 > /dev/null
   meas ac bw2 when g2=t2 fall=1 from=1e8 > /dev/null
   let droop = g0 - g1g
   let bw1g = bw1/1e9
   let bw2g = bw2/1e9
   let fck = fc/1e3
-  echo "code $&code: gain $&g0 dB (stages $&g10, $&g20), bw $&bw1g, $&bw2g GHz, droop at 1 GHz $&droop dB, corner $&fck kHz, offset $&oc mV"
+  echo "code $&code: gain $&g0 dB (stages $&g10, $&g20; from the source $&gs0), bw $&bw1g (from the source), $&bw2g GHz, droop at 1 GHz $&droop dB, corner $&fck kHz, offset $&oc mV"
   if g0 > gmax
     let const.gmax = g0
   end
@@ -119,17 +153,17 @@ while code < 8
   if (code = 0) | (code = 7)
     alter vqp dc = qps
     alter vqn dc = qns
-    dc vip 0.005 0.35 0.005
+    dc vip 0.005 1.0 0.005
     let od = v(outp)-v(outn)
-    let vind = 2*(v(inp)-v(vcm))
+    let vind = v(inp)-v(inn)
     let a0 = (od[1]-od[0])/(vind[1]-vind[0])
     let cr = (od-osg)/(a0*vind)
     if cr[length(cr)-1] < 0.891
       meas dc op1 find od when cr=0.891 fall=1 > /dev/null
       let const.opos = op1
-      dc vip -0.005 -0.35 -0.005
+      dc vip -0.005 -1.0 -0.005
       let od = v(outp)-v(outn)
-      let vind = 2*(v(inp)-v(vcm))
+      let vind = v(inp)-v(inn)
       let a0 = (od[1]-od[0])/(vind[1]-vind[0])
       let cr = (od-osg)/(a0*vind)
       if cr[length(cr)-1] < 0.891
@@ -149,6 +183,52 @@ while code < 8
   end
   let const.code = code + 1
 end
+* ---- offset settling after single-code steps, loop closed; a tighter reltol resolves the
+*      differential offset well below the tolerance (the default 1e-3 of 0.85 V moved it by 0.1 mV)
+alter rqp = 1e15
+alter rqn = 1e15
+option reltol=1e-5
+foreach cbs 1 2 3 4 5 4 3 2 1 0
+  let const.cb = $cbs
+  let const.ua = floor(ca/4)*vd
+  alter va2 dc = ua
+  let const.ua = (floor(ca/2)-2*floor(ca/4))*vd
+  alter va1 dc = ua
+  let const.ua = (ca-2*floor(ca/2))*vd
+  alter va0 dc = ua
+  let const.ub = floor(cb/4)*vd
+  alter vb2 dc = ub
+  let const.ub = (floor(cb/2)-2*floor(cb/4))*vd
+  alter vb1 dc = ub
+  let const.ub = (cb-2*floor(cb/2))*vd
+  alter vb0 dc = ub
+  tran 20n 201u 0 1u
+  let od = (v(outp)-v(outn))*1e3
+  let n = length(od)
+  let ofin = od[n-1]
+  meas tran o150 find od at=151u > /dev/null
+  let drift = abs(o150 - ofin)
+  if drift > 0.1*tol
+    echo "error: step $&ca -> $&cb: offset still moving $&drift mV over the last 50 us; the window is too short"
+    quit 1
+  end
+* late = 1 where the step has happened and the offset is outside the band (1e-30 guards 0/0)
+  let x = abs(od - ofin) - tol
+  let y = time - 1.0e-6
+  let late = (abs(x) + x)*(abs(y) + y)/((2*abs(x) + 1e-30)*(2*abs(y) + 1e-30))
+  let tl = vecmax(time*late)
+  let const.w = 0
+  if tl > 1e-6
+    let const.w = ceil((tl - 1e-6)/8e-9)
+  end
+  let od0 = od[0]
+  let dmax = vecmax(abs(od - ofin))
+  echo "step $&ca -> $&cb: offset $&od0 -> $&ofin mV, largest deviation $&dmax mV, settled in $&w words"
+  if w > wmax
+    let const.wmax = w
+  end
+  let const.ca = cb
+end
 let bwg = bwmin/1e9
 echo "gain_max_db = $&gmax"
 echo "gain_min_db = $&gmin"
@@ -159,5 +239,6 @@ echo "offset_open_mv = $&offo"
 if ncmp = 2
   echo "out_1db_mvppd = $&p1db"
 end
+echo "vga_step_settle_words = $&wmax"
 .endc
 .end
