@@ -1,7 +1,8 @@
 clkbuf: ck duty-cycle error, ck/ckb skew and runt pulses while en toggles asynchronously
 * Input: a 1 GHz sine pair at the pi's output level (CM 1.48 V, 0.2 V peak a side, a mid-code level) behind the
 * pi's 250 ohm loads. Loads: ck 2 slicers + 2 demuxes + clkdiv = 55 fF, ckb 2 slicers = 20 fF (wires are in clkbuf).
-* en toggles 8 times at phases spread over the period. Figures: duty_error_ps, ck_skew_ps, runt_pulses, i_clkbuf_ma.
+* en toggles 8 times at phases spread over the period, through a logic cell's output stage (two inverters, the
+* last W 0.65 / 1.0 as a sky130hd flop's), as the logic drives it. Figures: duty_error_ps, ck_skew_ps, runt_pulses, i_clkbuf_ma.
 .options klu
 Vdd vdd 0 {vdd}
 Vddcb vddcb 0 {vdd}
@@ -9,8 +10,12 @@ Vsp sp 0 SIN(1.48 0.2 1G 0 0 0)
 Vsn sn 0 SIN(1.48 0.2 1G 0 0 180)
 Rsp sp inp 250
 Rsn sn inn 250
-Ven en 0 PWL(0 {vdd} 8.37n {vdd} 8.41n 0 11.81n 0 11.85n {vdd} 15.13n {vdd} 15.17n 0 18.55n 0 18.59n {vdd}
+Ven eni 0 PWL(0 {vdd} 8.37n {vdd} 8.41n 0 11.81n 0 11.85n {vdd} 15.13n {vdd} 15.17n 0 18.55n 0 18.59n {vdd}
 + 22.02n {vdd} 22.06n 0 25.69n 0 25.73n {vdd} 29.93n {vdd} 29.97n 0 33.26n 0 33.30n {vdd})
+XMe1p enx eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMe1n enx eni 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMe2p en enx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMe2n en enx 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 Xcb inp inn en ck ckb vddcb 0 clkbuf
 Cpin_ck ck 0 55f
 Cpin_ckb ckb 0 20f
@@ -84,5 +89,7 @@ echo "ck_skew_ps = $&ck_skew_ps"
 echo "runt_pulses = $&runt_pulses"
 echo "i_clkbuf_ma = $&i_clkbuf_ma"
 echo "ck_pulses = $&ck_pulses"
+* the run's own CPU time: ngspice's /proc entry, read by a one-line Python (the parent of the shell, or its parent)
+shell python3 -c "import os;p=os.getppid();p=p if open('/proc/%d/comm'%p).read().startswith('ngspice') else int(open('/proc/%d/stat'%p).read().split()[3]);s=open('/proc/%d/stat'%p).read().split();print('info: cpu %.0f s (ngspice)'%((int(s[13])+int(s[14]))/os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

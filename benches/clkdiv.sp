@@ -1,5 +1,7 @@
 clkdiv: divider edge errors over 64 ns after reset, clk125-with-clk250 relation, state kept across 20 ns clock stops (low, then high)
-* ck: ideal 1 GHz pulse (rising at k ns) through two kit NAND2 gates that stop it low (ena = 0, 69.75-89.75 ns) and high (enb = 0, 102.25-122.25 ns).
+* ck: a 1 GHz pulse with 20 ps edges through two kit NAND2 gates that stop it low (ena = 0, 69.75-89.75 ns) and high
+* (enb = 0, 102.25-122.25 ns), then a copy of clkbuf's ck driver (W 3.4 / 1.25, W 11 / 3.7) into the rest of clkbuf's
+* ck load (2 slicers 46 fF, 2 demuxes 8 fF, wire 50 fF): the divider sees ck's real edges and source resistance.
 * Loads: clk250 two demux inputs + logic (30 fF), clk125 logic (20 fF); the block adds its own cw_ wire loads.
 
 Vbench vb 0 {vdd}
@@ -12,14 +14,20 @@ Venb enb 0 pwl(0 {vdd} 102.24n {vdd} 102.26n 0 122.24n 0 122.26n {vdd})
 Vrstb rstb 0 pwl(0 0 2.5n 0 2.52n {vdd})
 
 * gated clock, kit devices: pg = NAND(p, ena); ck = NAND(pg, enb) = p while both enables are high
-XMg1p1 pg p vb vb sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XMg1p2 pg ena vb vb sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XMg1n1 pg p g1x 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XMg1n2 g1x ena 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XMg2p1 ck pg vb vb sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XMg2p2 ck enb vb vb sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XMg2n1 ck pg g2x 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XMg2n2 g2x enb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XMg1p1 pg p vb vb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg1p2 pg ena vb vb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg1n1 pg p g1x 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg1n2 g1x ena 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg2p1 ckg pg vb vb sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMg2p2 ckg enb vb vb sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMg2n1 ckg pg g2x 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMg2n2 g2x enb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* clkbuf's ck driver, as in spice/clkbuf.spice (two inverters keep the polarity)
+XMckp1 ckd ckg vb vb sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XMckn1 ckd ckg 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMckp2 ck ckd vb vb sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XMckn2 ck ckd 0 0 sky130_fd_pr__nfet_01v8 w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98
+Cck ck 0 104f
 
 Xdut ck rstb clk500 clk250 clk125 vdut 0 clkdiv
 Cl250 clk250 0 30f
@@ -126,5 +134,7 @@ if nrise gt 0
   echo "skew_125_250_ps = $&skew_ps"
   echo "ck_to_clk250_ps = $&dly_ps"
 end
+* the run's own CPU time: ngspice's /proc entry, read by a one-line Python (the parent of the shell, or its parent)
+shell python3 -c "import os;p=os.getppid();p=p if open('/proc/%d/comm'%p).read().startswith('ngspice') else int(open('/proc/%d/stat'%p).read().split()[3]);s=open('/proc/%d/stat'%p).read().split();print('info: cpu %.0f s (ngspice)'%((int(s[13])+int(s[14]))/os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

@@ -1,14 +1,26 @@
 demux: bit errors of one demux over 20 words of PRBS7 after word alignment, and q setup / hold to clk250's rising edge
-* de / do: ideal PWL of PRBS7 (x^7 + x^6 + 1, seed 1111111, new bit = r6 xor r5, 192 bits): bit 2k on de from k ns + 150 ps,
-* bit 2k+1 on do from k ns + 650 ps, as the slicers deliver them after ck's rise / fall. ck: ideal 1 GHz, rising at k ns.
-* clk250 from a clkdiv instance (reset low for 2.5 ns), loaded by the logic (20 fF) and the other demux (5 fF); q loads 5 fF.
+* de / do: PRBS7 (x^7 + x^6 + 1, seed 1111111, new bit = r6 xor r5, 192 bits) as PWL sources, bit 2k on de from k ns + 150 ps,
+* bit 2k+1 on do from k ns + 650 ps, each through a copy of the slicer's output stage (W 1 inverter, then the q driver
+* W 3 / 1.5 with the slicer's 3 fF of wire), so the demux sees the edges and source resistance of a slicer.
+* ck: a 1 GHz pulse with 40 ps edges through a copy of clkbuf's ck driver (pre-driver W 3.4 / 1.25, driver W 11 / 3.7) into
+* the rest of clkbuf's ck load (2 slicers 46 fF, the other demux 4 fF, wire 50 fF); the pulse crosses mid-rail 80 ps
+* before k ns, so ck does at the demux about 40 ps after k ns (the info line prints where, with de's lag behind it).
+* clk250 from a clkdiv instance on the same ck (reset low for 2.5 ns), loaded by the logic (20 fF) and the other demux (5 fF);
+* q loads 5 fF.
 
 Vdmx vdmx 0 {vdd}
 Vdiv vdiv 0 {vdd}
 Vhalf half 0 {vdd/2}
-Vck ck 0 pulse(0 {vdd} -20p 40p 40p 460p 1n)
+Vbench vb 0 {vdd}
+Vck cki 0 pulse(0 {vdd} -100p 40p 40p 460p 1n)
+* clkbuf's ck driver, as in spice/clkbuf.spice (two inverters keep the polarity)
+XMckp1 ckd cki vb vb sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XMckn1 ckd cki 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMckp2 ck ckd vb vb sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XMckn2 ck ckd 0 0 sky130_fd_pr__nfet_01v8 w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98
+Cck ck 0 100f
 Vrstb rstb 0 pwl(0 0 2.5n 0 2.52n {vdd})
-Vde de 0 pwl(0 0 3.14n 0 3.16n {vdd} 4.14n {vdd} 4.16n 0 6.14n 0 6.16n {vdd} 7.14n {vdd} 7.16n 0 9.14n 0 9.16n {vdd}
+Vde dei 0 pwl(0 0 3.14n 0 3.16n {vdd} 4.14n {vdd} 4.16n 0 6.14n 0 6.16n {vdd} 7.14n {vdd} 7.16n 0 9.14n 0 9.16n {vdd}
 + 11.14n {vdd} 11.16n 0 12.14n 0 12.16n {vdd} 14.14n {vdd} 14.16n 0 15.14n 0 15.16n {vdd} 16.14n {vdd}
 + 16.16n 0 17.14n 0 17.16n {vdd} 19.14n {vdd} 19.16n 0 20.14n 0 20.16n {vdd} 24.14n {vdd} 24.16n 0 25.14n 0
 + 25.16n {vdd} 27.14n {vdd} 27.16n 0 30.14n 0 30.16n {vdd} 32.14n {vdd} 32.16n 0 33.14n 0 33.16n {vdd}
@@ -20,7 +32,7 @@ Vde de 0 pwl(0 0 3.14n 0 3.16n {vdd} 4.14n {vdd} 4.16n 0 6.14n 0 6.16n {vdd} 7.1
 + 84.16n {vdd} 85.14n {vdd} 85.16n 0 88.14n 0 88.16n {vdd} 92.14n {vdd} 92.16n 0 94.14n 0 94.16n {vdd}
 + 95.14n {vdd} 95.16n 0
 + )
-Vdo do 0 pwl(0 0 6.64n 0 6.66n {vdd} 7.64n {vdd} 7.66n 0 12.64n 0 12.66n {vdd} 14.64n {vdd} 14.66n 0 18.64n 0
+Vdo doi 0 pwl(0 0 6.64n 0 6.66n {vdd} 7.64n {vdd} 7.66n 0 12.64n 0 12.66n {vdd} 14.64n {vdd} 14.66n 0 18.64n 0
 + 18.66n {vdd} 19.64n {vdd} 19.66n 0 20.64n 0 20.66n {vdd} 21.64n {vdd} 21.66n 0 24.64n 0 24.66n {vdd}
 + 28.64n {vdd} 28.66n 0 30.64n 0 30.66n {vdd} 31.64n {vdd} 31.66n 0 34.64n 0 34.66n {vdd} 35.64n {vdd}
 + 35.66n 0 36.64n 0 36.66n {vdd} 38.64n {vdd} 38.66n 0 40.64n 0 40.66n {vdd} 43.64n {vdd} 43.66n 0 44.64n 0
@@ -32,10 +44,15 @@ Vdo do 0 pwl(0 0 6.64n 0 6.66n {vdd} 7.64n {vdd} 7.66n 0 12.64n 0 12.66n {vdd} 1
 + 87.66n 0 88.64n 0 88.66n {vdd} 90.64n {vdd} 90.66n 0 93.64n 0 93.66n {vdd} 95.64n {vdd} 95.66n 0
 + )
 
+* slicer output stages: the ideal bit through an inverter, then the slicer's q driver (the bit comes out inverted
+* twice, so the PWL levels are the bits)
+Xqde dei de vb 0 slicer_q
+Xqdo doi do vb 0 slicer_q
+
 Xdiv ck rstb clk500 clk250 clk125 vdiv 0 clkdiv
 Cl250 clk250 0 25f
 Cl125 clk125 0 20f
-Xdut de do ck clk500 clk250 q7 q6 q5 q4 q3 q2 q1 q0 vdmx 0 demux
+Xdut de do ck clk250 q7 q6 q5 q4 q3 q2 q1 q0 vdmx 0 demux
 Cq0 q0 0 5f
 Cq1 q1 0 5f
 Cq2 q2 0 5f
@@ -45,9 +62,23 @@ Cq5 q5 0 5f
 Cq6 q6 0 5f
 Cq7 q7 0 5f
 
+.subckt slicer_q a y vdd vss
+XMp1 an a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn1 an a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMp2 y an vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMn2 y an vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+cw_y y vss 3f
+.ends slicer_q
+
 .control
-save v(clk250) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(half) i(vdmx)
+save v(ck) v(de) v(clk250) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(half) i(vdmx)
 tran 2p 96n 0 10p
+* where the drivers put ck and de at the demux: ck's rise after 20 ns, de's first change after it
+meas tran tckr when v(ck)=0.9 rise=1 td=20n > /dev/null
+meas tran tdex when v(de)=0.9 cross=1 td=20n > /dev/null
+let ck_lag_ps = (tckr - 20e-9)*1e12
+let de_lag_ps = (tdex - tckr)*1e12
+echo "info: ck crosses mid-rail $&ck_lag_ps ps after 20 ns at the demux; de changes $&de_lag_ps ps after that ck rise"
 linearize
 let dt = 2e-12
 let vh = v(half)[0]
@@ -161,5 +192,7 @@ if clkok eq 1
 else
   echo "clk250 not found once per 4 ns: the demux check could not run"
 end
+* the run's own CPU time: ngspice's /proc entry, read by a one-line Python (the parent of the shell, or its parent)
+shell python3 -c "import os;p=os.getppid();p=p if open('/proc/%d/comm'%p).read().startswith('ngspice') else int(open('/proc/%d/stat'%p).read().split()[3]);s=open('/proc/%d/stat'%p).read().split();print('info: cpu %.0f s (ngspice)'%((int(s[13])+int(s[14]))/os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

@@ -4,17 +4,28 @@ thr: error-slicer threshold at thr codes 63 and 0 (binary search), DAC monotonic
 * edge. The DAC's differential output is then swept over the 64 codes by operating points; its smallest step
 * is referred to the slicer input by the measured ratio (threshold span / DAC span, codes 63 and 0).
 .param vcm = 0.85
-* input CM: a shorted copy of the VGA's input inverter (Wp = 2 Wn, L 0.15), as rx_bias makes vtrip; the
-* inputs are set to its voltage after the first operating point
-XRn vrep vrep 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XRp vrep vrep vddr vddr sky130_fd_pr__pfet_01v8 w=2 l=0.15
+* input CM: a shorted copy of the VGA's unit inverter (nfet w 2, pfet w 4, L 0.15), as rx_bias makes vtrip (Block
+* interfaces, "Bias"); the inputs are set to its voltage after the first operating point, and reach the slicer
+* through 200 ohm (about 1/gm of the VGA's output inverter, as in bench slicer)
+XRn vrep vrep 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRp vrep vrep vddr vddr sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vddr vddr 0 {vdd}
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
 Vss vss 0 0
-Vck ck 0 PULSE(0 {vdd} 0.5n 20p 20p 480p 1n)
-Vip inp 0 {vcm}
-Vin inn 0 {vcm}
+* ck: a 1 GHz pulse through a copy of clkbuf's ck driver (W 3.4 / 1.25, W 11 / 3.7) into the rest of its ck load;
+* the pulse crosses mid-rail at 0.43 ns and 1.43 ns; the chain adds about 120 ps (bench demux, same driver, tt), so ck
+* rises at the slicer near 0.55 ns and 1.55 ns
+Vck cki 0 PULSE(0 {vdd} 0.42n 20p 20p 480p 1n)
+XMckp1 ckd cki vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XMckn1 ckd cki 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMckp2 ck ckd vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XMckn2 ck ckd 0 0 sky130_fd_pr__nfet_01v8 w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98
+Cck ck 0 100f
+Vip ip 0 {vcm}
+Vin in 0 {vcm}
+Rsp ip inp 200
+Rsn in inn 200
 Vcal cal 0 0
 Vt5 trim5 0 {vdd}
 Vt4 trim4 0 0
@@ -166,5 +177,7 @@ if ok = 1
 else
   echo "thr bench: a threshold search reached the +-590 mV window edge"
 end
+* the run's own CPU time: ngspice's /proc entry, read by a one-line Python (the parent of the shell, or its parent)
+shell python3 -c "import os;p=os.getppid();p=p if open('/proc/%d/comm'%p).read().startswith('ngspice') else int(open('/proc/%d/stat'%p).read().split()[3]);s=open('/proc/%d/stat'%p).read().split();print('info: cpu %.0f s (ngspice)'%((int(s[13])+int(s[14]))/os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

@@ -66,14 +66,15 @@ def _run_ngspice_ac(workdir, name, netlist, probes, f_hz):
     return np.array([data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(len(probes))])
 
 
-def sparams(workdir, f_hz=None, subckt="channel"):
+def sparams(workdir, f_hz=None, subckt="channel", definitions=()):
     """4-port S of `subckt` (default `channel`) from one ngspice AC run; writes <subckt>.s4p in workdir.
 
     Four copies of the subcircuit sit in one deck, copy j driven at port j: S_jj = V_j - 1, S_ij = V_i.
+    definitions: deck lines that define `subckt` from channel.spice's parts (e.g. LIGHT_LINK).
     """
     f_hz = frequency_grid_hz() if f_hz is None else np.asarray(f_hz, dtype=float)
     ports = ["a_p", "a_n", "b_p", "b_n"]
-    lines, probes = [], []
+    lines, probes = list(definitions), []
     for j in range(4):
         nodes = [f"c{j}_{p}" for p in ports]
         lines.append(f"X{j} {' '.join(nodes)} {subckt}")
@@ -92,6 +93,38 @@ def sparams(workdir, f_hz=None, subckt="channel"):
     net = rf.Network(frequency=rf.Frequency.from_f(f_hz, unit="hz"), s=s, z0=Z0_OHM, name=subckt)
     net.write_touchstone(filename=subckt, dir=str(workdir))
     return net
+
+
+# The lighter channel of design review DR2: the bench link with 10 cm of the same stripline in place of 30 cm
+# (pads, AC caps and both connectors kept).
+LIGHT_LINK = (".subckt link_light tx_p tx_n rx_p rx_n",
+              "Xpad_tx tx_p tx_n pad_esd",
+              "Xac tx_p tx_n ch_ap ch_an board_ac",
+              "Xc1 ch_ap ch_an s_ap s_an connector",
+              "Xsl1 s_ap s_an m_p m_n sl_5cm",
+              "Xsl2 m_p m_n s_bp s_bn sl_5cm",
+              "Xc2 s_bp s_bn rx_p rx_n connector",
+              "Xpad_rx rx_p rx_n pad_esd",
+              ".ends link_light")
+
+
+def loaded_transfer(net, z_load_ohm):
+    """V across a differential load z_load_ohm (complex, one value a frequency) per volt that the TX puts
+    across a matched 100 ohm load, through the 4-port net (ports as in the module docstring):
+
+        H = SDD21 (1 + G_L) / (1 - SDD22 G_L),   G_L = (Z_L - 100) / (Z_L + 100)
+
+    (the TX is matched, 50 ohm a side, so the source reflection is 0; mode conversion left out: both lines
+    and both loads are symmetric)."""
+    mm = mixed_mode(net).s
+    g_l = (np.asarray(z_load_ohm) - 2 * Z0_OHM) / (np.asarray(z_load_ohm) + 2 * Z0_OHM)
+    return mm[:, 1, 0] * (1 + g_l) / (1 - mm[:, 1, 1] * g_l)
+
+
+def pulse_from_transfer(f_hz, h, ui_s=500e-12, vppd=0.8, edge_s=40e-12, samples_per_ui=64, t_stop_s=20e-9):
+    """(t_s, pulse_v): the TX's 1-UI pulse (module docstring) through the transfer h on the grid f = k df."""
+    return _pulse_from_transfer(np.asarray(f_hz, dtype=float), np.asarray(h), ui_s, vppd, edge_s,
+                                samples_per_ui, t_stop_s)
 
 
 def mixed_mode(net):

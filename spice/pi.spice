@@ -1,6 +1,6 @@
 * pi: current-mode phase interpolator, 64 codes per 1 GHz period (5.625 deg = 15.6 ps a code), 16 rotating cells, code retimed inside.
 * In: ckip ckin ckqp ckqn 1 GHz sine, CM 1.2 V, 0.3 Vpp a pin, Q lags I by 90 deg; pi5..pi0 GRAY code of k, CMOS, asynchronous; en 1 = run; nbias 20 uA unit. Out: outp/outn CML, CM 1.5 V, 0.40 to 0.48 Vpp a side.
-* Budget 3.0 mA (2.63 mA, pi bench tt): 16 x 160 uA tails, 0.12 mA comparator, retime logic; one cell moves a code step, on one retime edge, make before break (dr5 bench: 0 clk125 errors, 0 ck runts, tt).
+* Budget 3.0 mA (2.69 mA, bench pi, tt, junction areas): 16 x 160 uA tails, 0.12 mA comparator, retime logic; one cell moves a code step, on one retime edge, make before break (dr5 bench: 0 clk125 errors, 0 ck runts, tt).
 *
 * Cell j sits on phase p_j = q + (r > j), q = k div 16, r = k mod 16 (phases 0..3 = I, Q, -I, -Q), so k -> k+1
 * (63 -> 0 too) moves one cell by 90 deg. Each cell has two legs: EVEN (I or -I) and ODD (Q or -Q); its own
@@ -48,15 +48,15 @@ Cw_outp outp vss 20f                                          $ wire to clkbuf
 Cw_outn outn vss 20f
 
 * ---- retime clock: mirror OTA copies the output to CMOS (rck follows outp), 40 uA tail, 1:2 mirrors
-XMct ct nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 mult=2     $ 2 units = 40 uA
-XMc1 da outp ct vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15             $ lvt: input CM 1.5 V, tail ~1.0 V
-XMc2 db outn ct vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-XMpa da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35              $ diode loads, lvt: drain ~1.2 V keeps the pair out of triode
-XMpb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XMpy ry da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35              $ 1:2: up to 80 uA into ry
-XMpx dn db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XMnd dn dn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XMny ry dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15                 $ 1:2 pull-down
+XMct ct nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 units = 40 uA
+XMc1 da outp ct vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt: input CM 1.5 V, tail ~1.0 V
+XMc2 db outn ct vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpa da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode loads, lvt: drain ~1.2 V keeps the pair out of triode
+XMpb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpy ry da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:2: up to 80 uA into ry
+XMpx dn db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnd dn dn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMny ry dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:2 pull-down
 Xir1 ry rckn vdd vss pi_inv
 Xir2 rckn rck vdd vss pi_inv
 Cw_ry ry vss 2f
@@ -149,111 +149,111 @@ Xl3 en ods  l3 vdd vss pi_line
 * one unit cell: its leg-select flop, a 160 uA tail, level 1 (even/odd leg, own flop), level 2 (shared lines), four pairs
 .subckt pi_cell gip gin gqp gqn d ckp ckn l0 l1 l2 l3 nbias outp outn vdd vss
 * flop: master transparent while ckp = 0, slave while ckp = 1; clocked-inverter keepers, so it is static
-XMm1n m ckn d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMm1p m ckp d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMm2p mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XMm2n mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMk1p mk1 mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15     $ master keeper, on while ckp = 1
-XMk2p m ckn mk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMk2n m ckp mk2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMk1n mk2 mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMs1n sn ckp mb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMs1p sn ckn mb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMm1n m ckn d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMm1p m ckp d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMm2p mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMm2n mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMk1p mk1 mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper, on while ckp = 1
+XMk2p m ckn mk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMk2n m ckp mk2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMk1n mk2 mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMs1n sn ckp mb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMs1p sn ckn mb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * drivers of the two level-1 gates: go = !sn (odd), ge = !go (even); strong P, weak N: each gate rises in ~40 ps
 * and falls in ~150 ps, and ge moves only after go has crossed mid-rail, so the tail always has a path (make before break)
-XMgop go sn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15      $ rise ~40 ps into ~10 fF
-XMgon go sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3       $ weak: slow fall
-XMgep ge go vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XMgen ge go vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
-XMk3p sk1 go vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15     $ slave keeper, on while ckp = 0
-XMk4p sn ckp sk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMk4n sn ckn sk2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMk3n sk2 go vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMgop go sn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ rise ~40 ps into ~10 fF
+XMgon go sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak: slow fall
+XMgep ge go vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMgen ge go vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMk3p sk1 go vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper, on while ckp = 0
+XMk4p sn ckp sk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMk4n sn ckn sk2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMk3n sk2 go vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * tail and level 1
-XMt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 mult=8   $ 8 units of 20 uA = 160 uA
-XMe ev ge tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15              $ level 1, W 4: ~25 mV at 160 uA
-XMo od go tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+XMt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 units of 20 uA = 160 uA
+XMe ev ge tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ level 1, W 4: ~25 mV at 160 uA
+XMo od go tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * level 2: the even leg feeds pair 0 (I) or 2 (-I), the odd leg pair 1 (Q) or 3 (-Q)
-XMa0 cs0 l0 ev vss sky130_fd_pr__nfet_01v8 w=2 l=0.15              $ level 2, W 2: ~50 mV at 160 uA
-XMa2 cs2 l2 ev vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XMa1 cs1 l1 od vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XMa3 cs3 l3 od vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XMa0 cs0 l0 ev vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ level 2, W 2: ~50 mV at 160 uA
+XMa2 cs2 l2 ev vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMa1 cs1 l1 od vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMa3 cs3 l3 od vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pairs: lvt W 2, Vov ~0.2 V at 80 uA: linear over +-0.28 V, above the +-0.25 V gate swing, so the sum is a sum of
 * sines; every active pair carries the same 160 uA, so all have one shape. Tail node ~0.3 V at CM 1.2 V
-XM0a outn gip cs0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15        $ I: outp follows ckip
-XM0b outp gin cs0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-XM1a outn gqp cs1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15        $ Q
-XM1b outp gqn cs1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-XM2a outn gin cs2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15        $ -I
-XM2b outp gip cs2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-XM3a outn gqn cs3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15        $ -Q
-XM3b outp gqp cs3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+XM0a outn gip cs0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I: outp follows ckip
+XM0b outp gin cs0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1a outn gqp cs1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Q
+XM1b outp gqn cs1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2a outn gin cs2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ -I
+XM2b outp gip cs2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3a outn gqn cs3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ -Q
+XM3b outp gqp cs3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends pi_cell
 
 * static rising-edge flop: q = d at the rise of ckp (ckn = !ckp); qn is the slave node; clocked-inverter keepers
 .subckt pi_dff d ckp ckn q qn vdd vss
-XMm1n m ckn d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMm1p m ckp d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMm2p mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XMm2n mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMk1p mk1 mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMk2p m ckn mk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMk2n m ckp mk2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMk1n mk2 mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMs1n qn ckp mb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMs1p qn ckn mb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMqp q qn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XMqn q qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMk3p sk1 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMk4p qn ckp sk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMk4n qn ckn sk2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMk3n sk2 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMm1n m ckn d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMm1p m ckp d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMm2p mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMm2n mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMk1p mk1 mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMk2p m ckn mk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMk2n m ckp mk2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMk1n mk2 mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMs1n qn ckp mb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMs1p qn ckn mb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMqp q qn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMqn q qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMk3p sk1 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMk4p qn ckp sk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMk4n qn ckn sk2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMk3n sk2 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends pi_dff
 
 * y = s ? bn : b (a transmission-gate XOR with both polarities of b given)
 .subckt pi_mux b bn s sn y vdd vss
-XN1 y sn b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP1 y s  b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XN2 y s  bn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP2 y sn bn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN1 y sn b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1 y s  b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 y s  bn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2 y sn bn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends pi_mux
 
 * level-2 line driver y = a & b into 16 switch gates (~60 fF): strong rise, weak fall (make before break)
 .subckt pi_line a b y vdd vss
-XP1 yn a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XP2 yn b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XN1 yn a x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XN2 x  b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XPo y yn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15             $ 60 fF in ~60 ps on
-XNo y yn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15             $ ~200 ps off
+XP1 yn a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP2 yn b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN1 yn a x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN2 x  b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPo y yn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 60 fF in ~60 ps on
+XNo y yn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ~200 ps off
 .ends pi_line
 
 .subckt pi_inv a y vdd vss
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends pi_inv
 
 * clock driver: 4x the unit inverter
 .subckt pi_invx4 a y vdd vss
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15
-XN y a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends pi_invx4
 
 * y = a & b, yn = !(a & b)
 .subckt pi_and2 a b y yn vdd vss
-XP1 yn a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XP2 yn b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XN1 yn a x   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XN2 x  b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XP1 yn a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP2 yn b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN1 yn a x   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN2 x  b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xi yn y vdd vss pi_inv
 .ends pi_and2
 
 * y = a | b, yn = !(a | b)
 .subckt pi_or2 a b y yn vdd vss
-XP1 x  a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XP2 yn b x   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XN1 yn a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN2 yn b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP1 x  a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XP2 yn b x   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XN1 yn a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 yn b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xi yn y vdd vss pi_inv
 .ends pi_or2
 
@@ -261,13 +261,13 @@ Xi yn y vdd vss pi_inv
 .subckt pi_xor2 a b y vdd vss
 Xia a an vdd vss pi_inv
 Xib b bn vdd vss pi_inv
-XP1 x1 a  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XP2 x1 bn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XP3 yn an x1  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XP4 yn b  x1  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XN1 yn a  z1  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XN2 z1 bn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XN3 yn an z2  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XN4 z2 b  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XP1 x1 a  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XP2 x1 bn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XP3 yn an x1  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XP4 yn b  x1  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XN1 yn a  z1  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN2 z1 bn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN3 yn an z2  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN4 z2 b  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xo yn y vdd vss pi_inv
 .ends pi_xor2

@@ -31,6 +31,6 @@ Xthe the5 the4 the3 the2 the1 the0 thpe thne vdd vss thr_dac
 Xtho tho5 tho4 tho3 tho2 tho1 tho0 thpo thno vdd vss thr_dac
 
 * 1:8 demultiplexers to 250 MHz
-Xdmd qde qdo ck clk500 clk250 d7 d6 d5 d4 d3 d2 d1 d0 vdd vss demux
-Xdme qee qeo ck clk500 clk250 e7 e6 e5 e4 e3 e2 e1 e0 vdd vss demux
+Xdmd qde qdo ck clk250 d7 d6 d5 d4 d3 d2 d1 d0 vdd vss demux
+Xdme qee qeo ck clk250 e7 e6 e5 e4 e3 e2 e1 e0 vdd vss demux
 .ends rx_lane

@@ -1,6 +1,7 @@
 * thr_dac: 6-bit differential threshold for an error slicer: two R-2R ladders (code, complement), shunt-attenuated.
-* In: thr5..thr0 CMOS (binary, 63 = most positive). Out: thp/thn, CM near an inverter trip (0.85-0.89 V at tt), thp - thn = vdd x (2 code - 63)/64 / 6.
-* Budget: 45 uA (tt), 61 uA (fast), bench thr; span a ratio of vdd (+-5 % with vdd, not with the resistor corner): +-318 mV input-referred at tt, 277 slow, 326 fast.
+* In: thr5..thr0 CMOS (binary, 63 = most positive). Out: thp/thn, CM near an inverter trip (0.85-0.89 V at tt), thp - thn = vdd x (2 code - 63)/64 / 5.
+* Budget: 44 uA (tt), 60 uA (fast), bench thr; span a ratio of vdd (+-5 % with vdd, not with the resistor corner): +-392 mV input-referred at tt, 492 slow, 329 fast
+* (bench thr with junction areas, inputs through 200 ohm, ck through clkbuf's driver; the slicer refers 0.89 to 1.47 x the DAC's span).
 .subckt thr_dac thr5 thr4 thr3 thr2 thr1 thr0 thp thn vdd vss
 
 * ---- bit drivers: ladder A (thp) is driven by the code, ladder B (thn) by its complement, through equal
@@ -29,17 +30,18 @@ XDb0 db0 thr0 vdd vss thr_dac_drv
 XLa thp da5 da4 da3 da2 da1 da0 vss thr_dac_ladder
 XLb thn db5 db4 db3 db2 db1 db0 vss thr_dac_ladder
 
-* ---- attenuator: the shunt Rsh = 2R/5 is split into two halves of R/5 (five units in parallel each) whose
-* centre thcm is a virtual ground for the difference: k = Rsh / (Rsh + 2R) = 0.4/2.4 = 1/6, every term the
+* ---- attenuator: the shunt Rsh = R/2 is split into two halves of R/4 (four units in parallel each) whose
+* centre thcm is a virtual ground for the difference: k = Rsh / (Rsh + 2R) = 0.5/2.5 = 1/5, every term the
 * same unit, so k follows no resistor corner. thcm is held at an inverter trip point by a shorted replica of
 * the VGA's input inverter (Wp = 2 Wn, L 0.15), so the output CM sits within about a quarter of
-* (vdd x 63/128 - trip) of the slicer's input CM: the threshold pair then runs at the main pair's CM and
-* the input-referred threshold is (thp - thn) x about 1 at every corner.
-XRh1 thp thcm vss sky130_fd_pr__res_high_po w=0.69 l=82 m=5
-XRh2 thn thcm vss sky130_fd_pr__res_high_po w=0.69 l=82 m=5
+* (vdd x 63/128 - trip) of the slicer's input CM, so the threshold pair runs near the main pair's CM. The slicer
+* refers (thp - thn) x 1.11 at tt, 1.47 at slow and 0.89 at fast (bench thr); with k = 1/6 the same bench gave
+* 250 mV at tt, under the 265 mV that the architecture asks, so k is 1/5.
+XRh1 thp thcm vss sky130_fd_pr__res_high_po w=0.69 l=82 m=4 mult=4
+XRh2 thn thcm vss sky130_fd_pr__res_high_po w=0.69 l=82 m=4 mult=4
 * replica: Wn 0.42 Wp 0.84, the smallest copy of the ratio; a few kohm at the trip point
-XMrn thcm thcm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMrp thcm thcm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMrn thcm thcm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrp thcm thcm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- kickback decoupling: MIM 10 x 10 (200 fF) to vss each side and 200 fF across: the aux pair's
 * differential kick (estimated 3 fC) moves thp - thn by < 5 mV and returns when the slicer precharges
@@ -73,12 +75,12 @@ XB5 a5 d5 vss sky130_fd_pr__res_high_po w=0.69 l=82
 
 * input inverter, minimum size (static code)
 .subckt thr_dac_inv0 out in vdd vss
-XMn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends thr_dac_inv0
 
 * leg driver: Wn 1 Wp 2.5, equal pull-up and pull-down resistance (about 1 kohm) into a 80 kohm leg
 .subckt thr_dac_drv out in vdd vss
-XMn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15
+XMn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 .ends thr_dac_drv

@@ -135,7 +135,7 @@ B3 d3 vss V = v(vdd, vss) - v(clk125, vss)
 
 * demux: 4-deep shift registers on ck for de and do, loaded into q on clk250's falling edge (delayed 150 ps
 * by an RC so that the shift has settled). q0 = oldest even, q1 = the odd sample after it, ... q7 newest odd.
-.subckt demux de do ck clk500 clk250 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss
+.subckt demux de do ck clk250 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss
 Xe0 de ck e0 vdd vss ref_bdff
 Xe1 e0 ck e1 vdd vss ref_bdff
 Xe2 e1 ck e2 vdd vss ref_bdff
