@@ -209,11 +209,16 @@ def model_training_figures(lane):
     from model import train as training
     lane.configure(seed=1)
     result = training.train(lane)
-    if not result.status["done"]:
-        raise MeasureFailed(f"the model's training did not end done: {result.status}")
     c = result.codes
     tau, height = eye.prbs7_eye(lane, c.ctle, c.vga)
     print(f"eye_height_mv = {height * 1e3:.2f}")
+    if not result.status["done"]:
+        # A training that ends in FAIL keeps the codes it reached (Training, CDR and offset calibration): the eye
+        # at those codes is still the model's figure; wake, margin and AGC figures need a trained lane, so they
+        # are not printed and their rows fail as not measured.
+        print(f"info: model: the training ended without done after {result.words} words at CTLE {c.ctle}, "
+              f"VGA {c.vga}: {result.status}; wake_words, timing_margin_ui and the AGC's figures not printed")
+        return
     taus, ber = eye.bathtub(lane, c.ctle, c.vga, noise_mv=2.0, rj_ui=0.02)
     print(f"timing_margin_ui = {eye.timing_margin_ui(taus, ber):.3f}")
     wake = []

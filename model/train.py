@@ -51,7 +51,7 @@ class TrainParams:
     w_vga: int = 2048                # words after a VGA step
     cal_decisions: int = 256         # decisions a calibration step
     thr_zero_code: int = 32          # threshold DAC's 0 V code
-    dlev_target_code: int = 47       # threshold code at 150 mV
+    dlev_target_code: int = 43       # threshold code at 150 mV (148 / 139 / 149 mV at tt / slow / fast)
 
     @property
     def mission_agc_timeout_words(self):

@@ -7,7 +7,7 @@ module rx_train #(
   parameter int unsigned W_VGA            = 2048,   // words after a VGA step (vga bench: offset settling at slow)
   parameter int unsigned CAL_DECISIONS    = 256,    // decisions a calibration step
   parameter logic [5:0]  THR_ZERO_CODE    = 6'd32,  // threshold DAC's 0 V code (thr_dac: +half a step)
-  parameter logic [5:0]  DLEV_TARGET_CODE = 6'd47   // 150 mV: about 156 / 137 / 160 mV at tt / slow / fast (bench thr)
+  parameter logic [5:0]  DLEV_TARGET_CODE = 6'd43   // 150 mV: about 148 / 139 / 149 mV at tt / slow / fast (bench model's threshold runs)
 ) (
   input  logic        clk_i,          // clk125
   input  logic        rst_ni,         // a training starts when it rises

@@ -44,6 +44,23 @@ bench (or scratch deck) and corner that showed them. Newest block work last.
 - **First gain legs off** (-1.75 to 13.8 dB). Fix: leg lengths retuned (0.2 to 14.3 dB, tt).
 - **DCOC corner 104 kHz at fast, code 7** (1 Mohm, 2.45 pF). Fix: 1.33 Mohm, 2.9 pF (67 kHz fast, 35 kHz tt).
 - **Bench vectors made inside an analysis plot vanished at the next analysis.** Fix: keep them in the const plot.
+- **Junction areas moved the VGA stage bandwidth from 6.2 to 5.3 GHz at tt** (bench vga; issue 7 adds ad/as/pd/ps
+  to every transistor). Cause: drain junctions on the internal and output nodes. No repair needed: the stages
+  stay at 3.8 GHz or more at slow; CTLE peaking and boost did not move.
+- **Gain floor by fewer Gm units (6 to 4)** gave -6.4 to 7.7 dB but the code-0 compression fell from 445 to
+  317 mVppd at tt: with the pair below 0 dB, the Gm inverters' 440 mVppd input range sits at the pins. Fix: a
+  resistor attenuator ahead of stage 1.
+- **Attenuator alone (-6 dB)** left the compression at 444 mVppd and dLev = 150 mV at VGA code 2.1 at fast:
+  the stages still ran near 0 dB at code 0 and the attenuator's load cost the CTLE 2.2 dB. Fix: feedback
+  resistors x1.15 (about +2 dB a stage) and the attenuator at -10.6 dB (737 / 841 / 884 mVppd at code 0).
+- **The higher stage gain raised the DCOC corner to 93.5 kHz at fast, code 7.** Fix: integrator resistor 1.33 to
+  1.86 Mohm (66.8 kHz nominal, at most 73 kHz over 30 samples).
+- **The code-step settling figure moved with the time step** (48 to 110 words, one sample): ngspice's default
+  reltol is too coarse for a 2.38 mV band. Fix: reltol 1e-5 for the step transients.
+- **The compression sweep ended before 1 dB** in 3 of 30 slow samples. Fix: sweep to +-1.0 V at the source.
+- **Bench traps (ngspice 45)**: a vector made with `let const.x` after an analysis is not found by bare name
+  later (make accumulators before the first analysis); there is no `sgn`; `alter` takes a vector, not an
+  expression; `save` also limits what `op` keeps.
 
 ## Slicer and threshold DAC
 
@@ -62,6 +79,24 @@ bench (or scratch deck) and corner that showed them. Newest block work last.
   ratio fell to 0.90. Fix: the shunt resistor's centre held by a replica inverter (277 mV at slow, bench thr).
 - **Bench traps**: `>` in a `let` is an output redirection; `vector(1)` drops the assignment; `meas` prints
   figure-like lines. Fixes: `if`, length >= 2, meas output to /dev/null.
+- **Resolve time lost to junction capacitance and a real clock edge** (issue 7): areas and a clkbuf-like ck edge
+  took the 5 mV resolve at slow from 325 to 426 ps. Slow steps: the x to xb buffer (80 ps), the q-rising path
+  (one stage longer than q-falling), the core-Vt tail and cross NMOS, the ballast units. Fix, over 19 recorded
+  tries (bench slicer scratch runs at slow): lvt cross-coupled NMOS and tail (W 16), ballast units removed, an
+  own xb inverter and lvt x/y buffer, larger q driver PMOS, cross PMOS W 1.2, W 4 series and threshold
+  switches: 273.9 ps at slow (bench slicer). Rejected: a W 3 lvt cross pair (both sides fall), q driven
+  straight from x (its swing couples back), W 0.6 precharge (incomplete), a W 24 tail (40 fF ck pin).
+- **Trim search found a different threshold from the one in use**: with `cal` high the pair's gates were tied
+  through W 0.42 switches to a bare `incm` node, so kickback set another threshold (sample 1 left 16.8 mV off
+  after trim). Fix: 45 fF MOS capacitor on `incm`, W 8 gate shorts, W 4 series switches (worst 6.0 mV after
+  trim over 30 samples, bench slicer).
+- **Threshold gain fell when the series switches grew**: the threshold pair's copy switches stayed W 2 behind
+  W 4 series switches (gain 0.85, thr_low 249.8 mV, scratch run of bench thr). Fix: copy switches W 4.
+- **MOS capacitor written with the wrong pin order** (`incm vss vss vss`: drain on incm, 2 fF). Fix:
+  `vss incm vss vss`, 45 fF; found in a scratch AC check.
+- **Threshold span short at tt** (bench thr): with the slicer bench's real sources and the revised slicer, the
+  slicer referred the DAC's span x0.85 (250 mV against the architecture's 265). Fix: thr_dac attenuator from
+  1/6 to 1/5 (392 / 492 / 329 mV at tt / slow / fast, bench thr).
 
 ## Phase interpolator and clock buffer
 
@@ -88,6 +123,12 @@ bench (or scratch deck) and corner that showed them. Newest block work last.
   left ck 7 to 10 ps short, and the bench's 0.9 V threshold above the slow corner's 0.855 V mid-rail added 8 ps
   on 100 ps edges. A first retune (N 1.5 / 1.1) overshot (+11 ps at tt): the stage moves duty by 45 ps per um.
   Fix: N 1.25 in the ck pre-driver, 0.75 in ckb's (1.4 / 5.4 / 6.1 ps at tt / slow / fast, bench clkbuf).
+- **PI phase table read before the code settled (bench pi; `pi_monotonic` -0.91 deg at slow once junction
+  areas were added).** A fixed 3.5 ns code grid against the pi's 2 ns retime clock, read 4.5 ns after each
+  change, read three codes in four 0.3 to 0.5 ns after their cell switched, and at slow some before it; clkbuf's
+  AC coupling also leaves a tenth of each step with a 2.2 ns time constant. Fix (the bench, not the circuit):
+  the code steps with the retime clock, each phase is read 1 ns after the moving cell switches, code 0 is held
+  15 ns and re-read after 63 to 0, late reads are counted (smallest step 1.26 deg, INL 8.55 deg at slow).
 
 ## Dividers and demultiplexer
 
@@ -121,3 +162,45 @@ bench (or scratch deck) and corner that showed them. Newest block work last.
   differed (7.786 against 7.809 mA), since the latches' power-up state is not unique. Fix: each transient runs
   1 ns past what the bench needs and is paused at that time (`stop when`); the bench checks that the run
   reached it.
+- **Front end at 64 code pairs in one AC deck** took 4.3 GB (about 10,000 kit devices) and was killed. Fix: 15
+  pairs (the CTLE row at VGA 3, the VGA row at CTLE 4) combined into all 64; four corner pairs measured in the
+  same deck agree within 0.001 dB (model/blocks.py).
+- **PI table from four pi+clkbuf copies with multi-bit jumps** was killed unfinished after 287 s of CPU. Fix:
+  one copy stepped along a chain of 16 codes, one Gray bit a step, 4.2 ns each, 20 ps step limit.
+- **PI phase read at the first ck rise after a code arrives** was 5 to 14 ps short of the settled phase (ck
+  settles over several periods). Fix: the settled phase is extrapolated from the last rises before the next
+  code; a partial rise is detected; an extrapolation over 3 ps fails the run.
+- **A Gray step reached the cells 4.9 ns after the change at tt**, outside the 2.1 to 4.2 ns window that the
+  model assumed. Fix: arrivals are accepted 2.0 to 5.2 ns after the change.
+- **The first slicer decision from the operating point** gave a sampling delay of 62 ps against 49 ps after a
+  full reset phase. Fix: ck starts high, resets for 500 ps, then rises once.
+- **Bench `lane` printed the model's eye under the lane's name**, so row `eye_height` got two values. Fix: bench
+  lane prints no figure of the model's own training.
+- **The lane bench's pre-runs** (front-end run and PI readings at default codes, DR13) went once the codes came
+  from the RTL's training on the model; the reference lane (no kit, no model) runs at fixed codes from
+  tests/cases/reference_codes.json.
+
+## Logic and training
+
+- **A lane with no signal "locked"**: with noise alone the PI code's random walk stayed within 4 codes over 256
+  words and dLev sat near 0 V, so training went on to the AGC instead of timing out (LR7). Fix: ACQUIRE also
+  needs dLev at least 4 codes above the 0 V code.
+- **The AGC stepped on dLev's dither**: one code under the target added a VGA step (VGA 3 to 4 in MISSION).
+  Fix: a dead band of +-1 code (a training from 33,550 to 19,424 words on the synthetic lane).
+- **Eye-scan scores moved with the loops' dither**, so the CTLE choice ranged from 3 to 5. Fix: the scan starts
+  from the locked window's mean PI code and mean dLev. Tried and dropped: a one-code margin before a higher code
+  wins, and 2 or 8 samples allowed below the edge (both spread the choice wider).
+- **rx_train simulated at 1,650 words a second in Icarus**: always_comb blocks re-ran bit-count loops on every
+  input change. Fix: adder trees and each module's registers in one packed struct (about 5,000 words a
+  second). rx_prbs7 with loops in functions cost 90 us a word; fix: generate wires and `$countones`.
+- **The logic bench counted the loop latency twice** (the model's latency_words already includes the demux and
+  word register). Fix: the bench's lane runs with 2 words less (LR6).
+- **Lock at PI code 32 could not be reached from reset**: codes k and k + 32 are both lock points at half rate
+  and the CDR starts at 0. Fix: that case starts from the no-signal FAIL state with the PI code written to 32,
+  the far end placed from the measured PI table.
+- **The bench's expected trims ignored the threshold DAC's half step at code 32**, which the error slicers see
+  during cal. Fix in the bench.
+- **A write on the word before the freeze reached rx_train in the freeze word** and was refused instead of
+  held. Fix: hold from the synchroniser's idle or freeze.
+- **Icarus 13 limits met**: `unique case` is ignored with a "sorry"; a variable index into a packed array inside
+  a struct member crashes elaboration; unpacked structs are not supported.

@@ -35,9 +35,9 @@ bias unit are fixed here. A block that needs a different level changes this page
 | From | To | Level |
 |---|---|---|
 | pads (AC-coupled on the board) | `rx_term` padp/padn = `ctle` inp/inn | CM `vcm_t`; up to 800 mVppd at DC, about 150 mVppd at 1 GHz after the channel |
-| `ctle` outp/outn | `vga` inp/inn | CM `vtrip` +- 15 mV at every corner; 100 to 400 mVppd |
-| `vga` outp/outn | 4 x `slicer` inp/inn | CM the VGA's own trip point (near `vtrip`); linear to >= 500 mVppd |
-| `thr_dac` thp/thn | error `slicer` thp/thn | CM about vdd/2; thp - thn = -300 mV (code 0) to +300 mV (code 63) input-referred at tt |
+| `ctle` outp/outn | `vga` inp/inn | CM `vtrip` +- 15 mV at every corner; 100 to 400 mVppd; the VGA's input attenuator loads the CTLE with 2.27 kohm differential (no CM current) |
+| `vga` outp/outn | 4 x `slicer` inp/inn | CM the VGA's own trip point (near `vtrip`); linear to >= 500 mVppd; each slicer input 18 to 22 fF (slicer header) |
+| `thr_dac` thp/thn | error `slicer` thp/thn | CM about vdd/2; input-referred threshold -406 mV (code 0) to +405 mV (code 63) at tt (bench model's slicer runs; the architecture's +-300 mV design value was passed when the DAC's attenuator went from 1/6 to 1/5) |
 | `slicer` q | `demux` de / do | CMOS; decision `q = 1` when v(inp) - v(inn) > v(thp) - v(thn), taken at the rising edge of the slicer's `ck` pin and held until the next |
 
 Codes: `ctle2..0` (0 = least peaking, 7 = most), `vga2..0` (0 = least gain, 7 = most), `thr5..0` as above,
@@ -55,19 +55,19 @@ disconnected and shorted to their common mode).
   and `clkdiv` take `ck`; odd slicers take `ckb` on their `ck` pin.
 - `clkdiv`: `rstb` low clears every stage; clk500, clk250, clk125 CMOS, each rising edge of clk125 on a
   rising edge of clk250. The lane holds `rstb` low for the first 6 ns: the pi's two-rank
-  code retiming brings its first code to the cells within 4.2 ns, and a runt from that first load must not
+  code retiming brings its first code to the cells within 4.2 ns (4.6 ns at slow, bench pi), and a runt from that first load must not
   reach the dividers.
 - `demux`: `de` from the even slicer (changes just after `ck` rises), `do` from the odd slicer (changes just
   after `ck` falls). `q7..q0` CMOS, q0 the earliest bit (an even sample), changing on the falling edge of
   clk250; the logic samples them on its rising edge.
 
-## Logic rules (the logic is not built yet; these bind it)
+## Logic rules (rtl/; the word-level algorithms are in Training, CDR and offset calibration)
 
 - PI code (second review, case 1): the logic sends the PI code as the Gray code of k straight from flops on
   clk125, so one bit changes a step; `pi` decodes it after its own retiming. The CDR moves one code an update
   and wraps modulo 64; a written PI code is ramped a code at a time.
 - Offset calibration (second review, case 2): while `cal` is high, `rx_offset_cal` sets both error thresholds
-  to the DAC's 0 V code (code 31 or 32, whichever the `thr` bench shows nearer 0 V) and restores the trained
+  to the DAC's 0 V code (code 32, half a step above 0 V; Training, CDR and offset calibration) and restores the trained
   thresholds afterwards, so the trim search finds each error slicer's own 50 % point. The RTL bench's slicer
   model keeps the threshold active during `cal` and runs a second training.
 - Idle (second review, case 3): `pi.en` stays high in idle; only `clkbuf` gates the clock (`ck_run | !idle`).

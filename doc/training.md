@@ -25,8 +25,9 @@ plan (LR1 to LR8).
 - A higher PI code delays the slicer clock (PI phase: the specification's definitions), so it samples later.
 - The threshold DAC's 0 V code is `THR_ZERO_CODE` (32: the DAC's transfer is vdd (2 code - 63) / 384, so
   code 32 lies half a step, about +5 mV at tt, above 0 V; thr_dac header). The 150 mV code is
-  `DLEV_TARGET_CODE` (47: about 156 / 137 / 160 mV at tt / slow / fast from the spans 318 / 277 / 326 mV of
-  bench thr). Both are parameters of `rx_train`.
+  `DLEV_TARGET_CODE` (43: about 148 / 139 / 149 mV at tt / slow / fast from the input-referred threshold spans
+  of +-406 / +-381 / +-408 mV that bench model measured on the slicer and threshold DAC of 2026-12-20; the first
+  value, 47, gave 199 mV at tt once the DAC's attenuator moved to 1/5). Both are parameters of `rx_train`.
 
 ## States of rx_train
 
@@ -203,7 +204,7 @@ instantiates `rx_cdr` and `rx_offset_cal`; `rx_logic` instantiates `rx_train` al
 ### rx_train (top of the three)
 
 Parameters: `W_VGA` = 2048 (words after a VGA step), `CAL_DECISIONS` = 256, `THR_ZERO_CODE` = 32,
-`DLEV_TARGET_CODE` = 47.
+`DLEV_TARGET_CODE` = 43.
 
 | Port | Dir | Width | Meaning |
 |---|---|---|---|
