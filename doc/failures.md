@@ -204,3 +204,20 @@ bench (or scratch deck) and corner that showed them. Newest block work last.
   held. Fix: hold from the synchroniser's idle or freeze.
 - **Icarus 13 limits met**: `unique case` is ignored with a "sorry"; a variable index into a packed array inside
   a struct member crashes elaboration; unpacked structs are not supported.
+
+## Crossed corners (outside CI)
+
+Each block's short bench was run once at the crossings the specification's ranges allow, on a scratch
+configuration outside the project (ss 1.71 V -20 C res/cap high; ff 1.71 V 100 C res/cap low; ss res/cap low
+and ff res/cap high at 1.8 V 27 C). Fast and hot at low supply and both passive crossings met every row but
+the termination stretch row; slow and cold did not. All four stand open on the pending list.
+
+- **VGA gain collapses at ss and cold** (-49 to -22 dB over the codes at 1.71 V, -23 to -5 dB at 1.8 V).
+  Cause: Vtn + |Vtp| of the unit inverter is about 1.68 V there, so every inverter runs near subthreshold and
+  the offset loop holds x1 150 mV off trip. Fix: open (the inverter VGA needs supply headroom or a bias that
+  follows the threshold; not attempted).
+- **PI not monotonic at ss, 1.71 V, -20 C** (-1.72 deg, INL 20.4 deg): the steps stall over the last codes of
+  each quadrant. Cause not verified (tail headroom suspected). Fix: open.
+- **clkbuf duty error 21.9 ps and a 377 ps start-up pulse at ss, 1.71 V, -20 C**: the AC-coupled inputs settle
+  slowly and the settled duty is still 16 ps off. Fix: open.
+- **Slicer resolve 392 ps and trim range 44.5 mV at ss, 1.71 V, -20 C.** Fix: open.
