@@ -1,7 +1,7 @@
 * thr_dac: 6-bit differential threshold for an error slicer: two R-2R ladders (code, complement), shunt-attenuated.
 * In: thr5..thr0 CMOS (binary, 63 = most positive). Out: thp/thn, CM near an inverter trip (0.85-0.89 V at tt), thp - thn = vdd x (2 code - 63)/64 / 5.
-* Budget: 44 uA (tt), 60 uA (fast), bench thr; span a ratio of vdd (+-5 % with vdd, not with the resistor corner): +-392 mV input-referred at tt, 492 slow, 329 fast
-* (bench thr with junction areas, inputs through 200 ohm, ck through clkbuf's driver; the slicer refers 0.89 to 1.47 x the DAC's span).
+* Budget: 44 uA (tt), 60 uA (fast), bench thr; span a ratio of vdd (+-5 % with vdd, not with the resistor corner): +-410 mV input-referred at tt, 374 slow, 431 fast
+* (bench thr in the sign-off run on 14bf10b, with the final slicer: junction areas, inputs through 200 ohm, ck through clkbuf's driver).
 .subckt thr_dac thr5 thr4 thr3 thr2 thr1 thr0 thp thn vdd vss
 
 * ---- bit drivers: ladder A (thp) is driven by the code, ladder B (thn) by its complement, through equal
