@@ -107,8 +107,10 @@ lock point). `doc/eye_tt.png` is the same at tt. The training of the logic bench
 `doc/training_trace.png` (made by tb/plot_training.py from that run's trace). The channel's loss is in
 `doc/channel_loss.png` (made by `model/plot_channel.py`).
 
-The run took 42 minutes, over the 30 minutes that CI aims at (spec 30.5 minutes, the faults' reruns 7.2);
-the benches' CPU costs are on the pending list.
+The run took 42 minutes, over the 30 minutes that CI aims at (spec 30.5 minutes, the faults' reruns 7.2).
+A second `.ci/run` on a clean clone of ed595a1 (this text's commit before these lines; the shared lock beside
+it, nothing else running) printed the same table, passed the lock check and took 32 minutes (spec 23.6, faults
+6.8). The benches' CPU costs are on the pending list.
 
 ## The two commands
 
