@@ -155,7 +155,7 @@ What `signoff/pending` lists, in words (each row there has its reason and best f
 - **Crossed corners (run once outside CI):** at ss, 1.71 V, -20 C the inverter VGA loses its gain (Vtn + |Vtp|
   about equals the supply), the PI is not monotonic, the clock buffer's duty error is 21.9 ps and the slicer
   resolves in 392 ps. The specification's ranges allow that crossing, so the lane is not yet good over them.
-- **Unmet aims:** CI took 42 minutes (aim 30); bench lane costs 16 to 19 CPU minutes a corner (aim 12), bench
+- **Unmet aims:** CI took 32 minutes alone on 8 cores, 42 beside other work (aim 30); bench lane costs 16 to 19 CPU minutes a corner (aim 12), bench
   model 5.4 to 6.1 (aim 5), the logic bench 5.4 (aim 5). The model's own training once ended with its PI code
   spread over 3 codes at slow (DR3 asks 2).
 - **Open design items:** the threshold DAC's full scale still follows vdd; the termination stretch row misses
