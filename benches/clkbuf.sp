@@ -1,6 +1,6 @@
 clkbuf: ck duty-cycle error, ck/ckb skew and runt pulses while en toggles asynchronously
 * Input: a 1 GHz sine pair at the pi's output level (CM 1.48 V, 0.2 V peak a side, a mid-code level) behind the
-* pi's 250 ohm loads. Loads: ck 2 slicers + 2 demuxes + clkdiv = 55 fF, ckb 2 slicers = 20 fF (wires are in clkbuf).
+* pi's 250 ohm loads. Loads: ck 2 slicers (25 fF each: 21 to 28 fF, slicer header) + 2 demuxes + clkdiv = 85 fF, ckb 2 slicers = 50 fF (wires are in clkbuf).
 * en toggles 8 times at phases spread over the period, through a logic cell's output stage (two inverters, the
 * last W 0.65 / 1.0 as a sky130hd flop's), as the logic drives it. Figures: duty_error_ps, ck_skew_ps, runt_pulses, i_clkbuf_ma.
 .options klu
@@ -17,8 +17,8 @@ XMe1n enx eni 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 XMe2p en enx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMe2n en enx 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 Xcb inp inn en ck ckb vddcb 0 clkbuf
-Cpin_ck ck 0 55f
-Cpin_ckb ckb 0 20f
+Cpin_ck ck 0 85f
+Cpin_ckb ckb 0 50f
 .control
 tran 2p 40n
 * duty and skew over four steady cycles (3 to 7 ns, en high)

@@ -1,6 +1,6 @@
 * frontend: CTLE output CM against vtrip, CTLE peaking, and CTLE + VGA boost at 1 GHz over 10 MHz, from the termination
 * rx_bias + rx_term + ctle + vga. Source: 100 ohm differential (50 ohm a side), board AC caps 100 nF, pad + ESD 200 fF a side.
-* Gains are taken against (padp - padn). VGA load: 4 slicer inputs, 15 fF a side each. Supplies split per block for currents.
+* Gains are taken against (padp - padn). VGA load: 4 slicer inputs, 20 fF a side each (18.2 to 22.4 fF, slicer header). Supplies split per block for currents.
 Vdd_term vdd_term 0 {vdd}
 Vdd_bias vdd_bias 0 {vdd}
 Vdd_ctle vdd_ctle 0 {vdd}
@@ -29,8 +29,8 @@ Vg2 vga2 0 dc 0
 Vg1 vga1 0 dc 0
 Vg0 vga0 0 dc 0
 Xvga cp cn sp sn vga2 vga1 vga0 vdd_vga 0 vga
-Cslp sp 0 60f
-Csln sn 0 60f
+Cslp sp 0 80f
+Csln sn 0 80f
 .control
 op
 let vsup = v(vdd_ctle)

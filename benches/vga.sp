@@ -4,7 +4,7 @@ vga: pair gain by code, stage bandwidth, DCOC corner, output offset settled and 
 * CTLE load's poly, so it follows the resistor corner: the CTLE measured 288 / 331 / 240 ohm a side at
 * tt / slow / fast, scratch run of the frontend setup) and 58 fF a side (the CTLE's own output capacitance).
 * Gains are the block's, from its input pins; stage 1's bandwidth is taken from the source, so it holds the
-* source pole. Load: 4 slicer inputs, 15 fF a side each.
+* source pole. Load: 4 slicer inputs, 20 fF a side each (18.2 to 22.4 fF, slicer header).
 * The loop is held open by tying the integrator outputs xvga.qp/xvga.qn through 1 ohm to a source (Rqp/Rqn
 * altered from 1e15 to 1 ohm): at vtrip for offset_open_mv (no correction), at the settled values for the
 * compression sweep (offset kept nulled, the loop cannot follow a DC sweep).
@@ -40,8 +40,8 @@ Bc2 vga2 0 v = v(a2) + (v(b2)-v(a2))*v(stp)
 Bc1 vga1 0 v = v(a1) + (v(b1)-v(a1))*v(stp)
 Bc0 vga0 0 v = v(a0) + (v(b0)-v(a0))*v(stp)
 Xvga inp inn outp outn vga2 vga1 vga0 vddv 0 vga
-Cslp outp 0 60f
-Csln outn 0 60f
+Cslp outp 0 80f
+Csln outn 0 80f
 Rqp xvga.qp qhp 1e15
 Vqp qhp 0 0.85
 Rqn xvga.qn qhn 1e15

@@ -27,9 +27,9 @@ import numpy as np
 from model.measure import rising_crossings
 from model.spice import SimulationFailed, read_wrdata, run_ngspice
 
-SLICER_IN_F = 4 * 15e-15       # four slicers' inputs (slicer header: 8.5 to 12.8 fF a side each)
-CK_LOAD_F = 2 * 10e-15 + 2 * 15e-15 + 5e-15   # ck pin loads: 2 slicers + 2 demuxes + clkdiv
-CKB_LOAD_F = 2 * 10e-15                       # ckb: 2 slicers
+SLICER_IN_F = 4 * 20e-15       # four slicers' inputs (slicer header: 18.2 to 22.4 fF a side each)
+CK_LOAD_F = 2 * 25e-15 + 2 * 15e-15 + 5e-15   # ck pin loads: 2 slicers (21 to 28 fF each) + 2 demuxes + clkdiv
+CKB_LOAD_F = 2 * 25e-15                       # ckb: 2 slicers
 CLK_PERIOD_S = 1e-9
 
 

@@ -1,6 +1,6 @@
 * vga: -10.6 dB input attenuator, two pseudo-differential inverter Cherry-Hooper stages (feedback R set by vga2..0, 0 least gain), per-side DCOC integrators.
 * In: inp/inn at vtrip (0.853 V tt), 100..400 mVppd, 2.27 kohm differential; codes CMOS. Out: outp/outn at the sense trip (0.839 V tt) into 4 slicers; 1 dB compression at code 0: 737 / 841 / 884 mVppd tt / slow / fast.
-* Budget: 5.0 mA, uses 2.75 mA; pair gain -6.5..6.9 dB by code (-7.9..4.7 slow, -2.9..10.0 fast), >= 4.8 GHz a stage from the CTLE's impedance (3.8 slow), DCOC corner <= 36 kHz (bench vga, tt).
+* Budget: 5.0 mA, uses 2.75 mA; pair gain -6.5..6.9 dB by code (-7.9..4.7 slow, -2.9..10.0 fast), >= 4.5 GHz a stage from the CTLE's impedance into four 20 fF slicer inputs (3.4 slow), DCOC corner <= 36 kHz (bench vga, tt).
 .subckt vga inp inn outp outn vga2 vga1 vga0 vdd vss
 * Every inverter is built from one unit: nfet_01v8 w=2 + pfet_01v8 w=4, l=0.15 (52 uA, gm 0.88 mS at trip, tt op).
 * All share the unit's finger width, so every node idles at the trip of rx_bias's replica, which must be the
@@ -77,7 +77,7 @@ XN3p x2p o1p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XP3p x2p o1p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6
 XN3n x2n o1n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6
 XP3n x2n o1n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6
-* TIA inverter: 6 units into 60 fF of slicers + 30 fF wire a side: 4.9 GHz at code 7 (bench vga, tt, junction areas)
+* TIA inverter: 6 units into 80 fF of slicers + 30 fF wire a side: stage bandwidth 4.5 GHz (bench vga, tt, junction areas, 20 fF slicer pins)
 XN4p outp x2p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6
 XP4p outp x2p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6
 XN4n outn x2n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6

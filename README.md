@@ -112,6 +112,13 @@ A second `.ci/run` on a clean clone of ed595a1 (this text's commit before these 
 it, nothing else running) printed the same table, passed the lock check and took 32 minutes (spec 23.6, faults
 6.8). The benches' CPU costs are on the pending list.
 
+After both runs the slicer-pin loads in benches vga, frontend, pi, dr5, clkbuf and in the model's block runs
+were raised to the redesigned slicer's pins (inputs 20 fF, ck 25 fF each, from 15 and 10 fF); the lane itself
+uses the real slicers. That change was checked with `signoff sim` of those benches, of bench model, of bench
+lane and of the logic bench at their corners, not with a whole `.ci/run`: every row stayed met, and the figures
+that moved are the lane's at tt (eye 203.4 mV, model eye error 7.33 %, PI code 0.8 codes from the lock point),
+VGA stage bandwidth (4.51 / 3.44 / 6.20 GHz at tt / slow / fast) and the clock duty error (at most 7.0 ps).
+
 ## The two commands
 
 On a fresh clone (the machine's ngspice 45, Icarus 13, Yosys, Python 3.11 and `signoff` on PATH):

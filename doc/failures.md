@@ -179,6 +179,11 @@ bench (or scratch deck) and corner that showed them. Newest block work last.
 - **The lane bench's pre-runs** (front-end run and PI readings at default codes, DR13) went once the codes came
   from the RTL's training on the model; the reference lane (no kit, no model) runs at fixed codes from
   tests/cases/reference_codes.json.
+- **Slicer-pin loads left at the old slicer's values** in benches vga, frontend, pi, dr5, clkbuf and the model's
+  block runs (inputs 15 fF, ck 10 fF each) after the slicer's redesign raised them to 18 to 22 fF and 21 to
+  28 fF; found reading the change before stopping. Fix: 20 fF inputs, 25 fF ck pins; every row stayed met
+  (signoff sim of those benches, model, lane and logic at their corners), VGA stage bandwidth 4.8 to 4.5 GHz
+  at tt.
 
 ## Logic and training
 
