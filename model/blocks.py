@@ -1,16 +1,17 @@
 """Block responses for the model, measured at the signoff corner through $SIGNOFF_HEADER / $SIGNOFF_NETLIST.
 
-Every function runs its own ngspice deck (one batch process, one thread, model/spice.py) with many copies of
-a block in one deck, and returns NumPy arrays; model/build.py turns them into a ModelLane.
+Every function runs its own ngspice deck (one batch process, one thread, model/spice.py), with copies of a block
+where one transient serves them all, or one copy whose code sources are altered between runs, and returns NumPy
+arrays; model/build.py turns them into a ModelLane.
 
   frontend_pad_ac    H_fe(c, v, f) = (v_sp - v_sn) / (v_padp - v_padn) and the differential input impedance
-                     Z_in(c, v, f) at the pads, at given CTLE x VGA pairs: front ends (rx_term, rx_bias, ctle,
-                     vga into four slicers' inputs) in one AC deck, each driven by an ideal differential source
-                     at its pads behind the board's 100 nF a side.
+                     Z_in(c, v, f) at the pads, at given CTLE x VGA pairs: one front end (rx_term, rx_bias, ctle,
+                     vga into four slicers' inputs), an AC run a pair, driven by an ideal differential source at
+                     its pads behind the board's 100 nF a side.
   frontend_all_pairs all 64 pairs from 15 measured ones, combined as
                          H_fe(c, v) = H_fe(c, 3) H_fe(4, v) / H_fe(4, 3),   Z_in(c, v) = Z_in(c, 3)
                      (the VGA's input stage and the CTLE's loads do not change with either code), checked
-                     against four corner pairs (0, 0), (0, 7), (7, 0), (7, 7) measured in the same deck.
+                     against four corner pairs (0, 0), (0, 7), (7, 0), (7, 7) measured in the same run.
   vga_compression    each VGA code's quasi-static transfer under a 100 MHz triangle of +-0.6 V differential
                      (the DCOC's corner lies 3 decades lower), fitted to c_v tanh(g x / c_v) up to +-0.4 V in.
   pi_table           ck's settled rise at the slicers' clock pin after the I clock's rise at 16 PI codes spread
@@ -18,7 +19,8 @@ a block in one deck, and returns NumPy arrays; model/build.py turns them into a 
                      of codes one Gray bit apart (PI_CHAIN); pi_full_table interpolates the other 48.
   slicer_search      the slicer's sampling delay after ck's rise at its pin, its input-referred threshold at
                      two trims (trim step, offset) and at two threshold codes (the DAC's input-referred gain),
-                     binary searches on five slicer copies; thr_dac_table: the DAC's output at all 64 codes.
+                     binary searches on five slicer copies; thr_dac_table: the DAC's output at all 64 codes (one
+                     copy, 64 operating points).
 """
 from pathlib import Path
 
@@ -60,56 +62,66 @@ def frontend_lines(ctle_code, vga_code, tag=""):
     t = tag
     return [f"Xterm{t} padp{t} padn{t} vcm_t{t} vdd_rx 0 rx_term",
             f"Xbias{t} iref{t} vcm_t{t} vtrip{t} nbias_ctle{t} nbias_pi{t} vdd_rx 0 rx_bias",
-            f"Xctle{t} padp{t} padn{t} cp{t} cn{t} " + " ".join(code_nodes(ctle_code, 3))
+            f"Xctle{t} padp{t} padn{t} cp{t} cn{t} " + " ".join(_code_pins(ctle_code))
             + f" vtrip{t} nbias_ctle{t} vdd_rx 0 ctle",
-            f"Xvga{t} cp{t} cn{t} sp{t} sn{t} " + " ".join(code_nodes(vga_code, 3)) + " vdd_rx 0 vga",
+            f"Xvga{t} cp{t} cn{t} sp{t} sn{t} " + " ".join(_code_pins(vga_code)) + " vdd_rx 0 vga",
             f"Csp{t} sp{t} 0 {SLICER_IN_F}", f"Csn{t} sn{t} 0 {SLICER_IN_F}"]
 
 
+def _code_pins(code):
+    """A 3-bit code's pins: CMOS tie-offs for a number, or the given nets (most significant first)."""
+    return code_nodes(code, 3) if isinstance(code, (int, np.integer)) else list(code)
+
+
+def _wr_lines_setup():
+    return ["set wr_singlescale", "set wr_vecnames"]
+
+
 def _wr_lines(name, vecs):
-    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {name} " + " ".join(vecs)]
+    return [*_wr_lines_setup(), f"wrdata {name} " + " ".join(vecs)]
 
 
 # ---------------------------------------------------------------------------------------------- front end
 AC_POINTS_PER_DECADE = 40
 
 
-def frontend_pad_ac(folder, head_lines, f_hz, pairs=None):
+def frontend_pad_ac(folder, head_lines, f_hz, pairs, vdd):
     """(H_fe, Z_in): complex arrays (len(pairs), len(f_hz)) of the front end's transfer from the pads to the
     slicer inputs and its differential input impedance (ohm), on the points f_hz (ascending), for each
-    (ctle, vga) pair (default: all 64, ctle major). head_lines: the .include of header and netlist."""
-    pairs = [(c, v) for c in range(8) for v in range(8)] if pairs is None else list(pairs)
+    (ctle, vga) pair. head_lines: the .include of header and netlist; vdd: the corner's supply (code levels).
+
+    One front end whose code pins are driven by sources, altered between one AC run a pair (one copy a pair in
+    one deck cost about 14 s of the kit's parameter expansion for 19 pairs, model's front-end run at tt)."""
+    pairs = list(pairs)
     f_hz = np.asarray(f_hz, dtype=float)
+    ctle_pins, vga_pins = ["c2", "c1", "c0"], ["g2", "g1", "g0"]
     lines = ["* model: front end, pads to slicer inputs, AC at every code pair (model/blocks.py)",
-             *head_lines, "Vrx vdd_rx 0 {vdd}"]
-    vecs = []
+             *head_lines, "Vrx vdd_rx 0 {vdd}", *reference_lines(""),
+             *[f"V{n} {n} 0 dc 0" for n in ctle_pins + vga_pins],
+             "Vsp sp_src 0 dc 0 ac 0.5", "Vsn sn_src 0 dc 0 ac 0.5 180",
+             "Cacp sp_src padp 100n", "Cacn sn_src padn 100n", *frontend_lines(ctle_pins, vga_pins)]
+    ctl = [".control", *_wr_lines_setup()]
     for i, (c, v) in enumerate(pairs):
-        t = f"_{i}"
-        lines += reference_lines(t)
-        lines += [f"Vsp{t} sp_src{t} 0 dc 0 ac 0.5", f"Vsn{t} sn_src{t} 0 dc 0 ac 0.5 180",
-                  f"Cacp{t} sp_src{t} padp{t} 100n", f"Cacn{t} sn_src{t} padn{t} 100n"]
-        lines += frontend_lines(c, v, t)
-        vecs += [f"hr{t}", f"hi{t}", f"ir{t}", f"ii{t}"]
-    ctl = [".control", f"ac dec {AC_POINTS_PER_DECADE} {f_hz[0] * 0.9:.6g} {f_hz[-1] * 1.1:.6g}"]
-    for i in range(len(pairs)):
-        t = f"_{i}"
-        ctl += [f"let hd{t} = (v(sp{t}) - v(sn{t})) / (v(padp{t}) - v(padn{t}))",
-                f"let zd{t} = 2 * (v(padp{t}) - v(padn{t})) / (i(vsn{t}) - i(vsp{t}))",
-                f"let hr{t} = real(hd{t})", f"let hi{t} = imag(hd{t})",
-                f"let ir{t} = real(zd{t})", f"let ii{t} = imag(zd{t})"]
-    lines += [".options klu", *ctl, *_wr_lines("frontend_pad_ac.txt", vecs), ".endc", ".end", ""]
+        for pins, code in ((ctle_pins, c), (vga_pins, v)):
+            ctl += [f"alter v{n} dc = {vdd if level == 'vdd_rx' else 0.0}"
+                    for n, level in zip(pins, code_nodes(code, 3))]
+        ctl += [f"ac dec {AC_POINTS_PER_DECADE} {f_hz[0] * 0.9:.6g} {f_hz[-1] * 1.1:.6g}",
+                "let hd = (v(sp) - v(sn)) / (v(padp) - v(padn))",
+                "let zd = 2 * (v(padp) - v(padn)) / (i(vsn) - i(vsp))",
+                "let hr = real(hd)", "let hi = imag(hd)", "let ir = real(zd)", "let ii = imag(zd)",
+                f"wrdata frontend_pad_ac_{i}.txt hr hi ir ii", "destroy all"]
+    lines += [".options klu", *ctl, ".endc", ".end", ""]
     folder = Path(folder)
     run_ngspice(folder, "frontend_pad_ac", "\n".join(lines))
-    w = read_wrdata(folder / "frontend_pad_ac.txt")
-    f = w["frequency"]
-    if f[0] > f_hz[0] or f[-1] < f_hz[-1]:
-        raise SimulationFailed("frontend_pad_ac: the AC sweep does not cover the frequencies asked")
     h = np.empty((len(pairs), f_hz.size), dtype=complex)
     z = np.empty_like(h)
     for i in range(len(pairs)):
-        t = f"_{i}"
-        h[i] = _interp_complex(f_hz, f, w[f"hr{t}"] + 1j * w[f"hi{t}"])
-        z[i] = _interp_complex(f_hz, f, w[f"ir{t}"] + 1j * w[f"ii{t}"])
+        w = read_wrdata(folder / f"frontend_pad_ac_{i}.txt")
+        f = w["frequency"]
+        if f[0] > f_hz[0] or f[-1] < f_hz[-1]:
+            raise SimulationFailed("frontend_pad_ac: the AC sweep does not cover the frequencies asked")
+        h[i] = _interp_complex(f_hz, f, w["hr"] + 1j * w["hi"])
+        z[i] = _interp_complex(f_hz, f, w["ir"] + 1j * w["ii"])
     if not (np.all(np.isfinite(h)) and np.all(np.isfinite(z))):
         raise SimulationFailed("frontend_pad_ac: non-finite transfer or impedance")
     return h, z
@@ -127,12 +139,12 @@ REF_CTLE, REF_VGA = 4, 3
 CHECK_PAIRS = ((0, 0), (0, 7), (7, 0), (7, 7))
 
 
-def frontend_all_pairs(folder, head_lines, f_hz):
+def frontend_all_pairs(folder, head_lines, f_hz, vdd):
     """(H_fe, Z_in, check_db): arrays (8, 8, len(f_hz)) for every pair, combined from the CTLE row at VGA 3
     and the VGA row at CTLE 4 (module docstring), and the largest |dB| difference between the combination and
     the measured check pairs up to 2 GHz (the band that matters at 2 GBd)."""
     rows = [(c, REF_VGA) for c in range(8)] + [(REF_CTLE, v) for v in range(8) if v != REF_VGA]
-    h, z = frontend_pad_ac(folder, head_lines, f_hz, rows + list(CHECK_PAIRS))
+    h, z = frontend_pad_ac(folder, head_lines, f_hz, rows + list(CHECK_PAIRS), vdd)
     h_c = {c: h[c] for c in range(8)}
     h_v = {v: h[8 + i] for i, v in enumerate(v for v in range(8) if v != REF_VGA)}
     h_v[REF_VGA] = h_c[REF_CTLE]
@@ -220,7 +232,8 @@ def fit_tanh(x, y, x_max):
 # ck rise that jumps by more than half the code step; its settled phase is the Aitken extrapolation of the
 # last three rises before the next code's arrival.
 PI_CHAIN = (2, 5, 10, 13, 18, 21, 26, 29, 34, 37, 42, 45, 50, 53, 58, 61)
-POWER_UP_HOLD_S = 6.5e-9     # the first code, from the operating point, settles by about 5 ns
+POWER_UP_HOLD_S = 8.5e-9     # the first code settles from the operating point over about 8 ns at slow (clkbuf's
+                             # AC-coupled inputs: 4.9 ps still to go after 6.5 ns, model's PI run at slow with bypass)
 STEP_HOLD_S = 4.2e-9
 ARRIVAL_S = (2.0e-9, 5.2e-9)  # the model's PI run (tt) saw 2.9 to 4.9 ns
 TAIL_S = 9.5e-9              # the last code: its latest arrival plus 4 rises
@@ -439,16 +452,20 @@ def slicer_search(folder, head_lines, vdd):
         raise SimulationFailed(f"slicer_search: sampling instant at the search's edge ({res[d]:.3e} s)")
     k = len(TRIM_CODES)
     return dict(delay_s=float(CK_RISE_S + res[d] - got["tckr"]),
-                trim_mv=res[:k] * 1e3, thr_mv=res[k:d] * 1e3, dac_mv=thr_dac_table(folder, head_lines))
+                trim_mv=res[:k] * 1e3, thr_mv=res[k:d] * 1e3, dac_mv=thr_dac_table(folder, head_lines, vdd))
 
 
-def thr_dac_table(folder, head_lines):
-    """The threshold DAC's output thp - thn (mV) at all 64 codes: 64 copies, one operating point."""
-    lines = ["* model: threshold DAC output at every code (model/blocks.py)", *head_lines, "Vrx vdd_rx 0 {vdd}"]
+def thr_dac_table(folder, head_lines, vdd):
+    """The threshold DAC's output thp - thn (mV) at all 64 codes: one copy, its code bits (0 or vdd, the
+    corner's supply) from sources that are altered between 64 operating points (64 copies in one deck cost about 25 s in the kit's parameter
+    expansion alone, model's DAC run at tt)."""
+    lines = ["* model: threshold DAC output at every code (model/blocks.py)", *head_lines, "Vrx vdd_rx 0 {vdd}",
+             *[f"Vb{b} b{b} 0 dc 0" for b in range(6)],
+             "Xdac b5 b4 b3 b2 b1 b0 thp thn vdd_rx 0 thr_dac", ".control"]
     for c in range(64):
-        lines.append(f"Xdac_{c} " + " ".join(code_nodes(c, 6)) + f" thp_{c} thn_{c} vdd_rx 0 thr_dac")
-    lines += [".control", "op", *[f"let dac_{c} = v(thp_{c}) - v(thn_{c})" for c in range(64)],
-              "print " + " ".join(f"dac_{c}" for c in range(64)), ".endc", ".end", ""]
+        lines += [f"alter vb{b} dc = {vdd if (c >> b) & 1 else 0.0}" for b in range(6)]
+        lines += ["op", f"let dac_{c} = v(thp) - v(thn)", f"print dac_{c}", "destroy all"]
+    lines += [".endc", ".end", ""]
     got = parse_prints(run_ngspice(folder, "thr_dac_op", "\n".join(lines)))
     missing = [c for c in range(64) if f"dac_{c}" not in got]
     if missing:

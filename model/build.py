@@ -19,7 +19,7 @@ codes of the front end at once; the samples it changes leave the demux on clk250
 enter the logic's word register one 8 ns word after that, so the first word that shows a change is the
 second one after it was written: latency_words = 2.
 """
-import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,11 +27,14 @@ import numpy as np
 from model import blocks
 from model.channel import (LIGHT_LINK, frequency_grid_hz, loaded_transfer, pulse_from_transfer, sparams)
 from model.lane import UI_S, ModelLane
+from model.spice import RUN_CPU_S
 
 F_STEP_HZ = 10e6             # 100 ns IFFT window, 2000 points to 20 GHz
 PULSE_UI = 32                # pulse kept over 32 UI (16 ns) from PRE_UI before its first 1 % point
 PRE_UI = 2
 LATENCY_WORDS = 2
+BLOCK_RUNS = ("sparams_link", "sparams_link_light", "frontend_pad_ac", "vga_compression", "pi_table",
+              "slicer_search", "thr_dac_op")
 
 
 def build_lane(folder, cell_lines, corner, vdd=None, log=print):
@@ -39,20 +42,17 @@ def build_lane(folder, cell_lines, corner, vdd=None, log=print):
     ngspice ($SIGNOFF_HEADER and $SIGNOFF_NETLIST). log gets one info line per measured item."""
     folder = Path(folder)
     f_hz = frequency_grid_hz(F_STEP_HZ)
-    cpu = {}
-
-    def timed(name, fn, *args, **kw):
-        t0 = time.process_time()
-        c0 = _children_cpu()
-        out = fn(*args, **kw)
-        cpu[name] = time.process_time() - t0 + _children_cpu() - c0
-        return out
-
-    link = timed("link", sparams, folder / "channel", f_hz=f_hz, subckt="link")
-    light = timed("light link", sparams, folder / "channel", f_hz=f_hz, subckt="link_light",
-                  definitions=LIGHT_LINK)
-    h_fe, z_in, check_db = timed("front end AC", blocks.frontend_all_pairs, folder / "frontend", cell_lines,
-                                 f_hz)
+    vdd = _vdd() if vdd is None else float(vdd)
+    # The PI table is the longest block run (about half the build's CPU): it runs in a second thread beside
+    # the others, so a bench waits for it once; each run is still one ngspice process with one thread.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        pi_job = pool.submit(blocks.pi_table, folder / "pi", cell_lines, vdd)
+        link = sparams(folder / "channel", f_hz=f_hz, subckt="link")
+        light = sparams(folder / "channel", f_hz=f_hz, subckt="link_light", definitions=LIGHT_LINK)
+        h_fe, z_in, check_db = blocks.frontend_all_pairs(folder / "frontend", cell_lines, f_hz, vdd)
+        clip_v, gain, _, _ = blocks.vga_compression(folder / "vga", cell_lines)
+        sl = blocks.slicer_search(folder / "slicer", cell_lines, vdd)
+        codes, phase_s, t_i_s = pi_job.result()
     log(f"info: model: front end at 64 code pairs from 15 measured (CTLE row at VGA {blocks.REF_VGA}, VGA row "
         f"at CTLE {blocks.REF_CTLE}); against the 4 corner pairs measured, at most {check_db:.3f} dB up to 2 GHz")
     pulses = {}
@@ -69,16 +69,12 @@ def build_lane(folder, cell_lines, corner, vdd=None, log=print):
     n_keep = int(round(PULSE_UI * UI_S / dt))
     if i0 + n_keep > t_s.size:
         raise ValueError("build_lane: the pulse window runs past the IFFT's kept span")
-    clip_v, gain, _, _ = timed("VGA compression", blocks.vga_compression, folder / "vga", cell_lines)
     log("info: model: VGA clip levels " + " ".join(f"{c * 1e3:.0f}" for c in clip_v)
         + " mV, small-signal gains " + " ".join(f"{20 * np.log10(g):.1f}" for g in gain) + " dB (codes 0..7)")
-    vdd = _vdd() if vdd is None else float(vdd)
-    codes, phase_s, t_i_s = timed("PI table", blocks.pi_table, folder / "pi", cell_lines, vdd)
     table_s = blocks.pi_full_table(codes, phase_s)
     steps = np.diff(np.unwrap(phase_s * 2 * np.pi / 1e-9)) * 1e-9 / (2 * np.pi) / np.diff(codes)
     log(f"info: model: PI table at {len(codes)} codes; code {codes[0]} at {phase_s[0] * 1e12:.1f} ps after the "
         f"I clock's rise; steps {steps.min() * 1e12:.1f} to {steps.max() * 1e12:.1f} ps a code")
-    sl = timed("slicer searches", blocks.slicer_search, folder / "slicer", cell_lines, vdd)
     t16, t48 = sl["trim_mv"]
     trim_step_mv = (t48 - t16) / (blocks.TRIM_CODES[1] - blocks.TRIM_CODES[0])
     offset_mv = 0.5 * (t16 + t48)                           # the threshold at trim 32, by the line
@@ -89,18 +85,13 @@ def build_lane(folder, cell_lines, corner, vdd=None, log=print):
     log(f"info: model: slicer sampling delay {sl['delay_s'] * 1e12:.1f} ps after ck's rise; trim "
         f"{trim_step_mv:.2f} mV a code; threshold {thr_table_mv[0]:.0f} to {thr_table_mv[63]:.0f} mV "
         f"(DAC x {g:.3f} from codes {c_a} and {c_b}); offset at trim 32 {offset_mv:.2f} mV")
-    log("info: model: block runs' CPU " + ", ".join(f"{k} {v:.0f} s" for k, v in cpu.items()))
+    log("info: model: block runs' CPU " + ", ".join(f"{k} {RUN_CPU_S[k]:.0f} s" for k in BLOCK_RUNS
+                                                    if k in RUN_CPU_S))
     return ModelLane(pulse_v=pulses["main"][:, :, i0:i0 + n_keep],
                      pulse_light_v=pulses["light"][:, :, i0:i0 + n_keep],
                      pulse_t0_s=t_s[i0], pulse_dt_s=dt, clip_v=clip_v, pi_phase_s=table_s, t_i_s=t_i_s,
                      slicer_delay_s=sl["delay_s"], thr_table_mv=thr_table_mv, trim_step_mv=trim_step_mv,
                      offset_mv=np.full(4, offset_mv), latency_words=LATENCY_WORDS, corner=corner)
-
-
-def _children_cpu():
-    import os
-    t = os.times()
-    return t.children_user + t.children_system
 
 
 def _vdd():

@@ -17,6 +17,11 @@ class SimulationFailed(RuntimeError):
     pass
 
 
+# CPU seconds (user + system) of each finished ngspice run, by run name, from the child's own resource usage
+# (exact when runs go side by side in threads, where the process's children totals would mix them).
+RUN_CPU_S = {}
+
+
 def run_ngspice(folder, name, deck):
     """Write deck to folder/name.sp, run ngspice in batch in that folder, return the log text.
 
@@ -30,8 +35,11 @@ def run_ngspice(folder, name, deck):
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     log_path = folder / f"{name}.log"
     with open(log_path, "w") as log_file:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
-                              stdout=log_file, stderr=subprocess.STDOUT, text=True)
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=env,
+                                stdout=log_file, stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    RUN_CPU_S[name] = usage.ru_utime + usage.ru_stime
     log = log_path.read_text()
     bad = [ln for ln in log.splitlines()
            if ln.lower().startswith(("error", "fatal")) or "timestep too small" in ln.lower()

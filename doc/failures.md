@@ -184,6 +184,26 @@ bench (or scratch deck) and corner that showed them. Newest block work last.
   28 fF; found reading the change before stopping. Fix: 20 fF inputs, 25 fF ck pins; every row stayed met
   (signoff sim of those benches, model, lane and logic at their corners), VGA stage bandwidth 4.8 to 4.5 GHz
   at tt.
+- **Device bypass (ngspice BYPASS) to cut CI's CPU broke operating points**: tried on every run through
+  `[spice] options`. The model's PI-table deck at tt fell from 133 to 93 s of CPU with its settled phases within
+  0.4 ps, and the whole lane at tt at fixed codes moved its eye by -0.42 % (203.36 to 202.50 mV) for 13 % less
+  CPU; but at fast the model's front end came out the same at every VGA code (not traced further; bypass acts in the
+  operating-point iterations too), so the AGC climbed to VGA 7, training chose CTLE 0 and the lane at fast counted 31 errors in 64 bits;
+  at slow the PI table's first code was still 4.1 ps from settled at its end. Fix: bypass is not used. The PI
+  table's power-up hold is 8.5 ns (the first code settles over about 8 ns at slow).
+- **The threshold DAC's table took 25 to 40 s of CPU a model build**, almost all in the kit's parameter expansion
+  of 64 DAC copies. Fix: one copy, its code bits altered between 64 operating points (1 s, the same outputs to
+  1e-9 mV, model's DAC run at tt).
+- **A model build waited on its runs one after another** (the PI table about 130 s of the build's 200 s), on the
+  lane bench's critical path. Fix: the PI table runs in a second thread beside the other block runs, each still
+  one ngspice process with one thread; each run's CPU is read from its own resource usage.
+- **The front end's 19 code pairs as 19 copies in one AC deck cost about 25 s**, 14 s of it parameter
+  expansion. Fix: one front end whose code pins are sources, altered between 19 AC runs (3 s; transfer and
+  input impedance within 1.5e-7 dB and 1.2e-9 of the 19-copy deck at tt).
+- **A faster operating point through ngspice's transient op (optran) was not a DC solution**: the lane at fast
+  found its op in 21 s against 84 s by gmin stepping, but vtrip sat at 0.717 V against 0.879 V and the CTLE
+  outputs at 1.59 V against 0.88 V (the big capacitors had not settled). Not used; the lane's op stays at gmin
+  stepping (30 s at slow, 84 s at fast).
 
 ## Logic and training
 
