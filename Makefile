@@ -1,11 +1,11 @@
 # phalanx-rx: the two commands of the README, and their parts.
 #   make lane   the main job: the typical-corner transistor lane (bits counted, eye, energy, eye plot)
-#   make test   the tests: pytest, then the whole sign-off run (what CI runs)
+#   make test   the tests: pytest, then the whole sign-off runs (what CI runs)
 PYTHON  := .venv/bin/python
 SIGNOFF := signoff
 CORNER  ?= tt
 
-.PHONY: all venv lane model logic bench test pytest signoff clean
+.PHONY: all venv lane model logic bench layout test pytest signoff clean
 all: lane
 
 venv: .venv/.done
@@ -17,33 +17,45 @@ venv: .venv/.done
 # The typical-corner lane through signoff (one bench, one corner); the eye plot is copied to doc/.
 # signoff sim exits non-zero while any row of the bench is unmet or not built (model_eye_error is pending),
 # so its log is kept and the job's own check is the eye plot, which the bench writes only after every figure.
-lane: venv
+lane: venv layout
 	@mkdir -p build; rm -f build/signoff/rx.sim.lane/spec/lane/$(CORNER)/eye_$(CORNER).png
 	$(SIGNOFF) sim signoff/rx.toml lane --corner $(CORNER) | tee build/lane_$(CORNER).log
 	cp build/signoff/rx.sim.lane/spec/lane/$(CORNER)/eye_$(CORNER).png doc/eye_$(CORNER).png
 	@echo "lane $(CORNER): figures above; rows not met or not built stand in signoff/pending"
 
-model: venv
+model: venv layout
 	$(SIGNOFF) sim signoff/rx.toml model --corner $(CORNER)
 
 # The logic bench (rtl/ in Icarus through cocotb, around the model built at tt); its training-trace plot is
 # drawn into doc/ from that run's trace.
-logic: venv
+logic: venv layout
 	@mkdir -p build; rm -f build/signoff/rx.sim.logic/spec/logic/tt/training_trace.npz
 	$(SIGNOFF) sim signoff/rx.toml logic --corner tt | tee build/logic_tt.log
 	MPLCONFIGDIR=$(CURDIR)/build/mpl $(PYTHON) tb/plot_training.py \
 	    build/signoff/rx.sim.logic/spec/logic/tt/training_trace.npz doc/training_trace.png
 
 # One block bench at one corner while designing: make bench B=vga
-bench: venv
+bench: venv layout
 	$(SIGNOFF) sim signoff/rx.toml $(B) --corner $(CORNER)
+
+# The drawn VGA: layout/vga.tcl places and wires the kit's device generators in Magic and writes
+# build/layout/vga.gds (Magic's log beside it). signoff/vga.toml checks it: make layout, then
+# signoff run signoff/vga.toml
+layout:
+	@mkdir -p build/layout; rm -f build/layout/vga.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vga.tcl \
+	    < /dev/null > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	@grep 'vga: bounding box' build/layout/magic.log || (tail -20 build/layout/magic.log; exit 1)
+	@test -s build/layout/vga.gds
 
 pytest: venv
 	MPLCONFIGDIR=$(CURDIR)/build/mpl $(PYTHON) -m pytest -q tests
 
-# The sign-off run; its last line is the verdict. The pending list is printed with it.
-signoff: venv
+# The sign-off runs, one a configuration in signoff/: the drawn VGA alone (DRC, LVS, its own row), then the lane
+# and every block (the VGA as extracted). Each run's last line is its verdict. The pending list is printed first.
+signoff: venv layout
 	@echo "== signoff/pending (unmet or not built) =="; cat signoff/pending
+	$(SIGNOFF) run signoff/vga.toml
 	$(SIGNOFF) run signoff/rx.toml
 
 test: pytest signoff

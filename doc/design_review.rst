@@ -115,8 +115,10 @@ reason and best figure.
      - medium
      - The PI's enable in idle was undefined.
      - pi.en tied high in rx_lane; only clkbuf gates the clock (ck_run | !idle).
-     - rx_lane; a transistor bench of pi, clkbuf and clkdiv through idle entry and wake (not built).
-     - Partly built: the rule and the logic's idle sequence; the transistor idle bench is pending (r2_3_idle_wake_bench).
+     - Bench idle_wake: pi (en high), clkbuf and clkdiv through five idle entries (en = ck_run | !idle falling
+       after a clk125 rise, through a flop and an OR like the logic's cells) and five asynchronous wakes swept
+       over one ck period, at every corner; rows r2_3_idle_clk125_edges and r2_3_idle_ck_runts.
+     - Built: 0 clk125 edge errors and 0 ck runts at tt, slow and fast (sign-off run named in the README).
    * - LR1
      - high
      - The AGC had no gain below its target: dLev sat near 167 to 209 mV at VGA code 0.

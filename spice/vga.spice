@@ -1,6 +1,6 @@
 * vga: -10.6 dB input attenuator, two pseudo-differential inverter Cherry-Hooper stages (feedback R set by vga2..0, 0 least gain), per-side DCOC integrators.
 * In: inp/inn at vtrip (0.853 V tt), 100..400 mVppd, 2.27 kohm differential; codes CMOS. Out: outp/outn at the sense trip (0.839 V tt) into 4 slicers; 1 dB compression at code 0: 737 / 841 / 884 mVppd tt / slow / fast.
-* Budget: 5.0 mA, uses 2.75 mA; pair gain -6.5..6.9 dB by code (-7.9..4.7 slow, -2.9..10.0 fast), >= 4.5 GHz a stage from the CTLE's impedance into four 20 fF slicer inputs (3.4 slow), DCOC corner <= 36 kHz (bench vga, tt).
+* Budget: 5.0 mA, uses 2.74 mA; pair gain -6.5..6.9 dB by code (-7.8..4.8 slow, -3.0..9.9 fast); stage bandwidth from the CTLE's impedance into four 20 fF slicer inputs 3.73 / 2.98 / 4.80 GHz at tt / slow / fast as drawn (layout/vga.tcl, extracted; 4.51 GHz tt on this schematic with wire estimates), DCOC corner <= 34 kHz at tt (bench vga).
 .subckt vga inp inn outp outn vga2 vga1 vga0 vdd vss
 * Every inverter is built from one unit: nfet_01v8 w=2 + pfet_01v8 w=4, l=0.15 (52 uA, gm 0.88 mS at trip, tt op).
 * All share the unit's finger width, so every node idles at the trip of rx_bias's replica, which must be the
@@ -16,18 +16,17 @@ XNb0 vga0_b vga0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XPb0 vga0_b vga0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ================= input attenuator =================
-* Sets the gain floor (design review LR1): -10.6 dB differential, a poly string across the pair (inp-gp-gm-gn-inn):
+* Sets the gain floor (design review LR1): -10.6 dB differential, a poly string across the pair (inp-gp-gn-inn):
 * outer units w 1.41 l 2.26 (798 ohm: 230 ohm/um + 278 ohm heads), inner units w 1.41 l 0.25 (336 ohm); ratio
 * 672 / 2268, centred so that dLev = 150 mV lands near VGA code 2.7 / 3.8 / 4.4 at fast / tt / slow (CTLE 5,
 * linear pulse peak, scratch run through the link). No CM current: gp/gn idle at the input CM (vtrip). The Gm
 * inverters' 1 dB point (about 440 mVppd at gp/gn) sits 3.4x further out at the pins. 2.27 kohm differential
 * on the CTLE (about -2.0 dB of its gain); gate node 236 ohm x ~70 fF: pole near 10 GHz.
+* Layout: the two inner units (l 0.25 each, joined at an unloaded midpoint) are one unit across the axis, l 1.71,
+* as the kit's generator draws no l under 0.5: 671.7 ohm against 670.9 for the pair (+0.1 %, tt op).
 XRi1p inp gp vss sky130_fd_pr__res_high_po w=1.41 l=2.26
-XRi2p gp gm vss sky130_fd_pr__res_high_po w=1.41 l=0.25
-XRi2n gm gn vss sky130_fd_pr__res_high_po w=1.41 l=0.25
+XRi2p gp gn vss sky130_fd_pr__res_high_po w=1.41 l=1.71
 XRi1n gn inn vss sky130_fd_pr__res_high_po w=1.41 l=2.26
-cw_gp gp vss 5f
-cw_gn gn vss 5f
 
 * ================= stage 1 =================
 * Gm inverter (the input inverter rx_bias replicates): 6 units, gm 5.3 mS at 0.31 mA; 1 dB point ~440 mVppd at gp/gn
@@ -67,9 +66,6 @@ XRe1n d1n e1n vss sky130_fd_pr__res_high_po w=1.41 l=6.45
 XRf1n2 e1n f1n vss sky130_fd_pr__res_high_po w=1.41 l=6.45
 XRg1n f1n g1n vss sky130_fd_pr__res_high_po w=1.41 l=6.45
 XSc1n g1n vga0_b o1n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* wire from stage 1 to stage 2 (estimate)
-cw_o1p o1p vss 10f
-cw_o1n o1n vss 10f
 
 * ================= stage 2 =================
 * Gm inverter: 6 units, as stage 1 (same trip, so x2 idles at o1's level)
@@ -77,7 +73,7 @@ XN3p x2p o1p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XP3p x2p o1p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6
 XN3n x2n o1n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6
 XP3n x2n o1n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6
-* TIA inverter: 6 units into 80 fF of slicers + 30 fF wire a side: stage bandwidth 4.5 GHz (bench vga, tt, junction areas, 20 fF slicer pins)
+* TIA inverter: 6 units into 80 fF of slicers and the drawn output wire (18 fF a side extracted); x1/x2 carry 20 to 23 fF of drawn wire
 XN4p outp x2p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6
 XP4p outp x2p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6
 XN4n outn x2n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6
@@ -105,9 +101,6 @@ XRe2n d2n e2n vss sky130_fd_pr__res_high_po w=1.41 l=6.45
 XRf2n2 e2n f2n vss sky130_fd_pr__res_high_po w=1.41 l=6.45
 XRg2n f2n g2n vss sky130_fd_pr__res_high_po w=1.41 l=6.45
 XSc2n g2n vga0_b outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* wire to the four slicers (estimate)
-cw_outp outp vss 30f
-cw_outn outn vss 30f
 
 * ================= DCOC: one Miller integrator a side =================
 * out -> R -> stacked sense inverter with C from its input to its output -> q; q drives a correction inverter
@@ -115,8 +108,10 @@ cw_outn outn vss 30f
 * differential and the common mode alike (a crossed single path would make the CM loop positive), so each
 * output is held at the sense trip and the differential offset is the two senses' mismatch.
 * Corner = gm_c*Rt1*A2/(2 pi R C): 7.3 kHz (code 0) to 36 kHz (code 7) at tt, 67 kHz at fast code 7 (bench vga).
+* Layout: R is the generator's bent form, 12 segments of l 20.78 (extracted l 251.99 with its bends); C is two
+* 25 x 28.8 um units (the generator's largest side is 30 um): 1440 um2 against 38 x 38 = 1444, -0.3 % of area.
 XRip outp sp vss sky130_fd_pr__res_xhigh_po w=0.35 l=252   $ 1.86 M (2.58 k/sq): 1.4x the first cut's, for the stages' higher gain
-XCip sp qp sky130_fd_pr__cap_mim_m3_1 w=38 l=38   $ 2.9 pF
+XCip sp qp sky130_fd_pr__cap_mim_m3_1 w=25 l=28.8 m=2 mf=2   $ 2.9 pF
 * sense: stacks of 4 units, 4 wide: 8 uA, trip 15 mV under the unit's (tt op), 16 units' area for low mismatch
 XNsp1 qp sp nsp1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 XNsp2 nsp1 sp nsp2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
@@ -129,7 +124,7 @@ XPsp4 psp3 sp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 XNcp x1p qp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 mult=1   $ correction: 1 unit, gm 0.88 mS (its range covers mismatch only)
 XPcp x1p qp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 mult=1
 XRin outn sn vss sky130_fd_pr__res_xhigh_po w=0.35 l=252
-XCin sn qn sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCin sn qn sky130_fd_pr__cap_mim_m3_1 w=25 l=28.8 m=2 mf=2
 * sense: stacks of 4 units, 4 wide: 8 uA, trip 15 mV under the unit's (tt op), 16 units' area for low mismatch
 XNsn1 qn sn nsn1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 XNsn2 nsn1 sn nsn2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4

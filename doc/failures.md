@@ -61,6 +61,21 @@ bench (or scratch deck) and corner that showed them. Newest block work last.
 - **Bench traps (ngspice 45)**: a vector made with `let const.x` after an analysis is not found by bare name
   later (make accumulators before the first analysis); there is no `sgn`; `alter` takes a vector, not an
   expression; `save` also limits what `op` keeps.
+- **Drawing the VGA (layout/vga.tcl), first DRC on the written GDS: 1261 Magic errors.** Causes: an xhigh-po
+  resistor within 0.48 um of a p-tap (poly.9), tap li overlaps (li.5), via pads 0.11 um from the sense stacks'
+  connectors (met1.2), qp's met3 0.5 um from the MIM where 1.34 um is needed (capm.11, met3.3d), lone gate pads and
+  via stacks under minimum area (met1.6, met3.6), n-tap rows past their well (diff/tap.10). Fix: the tap column
+  moved, li widened, connectors and the qp drop moved, fills added, taps inset (0 errors, signoff run of
+  signoff/vga.toml).
+- **First LVS of the drawing: o1 and outp split** by a met2 gap between each TIA's output bar and its feedback
+  bus. Fix: the bus starts at the TIA (match, `signoff extract signoff/vga.toml vga`).
+- **The bent xhigh-po resistor failed LVS's 1 %**: 12 segments of 21 um extracted as l 254.63 (+1.04 %). Fix: 12 x
+  20.78 um, extracted l 251.99 against the schematic's 252.
+- **The attenuator's inner units (l 0.25) cannot be drawn** (the generator's least l is 0.5). Fix: the two units,
+  joined at an unloaded midpoint, are one l 1.71 unit across the axis (671.7 against 670.9 ohm at tt).
+- **The 38 x 38 um integrator capacitors exceed the generator's 30 um unit.** Fix: two 25 x 28.8 um units
+  (m = 2), 1440 against 1444 um2.
+- **A layout proc named `port` hid Magic's own command** ("wrong # args"). Fix: renamed.
 
 ## Slicer and threshold DAC
 
@@ -129,6 +144,16 @@ bench (or scratch deck) and corner that showed them. Newest block work last.
   AC coupling also leaves a tenth of each step with a 2.2 ns time constant. Fix (the bench, not the circuit):
   the code steps with the retime clock, each phase is read 1 ns after the moving cell switches, code 0 is held
   15 ns and re-read after 63 to 0, late reads are counted (smallest step 1.26 deg, INL 8.55 deg at slow).
+
+- **Idle bench (R2-3), first timing plan wrong**: it assumed clk125 first rises at the 4th ck rise after the
+  divider reset; a probe run showed the 2nd (clk125 toggles where clk250 rises). Fix: the entries and wakes placed
+  from measured times (bench idle_wake header). Its first tt run woke nowhere between 124 ps before and 63 ps
+  after clkbuf's retime edge; fix: the wakes 0.1 ns later, one within 30 ps of the edge at every corner. Its
+  stopped-level window took in the last ck pulse (1832 mV); fix: the window starts at the last ck fall.
+- **The idle bench's counters, tried on faults in scratch copies** (runs outside the project): a 0.3 ns rstb
+  pulse gave clk125_edge_errors = 2 (6 ck rises and 6 ns between two clk125 rises); clkbuf without its retime
+  flop let a 280 ps ck pulse through at one wake, which the divider counted and stayed in step with, so only the
+  runt counter saw it (ck_runt_pulses = 1). Both counters stay.
 
 ## Dividers and demultiplexer
 
