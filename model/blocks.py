@@ -257,7 +257,7 @@ def settled(phases):
     return p2 - d2 * d2 / (d2 - d1)
 
 
-def pi_table(folder, head_lines, vdd, chain=PI_CHAIN, name="pi_table"):
+def pi_table(folder, head_lines, vdd, chain=PI_CHAIN):
     """(codes, phase_s, t_i_s): ck's settled rise at the slicers' clock pin after the I clock's rise (s, in
     [0, 1 ns)) at the chain's codes (sorted), and a rising crossing of the I clock modulo 1 ns. One pi +
     clkbuf into the lane's clock-pin loads, fed by the bench's clock source and rx_bias."""
@@ -286,33 +286,14 @@ def pi_table(folder, head_lines, vdd, chain=PI_CHAIN, name="pi_table"):
     vecs = ["v(ckip)", "v(ckin)", "v(ck)"]
     # a 20 ps step limit: 45 % less CPU than 10 ps, edges 1.5 ps later (one-code scratch runs of this deck, tt)
     lines += [".options klu", ".save " + " ".join(vecs), f".tran 5p {t_stop + 1e-9:.4e} 0 20p", ".control",
-              f"stop when time > {t_stop:.4e}", "run", *_wr_lines(f"{name}.txt", vecs), ".endc", ".end", ""]
+              f"stop when time > {t_stop:.4e}", "run", *_wr_lines("pi_table.txt", vecs), ".endc", ".end", ""]
     folder = Path(folder)
-    run_ngspice(folder, name, "\n".join(lines))
-    w = read_wrdata(folder / f"{name}.txt")
+    run_ngspice(folder, "pi_table", "\n".join(lines))
+    w = read_wrdata(folder / "pi_table.txt")
     if w["time"][-1] < t_stop:
-        raise SimulationFailed(f"{name}: the transient ended at {w['time'][-1] * 1e9:.3f} ns")
+        raise SimulationFailed(f"pi_table: the transient ended at {w['time'][-1] * 1e9:.3f} ns")
     codes, phase, t_i = pi_phases_from_run(w, vdd, chain, t_apply)
     return codes, phase, t_i
-
-
-# The chain in two halves, each its own run from the operating point: run side by side they give the same codes
-# for 58 % of the wall time of one run and 16 % more CPU (two power-up holds).
-PI_CHAIN_HALVES = ((PI_CHAIN[:8], "pi_table_a"), (PI_CHAIN[8:], "pi_table_b"))
-
-
-def merge_pi_tables(tables):
-    """One (codes, phase_s, t_i_s) from pi_table's results of separate runs: their I clock crossings (the same
-    bench clock source) must agree within 1 ps."""
-    t_i = tables[0][2]
-    for _, _, t in tables[1:]:
-        if abs(((t - t_i) + CLK_PERIOD_S / 2) % CLK_PERIOD_S - CLK_PERIOD_S / 2) > 1e-12:
-            raise SimulationFailed(f"pi_table: the runs' I clock crossings differ ({t_i * 1e12:.2f} against "
-                                   f"{t * 1e12:.2f} ps)")
-    codes = np.concatenate([c for c, _, _ in tables])
-    phase = np.concatenate([p for _, p, _ in tables])
-    order = np.argsort(codes)
-    return codes[order], phase[order], t_i
 
 
 def pi_phases_from_run(w, vdd, chain, t_apply):

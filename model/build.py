@@ -33,8 +33,8 @@ F_STEP_HZ = 10e6             # 100 ns IFFT window, 2000 points to 20 GHz
 PULSE_UI = 32                # pulse kept over 32 UI (16 ns) from PRE_UI before its first 1 % point
 PRE_UI = 2
 LATENCY_WORDS = 2
-BLOCK_RUNS = ("sparams_link", "sparams_link_light", "frontend_pad_ac", "vga_compression", "pi_table_a",
-              "pi_table_b", "slicer_search", "thr_dac_op")
+BLOCK_RUNS = ("sparams_link", "sparams_link_light", "frontend_pad_ac", "vga_compression", "pi_table",
+              "slicer_search", "thr_dac_op")
 
 
 def build_lane(folder, cell_lines, corner, vdd=None, log=print):
@@ -43,18 +43,16 @@ def build_lane(folder, cell_lines, corner, vdd=None, log=print):
     folder = Path(folder)
     f_hz = frequency_grid_hz(F_STEP_HZ)
     vdd = _vdd() if vdd is None else float(vdd)
-    # The PI table is the longest block run (about 130 s of the build's 170 s of CPU at tt): its chain's two
-    # halves run in two more threads beside the others, so a bench waits for about half of it; each run is still
-    # one ngspice process with one thread.
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        pi_jobs = [pool.submit(blocks.pi_table, folder / "pi", cell_lines, vdd, chain, name)
-                   for chain, name in blocks.PI_CHAIN_HALVES]
+    # The PI table is the longest block run (about half the build's CPU): it runs in a second thread beside
+    # the others, so a bench waits for it once; each run is still one ngspice process with one thread.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        pi_job = pool.submit(blocks.pi_table, folder / "pi", cell_lines, vdd)
         link = sparams(folder / "channel", f_hz=f_hz, subckt="link")
         light = sparams(folder / "channel", f_hz=f_hz, subckt="link_light", definitions=LIGHT_LINK)
         h_fe, z_in, check_db = blocks.frontend_all_pairs(folder / "frontend", cell_lines, f_hz, vdd)
         clip_v, gain, _, _ = blocks.vga_compression(folder / "vga", cell_lines)
         sl = blocks.slicer_search(folder / "slicer", cell_lines, vdd)
-        codes, phase_s, t_i_s = blocks.merge_pi_tables([job.result() for job in pi_jobs])
+        codes, phase_s, t_i_s = pi_job.result()
     log(f"info: model: front end at 64 code pairs from 15 measured (CTLE row at VGA {blocks.REF_VGA}, VGA row "
         f"at CTLE {blocks.REF_CTLE}); against the 4 corner pairs measured, at most {check_db:.3f} dB up to 2 GHz")
     pulses = {}

@@ -122,20 +122,3 @@ def test_missing_or_garbled_ngspice_output_fails(tmp_path):
         read_wrdata(garbled)
     with pytest.raises(FileNotFoundError):
         read_wrdata(tmp_path / "none.txt")
-
-
-def test_merge_pi_tables_sorts_codes_in_either_order():
-    a = (np.array([2, 5]), np.array([100e-12, 150e-12]), 300e-12)
-    b = (np.array([34, 37]), np.array([600e-12, 650e-12]), 300e-12 + 1e-9)   # the same crossing a period later
-    for tables in ([a, b], [b, a]):
-        codes, phase, t_i = blocks.merge_pi_tables(tables)
-        assert list(codes) == [2, 5, 34, 37]
-        assert np.allclose(phase, [100e-12, 150e-12, 600e-12, 650e-12])
-        assert abs((t_i - 300e-12 + 0.5e-9) % 1e-9 - 0.5e-9) < 1e-15
-
-
-def test_merge_pi_tables_refuses_runs_on_different_clocks():
-    a = (np.array([2]), np.array([100e-12]), 300e-12)
-    b = (np.array([34]), np.array([600e-12]), 305e-12)
-    with pytest.raises(SimulationFailed, match="I clock crossings differ"):
-        blocks.merge_pi_tables([a, b])

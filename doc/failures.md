@@ -220,10 +220,12 @@ bench (or scratch deck) and corner that showed them. Newest block work last.
   of 64 DAC copies. Fix: one copy, its code bits altered between 64 operating points (1 s, the same outputs to
   1e-9 mV, model's DAC run at tt).
 - **A model build waited on its runs one after another** (the PI table about 130 s of the build's 200 s), on the
-  lane bench's critical path and, in the faults' reruns of benches model and logic, on CI's. Fix: the PI table's
-  chain in two halves, each its own run, in two threads beside the other block runs (each run still one ngspice
-  process with one thread; 16 % more CPU for the PI table, the same codes and figures: bench model at tt and
-  slow); each run's CPU is read from its own resource usage.
+  lane bench's critical path. Fix: the PI table runs in a second thread beside the other block runs (each run
+  still one ngspice process with one thread); each run's CPU is read from its own resource usage.
+- **The PI table in two halves side by side (three ngspice a build) ran the machine out of memory** in the CI
+  run on 88ab79a: each ngspice holds the kit's models (0.8 to 1.4 GB), six builds start together at CI's start,
+  and with another run on the machine the kernel killed four of them (bench lane at fast, bench model at slow
+  and fast failed). Fix: back to two ngspice a build (the PI table whole, beside the other runs).
 - **The front end's 19 code pairs as 19 copies in one AC deck cost about 25 s**, 14 s of it parameter
   expansion. Fix: one front end whose code pins are sources, altered between 19 AC runs (3 s; transfer and
   input impedance within 1.5e-7 dB and 1.2e-9 of the 19-copy deck at tt).
