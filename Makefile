@@ -62,3 +62,26 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# The datasheet, doc/datasheet.md, from a run folder (default: the whole sign-off run's) and the run's name:
+#   make datasheet RUN=build/signoff/rx RUN_NAME='signoff run signoff/rx.toml on a clean clone of COMMIT (.ci/run)'
+# RUN_NAME reaches the script through the environment, so the shell runs nothing written in it (backquotes).
+.PHONY: datasheet
+datasheet: venv
+	$(PYTHON) doc/make_datasheet.py $(or $(RUN),build/signoff/rx) --out doc/datasheet.md \
+	    --run "$${RUN_NAME:-the run in $(or $(RUN),build/signoff/rx)}"
+
+# Jitter tolerance at tt over 1 to 100 MHz (model/jtol.py), from one build of the model by bench model (its run
+# folder JTOL_OUT), or from a saved one: make jtol JTOL_MODEL=path/model.npz JTOL_RUN="the run that saved it".
+# Writes doc/jtol.md and doc/jtol.png.
+JTOL_OUT ?= build/signoff/jtol
+JTOL_RUN ?= $(or $(JTOL_MODEL),signoff sim signoff/rx.toml model --corner tt -j 1 --out $(JTOL_OUT))
+.PHONY: jtol
+jtol: venv $(if $(JTOL_MODEL),,layout)
+	@mkdir -p build/jtol
+	@if [ -z "$(JTOL_MODEL)" ]; then \
+	    rm -f $(JTOL_OUT)/spec/model/tt/model.npz; \
+	    $(SIGNOFF) sim signoff/rx.toml model --corner tt -j 1 --out $(JTOL_OUT) | tee build/jtol/model_tt.log; fi
+	$(PYTHON) -m model.jtol $(or $(JTOL_MODEL),$(JTOL_OUT)/spec/model/tt/model.npz) --run "$(JTOL_RUN)" \
+	    --npz build/jtol/jtol_tt.npz --md doc/jtol.md
+	MPLCONFIGDIR=$(CURDIR)/build/mpl $(PYTHON) model/plot_jtol.py build/jtol/jtol_tt.npz doc/jtol.png

@@ -4,7 +4,8 @@
 Bench `model` (no flag): the model's figures at the corner. The channel's loss through scikit-rf; the model's
 lane built from block runs at the corner (model/build.py) and saved as model.npz in the run folder; its own
 training (model/train.py), and at the trained codes the PRBS7 eye with no noise, the statistical eye's timing
-margin, the wake words and the AGC's VGA code with its codes to spare.
+margin, the wake words, the AGC's VGA code with its codes to spare, and the jitter tolerance at 10 MHz
+(model/jtol.py).
 Bench `lane` (--transistor): the model built at the corner (not its own training), then the RTL's training on
 it (rtl/rx_logic in Icarus through tb/train_lane.py) and the codes read from the RTL's registers, then the whole
 transistor lane (spice/rx_lane.spice) with those codes: a 16-bit preamble, 127 PRBS7 bits counted at the demux
@@ -230,6 +231,12 @@ def model_training_figures(lane):
     print(f"wake_words = {max(wake)}")
     print(f"agc_vga_code = {c.vga}")
     print(f"agc_codes_to_spare = {min(c.vga, 7 - c.vga)}")
+    # jitter tolerance at 10 MHz: the trained loops in mission against sinusoidal jitter on the far end's bit
+    # times, the phase error held inside the statistical eye's 1e-12 span above (model/jtol.py)
+    from model import jtol
+    j = jtol.jtol_uipp(lane, result, jtol.FREQ_ROW_HZ, bathtub=(taus, ber))
+    print(f"jtol_10mhz_uipp = {j.uipp:.2f}")
+    print(f"info: model: jitter tolerance at {jtol.describe(j)}")
     dlev_mv = lane.thr_mv(result.dlev_code)
     tau_pi = lane.sampling_delay_s(result.pi_mean)
     print(f"info: model: trained in {result.words} words: CTLE {c.ctle}, VGA {c.vga}, PI mean {result.pi_mean} "
