@@ -103,8 +103,11 @@ reason and best figure.
      - high
      - A binary PI code crossing into the 1 GHz retimer unaligned glitches the clock.
      - Gray-coded code port from flops on clk125 (rx_cdr pi_gray_o), decoded inside pi after two-rank retiming.
-     - Bench dr5 (asynchronous steps); a bench sweeping the code's arrival over 1 ns (not built).
-     - Partly built: the Gray port and its flops; the arrival-time sweep bench is pending (r2_1_arrival_sweep).
+     - Bench dr5 (asynchronous steps); bench pi_arrival (benches/pi_arrival.sp: one code a word from clk125
+       flops, 21 arrivals over 1 ns across the retime clock's sampling edge, 47|48 and the wrap).
+     - Partly built: pi_arrival gave 0 ck runts and 0 clk125 edge errors at tt, slow and fast in runs outside
+       CI (signoff sim through a scratch configuration); it is not in CI yet (6 to 8 CPU minutes a corner, arrival
+       steps up to 84 ps against 50), so it stays pending (r2_1_arrival_sweep).
    * - R2-2
      - medium
      - Offset calibration left the error slicers' thresholds at +dLev, so their trims cancelled dLev.

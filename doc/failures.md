@@ -155,6 +155,13 @@ bench (or scratch deck) and corner that showed them. Newest block work last.
   flop let a 280 ps ck pulse through at one wake, which the divider counted and stayed in step with, so only the
   runt counter saw it (ck_runt_pulses = 1). Both counters stay.
 
+- **PI arrival bench (R2-1), first design**: 21 ideal transmission lines and a multiplexer for the swept delays
+  gave 31,088 time points in 18 ns (865 s) and then "timestep too small". Fix: a ramp-and-threshold delay (B
+  sources and capacitors) on the flops' clock. ck2's phase against clk125 differs by corner at start-up, so a
+  delay counted from clk125 swept the wrong half of ck2's period at slow; fix: the flops' clock is taken from ck2.
+  The copied flop's Q rises 58 to 83 ps slower than it falls at tt (gaps up to 131 ps); fix: rising steps launch
+  earlier by the tt excess, which leaves 54 / 84 / 78 ps at tt / slow / fast (open: the bench is not in CI).
+
 ## Dividers and demultiplexer
 
 - **clk125 led clk250 by 48 ps; ck to clk250 took 400 ps**: outputs taken from loaded complement nodes. Fix:
