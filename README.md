@@ -164,8 +164,9 @@ which `make test` prints, each row with its reason and best figure.
 
 What `signoff/pending` lists, in words (each row there has its reason and best figure):
 
-- **Not built yet:** the logic's OpenROAD flow (rows `flow_setup`, `flow_hold`, `flow_drc`): a first run of the
-  stock flow on rx_logic (about 33,000 um2 of cells) spent most of an hour in routing, far past CI's budget; the
+- **Not built yet:** the logic's OpenROAD flow (rows `flow_setup`, `flow_hold`, `flow_drc`): a first complete run of
+  the stock flow on rx_logic (about 33,400 um2 of cells; flow/ is not committed yet) took 38 minutes, 29 of them in
+  routing, far past CI's budget, and missed setup by 2.3 ns at slow (hold met: +0.10 ns at fast); the
   PI arrival-time sweep of the second review (R2-1) is written (benches/pi_arrival.sp: 0 runts and 0 clk125 edge
   errors at tt, slow and fast in runs outside CI) but not in CI: it costs 6 to 8 CPU minutes a corner and its
   arrival steps reach 54 to 84 ps against 50.
