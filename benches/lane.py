@@ -14,8 +14,10 @@ outputs after the one bit offset that the comparison finds, the eye height at th
 bits, the energy from the receiver supply, and against the model: the model's eye at the same codes over the
 same bits (model_eye_error_pct) and the distance in PI codes of the handed code from the Mueller-Muller lock
 point of the transistor waveform (LR5).
-Each step is an ngspice run in its own folder under $SIGNOFF_DIR; nothing is cached. Figures are printed as
-`name = number`; a failed simulation or measurement exits non-zero.
+Each step is an ngspice run in its own folder under $SIGNOFF_DIR. The model is built once a signoff run and
+corner: benches model and lane (and logic at tt) ask model/build.py's build_lane_once, which builds it in the
+first bench's folder and lets the others load it (the same cells, corner and model sources). Figures are
+printed as `name = number`; a failed simulation or measurement exits non-zero.
 
 --reference FILE --codes JSON runs the lane on behavioural stand-ins (tests/cases/reference_lane.spice) without
 the kit, at the codes of the JSON file (no model and no training: the model's block runs need the kit's cells).
@@ -180,8 +182,9 @@ def model_figures(ctx):
     if ctx.reference:
         print("info: model: not built on the reference stand-ins (its block runs need the kit's cells)")
         return None, None
-    from model.build import build_lane
-    lane = build_lane(ctx.dir / "model", cell_lines(ctx), ctx.corner, vdd=ctx.vdd)
+    from model.build import build_lane_once
+    lane, _ = build_lane_once(ctx.dir / "model", cell_lines(ctx), ctx.corner, vdd=ctx.vdd,
+                              bench="lane" if ctx.transistor else "model")
     path = ctx.dir / "model.npz"
     lane.save(path)
     print(f"info: model: saved {path.name}; main cursor {lane.pulse_v[5, 3].max() * 1e3:.0f} mV at CTLE 5, "

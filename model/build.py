@@ -19,6 +19,10 @@ codes of the front end at once; the samples it changes leave the demux on clk250
 enter the logic's word register one 8 ns word after that, so the first word that shows a change is the
 second one after it was written: latency_words = 2.
 """
+import fcntl
+import hashlib
+import json
+import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -95,5 +99,85 @@ def build_lane(folder, cell_lines, corner, vdd=None, log=print):
 
 
 def _vdd():
-    import os
     return float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+
+def run_models_folder():
+    """The folder where one signoff run keeps the lane models its benches share, or None outside signoff.
+
+    Benches model and lane (each corner) and logic (tt) build the same model from the same cells; signoff runs a
+    bench in $SIGNOFF_DIR = .../spec/BENCH/CORNER and empties the run's folder first, so .../spec/models holds
+    this run's models only."""
+    here = os.environ.get("SIGNOFF_DIR")
+    if not here:
+        return None
+    here = Path(here).resolve()
+    return here.parents[1] / "models" if here.parents[1].name == "spec" else None
+
+
+def main_run_models_folder():
+    """In a fault's rerun (signoff's .../faults/NAME/run/spec/BENCH/CORNER), the models folder of the signoff run
+    it belongs to, read only: a fault that leaves the cells as they are (a patch of the logic) loads the model
+    that run built from the same cells; a patched cell changes the key, and the rerun builds its own."""
+    here = os.environ.get("SIGNOFF_DIR")
+    if not here:
+        return None
+    here = Path(here).resolve()
+    if len(here.parents) > 5 and here.parents[4].name == "faults" and here.parents[2].name == "run":
+        return here.parents[5] / "spec" / "models"
+    return None
+
+
+def _included_text(cell_lines):
+    """The cells' text: each line, and each file it includes (signoff's header and netlist), comment lines out."""
+    parts = []
+    for line in cell_lines:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and Path(words[1]).is_file():
+            parts += [x for x in Path(words[1]).read_text().splitlines() if not x.lstrip().startswith("*")]
+        else:
+            parts.append(line)
+    return "\n".join(parts)
+
+
+def lane_key(cell_lines, corner, vdd):
+    """A model's identity: the cells' text, the corner, the supply and the model's own sources."""
+    h = hashlib.sha256()
+    h.update(f"{corner} {float(vdd)!r}\n{_included_text(cell_lines)}".encode())
+    for src in sorted(Path(__file__).parent.glob("*.py")):
+        h.update(src.name.encode() + src.read_bytes())
+    return h.hexdigest()[:16]
+
+
+def build_lane_once(folder, cell_lines, corner, vdd=None, log=print, bench="?"):
+    """The ModelLane at the corner, built once a signoff run and loaded by every bench that asks for it again.
+
+    Returns (lane, True if this call built it). The first bench to ask builds it in folder (its own run folder)
+    under the run's lock and saves it in the run's models folder; the others wait for the lock and load that
+    file. Outside signoff (no run folder) it is built in folder."""
+    vdd = _vdd() if vdd is None else float(vdd)
+    shared = run_models_folder()
+    if shared is None:
+        return build_lane(folder, cell_lines, corner, vdd=vdd, log=log), True
+    shared.mkdir(parents=True, exist_ok=True)
+    key = lane_key(cell_lines, corner, vdd)
+    path = shared / f"{corner}-{key}.npz"
+    main = main_run_models_folder()
+    if main is not None and (main / path.name).exists():
+        origin = json.loads((main / path.name).with_suffix(".json").read_text())
+        log(f"info: model: built by bench {origin['bench']} of the signoff run this fault belongs to (the same "
+            f"cells), loaded from {main / path.name}")
+        return ModelLane.load(main / path.name), False
+    with open(shared / f"{corner}-{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.exists():
+            origin = json.loads(path.with_suffix(".json").read_text())
+            log(f"info: model: built in this run by bench {origin['bench']} ({origin['folder']}), loaded from "
+                f"{path.name}")
+            return ModelLane.load(path), False
+        lane = build_lane(folder, cell_lines, corner, vdd=vdd, log=log)
+        tmp = path.with_name(path.stem + ".part.npz")
+        lane.save(tmp)
+        path.with_suffix(".json").write_text(json.dumps({"bench": bench, "folder": str(folder)}))
+        tmp.rename(path)
+    return ModelLane.load(path), True

@@ -61,12 +61,13 @@ def build_model(kind, out):
         if not header or not netlist:
             raise SystemExit("logic bench: --model build needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST (run it "
                              "through signoff)")
-        from model.build import build_lane
+        from model.build import build_lane_once
         corner = os.environ.get("SIGNOFF_CORNER", "tt")
-        lane = build_lane(out / "model", [f".include {header}", f".include {netlist}"], corner,
-                          log=lambda s: say(s[6:] if s.startswith("info: ") else s))
+        lane, _ = build_lane_once(out / "model", [f".include {header}", f".include {netlist}"], corner,
+                                  log=lambda s: say(s[6:] if s.startswith("info: ") else s), bench="logic")
         lane.save(path)
-        say(f"model: built at corner {lane.corner} through the header ({out / 'model'})")
+        say(f"model: at corner {lane.corner} through the header (build_lane_once: built here or by an earlier "
+            "bench of this signoff run)")
     else:
         src = Path(kind)
         if not src.exists():
