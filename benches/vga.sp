@@ -1,10 +1,11 @@
 vga: pair gain by code, stage bandwidth, DCOC corner, output offset settled and open, CM, compression, offset settling after a code step
-* Inputs: an ideal differential source about vtrip (a shorted replica of the VGA's input-inverter unit, the
-* finger rx_bias must copy) behind the CTLE's output impedance: 288 ohm a side (res_high_po w 2.85 l 1.32, the
+* Supply: rx_bias makes the VGA's rail vreg and vtrip (the unit's trip on that rail) from the bench's 20 uA.
+* Inputs: an ideal differential source about vtrip behind the CTLE's output impedance: 288 ohm a side (res_high_po w 2.85 l 1.32, the
 * CTLE load's poly, so it follows the resistor corner: the CTLE measured 288 / 331 / 240 ohm a side at
 * tt / slow / fast, scratch run of the frontend setup) and 58 fF a side (the CTLE's own output capacitance).
 * Gains are the block's, from its input pins; stage 1's bandwidth is taken from the source, so it holds the
-* source pole. Load: 4 slicer inputs, 20 fF a side each (18.2 to 22.4 fF, slicer header).
+* source pole. Load: 4 slicer inputs, 20 fF a side each (18.2 to 22.4 fF, slicer header), and the route to them,
+* cw_sp/cw_sn as in rx_lane. idd_ma is the VGA's current: its rail (through Vmr) and its own vdd pin.
 * The loop is held open by tying the integrator outputs xvga.qp/xvga.qn through 1 ohm to a source (Rqp/Rqn
 * altered from 1e15 to 1 ohm): at vtrip for offset_open_mv (no correction), at the settled values for the
 * compression sweep (offset kept nulled, the loop cannot follow a DC sweep).
@@ -15,11 +16,14 @@ vga: pair gain by code, stage bandwidth, DCOC corner, output offset settled and 
 * 600 mV / 63) of its value 200 us after the step. The offset steps only through mismatch: nominal runs
 * print 0; the sampled runs give the figure.
 Vdd vdd 0 {vdd}
-* the block has its own supply source, so idd_ma is the block's current alone
+* the block has its own supply source and its rail a meter, so idd_ma is the block's current alone
 Vddv vddv 0 {vdd}
-XNr vtr vtr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPr vtr vtr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Evt vcm 0 vtr 0 1
+Iref 0 iref 20u
+Rref iref 0 10meg
+Cref iref 0 5p
+Xbias iref vcm_t vtrip nbias_ctle nbias_pi vreg vdd 0 rx_bias
+Vmr vreg vregv 0
+Evt vcm 0 vtrip 0 1
 * differential drive about vtrip: srcn mirrors srcp; dc 0 = inputs at vtrip
 Vip srcp vcm dc 0 ac 0.5
 Ein srcn vcm srcp vcm -1
@@ -39,14 +43,19 @@ Vstp stp 0 pwl(0 0 1u 0 1.0011u 1)
 Bc2 vga2 0 v = v(a2) + (v(b2)-v(a2))*v(stp)
 Bc1 vga1 0 v = v(a1) + (v(b1)-v(a1))*v(stp)
 Bc0 vga0 0 v = v(a0) + (v(b0)-v(a0))*v(stp)
-Xvga inp inn outp outn vga2 vga1 vga0 vddv 0 vga
+Xvga inp inn outp outn vga2 vga1 vga0 vregv vddv 0 vga
 Cslp outp 0 80f
 Csln outn 0 80f
+* route to the four slicers (rx_lane's estimate)
+cw_sp outp 0 20f
+cw_sn outn 0 20f
 Rqp xvga.qp qhp 1e15
 Vqp qhp 0 0.85
 Rqn xvga.qn qhn 1e15
 Vqn qhn 0 0.85
 
+* 1 Tohm from every node: the DCOC sense stacks' inner nodes float when the held compression sweep cuts them off
+.option rshunt=1e12
 .control
 * accumulators live in the const plot
 let gmax = -1e3
@@ -76,8 +85,11 @@ let ub = 0
 op
 let const.vd = v(vdd)
 let const.vt = v(vcm)
-let idd = -i(vddv)*1e3
+let idd = (i(vmr)-i(vddv))*1e3
 let cmo = (v(outp)+v(outn))/2
+let vrg = v(vreg)
+let vtp = v(vtrip)
+echo "info: rail vreg $&vrg V, vtrip $&vtp V"
 echo "idd_ma = $&idd"
 echo "cm_out_v = $&cmo"
 while code < 8

@@ -30,6 +30,7 @@ from model.measure import rising_crossings
 from model.spice import SimulationFailed, read_wrdata, run_ngspice
 
 SLICER_IN_F = 4 * 20e-15       # four slicers' inputs (slicer header: 18.2 to 22.4 fF a side each)
+ROUTE_F = 20e-15               # the VGA-to-slicer route a side, cw_sp/cw_sn of rx_lane
 CK_LOAD_F = 2 * 25e-15 + 2 * 15e-15 + 5e-15   # ck pin loads: 2 slicers (21 to 28 fF each) + 2 demuxes + clkdiv
 CKB_LOAD_F = 2 * 25e-15                       # ckb: 2 slicers
 CLK_PERIOD_S = 1e-9
@@ -57,15 +58,16 @@ def reference_lines(tag):
 
 
 def frontend_lines(ctle_code, vga_code, tag=""):
-    """The front end from the pads padp/padn to the slicer inputs sp/sn, loaded by four slicers; tag makes
-    the nets of a copy unique (iref{tag} must be driven by the caller when tag is not empty)."""
+    """The front end from the pads padp/padn to the slicer inputs sp/sn, loaded by four slicers and the route
+    to them; tag makes the nets of a copy unique (iref{tag} must be driven by the caller when tag is not empty)."""
     t = tag
     return [f"Xterm{t} padp{t} padn{t} vcm_t{t} vdd_rx 0 rx_term",
-            f"Xbias{t} iref{t} vcm_t{t} vtrip{t} nbias_ctle{t} nbias_pi{t} vdd_rx 0 rx_bias",
+            f"Xbias{t} iref{t} vcm_t{t} vtrip{t} nbias_ctle{t} nbias_pi{t} vreg{t} vdd_rx 0 rx_bias",
             f"Xctle{t} padp{t} padn{t} cp{t} cn{t} " + " ".join(_code_pins(ctle_code))
             + f" vtrip{t} nbias_ctle{t} vdd_rx 0 ctle",
-            f"Xvga{t} cp{t} cn{t} sp{t} sn{t} " + " ".join(_code_pins(vga_code)) + " vdd_rx 0 vga",
-            f"Csp{t} sp{t} 0 {SLICER_IN_F}", f"Csn{t} sn{t} 0 {SLICER_IN_F}"]
+            f"Xvga{t} cp{t} cn{t} sp{t} sn{t} " + " ".join(_code_pins(vga_code)) + f" vreg{t} vdd_rx 0 vga",
+            f"Csp{t} sp{t} 0 {SLICER_IN_F}", f"Csn{t} sn{t} 0 {SLICER_IN_F}",
+            f"cw_sp{t} sp{t} 0 {ROUTE_F}", f"cw_sn{t} sn{t} 0 {ROUTE_F}"]
 
 
 def _code_pins(code):
@@ -166,10 +168,7 @@ def vga_compression(folder, head_lines):
     """(clip_v, gain, x_v, y_v): per VGA code the fitted clip level c_v and small-signal gain g of
     y = c_v tanh(g x / c_v), and the measured curves (x: input, y: output, differential V)."""
     lines = ["* model: VGA large-signal transfer at every code, a 100 MHz triangle (model/blocks.py)",
-             *head_lines, *bench_supply_lines(),
-             "Xbias iref vcm_t vtrip nbias_ctle nbias_pi vdd_rx 0 rx_bias",
-             # rx_bias needs its vcm_t load as in the lane: rx_term's decoupling
-             "Xterm padp padn vcm_t vdd_rx 0 rx_term", "Rpp padp vcm_t 1", "Rpn padn vcm_t 1"]
+             *head_lines, "Vrx vdd_rx 0 {vdd}"]
     t0 = 2e-9
     q = TRI_PERIOD_S / 4
     tri = (f"pwl(0 0 {t0:.4e} 0 {t0 + q:.4e} {TRI_PEAK_V} {t0 + 3 * q:.4e} {-TRI_PEAK_V} "
@@ -178,9 +177,14 @@ def vga_compression(folder, head_lines):
     vecs = ["v(x)"]
     for v in range(8):
         t = f"_{v}"
-        lines += [f"Bip{t} ip{t} 0 v = v(vtrip) + 0.5 * v(x)", f"Bin{t} in{t} 0 v = v(vtrip) - 0.5 * v(x)",
-                  f"Xvga{t} ip{t} in{t} op{t} on{t} " + " ".join(code_nodes(v, 3)) + " vdd_rx 0 vga",
-                  f"Cop{t} op{t} 0 {SLICER_IN_F}", f"Con{t} on{t} 0 {SLICER_IN_F}"]
+        # each copy on its own rx_bias (its rail vreg and vtrip, as in the lane), with rx_term's decoupling on vcm_t
+        lines += [*reference_lines(t),
+                  f"Xbias{t} iref{t} vcm_t{t} vtrip{t} nbias_ctle{t} nbias_pi{t} vreg{t} vdd_rx 0 rx_bias",
+                  f"Xterm{t} padp{t} padn{t} vcm_t{t} vdd_rx 0 rx_term", f"Rpp{t} padp{t} vcm_t{t} 1",
+                  f"Rpn{t} padn{t} vcm_t{t} 1",
+                  f"Bip{t} ip{t} 0 v = v(vtrip{t}) + 0.5 * v(x)", f"Bin{t} in{t} 0 v = v(vtrip{t}) - 0.5 * v(x)",
+                  f"Xvga{t} ip{t} in{t} op{t} on{t} " + " ".join(code_nodes(v, 3)) + f" vreg{t} vdd_rx 0 vga",
+                  f"Cop{t} op{t} 0 {SLICER_IN_F + ROUTE_F}", f"Con{t} on{t} 0 {SLICER_IN_F + ROUTE_F}"]
         vecs.append(f"y{t}")
     t_stop = t0 + TRI_PERIOD_S
     ctl = [".control", f"tran 5p {t_stop:.4e} 0 20p"] + [f"let y_{v} = v(op_{v}) - v(on_{v})" for v in range(8)]
