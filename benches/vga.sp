@@ -54,8 +54,9 @@ Vqp qhp 0 0.85
 Rqn xvga.qn qhn 1e15
 Vqn qhn 0 0.85
 
-* 1 Tohm from every node: the DCOC sense stacks' inner nodes float when the held compression sweep cuts them off
-.option rshunt=1e12
+* 1 Tohm from every node (the DCOC sense stacks' inner nodes float when the held compression sweep cuts them off) and
+* 500 iterations a sweep point (the sweep stopped short at slow with the default 50)
+.option rshunt=1e12 itl2=500
 .control
 * accumulators live in the const plot
 let gmax = -1e3

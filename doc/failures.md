@@ -470,3 +470,54 @@ flow/run.sh at two threads (NUM_CORES 2) on this machine, outside CI, 2026-12-20
   at 1e-12. Fix: bench model prints timing_margin_ui (0) and leaves jtol_10mhz_uipp unprinted, with an info line,
   when the eye is closed at 1e-12; bench model on the patched copy at tt then ran to its end with eye_height_mv
   11.46 (row model_eye_height_tt missed, as the fault asks).
+
+## The VGA on low-threshold units and a gm-regulated rail (issue 15)
+
+Scratch runs in /work/runs/vga15 on the schematic, 2026-12-21; the design note on the rail (doc/vga_rail.md) has the
+figures of the design that stands.
+- **Replica pair into a difference amplifier held gm x R to only +-20 %**: the first regulator offset a unit's input by
+  +-I0 R1 about a shorted replica and compared each test output, through Rs, with targets -+I0 R2, in a two-pair
+  difference amplifier. Its gm x Rs spread 1.53 (ss, 1.71 V, -20 C) to 2.31 (fast): the PMOS sources and NMOS sinks
+  of I0 did not match over the corners (+64.5 against -53.6 mV at tt), the two pairs sat at different input levels,
+  and a single-stage amplifier with L 0.5 inputs had a drain-induced offset of 15 mV (16 mV left at ss cold). Fix: a
+  gm cell (a unit with Ra from its input to its output and one current into its input, so that y = rt sets
+  gm Ra = 1 whatever the current is), one comparison near the trip, L 4 inputs and a second amplifier stage:
+  gm x R within -3.4 / +1.5 % of tt over the six conditions, residual under 0.6 mV.
+- **Equal Gm and TIA inverters compressed at 214 mVppd (code 0, tt)**: on the regulated rail (1.28 V) the unit's
+  overdrive is about half the first cut's, and with Gm = TIA = 10 units the TIA's input x1 swung as much as its
+  output, so TIA1 compressed first. Fix: TIA twice the Gm inverter (16 and 8 units), the feedback resistors
+  lowered to keep the gains: 621 mVppd at tt, 445 at fast, 506 at ff, 1.71 V, 100 C.
+- **Stage bandwidth 2.89 GHz at slow** (code 7, from the source, 20 fF route) with the unit at gm 0.52 mS (tt).
+  Fix: stage 1 at 1 dB less gain and stage 2 at 1 dB more, and the unit's gm target raised 13 % (Ra 1.6 instead
+  of 1.81 kohm), which uses the headroom left at ss cold (rail 1.48 V, 0.23 V on the pass device): 3.28 GHz.
+- **VGA current 5.3 mA at ff, 1.71 V, 100 C** with Gm 9 and TIA 18 units (the unit carries 48 uA there). Fix: 8 and
+  16 units: 4.75 mA (with the regulator's own 0.12 mA, 4.9 mA).
+- **A floor at 0.72 vdd raised the fast corner's gain by 4 dB**: the floor amplifier (vreg 0.45 against vdd 0.324,
+  pulling the pass gate down) held the rail at 1.355 V at fast (ff, 1.89 V), code 0 at -2.9 dB against -6.4 at tt,
+  since a floor that follows vdd bites first at the high supply. A first version that summed the floor pair into
+  the error amplifier's first stage leaked 3.5 uA into it and latched the rail at its top; with 410 kohm dividers
+  an operating point at ss 27 C came out with the rail elsewhere (pair gain 19.7 dB). Fix: a follower floor, an lvt
+  NMOS from vdd with its gate at 0.88 vdd: about 1.1 to 1.15 V, off at every corner and crossing (at most 0.3 mV
+  on the rail at ff hot), carrying the load only where the loop would take the rail under it.
+- **The held compression sweep failed to converge at tt and ss 27 C** (53 and 81 mVppd printed; singular matrix
+  on the DCOC sense stacks' inner nodes, which float when the sweep cuts the lvt stacks off). Fix: bench vga sets
+  `.option rshunt=1e12` (1 Tohm from every node): 621 mVppd at tt.
+- **CTLE output CM 47 mV over vtrip at fast** (bench frontend, schematic): at vtrip 0.67 V the self-biased PMOS
+  half (4 x 2.6 um) carried the whole tail at a VSG of 1.17 V, the controlled half off. Fix: 2 fingers: 0.53 mV at
+  fast, 6.2 at slow, 2.4 at tt.
+- **Open: one of 30 mismatch samples collapsed the rail** (bench vga at tt, schematic, `--samples 30`, run
+  /work/runs/vga15/mc_tt): sample 3 ran at vreg 1.117 V (the floor), pair gain -41 dB at code 0, so rows vga_offset,
+  vga_offset_open and vga_step_settle got no value there (the other 29: offset_mv at most 6.0). Cause: the gm cell's
+  unit and the trip replica rt differ in trip by a few mV of mismatch, against only I0/gm = 18 mV of signal, so
+  the loop's target moves with mismatch and past 18 mV has no solution. Tried: two gm cells, I0 pushed into one and
+  pulled out of the other, compared with each other (yp = yn: the trip mismatch is divided by 2 I0/gm and the
+  sources' mismatch drops out), I0 20 and 30 uA: the spread over the corners grew (ff 1.71 V 100 C code 7 at -1.78 dB
+  from tt, 20 uA) and bench vga's closed-loop operating point came out latched at one code of slow (offset 585 and
+  545 mV, with and without itl2), so that version is kept aside (/work/runs/vga15/gen/rx_bias_diffcell.spice), not
+  committed. Not yet tried: larger gm-cell units, or a trim.
+- **Open: stage bandwidth 2.88 GHz at slow with the stages' wire estimates**: bench vga on the schematic at slow
+  gives 3.28 GHz with the slicers and the 20 fF route alone and 2.88 GHz once the estimated stage wiring is added
+  (cw_* in vga.spice, the first cut's extraction scaled by 1.6 for the longer rows; run /work/runs/vga15/vL).
+- **Open: the held compression sweep is still not robust**: out_1db_mvppd printed 261 mVppd at slow in run vL and
+  867 in run vH2 on the same DC circuit (only capacitors differ), after rshunt and itl2; figures from the sweep
+  need a look at the curve before they are used.
