@@ -107,8 +107,8 @@ proc pin {name layer x1 y1 x2 y2} {
 # tia 1: the gate also comes down to y 1.61 east of the pfet (the feedback network's x bar) and the output riser
 # stands clear east of that connector.
 proc inv {name x nu in_from {yin 4.675} {tia 0}} {
-    dev sky130_fd_pr__nfet_01v8_lvt ${name}_n $x 3.0 [list w 2 l 0.15 nf $nu guard 0 viadrn -30]
-    dev sky130_fd_pr__pfet_01v8_lvt ${name}_p $x 7.5025 [list w 4 l 0.35 nf $nu guard 0 viadrn +20 topc 0 botc 1]
+    dev sky130_fd_pr__nfet_01v8_lvt ${name}_n $x 3.0 [list w 2 l 0.15 nf $nu guard 0 viadrn -30 viasrc 30]
+    dev sky130_fd_pr__pfet_01v8_lvt ${name}_p $x 7.5025 [list w 4 l 0.35 nf $nu guard 0 viadrn +20 viasrc -20 topc 0 botc 1]
     set h [expr {$nu / 2.0}]
     for {set i 0} {$i <= $nu} {incr i} {
         set sn($i) [expr {$x + ($i - $h) * 0.48}]; set sp($i) [expr {$x + ($i - $h) * 0.64}]
@@ -127,7 +127,7 @@ proc inv {name x nu in_from {yin 4.675} {tia 0}} {
     if {$tia} { r m1 [expr $xe-0.3] 1.61 $xe 5.395 }
     # sources to the rails, drains to the output bars and riser
     for {set i 1} {$i < $nu} {incr i 2} {
-        v1 $sn($i) 2.35; r m2 [expr $sn($i)-0.13] 1.35 [expr $sn($i)+0.13] 2.53
+        v1 $sn($i) 3.0; r m2 [expr $sn($i)-0.13] 1.0 [expr $sn($i)+0.13] 3.18
         v1 $sp($i) 9.25; r m2 [expr $sp($i)-0.13] 9.07 [expr $sp($i)+0.13] 10.3
     }
     set xo [expr {$tia ? $xe+0.2 : $sp($nu)+0.25}]
@@ -154,7 +154,7 @@ proc unit_inv {name x wn wp yin {cn 100} {cp 100} {lvt 0} {ytop 10.3}} {
     set ntop [expr {3.0 + $wn / 2.0}]; set pbot [expr {7.6 - $wp / 2.0}]
     r m1 [expr $x-1.2] [expr $ntop+0.16] [expr $x+0.145] [expr $pbot-0.205]
     v1 [expr $x-0.9] $yin; v2 [expr $x-0.9] $yin
-    v1v [expr $x-0.22] 3.0; r m2 [expr $x-0.35] 1.35 [expr $x-0.09] 3.13
+    v1v [expr $x-0.22] 3.0; r m2 [expr $x-0.35] 1.0 [expr $x-0.09] 3.13
     v1v [expr $x-$dp] 7.6; r m2 [expr $x-$dp-0.13] 7.47 [expr $x-$dp+0.13] $ytop
     if {$ytop < 10.0} { v1 [expr $x-$dp] [expr $ytop-0.2] }
     v1v [expr $x+0.22] 3.0; v1v [expr $x+$dp] 7.6
@@ -391,11 +391,11 @@ foreach x $x3 nm {c2 c1 c0} yw {7.9 8.6 9.3} ya {0.7 0.0 -0.7} {
 }
 # axis vss rail: met2 across (clear of the gate bars at |y| >= 1.61), met1 and ptap where the attenuator
 # leaves room
-r m2 0 -1.45 $XE 1.45
+r m2 0 -1.1 $XE 1.1
 foreach {x1 x2} [list 0.2 9.5 13.5 [expr $XE-0.2]] {
-    r m1 $x1 -1.4 $x2 1.4
+    r m1 $x1 -1.0 $x2 1.0
     tap p $x1 $x2 0.0
-    v1row $x1 $x2 0.9; v1row $x1 $x2 -0.9
+    v1row $x1 $x2 0.6; v1row $x1 $x2 -0.6
 }
 # vss strap (met4, 2 um) joining the axis and both outer rails through via arrays on met3 plates; vreg strap
 # (met4, 2 um) joining both vreg rails' met3.
