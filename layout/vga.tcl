@@ -123,7 +123,8 @@ proc inv {name x nu in_from {yin 4.675} {tia 0}} {
     r m1 $xw 4.16 [expr {$tia ? $xe : $cp([expr $nu-1])+0.155}] 5.395
     set ylo [expr {$in_from eq "m1" ? 2.3 : 4.16}]
     r m1 $xw $ylo [expr $xw+0.3] [expr {max(5.395, $yin+0.18)}]
-    if {$in_from eq "m2"} { v1 [expr $xw+0.15] $yin }
+    if {$in_from ne "m1"} { v1 [expr $xw+0.15] $yin }
+    if {$in_from eq "m3"} { v2 [expr $xw+0.15] $yin }
     if {$tia} { r m1 [expr $xe-0.3] 1.61 $xe 5.395 }
     # sources to the rails, drains to the output bars and riser
     for {set i 1} {$i < $nu} {incr i 2} {
@@ -190,20 +191,21 @@ proc fb {name xrf lrf lu xin_m1 xout_end {pin 0}} {
     r m1 [expr $xr(f2)-0.3] [expr $yt+1.575] [expr $xr(g)+0.3] [expr $yt+2.05]
     # leg ends to their switches: g (met1), bb and a (met2)
     r m1 [expr $xr(g)+0.3] 3.0 [expr $xsc-0.2] 3.4
-    v1 $xr(c) 3.1; r m2 [expr $xr(c)-0.13] 2.97 [expr $xsb-0.09] 3.23; v1 [expr $xsb-0.22] 3.1
+    v1 $xr(c) 3.25; v2 $xr(c) 3.25; r m3 [expr $xr(c)-0.19] 3.085 [expr $xsb-0.03] 3.415
+    v1 [expr $xsb-0.22] 3.25; v2 [expr $xsb-0.22] 3.25
     v1 $xr(a) [expr $yt+0.275]; r m2 [expr $xr(a)-0.13] [expr $yt+0.145] [expr $xsa-0.09] [expr $yt+0.405]
     v1 [expr $xsa-0.22] [expr $yt+0.275]
     # o: the TIA's output bar runs on east; Rf's top and the switches' east strips tap it
-    r m2 [expr $xin_m1+0.5] 5.2 [expr $xsa+0.35] 5.55
-    r m2 [expr $xrf-0.13] 5.2 [expr $xrf+0.13] [expr $ytf+0.335]; v1 $xrf [expr $ytf+0.205]
-    v1 [expr $xsc+0.22] 4.35; r m2 [expr $xsc+0.09] 4.22 [expr $xsc+0.35] 5.55
-    v1 [expr $xsb+0.22] 5.375
-    v1 [expr $xsa+0.22] 5.375
+    r m3 [expr $xin_m1+0.5] 5.21 [expr $xsa+0.41] 5.54; v2 [expr $xin_m1+0.675] 5.375
+    r m2 [expr $xrf-0.13] 5.2 [expr $xrf+0.13] [expr $ytf+0.335]; v1 $xrf [expr $ytf+0.205]; v2 $xrf 5.375
+    v1 [expr $xsc+0.22] 4.35; r m2 [expr $xsc+0.09] 4.22 [expr $xsc+0.35] 5.55; v2 [expr $xsc+0.22] 5.375
+    v1 [expr $xsb+0.22] 5.375; v2 [expr $xsb+0.22] 5.375
+    v1 [expr $xsa+0.22] 5.375; v2 [expr $xsa+0.22] 5.375
     if {$pin} {
         r m2 [expr $xsa+0.35] 4.5 [expr $xsa+0.7] 5.55
         r m2 [expr $xsa+0.35] 4.5 $xout_end 4.85
     } else {
-        r m2 [expr $xsa+0.35] 5.2 $xout_end 5.55
+        r m3 [expr $xsa+0.03] 5.21 $xout_end 5.54
     }
     # code gates: stacks on the bottom pads, dropped from the axis code lines on met4
     # (the lines lie at global y -0.7 vga0_b, 0 vga1_b, +0.7 vga2_b, the same for both halves)
@@ -328,7 +330,7 @@ foreach S {1 -1} {
     unit_inv corr$sfx $xC 2 4 5.2 30 20 1
     inv tia1$sfx $xT1 16 m2 4.675 1
     fb fb1$sfx $xF1 1.88 3.75 [expr $xT1+5.42] [expr $xG2-2.88]
-    inv gm2$sfx $xG2 8 m2 5.375                ;# its input via on the feedback's o bus (y 5.2..5.55)
+    inv gm2$sfx $xG2 8 m3 5.375                ;# its input via on the feedback's o bus (met3, y 5.21..5.54)
     r m2 [expr $xG2+2.56] 4.5 [expr $xT2-5.44] 4.85
     inv tia2$sfx $xT2 16 m2 4.675 1
     fb fb2$sfx $xF2 2.51 5.05 [expr $xT2+5.42] $XE 1
@@ -368,8 +370,9 @@ foreach S {1 -1} {
     # qp: sense outputs -> MIM bottom plates, down to the correction inverter's gate
     v2 [expr $xP-1.28] 32.2; v2 [expr $xN-0.96] 32.2
     r m3 [expr $xP-1.47] 32.035 [expr $xM-27.26] 32.365
-    r m3 12.4 5.035 12.8 32.365
-    r m3 12.4 5.035 [expr $xC-0.9] 5.365
+    r m3 12.4 9.4 12.8 32.365
+    r m3 12.4 9.4 [expr $xC-0.735] 9.73
+    r m3 [expr $xC-1.065] 5.035 [expr $xC-0.735] 9.73
 }
 
 # ================= shared: code inverters and their vdd, code lines, supply straps, ports =================
