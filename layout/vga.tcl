@@ -3,24 +3,29 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vga.tcl
 # Writes build/layout/vga.gds (`make layout`).
 #
-# Floorplan (um, origin on the symmetry axis at the west edge; 85.6 x 91.4). The p side is drawn above the
-# axis and mirrored below it for the n side, so the two halves of every stage and both DCOC loops are alike.
-#   axis       vss rail (ptap, met1 2.8 wide, met2 2.9 wide) shared by both halves (2.8 mA); over it on met3
-#              the three code lines vga*_b
-#   main band  y 1.6..13.0: inverter rows (nfet w 2 at y 3.0, pfet w 4 at y 7.6), vdd rail at y 10.2..12.4
-#              (ntap, met1 and met2 over the inverter groups, met3 2.2 wide along the band, 1.4 mA a side);
-#              west to east: code inverters (p side only), input attenuator, Gm1, correction inverter,
-#              TIA1, feedback 1, Gm2, TIA2, feedback 2; outp/outn leave east at y +-4.675 on met2
-#   DCOC band  y 13.3..43.5: sense stacks (west), MIM integrator capacitor, xhigh-po resistor (east);
-#              outer vss rail at y 43.7..45.7
-# Inputs inp/inn and codes vga2..0 enter on met3 at the west edge; the vss and vdd straps (met4, 2 um) run
-# north-south at the east edge, beside the outputs.
-# Layers: met1 device wiring and rails, met2 drain/source stubs and stage buses, met3 the vdd rail, the code
-# lines, inp/inn and qp; met4 the vertical drops, the sp bus, the MIM top plates and the straps.
-# Stage nodes as extracted (signoff extract signoff/vga.toml vga, wiring capacitance a side): gp 7.2, x1 17.7,
-# o1 17.0, x2 15.5, out 15.0 fF; bench vga on that extraction: stage bandwidth 3.97 / 3.17 / 5.13 GHz at
-# tt / slow / fast (2.98 GHz at slow with x1 22.9 and o1 22.6 fF before the gate bridges, the drain metal at
-# the gap end and the feedback bus clear of the x-side contacts).
+# Floorplan (um, origin on the symmetry axis at the west edge; 102.1 x 91.4 = 9332 um2, the first cut 85.6 x 91.4).
+# The p side is drawn above the axis and mirrored below it for the n side, so the two halves of every stage and
+# both DCOC loops are alike.
+#   axis       vss rail (ptap, met1 2.0 wide, met2 2.2 wide) shared by both halves; over it on met3 the three
+#              code lines vga*_b
+#   main band  y 1.6..13.0: inverter rows (nfet_01v8_lvt w 2 at y 3.0, pfet_01v8_lvt w 4 l 0.35 at y 7.6; Gm
+#              8 units, TIA 16), vreg rail at y 10.2..12.4 (ntap, met1 and met2 over the inverter groups, met3
+#              2.2 wide along the band); west to east: code inverters (p side only, in their own vdd well
+#              with the vdd strip at y 8.95..9.45), input attenuator, Gm1, correction inverter, TIA1,
+#              feedback 1, Gm2, TIA2, feedback 2; outp/outn leave east at y +-4.675 on met2
+#   DCOC band  y 13.3..43.5: sense stacks (west), MIM integrator capacitor with the vreg decoupling under it
+#              (25 nfet w 5 l 5 a side, in rows of two or three pieces between ptap segments), xhigh-po
+#              resistor (east); outer vss rail at y 43.7..45.7
+# Inputs inp/inn and codes vga2..0 enter on met3 at the west edge, vdd on met1 there; the vss and vreg straps
+# (met4, 2 um) run north-south at the east edge, beside the outputs.
+# Layers: met1 device wiring and rails, met2 drain/source stubs and stage links, met3 the vreg rail, the
+# feedback o buses, the code lines, inp/inn and qp; met4 the vertical drops, the sp bus, the MIM top plates
+# and the straps.
+# Stage nodes as extracted (signoff extract signoff/vga.toml vga, wiring capacitance a side), this drawing
+# against the first cut: gp 8.3 (7.2), x1 24.7 (17.7), o1 24.8 (17.0), x2 22.7 (15.5), out 21.4 (15.0) fF.
+# About 11 fF of each TIA node and 6 fF of each Gm node is the inverter's own (strips, pads, poly bar, gap
+# plate and bars of a 16- or 8-finger row, extracted alone); the drawn junctions are smaller than the
+# schematic's (x1: 3.8 + 7.0 um2 against 5.2 + 10.4).
 
 set S 1                      ;# +1 draws the p side, -1 its mirror image (the n side)
 file mkdir build/layout
