@@ -470,3 +470,31 @@ flow/run.sh at two threads (NUM_CORES 2) on this machine, outside CI, 2026-12-20
   at 1e-12. Fix: bench model prints timing_margin_ui (0) and leaves jtol_10mhz_uipp unprinted, with an info line,
   when the eye is closed at 1e-12; bench model on the patched copy at tt then ran to its end with eye_height_mv
   11.46 (row model_eye_height_tt missed, as the fault asks).
+
+## VGA drawing for the lvt units on vreg (issue 15, item 5)
+
+- **Stage 2's well came 0.135 um from feedback 1's w 8 switch** (DRC diff/tap.9, n-diffusion to n-well 0.34 um,
+  81 shapes; `signoff run signoff/vga.toml --only drc,lvs` on the first redraw). Cause: each inverter group's well
+  was drawn from its Gm inverter's west gate connector (x - 3.4), which stands west of the pfet. Fix: the wells start
+  0.18 um outside the pfet's diffusion and its connector (x - 3.05); DRC clean.
+- **The vreg decoupling rows broke the tap distance** (DRC LU.2, n-diffusion farther than 15 um from a p-tap, 10
+  shapes): rows of 8 and 9 fingers (nfet w 5 l 5, 43 to 48 um long) had taps only at their east end. Fix: each row
+  is two pieces of 4 or 5 fingers with a ptap segment before, between and after them, tied to the row's vss bar.
+- **Source metal moved to the rail end opened every source** (LVS: nfet_01v8_lvt 70 in the layout against 30,
+  then pfet_01v8_lvt 58 against 18). Cause: the generator's viasrc sign: on these devices a positive share centres
+  the strip's metal and a negative one puts it at the gap end, so there is no "far end" setting. Fix: the nfet's
+  source metal centred (viasrc 30, via at the strip's centre), the pfet's at its far end (viasrc -20); LVS matches.
+- **The drawn VGA's stage bandwidth at slow is 2.82 GHz** (stage 1 from the source; stage 2 2.93 GHz; code 7,
+  bench vga on the extraction, `signoff sim signoff/rx.toml vga --corner slow --samples 0` on ed7fba1) against
+  >= 3 GHz; the schematic gives 3.29 / 3.28 GHz there. Cause: the new inverters' own drawn wiring. Extracted
+  alone (a one-inverter scratch in Magic), a 16-finger TIA carries 11.2 fF on its gate and 12.0 fF on its drain
+  (li strips beside the gates, pads, the poly bar and the gap plate, 3.8 fF of it gate to drain), an 8-finger Gm
+  about half that, so x1, o1 and x2 carry 23 to 25 fF a side (the first cut 15.5 to 17.7) where the schematic has
+  none; the drawn junctions are smaller than the schematic's (x1: 10.8 against 15.7 um2) but do not make up for it.
+  Attempts, each extracted: source metal off the gap and the axis rail narrowed (x1 27.6 -> 24.9, o1 27.4 -> 24.6,
+  x2 25.6 -> 22.8, out 23.6 -> 21.3 fF; kept); the feedback o buses and the bit-1 legs on met3 and qp moved off the
+  Gm1 gate plate (gp 8.6 -> 8.3, the others within 0.2 fF; kept); in the scratch, met1 bars in place of the gap
+  plate (-0.14 fF on the gate), the nfet's gate pads on one side only (-0.15 fF) and the drain bars on met3
+  (+0.3 fF on the drain): not used. Open: what is left is the 8- and 16-finger rows themselves (about 17 fF of
+  x1); 3 GHz at slow needs about 20 fF less on each stage node than this drawing has, a change of the schematic's
+  stage (its sizes or its wire budget on x1, o1 and x2), not of the drawing.
