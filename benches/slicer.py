@@ -135,7 +135,8 @@ class OffsetBench:
         self.vdd = vdd
         self.transients = 0
         self.metastable = 0
-        out = spice.run(["op", "let vcm_op = v(vrep)", 'echo "@@vcm $&vcm_op"'])
+        out = spice.run(["op", "let vcm_op = v(vrep)", "if v(cmset) > 0", "let vcm_op = v(cmset)", "end",
+                         'echo "@@vcm $&vcm_op"'])
         vals = [t.split()[1] for t in out if t.startswith("@@vcm ")]
         if len(vals) != 1:
             raise SimulationFailed("the operating point printed no input CM")
