@@ -1,9 +1,10 @@
-* slicer: PMOS-input StrongARM latch (lvt pair + matched threshold pair), capacitive offset trim, set/reset output latch.
+* slicer: PMOS-input dynamic preamplifier (lvt pair + matched threshold pair) into an NMOS StrongARM latch, current trim, set/reset output latch.
 .subckt slicer inp inn thp thn ck q qb cal trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 
-* ---- clock: the PMOS StrongARM evaluates while its tail gate is low, so ck (rise = decide) is inverted here;
-* lvt Wn 2 pulls ckn down (the evaluating edge), Wp 3 restores it within the low half of ck
-XMckn ckn ck vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- clock: the PMOS preamplifier evaluates while its tail gate is low, so ck (rise = decide) is inverted here;
+* lvt Wn 12 pulls ckn down early in the edge of ck (Wn 4 and 8 were 15 and 5 ps slower to a decision at slow); Wp 4 restores it
+* and resets ap/aq within the low half of ck
+XMckn ckn ck vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMckp ckn ck vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_ckn ckn vss 1f
 
@@ -29,9 +30,10 @@ cw_gn gn vss 1f
 * ---- preamplifier, PMOS input (dynamic, a double tail): the VGA's low CM leaves an NMOS pair without overdrive
 * in slow silicon, so the inputs meet lvt PMOS. Reset (ck low): ap, aq held at vss. Evaluation: ap and aq rise,
 * ap first when (inn + thp) < (inp + thn), i.e. inp - inn > thp - thn
-* tail: core pfet W 8 in 2 fingers, its gate at vss in evaluation (full vdd of overdrive at every corner)
+* tail: core pfet W 16 in 4 fingers, its gate at vss in evaluation (full vdd of overdrive at every corner)
 XMt  tail ckn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* main pair: pfet_01v8_lvt (L 0.35, its least): the core PMOS has no overdrive at ss cold; 2 fingers share the drain
+* main pair: pfet_01v8_lvt (L 0.35, its least): the core PMOS has no overdrive at ss cold; W 8 for the rise of
+* ap/aq (W 6 was 20 ps slower at slow) at about the first cut's input capacitance; 2 fingers share the drain
 XM1p aq gp tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XM2p ap gn tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * threshold pair matched to the main pair; its gates sit behind always-on copies of the series switches (W 4),
@@ -42,25 +44,27 @@ XM1a aq tgn tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32
 XM2a ap tgp tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 cw_tgp tgp vss 1f
 cw_tgn tgn vss 1f
-* reset of ap/aq: W 1, within the low half of ck
+* reset of ap/aq: W 2, so the latch pair is off before the next decision (with W 1 the latch's precharge was
+* incomplete at slow and the slicer kept its last decision)
 XMra ap ckn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrb aq ckn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_ap ap vss 1f
 cw_aq aq vss 1f
 
-* ---- latch: NMOS StrongARM with no tail, its pair driven by ap/aq (at vss in reset, so the pair is off then).
-* dp falls first when ap leads; then x falls and q = 1
-XM1  dp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XM2  dq aq vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* ---- latch: NMOS StrongARM with no tail, its pair driven by ap/aq (at vss in reset, so the pair is off then;
+* the gates swing to vdd whatever the input CM). dp falls first when ap leads; then x falls and q = 1
+* pair lvt W 6: turns on as ap/aq pass its low Vt (W 4 with cross-coupled W 2 was 15 ps slower at slow)
+XM1  dp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XM2  dq aq vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 cw_dp dp vss 1f
 cw_dq dq vss 1f
-* cross-coupled NMOS, lvt W 2: regenerates once dp/dq have fallen a Vt
-XM3  x y dp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4  y x dq vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* cross-coupled PMOS: W 1.2 pulls the loser back to vdd
-XM5  x y vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XM6  y x vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-* precharge on ck: W 1 on x/y, W 1 on dp/dq, complete within the low half of ck
+* cross-coupled NMOS, lvt W 3: regenerates once dp/dq have fallen a Vt (W 4 no faster)
+XM3  x y dp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM4  y x dq vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* cross-coupled PMOS: W 0.8 pulls the loser back to vdd; less load on x/y than W 1.2 (3 ps faster at slow, W 2 slower)
+XM5  x y vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XM6  y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* precharge on ck: W 1.5 on x/y and dp/dq, complete within the low half of ck while ap/aq are still being reset
 XMrx x ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMry y ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMrp dp ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -68,40 +72,40 @@ XMrq dq ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.5
 cw_x x vss 1.5f
 cw_y y vss 1.5f
 
-* ---- offset trim: PMOS capacitors on ap and aq (gate on the node, plate = source/drain, well at vdd); a unit is
-* on when its plate is high (inverted while ap/aq are below the latch pair's threshold). The offset-binary code c
-* is decoded here to d = c - 32 units: c >= 32 puts (c - 32) units on ap (raises the threshold), c < 32 puts
-* (32 - c) units on aq. Half the array of a code/complement pair, so half the dead capacitance on ap/aq; monotonic
-* by construction. ap plate k = and(trim5, trimk); aq plate k = nor(trim5, trimk); the 1-unit on aq is on when trim5 = 0.
-XGp4 t4n trim5 trim4 vdd vss slicer_nand2
-XGp3 t3n trim5 trim3 vdd vss slicer_nand2
-XGp2 t2n trim5 trim2 vdd vss slicer_nand2
-XGp1 t1n trim5 trim1 vdd vss slicer_nand2
-XGp0 t0n trim5 trim0 vdd vss slicer_nand2
-XIp4 t4p t4n vdd vss slicer_pinv
-XIp3 t3p t3n vdd vss slicer_pinv
-XIp2 t2p t2n vdd vss slicer_pinv
-XIp1 t1p t1n vdd vss slicer_pinv
-XIp0 t0p t0n vdd vss slicer_pinv
-XGq4 t4q trim5 trim4 vdd vss slicer_nor2
-XGq3 t3q trim5 trim3 vdd vss slicer_nor2
-XGq2 t2q trim5 trim2 vdd vss slicer_nor2
-XGq1 t1q trim5 trim1 vdd vss slicer_nor2
-XGq0 t0q trim5 trim0 vdd vss slicer_nor2
-XIqs tsq trim5 vdd vss slicer_pinv
-XCp4 t4p ap t4p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
-XCp3 t3p ap t3p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
-XCp2 t2p ap t2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-XCp1 t1p ap t1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
-XCp0 t0p ap t0p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
-* dummy unit on ap, always off, against the sign unit on aq: code 32 has every unit off on both sides
-XCpd vss ap vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
-XCq4 t4q aq t4q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
-XCq3 t3q aq t3q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
-XCq2 t2q aq t2q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-XCq1 t1q aq t1q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
-XCq0 t0q aq t0q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
-XCqs tsq aq tsq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
+* ---- offset trim: binary-weighted current units into ap and aq, pfet W 0.42 L 12 from vdd (about half a uA each,
+* saturated while ap/aq rise; a unit's current over the pair's gm is the step; sources on vdd, so their gate
+* capacitance loads no evaluating node: units on the tail slowed it); a unit is on when its gate is low. The offset-binary code c is decoded here to d = c - 32 units: c >= 32 puts (c - 32) units
+* into aq (aq leads: raises the threshold), c < 32 puts (32 - c) units into ap. Half the array of a
+* code/complement pair; monotonic by construction. aq gate k = nand(trim5, trimk); ap gate k = or(trim5, trimk);
+* the 1-unit into ap is on when trim5 = 0.
+XGp4 t4p trim5 trim4 vdd vss slicer_nand2
+XGp3 t3p trim5 trim3 vdd vss slicer_nand2
+XGp2 t2p trim5 trim2 vdd vss slicer_nand2
+XGp1 t1p trim5 trim1 vdd vss slicer_nand2
+XGp0 t0p trim5 trim0 vdd vss slicer_nand2
+XGq4 t4o trim5 trim4 vdd vss slicer_nor2m
+XGq3 t3o trim5 trim3 vdd vss slicer_nor2m
+XGq2 t2o trim5 trim2 vdd vss slicer_nor2m
+XGq1 t1o trim5 trim1 vdd vss slicer_nor2m
+XGq0 t0o trim5 trim0 vdd vss slicer_nor2m
+XIq4 t4q t4o vdd vss slicer_pinv
+XIq3 t3q t3o vdd vss slicer_pinv
+XIq2 t2q t2o vdd vss slicer_pinv
+XIq1 t1q t1o vdd vss slicer_pinv
+XIq0 t0q t0o vdd vss slicer_pinv
+XUa4 aq t4p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+XUa3 aq t3p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+XUa2 aq t2p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+XUa1 aq t1p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+XUa0 aq t0p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
+* dummy unit into aq, always off, against the sign unit into ap: code 32 has every unit off on both sides
+XUad aq vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
+XUb4 ap t4q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+XUb3 ap t3q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+XUb2 ap t2q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+XUb1 ap t1q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+XUb0 ap t0q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
+XUbs ap trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
 
 * ---- output: x/y buffered by equal inverters (a state-independent load on x/y, no hysteresis), then a
 * set/reset latch driven from both sides at once: x low -> xb high pulls qb down and xbb low pulls q up;
@@ -127,23 +131,22 @@ cw_q q vss 3f
 cw_qb qb vss 3f
 .ends slicer
 
-* plate drivers: equal pull-up strength (the on state) on both sides, W 1 equivalent, so bounce cancels
+* gate drivers of the trim units: equal pull-down strength (the on state) on both sides, W 1 equivalent
 .subckt slicer_nand2 out a b vdd vss
-XMn1 out a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMn2 mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn1 out a mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn2 mid b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends slicer_nand2
 
-* nor: series PMOS W 2 each, a W 1 pull-up like slicer_pinv's
-.subckt slicer_nor2 out a b vdd vss
-XMna out a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMnb out b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpb out b mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends slicer_nor2
+.subckt slicer_nor2m out a b vdd vss
+XMna out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMpb out b mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends slicer_nor2m
 
-* W 1 inverter: plate driver
+* W 1 inverter: gate driver of the units into ap
 .subckt slicer_pinv out in vdd vss
 XMn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
