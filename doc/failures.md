@@ -470,3 +470,27 @@ flow/run.sh at two threads (NUM_CORES 2) on this machine, outside CI, 2026-12-20
   at 1e-12. Fix: bench model prints timing_margin_ui (0) and leaves jtol_10mhz_uipp unprinted, with an info line,
   when the eye is closed at 1e-12; bench model on the patched copy at tt then ran to its end with eye_height_mv
   11.46 (row model_eye_height_tt missed, as the fault asks).
+
+## Slicer input for the VGA's low common mode (issue 15, item 3)
+
+Scratch resolve runs (benches/slicer.sp's resolve step on the kit's corner files, outside signoff) unless a
+bench is named; input CM at the lvt unit's trip at 28 uA (0.700 V tt, 0.728 V slow, 0.776 V ss 1.71 V -20 C).
+- **PMOS-input StrongARM, 375 to 390 ps at tt and no decision within the half period at ss, 1.71 V, -20 C.** The
+  lvt PMOS (L 0.35) pair charged dp/dq to near the tail in 100 ps with little integration gain, then x/y rose
+  through lvt PMOS cross-coupled devices with poor gm per capacitance and regenerated slowly; the ck inverter
+  added 40 ps. Fix: the PMOS pair only as a dynamic preamplifier (double tail) into the first cut's NMOS latch,
+  whose pair gates then swing to vdd: 273 ps at tt, 411 at ss cold in its first sizing.
+- **Latch stuck on its last decision at slow** (the alternating +-2.5 mV resolve step gave no toggle). ap/aq
+  were reset by W 1 on ckn, so the tail-less latch pair stayed on after ck fell and the W 1 precharge of x/y was
+  incomplete at the next edge. Fix: W 2 resets on ap/aq and W 1.5 precharge.
+- **Capacitor trim on ap/aq: +-250 mV at tt (about 8 mV a step)** and 20 ps of dead capacitance. The preamplifier's
+  large overdrive makes a capacitor step a large input step. Current units from the tail (L 3, then L 10) slowed
+  the tail by their gate capacitance (up to 0.7 pF) and put the threshold off the search window. Fix: current
+  units from vdd, W 0.42 L 12: step 3.26 mV, range +-102 mV at tt (bench slicer, signoff sim).
+- **Set/reset NAND latch on x/y** in place of the buffers: the slicer kept one decision (hysteresis above 2.5 mV
+  from the state-dependent load). Not used; the first cut's buffers stay.
+- **Threshold span 232 mV at tt with a threshold pair equal to the main pair** (bench thr, signoff sim): thr_dac
+  holds its CM near 0.87 V, so its pair has less overdrive than the main pair at 0.70 V (ratio 0.66). Fix tried:
+  threshold pair W 12 (329 mV at tt; 309 ps at slow), then W 10 (275.5 mV at slow; 303.7 ps at slow).
+- **Resolve at slow stays at 300 to 309 ps** (bench slicer at slow, signoff sim; 274 for the first cut at its
+  0.84 V CM): open, see the report of this work.

@@ -45,7 +45,7 @@ corners; its current follows no corner by more than 30 %, and the pair's gm foll
 
 A dynamic PMOS preamplifier (double tail) before an NMOS StrongARM latch:
 - ck is inverted in the slicer (lvt W 12 / W 4); the preamplifier's tail (pfet W 16) turns on as ckn falls.
-- lvt PMOS main pair (W 8) and threshold pair (W 12: the threshold pair sits at thr_dac's CM, near 0.87 V,
+- lvt PMOS main pair (W 8) and threshold pair (W 10: the threshold pair sits at thr_dac's CM, near 0.87 V,
   with less overdrive than the main pair; at W 8 the span at tt was 232 mV) charge ap/aq from vss.
 - ap/aq drive the gates of the NMOS latch's pair (no tail): the latch sees gates that swing from vss to vdd,
   whatever the input CM, and is off in reset.
