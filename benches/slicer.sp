@@ -1,5 +1,5 @@
 slicer: input-referred threshold at trim 32, 0, 63 (binary search), resolve time for 5 mV, supply current at 1 GHz
-* One slicer, thp = thn = input CM (the replica trip point below). Each threshold is a binary search (11 steps over +-200 mV, 0.2 mV) on a
+* One slicer, thp = thn = input CM (the VGA's output CM, below). Each threshold is a binary search (11 steps over +-200 mV, 0.2 mV) on a
 * DC input, two clock cycles a step, the decision read at the end of the second cycle (0.37 ns after ck rises at the slicer, tt).
 * The resolve time alternates +-5 mV about the trim-32 threshold, so q toggles every cycle, and is the worse of q rising and q
 * falling, from ck at vdd/2 on the slicer's pin. idd_ua is the slicer's own supply (the clock driver has its own).

@@ -1,5 +1,5 @@
 thr: error-slicer threshold at thr codes 63 and 0 (binary search), DAC monotonicity over 64 codes (DC), DAC current
-* One thr_dac drives one slicer (trim 32, input CM at the replica trip point below). Each threshold is a binary search (12 steps over
+* One thr_dac drives one slicer (trim 32, input CM at the VGA's output CM, below). Each threshold is a binary search (12 steps over
 * +-600 mV, 0.3 mV) on a DC input, two clock cycles a step, the decision read 450 ps after the second rising
 * edge. The DAC's differential output is then swept over the 64 codes by operating points; its smallest step
 * is referred to the slicer input by the measured ratio (threshold span / DAC span, codes 63 and 0).
