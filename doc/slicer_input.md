@@ -56,6 +56,14 @@ A dynamic PMOS preamplifier (double tail) before an NMOS StrongARM latch:
 The benches set the input CM to the VGA's output CM of the corner: parameter `vga_cm` (V) where it is set,
 otherwise the lvt unit at 28 uA above.
 
-## Measured (signoff sim, schematic, one bench at one corner, 2026-12-21)
+## Measured (signoff sim, schematic, one bench at one corner, 2026-12-21, tree of cef9f2e)
 
-See the report of this work for the figures; the datasheet takes them from the next CI run.
+| Run | CM (V) | resolve 5 mV (ps) | trim step (mV) | trim range (mV) | slicer idd (uA) |
+|---|---|---|---|---|---|
+| slicer, tt | 0.700 | 213.7 | 3.82 | 119.9 | 486 |
+| slicer, slow | 0.728 | 303.7 (row: 300, missed) | 3.60 | 112.7 | 470 |
+| slicer, slow at -20 C | 0.776 | 322.0 (missed) | 2.00 | 62.9 | 385 |
+
+Bench thr: 329.4 mV at tt with the threshold pair at W 12; 275.5 mV at slow with W 10 (the design as it
+stands; tt not rerun at W 10). ck pin: 29.8 fF at tt (charge over swing, scratch deck), against 21 to 28 fF for
+the first cut. Not run: slicer at fast, at slow 27 C and ff, 1.71 V, 100 C; slicer_offset over 30 samples.
