@@ -2,10 +2,9 @@
 .subckt slicer inp inn thp thn ck q qb cal trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * ---- clock: the PMOS preamplifier evaluates while its tail gate is low, so ck (rise = decide) is inverted here;
-* lvt Wn 16 pulls ckn down early in the edge of ck and sinks the latch's current (ckn is the latch pair's source);
-* Wn 12 was 4 ps slower at ss cold, Wn 20 gained 5 ps more for about 4 fF more on the ck pin; Wp 4 restores it
+* lvt Wn 12 pulls ckn down early in the edge of ck (Wn 4 and 8 were 15 and 5 ps slower to a decision at slow); Wp 4 restores it
 * and resets ap/aq within the low half of ck
-XMckn ckn ck vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMckn ckn ck vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMckp ckn ck vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_ckn ckn vss 1f
 
@@ -46,23 +45,18 @@ XM1a aq tgn tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9
 XM2a ap tgp tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 cw_tgp tgp vss 1f
 cw_tgn tgn vss 1f
-* reset of ap/aq: W 0.6. The latch pair is off in reset through its source (ckn high), so the reset need not
-* clear ap/aq: ap and aq both end each decision at the tail, and the reset takes them down alike; a small device
-* couples less of ckn's fall into ap/aq (W 2 pulled them 70 mV under vss) and loads them less. It leaves them
-* partly reset in slow silicon, where the latch then starts earlier; W 0.5 and under let the loser's buffer glitch
-* to 0.7 V at slow and W 0.42 L 0.3 lost decisions there
-XMra ap ckn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMrb aq ckn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* reset of ap/aq: W 2, so the latch pair is off before the next decision (with W 1 the latch's precharge was
+* incomplete at slow and the slicer kept its last decision)
+XMra ap ckn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrb aq ckn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_ap ap vss 1f
 cw_aq aq vss 1f
 
-* ---- latch: NMOS StrongARM, its pair driven by ap/aq (the gates swing to vdd whatever the input CM) and its
-* sources on ckn: high in reset, so the pair is off then at any ap/aq, and low in evaluation through the ck
-* inverter (no tail device of its own: no series drop, no more ck load). dp falls first when ap leads; then x
-* falls and q = 1. Pair lvt W 6: turns on as ap/aq pass its low Vt (W 4 with cross-coupled W 2 was 15 ps slower
-* at slow; W 4 and W 8 no faster)
-XM1  dp ap ckn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XM2  dq aq ckn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* ---- latch: NMOS StrongARM with no tail, its pair driven by ap/aq (at vss in reset, so the pair is off then;
+* the gates swing to vdd whatever the input CM). dp falls first when ap leads; then x falls and q = 1
+* pair lvt W 6: turns on as ap/aq pass its low Vt (W 4 with cross-coupled W 2 was 15 ps slower at slow)
+XM1  dp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XM2  dq aq vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 cw_dp dp vss 1f
 cw_dq dq vss 1f
 * cross-coupled NMOS, lvt W 3: regenerates once dp/dq have fallen a Vt (W 4 no faster)
