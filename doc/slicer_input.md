@@ -67,3 +67,54 @@ otherwise the lvt unit at 28 uA above.
 Bench thr: 329.4 mV at tt with the threshold pair at W 12; 275.5 mV at slow with W 10 (the design as it
 stands; tt not rerun at W 10). ck pin: 29.8 fF at tt (charge over swing, scratch deck), against 21 to 28 fF for
 the first cut. Not run: slicer at fast, at slow 27 C and ff, 1.71 V, 100 C; slicer_offset over 30 samples.
+
+## Where the time goes (second round)
+
+Scratch runs of the bench's resolve step (benches/slicer.sp's sources and clock chain, the kit's corner files,
+outside signoff, 2026-12-21; the netlist of 6f7fc67: 303.8 ps at slow, as bench slicer's 303.7), q rising,
+the +2.5 to -2.5 mV step, times between crossings:
+
+| Step | slow (ps) | ss, 1.71 V, -20 C (ps) |
+|---|---|---|
+| ck at vdd/2 to ckn at vdd/2 (ck inverter) | 17.8 | 16.9 |
+| ckn to ap at 0.4 V (tail from about 1.05 to 1.5 V, then the ramp of ap) | 77.4 | 84.7 |
+| ap at 0.4 V to x - y = 0.1 V (dp/dq fall, x/y fall together) | 107.0 | 95.6 |
+| x - y = 0.1 V to q at vdd/2 (x to the buffer's trip, xb, xbb, q) | 101.7 | 125.0 |
+| total | 303.9 | 322.2 |
+
+- The preamplifier has a gain of about 2 when the latch starts: ap - aq is about 10 mV for the 5 mV step at slow.
+  The lvt PMOS pair runs at a large overdrive (gm/Id about 3.2 /V at slow), and ap - aq at the latch's start is
+  about (gm/Id) x 0.5 V x the input, whatever the preamplifier's current or capacitance.
+- The latch then loses most of that: ap/aq drive M1/M2 rail to rail, dp/dq collapse within 40 ps, and x/y fall
+  together to about 0.8 V, where the core cross-coupled PMOS are off; regeneration there runs at a time
+  constant of about 34 ps (slow).
+- The output chain waits for x to reach the x buffer's trip, about 0.45 V at ss cold (core PMOS weak), while the
+  loser dips to 0.79 V (slow) and 0.89 V (ss cold): a higher trip would let the loser's buffer switch.
+- ap/aq are pulled 70 mV under vss by ckn's fall through the W 2 reset devices before they rise.
+
+## Second round: tries and where they stand
+
+Same scratch runs; resolve (ps) at slow / ss, 1.71 V, -20 C, the worse of q rising and falling, against 303.8 /
+322.3 for 6f7fc67. None is in the design; the slicer stays as at 6f7fc67.
+
+| Try | slow | ss cold | other |
+|---|---|---|---|
+| threshold pair W 8 | 300.4 | 321.6 | thr span short (232 mV at tt, first round) without a lower thr_dac CM |
+| latch pair W 4 / W 8 | 304.6 / 310.0 | 326.9 / 323.6 | |
+| preamplifier tail W 12 / W 24 | 306.7 / no decision | 332.2 / 325.0 | W 12: 24 uA less |
+| cross NMOS W 4 | 363.3 | 337.5 | |
+| lvt cross PMOS W 1 L 0.35 | 320.9 | 327.5 | |
+| x/y buffer PMOS lvt W 2 / W 1.2 L 0.35 | 322.3 / 337.2 | 327.1 / 342.6 | |
+| dp/dq precharge W 0.8 | 316.5 | 327.8 | |
+| lvt NMOS cross pair on ap/aq, W 0.6 / 1 / 2 | 296.3 / 295.8 / 298.9 | 320.4 / 321.9 / 322.6 | 65 to 95 uA more |
+| PMOS holds on x/y, gates on ap/aq, W 0.6 / 1.5 | 296.4 / 298.4 | 323.0 / 327.0 | |
+| latch pair's sources on ckn (no tail, off in reset) | 307.4 | 331.1 | 386 uA at slow (470) |
+| the same, ap/aq reset W 0.6, ck inverter Wn 16 | 225.3 | 302.1 | tt 205.3, fast 151.9, ss 27 C 267.0, ff 1.71 V 100 C 171.3; 389 uA tt; trim range past +-600 mV at tt |
+| the same, reset W 0.5 | 225.6 | 266.6 | loser's buffer glitch 0.7 V at slow |
+| level shift: lvt PMOS source followers before the first cut's StrongARM | 268.6 | wrong decisions | tt 167.5; see the failures |
+
+Lead for the next round: the ckn-sourced latch with a weak ap/aq reset is the first change that reaches the
+targets' side of 300 ps at slow with margin and cuts the current (389 against 486 uA at tt), but with current
+trim units on ap/aq from vdd the trim acts through the reset level and its range runs away. It needs a trim
+that injects only in evaluation (units' sources on the preamplifier's tail, or a ckn-gated switch in series with
+each side's units), then bench slicer at tt for the step (<= 4 mV) and range, and the 30 samples for the offset.
