@@ -494,3 +494,23 @@ bench is named; input CM at the lvt unit's trip at 28 uA (0.700 V tt, 0.728 V sl
   threshold pair W 12 (329 mV at tt; 309 ps at slow), then W 10 (275.5 mV at slow; 303.7 ps at slow).
 - **Resolve at slow stays at 300 to 309 ps** (bench slicer at slow, signoff sim; 274 for the first cut at its
   0.84 V CM): open, see the report of this work.
+
+Second round (scratch resolve runs as above, with the waveforms of one run at slow and at ss, 1.71 V, -20 C; the
+table of tries is in the design note, "Second round: tries and where they stand"):
+- **Sizing tries on 6f7fc67 gave at most 8 ps at slow and 2 at ss cold** (threshold pair W 8, latch pair, tail,
+  cross pairs, buffer PMOS lvt, precharge, an NMOS cross pair on ap/aq, PMOS holds on x/y). Cause: the
+  preamplifier's gain at the latch's start is about 2 (lvt PMOS pair at gm/Id 3.2 /V) and x/y fall together to
+  0.8 V, where the core cross PMOS are off. Not fixed by sizing.
+- **Level shift by lvt PMOS source followers before the first cut's StrongARM** (followers W 4, body on source,
+  current from a pfet W 1 L 0.5 with its gate at vss, 19 to 50 uA): 268.6 ps at slow and 167.5 at tt, but wrong
+  decisions at ss cold. The followers recover from the latch's kickback in about 300 ps (the current source
+  alone pulls the output back up), so each decision leans on the last; four followers would cost 150 to 280 uA.
+  Not kept.
+- **ap/aq reset to an lvt diode's level** (to start the latch sooner): the tail-less latch stayed on through
+  reset and kept its decision; with the latch's sources on ckn it decided before the preamplifier had a
+  difference (glitches to 1.8 V). Not kept.
+- **Latch pair's sources on ckn with a W 0.6 ap/aq reset and a Wn 16 ck inverter**: 225.3 ps slow, 302.1 ss
+  cold, 389 uA at tt, but bench slicer at tt stopped: its threshold searches left the +-190 mV window (a widened
+  search found +-599 mV at codes 0 and 63). Cause: the trim units inject from vdd through the reset, and a weak
+  reset turns their current into a level difference on ap/aq. Reverted (a5050b4); lead: a trim that injects in
+  evaluation only. Longer trim units (L 24) have no model bin; L 20 still left the window.
