@@ -63,6 +63,7 @@ otherwise the lvt unit at 28 uA above.
 | slicer, tt | 0.700 | 213.7 | 3.82 | 119.9 | 486 |
 | slicer, slow | 0.728 | 303.7 (row: 300, missed) | 3.60 | 112.7 | 470 |
 | slicer, slow at -20 C | 0.776 | 322.0 (missed) | 2.00 | 62.9 | 385 |
+| slicer, slow at 27 C (second round, same netlist) | 0.756 | 312.1 (missed) | 2.42 | 76.0 | 416 |
 
 Bench thr: 329.4 mV at tt with the threshold pair at W 12; 275.5 mV at slow with W 10 (the design as it
 stands; tt not rerun at W 10). ck pin: 29.8 fF at tt (charge over swing, scratch deck), against 21 to 28 fF for
