@@ -2,9 +2,10 @@
 .subckt slicer inp inn thp thn ck q qb cal trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * ---- clock: the PMOS preamplifier evaluates while its tail gate is low, so ck (rise = decide) is inverted here;
-* lvt Wn 12 pulls ckn down early in the edge of ck (Wn 4 and 8 were 15 and 5 ps slower to a decision at slow); Wp 4 restores it
+* lvt Wn 16 pulls ckn down early in the edge of ck and sinks the latch's current (ckn is the latch pair's source);
+* Wn 12 was 4 ps slower at ss cold, Wn 20 gained 5 ps more for about 4 fF more on the ck pin; Wp 4 restores it
 * and resets ap/aq within the low half of ck
-XMckn ckn ck vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMckn ckn ck vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMckp ckn ck vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_ckn ckn vss 1f
 
@@ -45,18 +46,23 @@ XM1a aq tgn tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9
 XM2a ap tgp tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 cw_tgp tgp vss 1f
 cw_tgn tgn vss 1f
-* reset of ap/aq: W 2, so the latch pair is off before the next decision (with W 1 the latch's precharge was
-* incomplete at slow and the slicer kept its last decision)
-XMra ap ckn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMrb aq ckn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reset of ap/aq: W 0.6. The latch pair is off in reset through its source (ckn high), so the reset need not
+* clear ap/aq: ap and aq both end each decision at the tail, and the reset takes them down alike; a small device
+* couples less of ckn's fall into ap/aq (W 2 pulled them 70 mV under vss) and loads them less. It leaves them
+* partly reset in slow silicon, where the latch then starts earlier; W 0.5 and under let the loser's buffer glitch
+* to 0.7 V at slow and W 0.42 L 0.3 lost decisions there
+XMra ap ckn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMrb aq ckn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 cw_ap ap vss 1f
 cw_aq aq vss 1f
 
-* ---- latch: NMOS StrongARM with no tail, its pair driven by ap/aq (at vss in reset, so the pair is off then;
-* the gates swing to vdd whatever the input CM). dp falls first when ap leads; then x falls and q = 1
-* pair lvt W 6: turns on as ap/aq pass its low Vt (W 4 with cross-coupled W 2 was 15 ps slower at slow)
-XM1  dp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XM2  dq aq vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* ---- latch: NMOS StrongARM, its pair driven by ap/aq (the gates swing to vdd whatever the input CM) and its
+* sources on ckn: high in reset, so the pair is off then at any ap/aq, and low in evaluation through the ck
+* inverter (no tail device of its own: no series drop, no more ck load). dp falls first when ap leads; then x
+* falls and q = 1. Pair lvt W 6: turns on as ap/aq pass its low Vt (W 4 with cross-coupled W 2 was 15 ps slower
+* at slow; W 4 and W 8 no faster)
+XM1  dp ap ckn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XM2  dq aq ckn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 cw_dp dp vss 1f
 cw_dq dq vss 1f
 * cross-coupled NMOS, lvt W 3: regenerates once dp/dq have fallen a Vt (W 4 no faster)
@@ -73,10 +79,15 @@ XMrq dq ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.5
 cw_x x vss 1.5f
 cw_y y vss 1.5f
 
-* ---- offset trim: binary-weighted current units into ap and aq, pfet W 0.42 L 12 from vdd (about half a uA each,
-* saturated while ap/aq rise; a unit's current over the pair's gm is the step; sources on vdd, so their gate
-* capacitance loads no evaluating node: units on the tail slowed it); a unit is on when its gate is low. The offset-binary code c is decoded here to d = c - 32 units: c >= 32 puts (c - 32) units
-* into aq (aq leads: raises the threshold), c < 32 puts (32 - c) units into ap. Half the array of a
+* ---- offset trim: binary-weighted current units into ua and uq, pfet W 0.42 L 7 from vdd (about a uA each,
+* saturated; a unit's current over the pair's gm is the step; sources on vdd, so their gate capacitance loads no
+* evaluating node: units on the tail slowed it); a unit is on when its gate is low. ua/uq reach ap/aq only in
+* evaluation, through NMOS switches on ck, and are held at vss in reset by switches on ckn: the weak ap/aq reset
+* then sees no trim current, so the trim acts by the charge of evaluation alone and not through the level the
+* reset leaves (units straight on ap/aq moved that level and ran the range past +-600 mV). Switched, L 12 units
+* gave half the step wanted: L 7 keeps the step under 4 mV at tt and the range over +-50 mV at slow.
+* The offset-binary code c is decoded here to d = c - 32 units: c >= 32 puts (c - 32) units into aq (aq leads:
+* raises the threshold), c < 32 puts (32 - c) units into ap. Half the array of a
 * code/complement pair; monotonic by construction. aq gate k = nand(trim5, trimk); ap gate k = or(trim5, trimk);
 * the 1-unit into ap is on when trim5 = 0.
 XGp4 t4p trim5 trim4 vdd vss slicer_nand2
@@ -94,19 +105,25 @@ XIq3 t3q t3o vdd vss slicer_pinv
 XIq2 t2q t2o vdd vss slicer_pinv
 XIq1 t1q t1o vdd vss slicer_pinv
 XIq0 t0q t0o vdd vss slicer_pinv
-XUa4 aq t4p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
-XUa3 aq t3p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
-XUa2 aq t2p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-XUa1 aq t1p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
-XUa0 aq t0p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
+XUa4 uq t4p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+XUa3 uq t3p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+XUa2 uq t2p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+XUa1 uq t1p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+XUa0 uq t0p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
 * dummy unit into aq, always off, against the sign unit into ap: code 32 has every unit off on both sides
-XUad aq vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
-XUb4 ap t4q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
-XUb3 ap t3q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
-XUb2 ap t2q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-XUb1 ap t1q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
-XUb0 ap t0q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
-XUbs ap trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
+XUad uq vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
+XUb4 ua t4q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+XUb3 ua t3q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+XUb2 ua t2q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+XUb1 ua t1q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+XUb0 ua t0q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
+XUbs ua trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
+* trim switches, minimum NMOS: ck passes ua/uq to ap/aq from vss up to about 1 V, past the latch's start; ckn
+* empties ua/uq in reset, so they join ap/aq at the same level with no charge step
+XMsa ap ck ua vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsq aq ck uq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMza ua ckn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMzq uq ckn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- output: x/y buffered by equal inverters (a state-independent load on x/y, no hysteresis), then a
 * set/reset latch driven from both sides at once: x low -> xb high pulls qb down and xbb low pulls q up;
