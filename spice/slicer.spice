@@ -2,10 +2,10 @@
 .subckt slicer inp inn thp thn ck q qb cal trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * ---- clock: the PMOS preamplifier evaluates while its tail gate is low, so ck (rise = decide) is inverted here;
-* lvt Wn 16 pulls ckn down early in the edge of ck and sinks the latch's current (ckn is the latch pair's source);
-* Wn 12 was 4 ps slower at ss cold, Wn 20 gained 5 ps more for about 4 fF more on the ck pin; Wp 4 restores it
-* and resets ap/aq within the low half of ck
-XMckn ckn ck vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* lvt Wn 20 pulls ckn down early in the edge of ck and sinks the latch's current (ckn is the latch pair's source);
+* Wn 12 and 16 were 4 and 8 ps slower at ss, 1.71 V, -20 C, for about 4 fF less a step on the ck pin; Wp 4
+* restores it and resets ap/aq within the low half of ck
+XMckn ckn ck vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XMckp ckn ck vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_ckn ckn vss 1f
 
@@ -31,8 +31,9 @@ cw_gn gn vss 1f
 * ---- preamplifier, PMOS input (dynamic, a double tail): the VGA's low CM leaves an NMOS pair without overdrive
 * in slow silicon, so the inputs meet lvt PMOS. Reset (ck low): ap, aq held at vss. Evaluation: ap and aq rise,
 * ap first when (inn + thp) < (inp + thn), i.e. inp - inn > thp - thn
-* tail: core pfet W 16 in 4 fingers, its gate at vss in evaluation (full vdd of overdrive at every corner)
-XMt  tail ckn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* tail: core pfet W 20 in 4 fingers, its gate at vss in evaluation (full vdd of overdrive at every corner);
+* W 16 was 4 ps slower at ss, 1.71 V, -20 C
+XMt  tail ckn vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * main pair: pfet_01v8_lvt (L 0.35, its least): the core PMOS has no overdrive at ss cold; W 8 for the rise of
 * ap/aq (W 6 was 20 ps slower at slow) at about the first cut's input capacitance; 2 fingers share the drain
 XM1p aq gp tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -118,10 +119,12 @@ XUb2 ua t2q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.
 XUb1 ua t1q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
 XUb0 ua t0q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
 XUbs ua trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
-* trim switches, minimum NMOS: ck passes ua/uq to ap/aq from vss up to about 1 V, past the latch's start; ckn
-* empties ua/uq in reset, so they join ap/aq at the same level with no charge step
-XMsa ap ck ua vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsq aq ck uq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* trim switches on ck, minimum lvt NMOS: ap/aq start evaluation near vss at tt and ss cold but near 0.9 V in slow
+* silicon (the partial reset), where a core switch is off and its trim acted by charge sharing alone, the same at
+* L 6.5 and 7; the lvt switch passes ua/uq up to about 1.2 V. ckn empties ua/uq in reset (the units stay saturated,
+* so their channel charge stays on their sources); a PMOS beside the switch made the step at tt 4.4 mV
+XMsa ap ck ua vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsq aq ck uq vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMza ua ckn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMzq uq ckn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
