@@ -38,13 +38,14 @@ XMt  tail ckn vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd
 * ap/aq (W 6 was 20 ps slower at slow) at about the first cut's input capacitance; 2 fingers share the drain
 XM1p aq gp tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XM2p ap gn tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* threshold pair W 10 against the main W 8: thr_dac holds it near 0.87 V, with less overdrive than the main pair
-* (W 8 gave a span of 232 mV at tt, W 12 cost 5 ps more at slow); its gates sit behind always-on copies of the series switches (W 4),
-* so both pairs see the same kickback dip
+* threshold pair W 12 against the main W 8: thr_dac holds it near 0.87 V, with less overdrive than the main pair
+* (W 8 gave a span of 232 mV at tt with the first latch; W 10 lost span at slow once ap/aq start evaluation partly
+* reset there, 242 mV); its gates sit behind always-on copies of the series switches (W 4), so both pairs see the
+* same kickback dip
 XMtp thp vdd tgp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtn thn vdd tgn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1a aq tgn tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XM2a ap tgp tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XM1a aq tgn tail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM2a ap tgp tail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 cw_tgp tgp vss 1f
 cw_tgn tgn vss 1f
 * reset of ap/aq: W 0.6. The latch pair is off in reset through its source (ckn high), so the reset need not
