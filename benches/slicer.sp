@@ -24,8 +24,9 @@ XPd ckd ckin vddc vddc sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd
 XNd ckd ckin 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XPc ck ckd vddc vddc sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XNc ck ckd 0 0 sky130_fd_pr__nfet_01v8 w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98
-* the rest of ck's load: 50 fF wire, the other slicer, 2 demuxes and clkdiv (clkbuf's header: 105 fF in all)
-Cck ck 0 82f
+* the rest of ck's load: 50 fF wire, the other slicer (its ck pin, about 43 fF at tt, charge over swing), 2 demuxes
+* and clkdiv (5 fF)
+Cck ck 0 98f
 * input = DC (searched) + an alternating step used only by the resolve run (zero amplitude in the search)
 Vip ip ap {vga_cm}
 Vin in an {vga_cm}

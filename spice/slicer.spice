@@ -70,9 +70,11 @@ cw_dq dq vss 1f
 * cross-coupled NMOS, lvt W 3: regenerates once dp/dq have fallen a Vt (W 4 no faster)
 XM3  x y dp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM4  y x dq vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* cross-coupled PMOS: W 0.8 pulls the loser back to vdd; less load on x/y than W 1.2 (3 ps faster at slow, W 2 slower)
-XM5  x y vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XM6  y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* cross-coupled PMOS W 1.5: pulls the loser back to vdd before its dip reaches the x/y buffers' trip (with W 0.8
+* the loser's buffer rose to 0.72 V at ff, 1.71 V, 100 C, and the next inverter's output fell to 0.97 V); W 1.5
+* costs about 3 ps at ss, 1.71 V, -20 C
+XM5  x y vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM6  y x vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * precharge on ck: W 1.5 on x/y and dp/dq, complete within the low half of ck while ap/aq are still being reset
 XMrx x ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMry y ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
