@@ -514,3 +514,25 @@ table of tries is in the design note, "Second round: tries and where they stand"
   search found +-599 mV at codes 0 and 63). Cause: the trim units inject from vdd through the reset, and a weak
   reset turns their current into a level difference on ap/aq. Reverted (a5050b4); lead: a trim that injects in
   evaluation only. Longer trim units (L 24) have no model bin; L 20 still left the window.
+
+Third round (scratch resolve and trim runs: benches/slicer.sp's resolve step and its three trim searches on the
+kit's corner files, outside signoff; figures at slow / ss, 1.71 V, -20 C; the table of tries is in the design
+note, "Third round: tries"):
+- **Trim switched onto ap/aq by a core NMOS on ck (units emptied by ckn in reset): half the step and a range at
+  slow fixed by charge sharing.** With L 12 units the step at tt fell from 3.8 to 1.8 mV (range 35 mV at slow);
+  with L 7 and L 6.5 the range at slow stayed at 56.05 mV alike. Cause: at slow the partial reset leaves ap/aq
+  near 0.9 V, where a core NMOS with its gate at 1.71 V is off, so the units reached ap/aq only while ua/uq
+  charged up from vss. Fix: lvt switches (pass up to about 1.2 V): 3.27 mV at tt, 76.4 mV at slow.
+- **Transmission gate (PMOS on ckn beside the switch): step 4.39 mV at tt** (the units keep charging ap/aq to
+  the rail through the regeneration). Not used.
+- **ap/aq reset to a 0.2, 0.3 or 0.4 V source in place of vss** (to start the latch sooner by design rather than by
+  the partial reset): the raised source weakened the reset; 261.4 ps at ss cold with 0.2 V, but at slow the
+  falling decision took 421 ps with 0.3 V and the loser fell to 0.06 V with 0.4 V (lost decisions). Not used.
+- **Threshold span 241.8 mV at slow with the threshold pair at W 10** (bench thr, signoff sim): the partly reset
+  ap/aq at slow lower the threshold pair's share. Fix: W 12 (282.9 mV at slow, 319.2 at tt, 325.3 at fast).
+- **Loser's dip at ff, 1.71 V, 100 C**: y fell to 0.73 V against the x/y buffer's DC trip of 0.87 V, the loser's
+  buffer rose to 0.72 V and the next inverter's output fell to 0.97 V (0.59 V for 6f7fc67). Fix: cross-coupled
+  PMOS W 1.5 (0.58 V and 1.49 V; 3 ps at ss cold). The dip still passes the buffer's DC trip at every corner but
+  the ss ones (see the note): left open.
+- **Open: current and clock load.** 409 uA a slicer at tt (486 for 6f7fc67) is over a quarter of the 1.5 mA
+  budget less the two DACs; the ck pin is 42.5 fF at tt (29.7), from the ck inverter's Wn 20.

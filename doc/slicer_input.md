@@ -41,22 +41,44 @@ low CM suits the NMOS switch, so it stays; an lvt PMOS beside it would help only
 Trim unit (pfet_01v8 W 0.42 L 2, 1.6 V across, gate at 0): 3.1 / 2.9 / 3.1 / 2.8 / 2.8 / 4.0 uA over the same
 corners; its current follows no corner by more than 30 %, and the pair's gm follows by 2 (0.68 to 1.32 mS).
 
-## Circuit
+## Circuit (third round, 0e50eea)
 
 A dynamic PMOS preamplifier (double tail) before an NMOS StrongARM latch:
-- ck is inverted in the slicer (lvt W 12 / W 4); the preamplifier's tail (pfet W 16) turns on as ckn falls.
-- lvt PMOS main pair (W 8) and threshold pair (W 10: the threshold pair sits at thr_dac's CM, near 0.87 V,
-  with less overdrive than the main pair; at W 8 the span at tt was 232 mV) charge ap/aq from vss.
-- ap/aq drive the gates of the NMOS latch's pair (no tail): the latch sees gates that swing from vss to vdd,
-  whatever the input CM, and is off in reset.
-- Trim: binary current units (pfet W 0.42 L 12 from vdd) into ap or aq, the first cut's offset-binary decode.
-  Capacitors on ap/aq were tried first (see the failures).
-- Output stage, keeper and `cal` switching as in the first cut; port list unchanged.
+- ck is inverted in the slicer (lvt W 20 / W 4); the preamplifier's tail (pfet W 20) turns on as ckn falls.
+- lvt PMOS main pair (W 8) and threshold pair (W 12: the threshold pair sits at thr_dac's CM, near 0.87 V,
+  with less overdrive than the main pair) charge ap/aq from their reset level.
+- ap/aq drive the gates of the NMOS latch's pair, whose sources are on ckn: high in reset, so the latch is off
+  then at any ap/aq; ckn's fall starts it. The gates swing to vdd whatever the input CM.
+- ap/aq reset by W 0.6 on ckn: complete at tt, fast and ss, 1.71 V, -20 C, partial in hot slow silicon (ap/aq
+  start evaluation near 0.9 to 1.1 V at slow, 0.1 to 0.2 V at ss, 1.71 V, 27 C and ff, 1.71 V, 100 C), where the
+  latch then starts at once and the preamplifier's difference builds on top.
+- Trim: binary current units (pfet W 0.42 L 7 from vdd) into ua or uq, which reach ap/aq only in evaluation
+  through minimum lvt NMOS switches on ck and are emptied by NMOS switches on ckn in reset; the first cut's
+  offset-binary decode, unchanged (model/offset_cal.py and the RTL need no change).
+- Cross-coupled PMOS W 1.5 (was 0.8) against the loser's dip; output stage, keeper and `cal` switching as in
+  the first cut; port list unchanged.
 
 The benches set the input CM to the VGA's output CM of the corner: parameter `vga_cm` (V) where it is set,
 otherwise the lvt unit at 28 uA above.
 
-## Measured (signoff sim, schematic, one bench at one corner, 2026-12-21, tree of cef9f2e)
+## Measured, third round (signoff sim, schematic, one bench at one corner, samples 0, 2026-12-21, tree of 0e50eea)
+
+Runs in /work/runs/slicer15c/b3_*; bench slicer with the other slicer's ck pin at 43 fF (Cck 98 fF).
+
+| Run | CM (V) | resolve 5 mV (ps) | trim step (mV) | trim range (mV) | slicer idd (uA) |
+|---|---|---|---|---|---|
+| slicer, tt | 0.700 | 195.7 | 3.18 | 98.2 | 409 |
+| slicer, slow | 0.728 | 225.1 | 2.72 | 85.4 | 346 |
+| slicer, slow at -20 C | 0.776 | 288.8 | 2.94 | 89.8 | 330 |
+| slicer, slow at 27 C | 0.756 | 263.5 | 2.42 | 75.2 | 340 |
+| slicer, fast | 0.657 | 141.8 | 3.90 | 120.9 | 456 |
+| slicer, fast at 100 C, 1.71 V | 0.603 | 164.5 | 2.16 | 67.4 | 437 |
+
+Bench thr (0e50eea): span 319.2 mV at tt, 282.9 at slow, 325.3 at fast; smallest step 7.48 / 6.36 / 7.75 mV
+(monotonic). ck pin: 42.5 fF at tt (charge over swing, scratch deck; 29.7 for 6f7fc67, 36.0 with the second
+round's Wn 16): the ck inverter's Wn 20 and its Miller charge. slicer_offset over 30 samples at tt: see below.
+
+## Measured, first and second rounds (tree of cef9f2e, the netlist of 6f7fc67)
 
 | Run | CM (V) | resolve 5 mV (ps) | trim step (mV) | trim range (mV) | slicer idd (uA) |
 |---|---|---|---|---|---|
@@ -65,9 +87,7 @@ otherwise the lvt unit at 28 uA above.
 | slicer, slow at -20 C | 0.776 | 322.0 (missed) | 2.00 | 62.9 | 385 |
 | slicer, slow at 27 C (second round, same netlist) | 0.756 | 312.1 (missed) | 2.42 | 76.0 | 416 |
 
-Bench thr: 329.4 mV at tt with the threshold pair at W 12; 275.5 mV at slow with W 10 (the design as it
-stands; tt not rerun at W 10). ck pin: 29.8 fF at tt (charge over swing, scratch deck), against 21 to 28 fF for
-the first cut. Not run: slicer at fast, at slow 27 C and ff, 1.71 V, 100 C; slicer_offset over 30 samples.
+Bench thr: 329.4 mV at tt with the threshold pair at W 12; 275.5 mV at slow with W 10. ck pin: 29.8 fF at tt.
 
 ## Where the time goes (second round)
 
@@ -119,3 +139,27 @@ targets' side of 300 ps at slow with margin and cuts the current (389 against 48
 trim units on ap/aq from vdd the trim acts through the reset level and its range runs away. It needs a trim
 that injects only in evaluation (units' sources on the preamplifier's tail, or a ckn-gated switch in series with
 each side's units), then bench slicer at tt for the step (<= 4 mV) and range, and the 30 samples for the offset.
+
+## Third round: tries
+
+Scratch runs of the bench's resolve step and of its three trim searches (codes 32, 0, 63; benches/slicer.sp's
+sources and clock chain on the kit's corner files, outside signoff, 2026-12-21; Cck 82 fF unless said);
+resolve (ps) at slow / ss, 1.71 V, -20 C, the worse of q rising and falling. Each row builds on the one above
+unless it says otherwise.
+
+| Try | slow | ss cold | other |
+|---|---|---|---|
+| second round's lead (latch on ckn, reset W 0.6, Wn 16), trim units on ap/aq | 225.3 | 302.1 | trim range past +-600 mV at tt |
+| trim units into ua/uq, core NMOS switches on ck, emptied by ckn; L 12 | 246.5 | 296.9 | step 1.84 mV tt; range 35.0 slow, 46.3 ss cold |
+| the same, L 7 | 246.5 | 296.9 | step 3.31 tt; range 60.7 slow, 82.6 ss cold (bench slicer at tt on 97e4ca6: 3.31 mV, 102.5 mV, 203.2 ps) |
+| reset W 0.55 / W 0.5 | 232.1 / 220.7 | 293.4 / 288.1 | W 0.5: ap/aq start evaluation at 1.2 V at slow |
+| reset's source at 0.2 / 0.3 / 0.4 V | 222.1 / 421.4 / 405.4 | 261.4 / 225.5 / 265.7 | 0.3 and 0.4 V: lost or late decisions at slow |
+| (W 0.55) ck inverter Wn 20 / tail W 20 / x-y buffer Wp 3.2 | 222.5 / 228.1 / 228.2 | 289.1 / 286.5 / 291.7 | Wp 3.2: loser's buffer 0.87 V at ff hot |
+| reset W 0.55, Wn 20, tail W 20 | 220.1 | 281.0 | |
+| reset W 0.6, Wn 20, tail W 20 | 231.9 | 285.0 | range at slow 56.05 mV with L 7 and L 6.5 alike: the core switch is off |
+| PMOS switch on ckn beside each NMOS switch | 232.9 | 286.9 | step 4.39 mV tt (over), range 63 slow |
+| lvt NMOS switches in place (c68ebeb) | 234.0 | 287.8 | step 3.27 tt; range 76.4 slow, 86.9 ss cold, 85.2 ff hot |
+| threshold pair W 12 (ed3a7c6) | 225.6 | 286.7 | bench thr at slow 282.6 mV (241.8 with W 10) |
+| Cck 102 fF; ck inverter Wn 16 in place of 20 | 221.9; - | 285.1; 290.7 | Wn 16: about 4 fF less on the ck pin |
+| Cck 98 fF; cross PMOS W 1.2 / W 1.5 (0e50eea: W 1.5) | - / 225.1 | 287.3 / 289.0 | loser's buffer at ff hot 0.63 / 0.58 V (0.72 with W 0.8) |
+| cross PMOS W 1.2 and x/y buffer Wn 0.8 | - | 289.2 | loser's buffer at ff hot 0.57 V |
