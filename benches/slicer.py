@@ -50,10 +50,17 @@ FIGURE_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 PROMPT_RE = re.compile(r"^(ngspice \d+ -> )+")
 
 
+PARAM_RE = re.compile(r"^\.param\s+(\w+)\s*=", re.I)
+
+
 def deck_with_corner(template, header, netlist):
-    """The template's title line, then the corner's header and cells, then the rest of the template."""
+    """The template's title line, then the corner's header and cells, then the rest of the template. A .param
+    of the template that the header also sets (vga_cm from --at or a corner's params) is left out: ngspice keeps
+    the last definition, so the template's default would override the header's value."""
     lines = Path(template).read_text().splitlines()
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+    given = {m.group(1).lower() for m in map(PARAM_RE.match, Path(header).read_text().splitlines()) if m}
+    body = [ln for ln in lines[1:] if not (PARAM_RE.match(ln) and PARAM_RE.match(ln).group(1).lower() in given)]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
 def parse_figures(log, names):
