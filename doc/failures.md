@@ -549,3 +549,69 @@ figures of the design that stands.
   (+0.3 fF on the drain): not used. Open: what is left is the 8- and 16-finger rows themselves (about 17 fF of
   x1); 3 GHz at slow needs about 20 fF less on each stage node than this drawing has, a change of the schematic's
   stage (its sizes or its wire budget on x1, o1 and x2), not of the drawing.
+
+## Slicer input for the VGA's low common mode (issue 15, item 3)
+
+Scratch resolve runs (benches/slicer.sp's resolve step on the kit's corner files, outside signoff) unless a
+bench is named; input CM at the lvt unit's trip at 28 uA (0.700 V tt, 0.728 V slow, 0.776 V ss 1.71 V -20 C).
+- **PMOS-input StrongARM, 375 to 390 ps at tt and no decision within the half period at ss, 1.71 V, -20 C.** The
+  lvt PMOS (L 0.35) pair charged dp/dq to near the tail in 100 ps with little integration gain, then x/y rose
+  through lvt PMOS cross-coupled devices with poor gm per capacitance and regenerated slowly; the ck inverter
+  added 40 ps. Fix: the PMOS pair only as a dynamic preamplifier (double tail) into the first cut's NMOS latch,
+  whose pair gates then swing to vdd: 273 ps at tt, 411 at ss cold in its first sizing.
+- **Latch stuck on its last decision at slow** (the alternating +-2.5 mV resolve step gave no toggle). ap/aq
+  were reset by W 1 on ckn, so the tail-less latch pair stayed on after ck fell and the W 1 precharge of x/y was
+  incomplete at the next edge. Fix: W 2 resets on ap/aq and W 1.5 precharge.
+- **Capacitor trim on ap/aq: +-250 mV at tt (about 8 mV a step)** and 20 ps of dead capacitance. The preamplifier's
+  large overdrive makes a capacitor step a large input step. Current units from the tail (L 3, then L 10) slowed
+  the tail by their gate capacitance (up to 0.7 pF) and put the threshold off the search window. Fix: current
+  units from vdd, W 0.42 L 12: step 3.26 mV, range +-102 mV at tt (bench slicer, signoff sim).
+- **Set/reset NAND latch on x/y** in place of the buffers: the slicer kept one decision (hysteresis above 2.5 mV
+  from the state-dependent load). Not used; the first cut's buffers stay.
+- **Threshold span 232 mV at tt with a threshold pair equal to the main pair** (bench thr, signoff sim): thr_dac
+  holds its CM near 0.87 V, so its pair has less overdrive than the main pair at 0.70 V (ratio 0.66). Fix tried:
+  threshold pair W 12 (329 mV at tt; 309 ps at slow), then W 10 (275.5 mV at slow; 303.7 ps at slow).
+- **Resolve at slow stays at 300 to 309 ps** (bench slicer at slow, signoff sim; 274 for the first cut at its
+  0.84 V CM): open, see the report of this work.
+
+Second round (scratch resolve runs as above, with the waveforms of one run at slow and at ss, 1.71 V, -20 C; the
+table of tries is in the design note, "Second round: tries and where they stand"):
+- **Sizing tries on 6f7fc67 gave at most 8 ps at slow and 2 at ss cold** (threshold pair W 8, latch pair, tail,
+  cross pairs, buffer PMOS lvt, precharge, an NMOS cross pair on ap/aq, PMOS holds on x/y). Cause: the
+  preamplifier's gain at the latch's start is about 2 (lvt PMOS pair at gm/Id 3.2 /V) and x/y fall together to
+  0.8 V, where the core cross PMOS are off. Not fixed by sizing.
+- **Level shift by lvt PMOS source followers before the first cut's StrongARM** (followers W 4, body on source,
+  current from a pfet W 1 L 0.5 with its gate at vss, 19 to 50 uA): 268.6 ps at slow and 167.5 at tt, but wrong
+  decisions at ss cold. The followers recover from the latch's kickback in about 300 ps (the current source
+  alone pulls the output back up), so each decision leans on the last; four followers would cost 150 to 280 uA.
+  Not kept.
+- **ap/aq reset to an lvt diode's level** (to start the latch sooner): the tail-less latch stayed on through
+  reset and kept its decision; with the latch's sources on ckn it decided before the preamplifier had a
+  difference (glitches to 1.8 V). Not kept.
+- **Latch pair's sources on ckn with a W 0.6 ap/aq reset and a Wn 16 ck inverter**: 225.3 ps slow, 302.1 ss
+  cold, 389 uA at tt, but bench slicer at tt stopped: its threshold searches left the +-190 mV window (a widened
+  search found +-599 mV at codes 0 and 63). Cause: the trim units inject from vdd through the reset, and a weak
+  reset turns their current into a level difference on ap/aq. Reverted (a5050b4); lead: a trim that injects in
+  evaluation only. Longer trim units (L 24) have no model bin; L 20 still left the window.
+
+Third round (scratch resolve and trim runs: benches/slicer.sp's resolve step and its three trim searches on the
+kit's corner files, outside signoff; figures at slow / ss, 1.71 V, -20 C; the table of tries is in the design
+note, "Third round: tries"):
+- **Trim switched onto ap/aq by a core NMOS on ck (units emptied by ckn in reset): half the step and a range at
+  slow fixed by charge sharing.** With L 12 units the step at tt fell from 3.8 to 1.8 mV (range 35 mV at slow);
+  with L 7 and L 6.5 the range at slow stayed at 56.05 mV alike. Cause: at slow the partial reset leaves ap/aq
+  near 0.9 V, where a core NMOS with its gate at 1.71 V is off, so the units reached ap/aq only while ua/uq
+  charged up from vss. Fix: lvt switches (pass up to about 1.2 V): 3.27 mV at tt, 76.4 mV at slow.
+- **Transmission gate (PMOS on ckn beside the switch): step 4.39 mV at tt** (the units keep charging ap/aq to
+  the rail through the regeneration). Not used.
+- **ap/aq reset to a 0.2, 0.3 or 0.4 V source in place of vss** (to start the latch sooner by design rather than by
+  the partial reset): the raised source weakened the reset; 261.4 ps at ss cold with 0.2 V, but at slow the
+  falling decision took 421 ps with 0.3 V and the loser fell to 0.06 V with 0.4 V (lost decisions). Not used.
+- **Threshold span 241.8 mV at slow with the threshold pair at W 10** (bench thr, signoff sim): the partly reset
+  ap/aq at slow lower the threshold pair's share. Fix: W 12 (282.9 mV at slow, 319.2 at tt, 325.3 at fast).
+- **Loser's dip at ff, 1.71 V, 100 C**: y fell to 0.73 V against the x/y buffer's DC trip of 0.87 V, the loser's
+  buffer rose to 0.72 V and the next inverter's output fell to 0.97 V (0.59 V for 6f7fc67). Fix: cross-coupled
+  PMOS W 1.5 (0.58 V and 1.49 V; 3 ps at ss cold). The dip still passes the buffer's DC trip at every corner but
+  the ss ones (see the note): left open.
+- **Open: current and clock load.** 409 uA a slicer at tt (486 for 6f7fc67) is over a quarter of the 1.5 mA
+  budget less the two DACs; the ck pin is 42.5 fF at tt (29.7), from the ck inverter's Wn 20.
