@@ -1,15 +1,15 @@
 vga_dcoc: the DCOC loop's low-frequency corner at VGA codes 0 and 7, loop closed, the block alone
-* Supply: rx_bias makes the VGA's rail vreg and vtrip from the bench's 20 uA. Inputs: a differential source
+* Supply: the VGA's rail vreg at the corner's regulated level (parameter vreg_v, signoff/vga.toml), vtrip from a
+* shorted replica of the VGA's unit on it (rx_bias's own replica; rx_bias is not drawn). Inputs: a differential source
 * about vtrip behind the CTLE's output impedance, 288 ohm a side (res_high_po w 2.85 l 1.32, the CTLE load's
 * poly) and 58 fF; load: four 20 fF slicer inputs a side and the route to them (cw_sp/cw_sn, rx_lane's estimate). The corner is where the pair's gain (outp-outn over inp-inn) rises through
 * 3 dB under its value at 100 MHz; the DCOC corner rises with the code, so codes 0 and 7 bound it.
 * Only ports are probed, so the same deck runs on the schematic, the extraction and a planted layout fault.
 Vdd vdd 0 {vdd}
-Iref 0 iref 20u
-Rref iref 0 10meg
-Cref iref 0 5p
-Xbias iref vcm_t vtrip nbias_ctle nbias_pi vreg vdd 0 rx_bias
-Evt vcm 0 vtrip 0 1
+Vreg vreg 0 {vreg_v}
+XNr vtr vtr 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPr vtr vtr vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Evt vcm 0 vtr 0 1
 Vip srcp vcm dc 0 ac 0.5
 Ein srcn vcm srcp vcm -1
 XRsp srcp inp 0 sky130_fd_pr__res_high_po w=2.85 l=1.32

@@ -31,8 +31,8 @@ from model.spice import SimulationFailed, read_wrdata, run_ngspice
 
 SLICER_IN_F = 4 * 20e-15       # four slicers' inputs (slicer header: 18.2 to 22.4 fF a side each)
 ROUTE_F = 20e-15               # the VGA-to-slicer route a side, cw_sp/cw_sn of rx_lane
-CK_LOAD_F = 2 * 25e-15 + 2 * 15e-15 + 5e-15   # ck pin loads: 2 slicers (21 to 28 fF each) + 2 demuxes + clkdiv
-CKB_LOAD_F = 2 * 25e-15                       # ckb: 2 slicers
+CK_LOAD_F = 2 * 43e-15 + 2 * 15e-15 + 5e-15   # ck pin loads: 2 slicers (about 43 fF each at tt) + 2 demuxes + clkdiv
+CKB_LOAD_F = 2 * 43e-15                       # ckb: 2 slicers
 CLK_PERIOD_S = 1e-9
 
 
@@ -271,7 +271,7 @@ def pi_table(folder, head_lines, vdd, chain=PI_CHAIN):
     lines = ["* model: PI code-to-phase table at the slicers' clock pins (model/blocks.py)",
              *head_lines, f".include {Path(__file__).resolve().parents[1] / 'channel' / 'clock_source.spice'}",
              *bench_supply_lines(),
-             "Xbias iref vcm_t vtrip nbias_ctle nbias_pi vdd_rx 0 rx_bias",
+             "Xbias iref vcm_t vtrip nbias_ctle nbias_pi vreg vdd_rx 0 rx_bias",
              "Xterm padp padn vcm_t vdd_rx 0 rx_term", "Rpp padp vcm_t 1", "Rpn padn vcm_t 1",
              "Xclk ckip ckin ckqp ckqn clock_source",
              "Xpi ckip ckin ckqp ckqn g5 g4 g3 g2 g1 g0 vdd_rx nbias_pi pip pin vdd_rx 0 pi",
@@ -397,7 +397,7 @@ def slicer_search(folder, head_lines, vdd):
     Thresholds to about 1.3 mV (trim) and 2.7 mV (thr). Returns a dict of these."""
     lines = [f"* model: slicer sampling delay, thresholds and trim, binary searches (model/blocks.py)",
              *head_lines, *bench_supply_lines(),
-             "Xbias iref vcm_t vtrip nbias_ctle nbias_pi vdd_rx 0 rx_bias",
+             "Xbias iref vcm_t vtrip nbias_ctle nbias_pi vreg vdd_rx 0 rx_bias",
              "Xterm padp padn vcm_t vdd_rx 0 rx_term", "Rpp padp vcm_t 1", "Rpn padn vcm_t 1",
              f"Vckin ckin 0 pwl(0 {{vdd}} {CK_FALL_S:.4e} {{vdd}} {CK_FALL_S + 20e-12:.4e} 0 {CK_RISE_S:.4e} 0 "
              f"{CK_RISE_S + 20e-12:.4e} {{vdd}})"]

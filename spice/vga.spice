@@ -137,17 +137,4 @@ XPcn x1n qn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=
 * vreg: 50 x 25 um2 nfet gate capacitance (about 10 pF) beside the stages; with rx_bias's 4 pF it holds the rail
 * through the inverters' current steps at 2 GBd and puts the rail's pole under the regulator's loop
 XMCV vss vreg vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=50 mult=50
-* ================= wire loads (estimates until the drawing) =================
-* the first cut's extraction a side (gp 7.2, x1 17.7, o1 17.0, x2 15.5, out 15.0 fF) scaled by the groups each node
-* spans: 8 Gm and 16 TIA units a half stage against 6 and 6, about 1.6 times the row; gp by 8/6
-cw_gp gp vss 10f
-cw_gn gn vss 10f
-cw_x1p x1p vss 28f
-cw_x1n x1n vss 28f
-cw_o1p o1p vss 27f
-cw_o1n o1n vss 27f
-cw_x2p x2p vss 25f
-cw_x2n x2n vss 25f
-cw_outp outp vss 24f
-cw_outn outn vss 24f
 .ends vga
