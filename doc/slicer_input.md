@@ -76,7 +76,42 @@ Runs in /work/runs/slicer15c/b3_*; bench slicer with the other slicer's ck pin a
 
 Bench thr (0e50eea): span 319.2 mV at tt, 282.9 at slow, 325.3 at fast; smallest step 7.48 / 6.36 / 7.75 mV
 (monotonic). ck pin: 42.5 fF at tt (charge over swing, scratch deck; 29.7 for 6f7fc67, 36.0 with the second
-round's Wn 16): the ck inverter's Wn 20 and its Miller charge. slicer_offset over 30 samples at tt: see below.
+round's Wn 16): the ck inverter's Wn 20 and its Miller charge.
+
+At the VGA's measured output CM (the VGA's design note, "The VGA's output common mode": 0.742 V slow, 0.763 V
+ss cold, 0.753 V ss 27 C), bench slicer with `--at vga_cm=...` on eac89cf (runs /work/runs/slicer15c/b4_cm_*):
+
+| Run | CM (V) | resolve 5 mV (ps) | trim step (mV) | trim range (mV) | slicer idd (uA) |
+|---|---|---|---|---|---|
+| slicer, slow | 0.742 | 226.8 | 2.67 | 84.0 | 346 |
+| slicer, slow at -20 C | 0.763 | 285.4 | 2.90 | 88.9 | 331 |
+| slicer, slow at 27 C | 0.753 | 262.8 | 2.39 | 74.4 | 340 |
+
+(Before eac89cf the deck's own `.param vga_cm = 0` came after the header's and overrode `--at vga_cm`; the runs
+above print the CM they used.) The VGA's CM at tt, fast and ff hot (0.720, 0.694, 0.673 V) lies within 0.02 to
+0.07 V of the estimates the benches use there; not rerun at those.
+
+slicer_offset over 30 samples at tt (0e50eea, `--samples 30 -j 3`, run /work/runs/slicer15c/b3_off_tt, 28.5 CPU
+minutes): trimmed offset 0.39 to 4.92 mV (row: 12 mV, met; sigma 1.19), raw offset 0.39 to 26.5 mV (sigma 6.17),
+trim codes 25 to 42.
+
+Scratch runs on 0e50eea (resolve step, Cck 98 fF): the loser's lowest point in a decision against the x/y
+buffer's DC trip (an operating-point sweep of slicer_buf), the loser's buffer output at its highest, ap/aq at
+the start of evaluation, and the shift of the threshold after three decisions of one sign (+-20 mV) against the
+other (binary search of the fourth decision; 6f7fc67 in brackets):
+
+| Corner | loser's low (V) | buffer trip (V) | loser's buffer high (V) | ap/aq at start (V) | threshold memory (mV) |
+|---|---|---|---|---|---|
+| tt | 0.837 | 0.860 | 0.27 | 0.01 | 0.08 (0.35) |
+| slow | 0.848 | 0.877 | 0.24 | 1.10 | 0.66 (5.35) |
+| fast | 0.796 | 0.871 | 0.51 | -0.14 | - |
+| ss, 1.71 V, -20 C | 0.918 | 0.784 | 0.03 | 0.02 | 2.77 (5.51) |
+| ss, 1.71 V, 27 C | 0.895 | 0.819 | 0.04 | 0.35 | - |
+| ff, 1.71 V, 100 C | 0.766 | 0.874 | 0.58 | 0.41 | 0.04 |
+
+The loser dips under the buffer's DC trip at tt, slow, fast and ff hot (as 6f7fc67 did: 0.70 V at ff hot, its
+buffer output 0.88 V). The chain recovers: on a repeated decision at ff hot q dips to 1.56 V and qb rises to
+0.03 V (1.49 and 0.25 V for 6f7fc67). Left open: a buffer whose trip follows the dip over the corners.
 
 ## Measured, first and second rounds (tree of cef9f2e, the netlist of 6f7fc67)
 
