@@ -79,17 +79,20 @@ Bench thr (0e50eea): span 319.2 mV at tt, 282.9 at slow, 325.3 at fast; smallest
 round's Wn 16): the ck inverter's Wn 20 and its Miller charge.
 
 At the VGA's measured output CM (the VGA's design note, "The VGA's output common mode": 0.742 V slow, 0.763 V
-ss cold, 0.753 V ss 27 C), bench slicer with `--at vga_cm=...` on eac89cf (runs /work/runs/slicer15c/b4_cm_*):
+ss cold, 0.753 V ss 27 C, 0.720 tt, 0.694 fast, 0.673 ff hot), bench slicer with `--at vga_cm=...` on eac89cf (runs /work/runs/slicer15c/b4_cm_*):
 
 | Run | CM (V) | resolve 5 mV (ps) | trim step (mV) | trim range (mV) | slicer idd (uA) |
 |---|---|---|---|---|---|
 | slicer, slow | 0.742 | 226.8 | 2.67 | 84.0 | 346 |
 | slicer, slow at -20 C | 0.763 | 285.4 | 2.90 | 88.9 | 331 |
 | slicer, slow at 27 C | 0.753 | 262.8 | 2.39 | 74.4 | 340 |
+| slicer, tt | 0.720 | 197.4 | 3.27 | 101.0 | 407 |
+| slicer, fast | 0.694 | 143.0 | 3.96 | 122.7 | 451 |
+| slicer, fast at 100 C, 1.71 V | 0.673 | 170.7 | 2.54 | 78.7 | 434 |
 
 (Before eac89cf the deck's own `.param vga_cm = 0` came after the header's and overrode `--at vga_cm`; the runs
-above print the CM they used.) The VGA's CM at tt, fast and ff hot (0.720, 0.694, 0.673 V) lies within 0.02 to
-0.07 V of the estimates the benches use there; not rerun at those.
+above print the CM they used.) Bench thr has the same default in a plain deck, which signoff composes itself: its
+`--at vga_cm` is overridden the same way, and its runs above are at the estimates.
 
 slicer_offset over 30 samples at tt (0e50eea, `--samples 30 -j 3`, run /work/runs/slicer15c/b3_off_tt, 28.5 CPU
 minutes): trimmed offset 0.39 to 4.92 mV (row: 12 mV, met; sigma 1.19), raw offset 0.39 to 26.5 mV (sigma 6.17),
