@@ -4,8 +4,8 @@ thr: error-slicer threshold at thr codes 63 and 0 (binary search), DAC monotonic
 * edge. The DAC's differential output is then swept over the 64 codes by operating points; its smallest step
 * is referred to the slicer input by the measured ratio (threshold span / DAC span, codes 63 and 0).
 .param vga_cm = 0
-* input CM = the VGA's output CM at the corner: the parameter vga_cm (V) where it is set (per corner or crossing,
-* from the VGA's measured figures); left at 0, the architecture's estimate ("Devices and corners"): the trip of the
+* input CM = the VGA's output CM at the corner: the parameter vga_cm (V) set on this line (signoff puts a corner's
+* or --at's vga_cm before it, and ngspice keeps the last); left at 0, the architecture's estimate ("Devices and corners"): the trip of the
 * VGA's lvt unit (nfet_01v8_lvt W 2 L 0.15, pfet_01v8_lvt W 4 L 0.35) shorted and held at 28 uA on its rail
 XRn vrep vrep 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRp vrep vrep vrail vrail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
