@@ -201,3 +201,12 @@ unless it says otherwise.
 | Cck 102 fF; ck inverter Wn 16 in place of 20 | 221.9; - | 285.1; 290.7 | Wn 16: about 4 fF less on the ck pin |
 | Cck 98 fF; cross PMOS W 1.2 / W 1.5 (0e50eea: W 1.5) | - / 225.1 | 287.3 / 289.0 | loser's buffer at ff hot 0.63 / 0.58 V (0.72 with W 0.8) |
 | cross PMOS W 1.2 and x/y buffer Wn 0.8 | - | 289.2 | loser's buffer at ff hot 0.57 V |
+
+Where the current goes (scratch resolve run on 0e50eea with the ck inverter's PMOS, the preamplifier's tail and
+the four latch precharge devices on their own 0 V sources; q toggling at 1 GHz): at tt 86 uA in the ck inverter
+(ckn drives the tail's gate and carries the latch's sources), 169 uA through the tail (ap/aq charged to vdd each
+decision, and the tail node, about 90 fF of the pairs' gate-source capacitance, drawn down through the pairs in
+reset), 73 uA in the latch's precharge, 81 uA in the rest (output stage, buffers, keeper); 409 uA in all. At ss,
+1.71 V, -20 C: 77, 118, 67 and 68 uA (330). Four slicers at tt take 1.64 mA against the 1.5 mA budget for four
+slicers and two DACs (the DAC 44 uA at tt, bench thr): left open. The tail is the lever (a tail node that does
+not fall in reset, or ap/aq that stop short of vdd), not tried.
