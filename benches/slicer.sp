@@ -7,8 +7,8 @@ slicer: input-referred threshold at trim 32, 0, 63 (binary search), resolve time
 * Sources as in the lane: the inputs through 200 ohm (about 1/gm of the VGA's 6-unit output inverter, 5.3 mS), the clock
 * through a copy of clkbuf's pre-driver and driver loaded as the lane's ck net (2 demuxes, clkdiv, a second slicer, wire).
 .param vga_cm = 0
-* input CM = the VGA's output CM at the corner: the parameter vga_cm (V) where it is set (per corner or crossing,
-* from the VGA's measured figures); left at 0, the architecture's estimate ("Devices and corners"): the trip of the
+* input CM = the VGA's output CM at the corner: the parameter vga_cm (V), which benches/slicer.py sets from an
+* operating point of rx_bias and the VGA (or --at sets); left at 0, the architecture's estimate ("Devices and corners"): the trip of the
 * VGA's lvt unit (nfet_01v8_lvt W 2 L 0.15, pfet_01v8_lvt W 4 L 0.35) shorted and held at 28 uA on its rail
 XRn vrep vrep 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRp vrep vrep vrail vrail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
