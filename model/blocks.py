@@ -356,9 +356,10 @@ def pi_full_table(codes, phase_s):
 
 
 # ---------------------------------------------------------------------------------------------- slicer
-CK_FALL_S = 0.10e-9          # ck starts high (the op's decision), falls for a full 500 ps reset as in the lane,
-CK_RISE_S = 0.60e-9          # and rises once at the driver chain's input: the decision measured
-READ_S = 1.05e-9             # decisions read 450 ps after it (q - qb)
+CK_FALL_S = 0.10e-9          # ck starts high (the op's state), then runs one whole 1 ns cycle at the same input
+CK_RISE_S = 1.60e-9          # (the slicer's preamplifier nodes and trim current start each decision from where
+READ_S = 2.05e-9             # the last reset left them, not from the op), and its second rise is the decision
+                             # measured, read 450 ps later (q - qb), as the slicer bench reads its second cycle
 STEP_MV = 50.0               # the sampling instant: a step from -50 to +50 mV, 5 ps long
 SEARCH_STEPS = 7
 TRIM_CODES = (16, 48)
@@ -369,14 +370,14 @@ THR_SPAN_MV = {"trim": 160.0, "thr": 350.0}
 
 def _slicer_copy(t, inp_node, thp, thn, trim):
     """A slicer copy with its own copy of clkbuf's ck pre-driver and driver (clkbuf's sizes, as the slicer
-    bench has them) into the rest of the lane's ck net (82 fF); its differential input v(inp_node) about
-    vtrip (the VGA's output sits near it), through 200 ohm (the VGA's output stage)."""
+    bench has them) into the rest of the lane's ck net (98 fF, as the slicer bench has it); its differential
+    input v(inp_node) about vtrip (the VGA's output sits near it), through 200 ohm (the VGA's output stage)."""
     p, n = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8"
     return [f"XPd{t} ckd{t} ckin vdd_rx vdd_rx {p} w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38",
             f"XNd{t} ckd{t} ckin 0 0 {n} w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08",
             f"XPc{t} ck{t} ckd{t} vdd_rx vdd_rx {p} w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58",
             f"XNc{t} ck{t} ckd{t} 0 0 {n} w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98",
-            f"Cck{t} ck{t} 0 82f",
+            f"Cck{t} ck{t} 0 98f",
             f"Bip{t} ip{t} 0 v = v(vtrip) + 0.5 * v({inp_node})",
             f"Bin{t} in{t} 0 v = v(vtrip) - 0.5 * v({inp_node})",
             f"Rsp{t} ip{t} inp{t} 200", f"Rsn{t} in{t} inn{t} 200",
@@ -399,8 +400,9 @@ def slicer_search(folder, head_lines, vdd):
              *head_lines, *bench_supply_lines(),
              "Xbias iref vcm_t vtrip nbias_ctle nbias_pi vreg vdd_rx 0 rx_bias",
              "Xterm padp padn vcm_t vdd_rx 0 rx_term", "Rpp padp vcm_t 1", "Rpn padn vcm_t 1",
-             f"Vckin ckin 0 pwl(0 {{vdd}} {CK_FALL_S:.4e} {{vdd}} {CK_FALL_S + 20e-12:.4e} 0 {CK_RISE_S:.4e} 0 "
-             f"{CK_RISE_S + 20e-12:.4e} {{vdd}})"]
+             f"Vckin ckin 0 pwl(0 {{vdd}} {CK_FALL_S:.4e} {{vdd}} {CK_FALL_S + 20e-12:.4e} 0 "
+             f"{CK_FALL_S + 0.5e-9:.4e} 0 {CK_FALL_S + 0.52e-9:.4e} {{vdd}} {CK_RISE_S - 0.5e-9:.4e} {{vdd}} "
+             f"{CK_RISE_S - 0.48e-9:.4e} 0 {CK_RISE_S:.4e} 0 {CK_RISE_S + 20e-12:.4e} {{vdd}})"]
     targets = [("trim", c) for c in TRIM_CODES] + [("thr", c) for c in THR_CODES]
     for i, (kind, code) in enumerate(targets):
         t = f"_{i}"
@@ -434,7 +436,7 @@ def slicer_search(folder, head_lines, vdd):
     for i in range(d):                                 # a 1 means the threshold lies below the input
         ctl += [f"  if dq_{i} > 0", f"    let hi_{i} = m_{i}", "  else", f"    let lo_{i} = m_{i}", "  end"]
     ctl += [f"  if dq_{d} > 0", f"    let lo_{d} = m_{d}", "  else", f"    let hi_{d} = m_{d}", "  end"]
-    ctl += ["  if k = 0", f"    meas tran tck when v(ck_0) = {vdd / 2:.4f} rise=1", "    let tckr = tck", "  end",
+    ctl += ["  if k = 0", f"    meas tran tck when v(ck_0) = {vdd / 2:.4f} rise=2", "    let tckr = tck", "  end",
             "  let k = k + 1", "end"]
     ctl += [f"let r_{i} = (lo_{i} + hi_{i}) / 2" for i in range(n)]
     ctl += [f"let w_{i} = hi_{i} - lo_{i}" for i in range(n)]

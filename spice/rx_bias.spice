@@ -71,4 +71,7 @@ XMFL vdd fb vreg vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=1
 XMPS vreg pg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=40 mult=40
 * vreg decoupling here: 4 pF (the VGA carries the rest)
 XMCR vss vreg vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20 mult=20
+* operating-point guess for the rail's loop (its tt levels): without it ngspice's Newton fails on the two-stage
+* amplifier and every operating point falls back on gmin stepping, tens of times slower
+.nodeset v(vreg)=1.33 v(vtrip)=0.705 v(pg)=0.76 v(e1)=0.82 v(ed)=0.80 v(x)=0.72 v(y)=0.705 v(rt)=0.705
 .ends rx_bias
