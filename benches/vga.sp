@@ -57,6 +57,10 @@ Vqn qhn 0 0.85
 * 1 Tohm from every node (the DCOC sense stacks' inner nodes float when the held compression sweep cuts them off) and
 * 500 iterations a sweep point (the sweep stopped short at slow with the default 50)
 .option rshunt=1e12 itl2=500
+* the DCOC integrators' outputs start near where they settle (0.77 V at tt and at ff, 1.71 V, 100 C): the block has a
+* second DC solution with both at 0 V (outputs near 0.46 V), which the operating point reached at ff, 1.71 V, 100 C
+* from another regulator's rail (the same circuit otherwise)
+.nodeset v(xvga.qp)=0.77 v(xvga.qn)=0.77
 .control
 * accumulators live in the const plot
 let gmax = -1e3
@@ -75,6 +79,12 @@ let osg = 0
 let qps = 0
 let qns = 0
 let opos = 0
+let ofs0 = 0
+let slp = 0
+let crp = 0
+let crn = 0
+let odp = 0
+let odn = 0
 let ncmp = 0
 let tol = 2.38
 let wmax = 0
@@ -162,36 +172,58 @@ while code < 8
   if oo > offo
     let const.offo = oo
   end
-* compression at codes 0 and 7: loop held at its settled state, differential DC sweep each way
+* compression at codes 0 and 7: loop held at its settled state, differential DC sweep each way. reltol 1e-6 for
+* the sweeps: at the default 1e-3 each output is solved to about 0.7 mV, as much as the first points' signal at code
+* 0, so a slope and offset taken there swung the printed point from 261 to 867 mVppd on one DC circuit (slow).
+* Slope and offset from a sweep through zero (+-10 mV a side, central difference); the ratio to the linear
+* output every 50 mV is printed as info, so the curve can be read in the log.
   if (code = 0) | (code = 7)
     alter vqp dc = qps
     alter vqn dc = qns
+    option reltol=1e-6
+    dc vip -0.01 0.01 0.0025
+    let od = v(outp)-v(outn)
+    let vind = v(inp)-v(inn)
+    let const.ofs0 = od[4]
+    let const.slp = (od[8]-od[0])/(vind[8]-vind[0])
     dc vip 0.005 1.0 0.005
     let od = v(outp)-v(outn)
     let vind = v(inp)-v(inn)
-    let a0 = (od[1]-od[0])/(vind[1]-vind[0])
-    let cr = (od-osg)/(a0*vind)
-    if cr[length(cr)-1] < 0.891
+    let const.crp = (od-ofs0)/(slp*vind)
+    let const.odp = od
+    dc vip -0.005 -1.0 -0.005
+    let od = v(outp)-v(outn)
+    let vind = v(inp)-v(inn)
+    let const.crn = (od-ofs0)/(slp*vind)
+    let const.odn = od
+    option reltol=1e-3
+    let gl = slp
+    echo "info: code $&code: held loop, slope $&gl, offset $&ofs0 V; ratio to linear with the source at 50 mV to 1 V a side, every 50 mV:"
+    let k = 9
+    while k < 200
+      let rp = crp[k]
+      let rn = crn[k]
+      let vo = odp[k]-ofs0
+      let vs = (k+1)*5
+      echo "info:   source $&vs mV a side: $&rp and $&rn, output $&vo V"
+      let k = k + 10
+    end
+    if (vecmin(crp) < 0.891) & (vecmin(crn) < 0.891)
+      let cr = crp
+      let od = odp
       meas dc op1 find od when cr=0.891 fall=1 > /dev/null
       let const.opos = op1
-      dc vip -0.005 -1.0 -0.005
-      let od = v(outp)-v(outn)
-      let vind = v(inp)-v(inn)
-      let a0 = (od[1]-od[0])/(vind[1]-vind[0])
-      let cr = (od-osg)/(a0*vind)
-      if cr[length(cr)-1] < 0.891
-        meas dc oneg find od when cr=0.891 fall=1 > /dev/null
-        let swing = 2*min(abs(opos-osg), abs(oneg-osg))*1e3
-        echo "code $&code: 1 dB compression at $&swing mVppd out"
-        if swing < p1db
-          let const.p1db = swing
-        end
-        let const.ncmp = ncmp + 1
-      else
-        echo "code $&code: no 1 dB compression within the negative sweep"
+      let cr = crn
+      let od = odn
+      meas dc oneg find od when cr=0.891 fall=1 > /dev/null
+      let swing = 2*min(abs(opos-ofs0), abs(oneg-ofs0))*1e3
+      echo "code $&code: 1 dB compression at $&swing mVppd out"
+      if swing < p1db
+        let const.p1db = swing
       end
+      let const.ncmp = ncmp + 1
     else
-      echo "code $&code: no 1 dB compression within the positive sweep"
+      echo "code $&code: no 1 dB compression within one of the sweeps"
     end
   end
   let const.code = code + 1

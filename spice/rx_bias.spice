@@ -36,22 +36,30 @@ XMCT vss vtrip vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 
 * ======= vreg: the VGA's rail, regulated so that gm x R of a replica unit holds (R res_high_po w 1.41, the kind
 * of the VGA's feedback resistors), so each Cherry-Hooper stage's gain (about gm Rf - 1) holds over process,
 * supply and temperature. Here and not in the VGA: it takes the 20 uA reference, and vtrip sits on the same rail.
-* trip replica rt: one shorted unit on vreg, carrying no other current
-XMTN rt rt vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTP rt rt vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* gm cell: a unit with Ra from its input x to its output y, I0 = 20 uA pushed into x. The unit sinks I0 through Ra,
-* so x sits I0/gm over the trip and y = x - I0 Ra; with y held at rt, gm Ra = 1 whatever I0 is.
-* Ra 1.81 kohm (1/0.553 mS): the unit's gm at tt; res_high_po w 1.41 as the feedback resistors
-XMSX x pdist vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXN y x vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXP y x vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRA x y vss sky130_fd_pr__res_high_po w=1.41 l=5.75
+* gm cells: two of the unit, each 2 units in parallel (m 2, so their trip mismatch averages) with Ra from input to
+* output (2 in parallel, so gm Ra per unit holds); I0p pushed into xp, I0n pulled out of xn. Each cell's input sits
+* I0/gm off its trip and its output I0 (1/gm - Ra) off it, of opposite signs, so yp - yn = (I0p + I0n)(1/gm - Ra)
+* + (trip of n - trip of p); the loop holds yp = yn: gm Ra = 1 whatever I0p, I0n and their mismatch are. The trip
+* mismatch is set against (I0p + I0n)/gm, about 54 mV (a third unit's trip against I0/gm = 18 mV before, which
+* the mismatch of one sample in 30 took past the rail's range). I0p - I0n = 10 uA a unit, as the single cell's I0:
+* the cells' even-order term, and with it the rail at each corner, stays the single cell's.
+* Ra: res_high_po w 1.41, the feedback resistors' kind
+* I0p: 40 uA (2 x 20 uA a unit) from the PMOS distribution
+XMSX xp pdist vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+XMXN yp xp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+XMXP yp xp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+XRAP xp yp vss sky130_fd_pr__res_high_po w=1.41 l=5.75 m=2 mult=2
+* I0n: 20 uA (2 x 10 uA a unit), the reference unit mirrored
+XMSY xn iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMYN yn xn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+XMYP yn xn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+XRAN xn yn vss sky130_fd_pr__res_high_po w=1.41 l=5.75 m=2 mult=2
 * error amplifier, two stages so that its input error stays under a millivolt over the pass gate's range:
 * lvt PMOS pair (inputs near 0.7 V, L 4 against drain-induced offset) into an NMOS mirror (L 4), then an NMOS
-* common source onto pg. gm too high takes y under rt: e1 falls, pg rises, vreg falls.
+* common source onto pg. gm too high takes yp under yn: e1 falls, pg rises, vreg falls.
 XMT1 et pdist vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XME1 ed y et vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XME2 e1 rt et vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XME1 ed yp et vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XME2 e1 yn et vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMLD ed ed vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLO e1 ed vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * second stage: 20 uA PMOS source against an NMOS w 8 l 4 (the mirror's density, so e1 idles near ed)
