@@ -521,3 +521,30 @@ figures of the design that stands.
 - **Open: the held compression sweep is still not robust**: out_1db_mvppd printed 261 mVppd at slow in run vL and
   867 in run vH2 on the same DC circuit (only capacitors differ), after rshunt and itl2; figures from the sweep
   need a look at the curve before they are used.
+
+## The VGA's regulated rail, second round (issue 15)
+
+Scratch runs in /work/runs/vga15b on the schematic, 2026-12-21.
+- **The rail followed mismatch, not gm x R** (cause of the collapsed sample): operating points of bench vga's deck
+  over the 30 tt seeds put the rail anywhere from 1.117 V (the floor, sample 3) to 1.633 V (the pass device fully
+  on, 10 samples), because two shorted units differ in trip by about 7.6 mV (sd of vtrip against rt over the seeds)
+  and the single gm cell compared a third unit's trip with only I0/gm = 18 mV. Sample 3 reproduced alone by its
+  seed (operating point with signoff's start-up file: rail 1.117 V, y 2.9 mV under rt). Fix: two gm cells of 2
+  units each, compared with each other (below).
+- **Two cells with equal I0 (20 uA a unit) moved the corners' gains**: rail sd over the seeds 46 mV, but removing
+  the single cell's even-order term raised the rail 23 to 31 mV at every corner and the gain at tt by 1.4 dB at
+  code 0; relative to tt, ff 1.71 V 100 C fell to -1.65 dB at code 6 (limit 1.5; scratch run q, before this fix).
+  Fix: I0 40 uA into one cell and 20 uA out of the other: the sense is (I0p + I0n)/gm, 3 times the single cell's,
+  and I0p - I0n per unit is the single cell's I0, so its even-order term stays: rails 1.335 / 1.366 / 1.208 V at
+  tt / slow / ff hot (1.330 / 1.356 / 1.200 before), sd 67 mV over the 30 seeds (1.24 to 1.51 V, every sample
+  regulating).
+- **The DCOC has a second DC solution**: with the new rail the operating point at ff, 1.71 V, 100 C came out with
+  both integrator outputs at 0 V, the outputs at 0.46 V and 5.95 mA; the same circuit from another start settles
+  at 0.77 V, 0.676 V and 4.87 mA. Bench vga now gives the integrators a nodeset at 0.77 V. Open: whether that state
+  is reached at power-up (a start-up transient of the VGA) belongs to the VGA's owner.
+- **The held compression sweep printed 261 mVppd at slow on a circuit of 867**: at the default reltol (1e-3) each
+  output is solved to about 0.7 mV, as large as the first sweep points' output at code 0, and the slope and offset
+  were taken from the first two points, so the 0.891 crossing could fall on noise (the cause as read from the
+  sweep's arithmetic; run vL's curve was not kept). Fix: reltol 1e-6 for the sweeps, slope and offset from a sweep
+  through zero (+-10 mV), the ratio curve printed every 50 mV as info: the slow corner on run vL's circuit now gives
+  837 mVppd, a smooth curve (scratch run q).

@@ -48,17 +48,19 @@ belongs to the slicer's redesign (issue 15, item 3); its input CM is the table a
 Where and why: the regulator is in rx_bias, not a subcircuit of the VGA, because it takes the 20 uA reference (its
 amplifier's tails and the gm cell's current) and because vtrip's replica must sit on the same rail; the VGA gets a
 port `vreg` and carries 10 pF of the rail's decoupling, rx_bias 4 pF and the pass device. Both port lists gain vreg.
-- Trip replica rt: one shorted unit on vreg, no other current.
-- gm cell: a unit with Ra (res_high_po w 1.41 l 5.75, about 1.6 kohm) from its input x to its output y and
-  I0 = 10 uA pushed into x. The unit sinks I0 through Ra, so x = trip + I0/gm and y = x - I0 Ra; the loop holds
-  y = rt, so gm Ra = 1 whatever I0 is (I0 only sets how far from the trip gm is taken: about 18 mV).
+- gm cells (second round, issue 15 item 2): two cells, each 2 units in parallel with Ra (res_high_po w 1.41 l 5.75,
+  2 in parallel) from its input to its output; I0p = 40 uA pushed into one (xp), I0n = 20 uA pulled out of the
+  other (xn). Each input sits I0/gm off its trip and each output I0 (1/gm - Ra) off it, of opposite signs, so the
+  loop's yp = yn sets gm Ra = 1 whatever the currents are. The cells' trip mismatch meets (I0p + I0n)/gm, about
+  54 mV, where the first round's single cell set a third unit's trip against I0/gm = 18 mV; I0p - I0n per unit is
+  the single cell's 10 uA, so the even-order term, and the rail at each corner, stay near the first round's.
 - Error amplifier: lvt PMOS pair (w 16 l 4) into an NMOS mirror (L 4), then an NMOS common source onto the pass gate,
   Miller compensated (MIM 10 x 10 um); input error under 0.6 mV at every condition.
 - Pass device: pfet_01v8 w 200 l 0.15; at ss, 1.71 V, -20 C the rail is 1.478 V with 0.23 V across it.
 - Floor: an lvt NMOS follower (w 100) from vdd with its gate at 0.88 vdd, about 1.1 to 1.15 V: off at every corner
   and crossing here; it carries the load where the loop alone would take the rail lower.
 
-Loop stability with the VGA as its load (bench vga's deck, schematic, loop broken at the pass gate with 1 MH and
+Loop stability of the first round with the VGA as its load (bench vga's deck, schematic, loop broken at the pass gate with 1 MH and
 1 F, the amplifier side loaded with 0.5 pF for the pass gate; scratch /work/runs/vga15/pm):
 
 | Condition | loop gain at 1 kHz | unity-gain frequency | phase margin |
@@ -125,10 +127,43 @@ cw_sp/cw_sn = 20 fF a side, in rx_lane.spice and in benches vga, vga_dcoc, front
 compression decks: the four slicers in a column beside the VGA's output edge at about 30 um pitch, about 120 um
 along the column plus four 10 um stubs, 160 um of met2/met3 at about 0.12 fF/um.
 
+## Second round: the gm sense under mismatch, the compression sweep (issue 15, item 2)
+
+Scratch runs in /work/runs/vga15b, 2026-12-21, on the schematic (the VGA with its wire estimates, as run vL):
+operating points of bench vga's deck with signoff's start-up file over the 30 tt seeds (s3), and bench vga's deck
+without its code-step transients at tt, slow and ff, 1.71 V, 100 C (q). The loop's margin: the first round's deck
+(pm, the VGA without the wire estimates) with this rx_bias.
+
+| Figure | tt | slow | ff 1.71 V 100 C | fast |
+|---|---|---|---|---|
+| vreg (V) | 1.335 | 1.366 | 1.208 | |
+| output CM (V) | 0.721 | 0.745 | 0.676 | |
+| pair gain code 0 / 7 (dB, from tt) | -6.09 / +7.70 | -4.91 (+1.18) / +7.78 (+0.09) | -6.88 (-0.79) / +6.29 (-1.41) | |
+| worst code from tt (dB) | | +1.18 (code 0) | -1.41 (code 7) | |
+| stage bandwidth, worst (GHz) | 3.41 | 2.91 | 3.57 | |
+| code-0/7 1 dB compression (mVppd) | 646 / 1245 | 837 / 1315 | 529 / 1014 | |
+| VGA current, bench's idd_ma (mA) | 3.07 | 3.03 | 4.87 | |
+| DCOC corner, worst code (kHz) | 32.3 | 24.7 | 37.8 | |
+| loop gain at 1 kHz, unity, phase margin | 59.4 dB, 5.3 MHz, 66 deg | 56.9 dB, 3.5 MHz, 72 deg | 46.7 dB, 2.9 MHz, 76 deg | 58.6 dB, 5.9 MHz, 65 deg |
+
+Over the 30 tt seeds the rail is 1.24 to 1.51 V (sd 67 mV), every sample regulating (pass gate 0.57 to 0.83 V); the
+first round's cell gave 1.117 to 1.633 V with 10 samples at the top and sample 3 at the floor. The regulator's own
+current rises by 2 units and 50 uA of I0 (about 0.15 mA at tt). The gain moves about 6 dB per 100 mV of rail at
+code 0 (Gm Rf near 2), so the rail's spread over mismatch is still about 4 dB of code-0 gain (1 sd); the AGC takes
+it, but it is the next step for this loop (the error amplifier's own offset, 2 mV sd, is a third of it).
+
+The compression sweep now runs at reltol 1e-6, takes slope and offset from a sweep through zero and prints the
+ratio curve; the slow corner gives 837 mVppd on the circuit where run vL printed 261. The model's vga_compression
+(model/blocks.py) does not share that fault, from reading it (not run): it drives the whole VGA with its loop
+closed by a 100 MHz triangle, takes the offset by interpolation and the slope by a least-squares line over many
+points near zero, and fits a tanh clip level by least squares, with no crossing taken from the first two points.
+
 ## Open
 
-- Mismatch: one of 30 samples at tt collapsed the rail (the gm cell's trip mismatch against its 18 mV signal);
-  rows vga_offset, vga_offset_open and vga_step_settle got no value for that sample. See the failures page.
-- Stage bandwidth at slow with the wire estimates: 2.88 GHz against 3 GHz.
-- The held compression sweep in bench vga is not robust (261 mVppd printed at slow in run vL, 867 in vH2).
+- Mismatch: bench vga over the 30 tt samples through signoff not yet run on the second round (samples 1 to 3 of
+  a run stopped early, /work/runs/vga15b/c3, with I0n 40 uA: rails 1.45 / 1.34 / 1.36 V, offset_mv 1.2 / 3.0 /
+  4.9); the operating points above hold every seed in regulation.
+- Stage bandwidth at slow with the wire estimates: 2.91 GHz against 3 GHz (q).
+- The DCOC's second DC solution (both integrators at 0 V; failures page): a start-up transient is not run.
+- Crossings ss 1.71 V -20 C and 27 C and the fast corner's gains not rerun on the second round.
 - Not run: the crossings' frontend (boost at ss cold), bench term, the model and lane benches, the extraction.
