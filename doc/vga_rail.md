@@ -160,9 +160,18 @@ points near zero, and fits a tanh clip level by least squares, with no crossing 
 
 ## Open
 
-- Mismatch: bench vga over the 30 tt samples through signoff not yet run on the second round (samples 1 to 3 of
-  a run stopped early, /work/runs/vga15b/c3, with I0n 40 uA: rails 1.45 / 1.34 / 1.36 V, offset_mv 1.2 / 3.0 /
-  4.9); the operating points above hold every seed in regulation.
+- Mismatch: bench vga over the 30 tt samples through signoff not run on the second round (a run stopped early,
+  /work/runs/vga15b/c3, with I0n 40 uA: samples 1 to 3 at offset_mv 1.2 / 3.0 / 4.9). Bench vga's deck without the
+  compression sweeps and the code-step transients over the same 30 seeds (scratch /work/runs/vga15b/mco): every
+  sample gives its figures; offset_mv at most 5.15 mV (limit 15), offset_open_mv at most 175 mV, DCOC corner at
+  most 68 kHz; rail 1.237 to 1.509 V; pair gain at code 0 -13.2 to +2.0 dB and at code 7 2.1 to 14.5 dB (tt
+  nominal -6.09 / +7.70). vga_step_settle over the samples is not run.
+- Gain under mismatch: the rail's spread (the cells' trip and the error amplifier's offset) still moves the pair's
+  gain by up to 7 dB at code 0; more units in the cells and a larger error-amplifier pair and mirror are the next
+  step, against the current below.
+- Current: the second round's cells add about 0.10 mA at tt and 0.14 mA at ff, 1.71 V, 100 C to the regulator
+  (operating points, total vdd current against the first round's rx_bias, s3); with the VGA's 4.87 mA there the
+  VGA and its regulator come to about 5.1 mA, over the 5 mA budget.
 - Stage bandwidth at slow with the wire estimates: 2.91 GHz against 3 GHz (q).
 - The DCOC's second DC solution (both integrators at 0 V; failures page): a start-up transient is not run.
 - Crossings ss 1.71 V -20 C and 27 C and the fast corner's gains not rerun on the second round.
