@@ -160,8 +160,9 @@ points near zero, and fits a tanh clip level by least squares, with no crossing 
 
 ## Open
 
-- Mismatch: bench vga over the 30 tt samples through signoff not run on the second round (a run stopped early,
-  /work/runs/vga15b/c3, with I0n 40 uA: samples 1 to 3 at offset_mv 1.2 / 3.0 / 4.9). Bench vga's deck without the
+- Mismatch: bench vga over the 30 tt samples through signoff not run on the second round; samples 1 to 3 only
+  (`--samples 3`, run /work/runs/vga15b/mc3): rails 1.480 / 1.305 / 1.345 V, offset_mv 1.27 / 2.99 / 4.85,
+  offset_open_mv 34.4 / 19.4 / 14.7, vga_step_settle_words 1 / 1 / 1, out_1db_mvppd >= 1000 / 496 / 639. Bench vga's deck without the
   compression sweeps and the code-step transients over the same 30 seeds (scratch /work/runs/vga15b/mco): every
   sample gives its figures; offset_mv at most 5.15 mV (limit 15), offset_open_mv at most 175 mV, DCOC corner at
   most 68 kHz; rail 1.237 to 1.509 V; pair gain at code 0 -13.2 to +2.0 dB and at code 7 2.1 to 14.5 dB (tt
