@@ -81,5 +81,5 @@ XMPS vreg pg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58
 XMCR vss vreg vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20 mult=20
 * operating-point guess for the rail's loop (its tt levels): without it ngspice's Newton fails on the two-stage
 * amplifier and every operating point falls back on gmin stepping, tens of times slower
-.nodeset v(vreg)=1.335 v(vtrip)=0.707 v(pg)=0.76 v(e1)=0.82 v(ed)=0.80 v(xp)=0.74 v(yp)=0.705 v(xn)=0.69 v(yn)=0.705
+.nodeset v(vreg)=1.33 v(vtrip)=0.705 v(pg)=0.76 v(e1)=0.82 v(ed)=0.80 v(yp)=0.705 v(yn)=0.705
 .ends rx_bias
