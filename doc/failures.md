@@ -642,3 +642,24 @@ Scratch runs in /work/runs/vga15b on the schematic, 2026-12-21.
   sweep's arithmetic; run vL's curve was not kept). Fix: reltol 1e-6 for the sweeps, slope and offset from a sweep
   through zero (+-10 mV), the ratio curve printed every 50 mV as info: the slow corner on run vL's circuit now gives
   837 mVppd, a smooth curve (scratch run q).
+
+## Integration of the slow-silicon data path (issue 15)
+
+- **The model's lane stopped on the new slicer.** model/blocks.py's slicer_search read each decision from a single
+  clock edge after the operating point; with the PMOS preamplifier and the trim switched in evaluation, the first
+  decision after the operating point is not the steady one, and the trim-16 and trim-48 thresholds landed on the
+  search's edges (+-159 mV). Fix: each transient runs one whole clock cycle at its input and reads the second
+  decision, as the slicer bench does (trim 16 / 48 at -83.8 / +93.8 mV at tt after the fix; scratch run of the
+  search on the integration tree).
+- **Bench vga took over 300 CPU s at tt on the new VGA** (22 s for the first cut). `.option rshunt=1e12`, added for
+  the held compression sweep, made every operating point fail ngspice's Newton and fall back on gmin stepping
+  (1418 iterations an operating point against 54 without it, scratch operating points of the bench's deck). Fix:
+  no rshunt, an operating-point guess for the rail's loop in rx_bias (.nodeset on vreg, vtrip, the amplifier and
+  the cells' outputs: 23 iterations at tt; with the cells' inputs as well it took 508), and the mismatch samples
+  measure the offsets and the step settling only.
+- **signoff/vga.toml's own bench took its rail from rx_bias,** which is not drawn, so the row could only be "met on
+  the schematic". Fix: the block's bench takes vreg from a source at the corner's regulated level (a parameter of
+  each corner in signoff/vga.toml) and vtrip from a replica unit on it.
+- **The lane at ss, 1.71 V, 27 and -20 C (make crossings) does not run yet:** the model build's PI table finds code
+  21 still settling 21.9 ps from its last read, 4.2 ns after it arrived. The data path's crossing rows are met at
+  block level; the clock path at ss below 100 C is the next issue's (slow-silicon clock path).
