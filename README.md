@@ -1,14 +1,11 @@
 # phalanx-rx
 
-phalanx-rx is a 2 GBd NRZ receiver slice in SKY130 (1.8 V core devices, low-threshold devices where speed or
-slow silicon needs them) for accelerator-to-accelerator links across a board: from the pad, through a 30 cm
-stripline with two connectors (14.25 dB at 1 GHz), to a 16-bit word at 125 MHz. It has termination, a
-source-degenerated CTLE, two pseudo-differential inverter Cherry-Hooper VGA stages on low-threshold units with a
-DC-offset-cancellation loop, fed from a rail that rx_bias regulates so that a replica unit's gm times a resistor
-holds (the stages' gain then holds over process, supply and temperature), four slicers (a PMOS-input dynamic
-preamplifier into a StrongARM latch, for the VGA's low output common mode) with current trim and threshold DACs,
-a 64-code current-mode phase interpolator, a CML-to-CMOS clock buffer with a glitch-free idle gate, static
-dividers and a 1:8 demultiplexer. Logic in SystemVerilog
+phalanx-rx is a 2 GBd NRZ receiver slice in SKY130 (1.8 V core devices, low-threshold NMOS where speed needs
+it) for accelerator-to-accelerator links across a board: from the pad, through a 30 cm stripline with two
+connectors (14.25 dB at 1 GHz), to a 16-bit word at 125 MHz. It has termination, a source-degenerated CTLE,
+two pseudo-differential inverter Cherry-Hooper VGA stages with a DC-offset-cancellation loop, four StrongARM
+slicers with capacitive trim and threshold DACs, a 64-code current-mode phase interpolator, a CML-to-CMOS
+clock buffer with a glitch-free idle gate, static dividers and a 1:8 demultiplexer. Logic in SystemVerilog
 (Mueller-Muller CDR, training, registers, PRBS7) and a NumPy statistical-eye model complete it. The lane
 trains itself: at each corner the RTL, simulated in Icarus, trains on the model built from that corner's block
 simulations, and the transistor lane runs with the codes read from the RTL's registers. The VGA pair is drawn
@@ -144,6 +141,14 @@ the 200 CPU minutes that the work's rules allow (measured on this machine). By b
 benches' own lines: lanes 46.9, pi 22.9, slicer 21.5 (30 mismatch samples and three corners), flow 21.1, dr5 15.8,
 idle_wake 15.7, models 14.9, logic 5.6, demux 4.6. See "Limits and open items".
 
+Since that run the lane model is built once a sign-off run and corner: benches model, lane and logic (at tt) ask
+model/build.py's `build_lane_once`, which builds it in the first bench's folder and lets the others load it (the same
+cells, corner and model sources; the same codes and figures, `signoff sim` of the three benches at tt). `.ci/run` on
+a clean clone of that commit, fae207d, with an empty HOME (2026-12-21, 07:49 to 08:53 UTC) passed with `SIGNOFF PASS`
+for both configurations and the same lane codes, but other simulations ran beside it for most of the run, so its
+64.2 minutes and 233.4 CPU minutes are no quiet machine's figures (the benches it shares with the run above took 7 to
+14 % more CPU); bench lane, model and logic took 3425 CPU s against 4048 above.
+
 ## The two commands
 
 On a fresh clone (the machine's ngspice 45, Icarus 13, Yosys, Magic, KLayout, Python 3.11 and `signoff` on PATH):
@@ -189,9 +194,13 @@ What `signoff/pending` lists, in words (each row there has its reason and best f
   its arrival steps reached 54 to 84 ps against 50; its per-corner calibration is in the deck and not yet run.
 - **Crossed corners (run once outside CI):** at ss, 1.71 V, -20 C the inverter VGA loses its gain (Vtn + |Vtp|
   about equals the supply), the PI is not monotonic, the clock buffer's duty error is 21.9 ps and the slicer
-  resolves in 392 ps. The specification's ranges allow that crossing, so the lane is not yet good over them.
+  resolves in 392 ps. The specification's ranges allow that crossing, so the lane is not yet good over them. The
+  data path's repair (the VGA on low-threshold units on a gm-regulated rail, redrawn, and a PMOS-input slicer, with
+  own rows at the crossings) is built and met its block benches and the lane at tt, but its CI run stopped in the
+  model's builds at slow and fast, so it is not in main's tree: it stands at commit fc0d378 of main's history
+  (pending row `slow_silicon_data_path`; design notes doc/vga_rail.md and doc/slicer_input.md).
 - **Unmet aims:** CI takes 33.6 minutes and 212.8 CPU minutes in the run above (aims 30 minutes and 200 CPU
-  minutes); bench lane costs 14.1 to 17.5 CPU minutes a corner (aim 12) and bench model 4.8 to 5.4 (aim 5); the
+  minutes; the shared model build since then saves about 16 CPU minutes, not yet measured on a quiet machine); bench lane costs 14.1 to 17.5 CPU minutes a corner (aim 12) and bench model 4.8 to 5.4 (aim 5); the
   logic is 43,244 um2 after synthesis against the architecture's aim of 25,000 (no attempt at area yet). Two cases of
   tests/test_jtol.py, written for the CDR's earlier, faster loop, stand as listed misses (strict xfails).
 - **Open design items:** the threshold DAC's full scale still follows vdd in the lane (a bandgap-referenced DAC,

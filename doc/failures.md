@@ -663,3 +663,10 @@ Scratch runs in /work/runs/vga15b on the schematic, 2026-12-21.
 - **The lane at ss, 1.71 V, 27 and -20 C (make crossings) does not run yet:** the model build's PI table finds code
   21 still settling 21.9 ps from its last read, 4.2 ns after it arrived. The data path's crossing rows are met at
   block level; the clock path at ss below 100 C is the next issue's (slow-silicon clock path).
+- **The CI run on fc0d378 (the data path merged) stopped** in the model's builds: at fast the PI table's code 29 was
+  still settling (5.1 ps to go against 3) with the clock pins' load raised from 85 to 121 fF for the new slicer's
+  43 fF pin, and at slow vga_compression's deck of eight VGA copies, each on its own rx_bias, printed an ngspice
+  error in its first Newton steps (out of range for ^) before gmin stepping converged, which the model's runner
+  takes as a failed run. Benches model and lane gave no value at slow and fast. Not mended this session: the work
+  was taken back out of main's tree (it stays at fc0d378 in main's history) so that main stays as signed off;
+  pending row slow_silicon_data_path.
