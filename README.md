@@ -144,10 +144,11 @@ idle_wake 15.7, models 14.9, logic 5.6, demux 4.6. See "Limits and open items".
 Since that run the lane model is built once a sign-off run and corner: benches model, lane and logic (at tt) ask
 model/build.py's `build_lane_once`, which builds it in the first bench's folder and lets the others load it (the same
 cells, corner and model sources; the same codes and figures, `signoff sim` of the three benches at tt). `.ci/run` on
-a clean clone of that commit, fae207d, with an empty HOME (2026-12-21, 07:49 to 08:53 UTC) passed with `SIGNOFF PASS`
-for both configurations and the same lane codes, but other simulations ran beside it for most of the run, so its
-64.2 minutes and 233.4 CPU minutes are no quiet machine's figures (the benches it shares with the run above took 7 to
-14 % more CPU); bench lane, model and logic took 3425 CPU s against 4048 above.
+a clean clone of 46c6986 (the product tree of fae207d) with an empty HOME and nothing else running (2026-12-21, 09:09
+to 09:46 UTC) passed with `SIGNOFF PASS` for both configurations, the same lane codes and 178 pytest cases passed
+(2 listed misses), in 36.8 minutes and 225.2 CPU minutes: lane, model and logic took 3415 CPU s against 4048 above,
+but the other benches took 10 to 15 % more CPU than in the run above (pi 1579 against 1377 s), so the 200 CPU
+minutes are still not met on this machine.
 
 ## The two commands
 
@@ -200,7 +201,7 @@ What `signoff/pending` lists, in words (each row there has its reason and best f
   model's builds at slow and fast, so it is not in main's tree: it stands at commit fc0d378 of main's history
   (pending row `slow_silicon_data_path`; design notes doc/vga_rail.md and doc/slicer_input.md).
 - **Unmet aims:** CI takes 33.6 minutes and 212.8 CPU minutes in the run above (aims 30 minutes and 200 CPU
-  minutes; the shared model build since then saves about 16 CPU minutes, not yet measured on a quiet machine); bench lane costs 14.1 to 17.5 CPU minutes a corner (aim 12) and bench model 4.8 to 5.4 (aim 5); the
+  minutes; with the shared model build since then, 36.8 minutes and 225.2 CPU minutes in the run on 46c6986); bench lane costs 14.1 to 17.5 CPU minutes a corner (aim 12) and bench model 4.8 to 5.4 (aim 5); the
   logic is 43,244 um2 after synthesis against the architecture's aim of 25,000 (no attempt at area yet). Two cases of
   tests/test_jtol.py, written for the CDR's earlier, faster loop, stand as listed misses (strict xfails).
 - **Open design items:** the threshold DAC's full scale still follows vdd in the lane (a bandgap-referenced DAC,
