@@ -164,20 +164,21 @@ def build_lane_once(folder, cell_lines, corner, vdd=None, log=print, bench="?"):
     path = shared / f"{corner}-{key}.npz"
     main = main_run_models_folder()
     if main is not None and (main / path.name).exists():
-        origin = json.loads((main / path.name).with_suffix(".json").read_text())
-        log(f"info: model: built by bench {origin['bench']} of the signoff run this fault belongs to (the same "
-            f"cells), loaded from {main / path.name}")
-        return ModelLane.load(main / path.name), False
+        return _load_built(main / path.name, "the signoff run this fault belongs to (the same cells)", log), False
     with open(shared / f"{corner}-{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if path.exists():
-            origin = json.loads(path.with_suffix(".json").read_text())
-            log(f"info: model: built in this run by bench {origin['bench']} ({origin['folder']}), loaded from "
-                f"{path.name}")
-            return ModelLane.load(path), False
+            return _load_built(path, "this run", log), False
         lane = build_lane(folder, cell_lines, corner, vdd=vdd, log=log)
         tmp = path.with_name(path.stem + ".part.npz")
         lane.save(tmp)
         path.with_suffix(".json").write_text(json.dumps({"bench": bench, "folder": str(folder)}))
         tmp.rename(path)
     return ModelLane.load(path), True
+
+
+def _load_built(path, where, log):
+    """A model another bench saved (path, with its .json beside it), loaded, and an info line naming its builder."""
+    origin = json.loads(path.with_suffix(".json").read_text())
+    log(f"info: model: built in {where} by bench {origin['bench']} ({origin['folder']}), loaded from {path}")
+    return ModelLane.load(path)
