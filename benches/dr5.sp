@@ -57,8 +57,9 @@ XMn2 y an vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1
 
 .control
 save v(ck) v(clk125)
-* a 20 ps step limit: the same figures at tt, slow and fast as at 10 ps (0 and 0) for 38 % less CPU (535 to 328 s at tt)
-tran 10p 142n 0 20p
+* a 40 ps step limit: the same figures and the same counts of ck and clk125 rises at tt, slow and fast as at 20 ps
+* (0 and 0; 20 ps had given the figures of 10 ps for 38 % less CPU), for 25 to 40 % less CPU again
+tran 10p 142n 0 40p
 let nt = length(time)
 let nm = nt - 1
 let nm2 = nt - 2

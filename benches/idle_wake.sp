@@ -127,8 +127,10 @@ Cn_yn yn vss 1f
 
 .control
 save v(ck) v(clk125) v(en) v(ckrun) v(xcb.clkn)
-* a 20 ps step limit, as dr5.sp (edges and runts are counted, not timed to the picosecond)
-tran 10p 150.5n 0 20p
+* a 30 ps step limit (edges and runts are counted, not timed to the picosecond): at slow and fast the same figures as
+* at 20 ps, the entries' and wakes' times against the retime edge within 8 ps, the wake sweep on the same side of
+* each edge; at 40 ps those times moved up to 16 ps and the last wake at slow crossed its edge
+tran 10p 150.5n 0 30p
 let tend = 150.5e-9
 let t0 = 6.42e-9
 let nt = length(time)

@@ -14,7 +14,7 @@ pi phase table: delay of ck at the slicer clock pins against ckip, all 64 codes 
 * delay after its own step, with a like part of it still to come (a 0.5 ns delay straddled a ck rise at slow: reads
 * 0.53 or 1.46 ns after the switch, steps 1.3 to 8.3 deg at the quadrant boundaries).
 * Gray bits come from PULSE trains through a logic cell's output stage (two inverters, the last W 0.65 / 1.0 as a
-* sky130hd flop's). Saves only the nodes that it reads; tran max step 10 ps.
+* sky130hd flop's). Saves only the nodes that it reads; tran max step 20 ps.
 * Writes pi_table.txt (code, phase_deg; code 0 last) to the run folder. Figures: min_step_deg, max_step_deg, inl_deg, i_pi_ma.
 .include channel/clock_source.spice
 .options klu
@@ -70,7 +70,10 @@ let tend = t0v + 64*tcv + 5.6e-9
 alterparam t0 = $&t0v
 reset
 * pass 2: the sweep
-tran 10p $&tend
+* a 20 ps step limit: against 10 ps, every code's phase moved by the same 0.5 to 0.6 deg within 0.07 deg at tt
+* and slow and 0.46 deg (1.3 ps) at fast; min step 1.94 / 1.34 / 2.56 deg against 1.91 / 1.27 / 2.27, INL within
+* 0.11 deg; 35 % less CPU
+tran 10p $&tend 0 20p
 let vcm = 1.2
 let ph = vector(64)*0
 let lat = vector(64)*0

@@ -8,10 +8,11 @@ error slicer (threshold from a thr_dac at code 31), side by side in one ngspice 
 sample's mismatch is drawn once, when that process reads the deck; `alter` and `tran` read nothing again, so
 every step of the searches sees the same mismatch.
 
-    raw threshold   binary search at trim 32, cal low, DC input about the input CM
+    raw threshold   binary search at trim 32, cal low, DC input about the input CM (+-80 mV, widened to +-160 mV
+                    if a threshold lies outside)
     trim code       model/offset_cal.sar_trim_code (the port of rx_offset_cal), one decision a step (a
                     transient has no noise: more decisions repeat the first), cal high
-    residual        binary search at the code found, cal low
+    residual        binary search at the code found, cal low (+-20 mV, widened likewise)
     recheck         trim 32 again, inputs 1 mV below and above the raw threshold: 0 then 1, or the run fails
                     (the same mismatch held through the run)
 
@@ -43,8 +44,13 @@ FIGURES = ("thr_code32_mv", "thr_code0_mv", "thr_code63_mv", "trim_lsb_mv", "tri
            "idd_ua")
 SLICERS = ("data", "error")          # instance suffixes d and e in benches/slicer_offset.sp
 T_STEP_S = 1e-9                      # one transient: ck rises at the slicers about 0.23 ns (tt), q read at 1 ns
-WINDOW_V = 0.16                      # threshold searches over +-160 mV (3 sigma of the raw offset is about 40 mV)
+WINDOW_V = 0.16                      # threshold searches over +-160 mV at most (3 sigma of the raw offset is about 40 mV)
 SEARCH_STEPS = 11                    # 320 mV / 2^11 = 0.16 mV
+# Each search starts in a narrower window at the same 0.16 mV grid, and widens only if a threshold lies outside
+# it: the bracket found is the same, in fewer transients (raw offsets of the 30 samples at tt were 3 to 40 mV;
+# the trimmed residual lies within a trim step or two of 0 V)
+RAW_WINDOWS_V = (0.08, WINDOW_V)     # 10 steps, then 11
+RESIDUAL_WINDOWS_V = (0.02, WINDOW_V)  # 8 steps, then 11
 RECHECK_V = 1e-3                     # the raw threshold decided again at +-1 mV after the searches
 FIGURE_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 PROMPT_RE = re.compile(r"^(ngspice \d+ -> )+")
@@ -188,6 +194,21 @@ def threshold_search(decide, codes, window_v=WINDOW_V, steps=SEARCH_STEPS):
     return thr
 
 
+def widening_search(decide, codes, windows_v):
+    """threshold_search in the first of windows_v (V, each 2^k grid steps of the widest's resolution) that brackets
+    every threshold: on the same grid, so the bracket is the one the widest window's search finds."""
+    res = 2 * WINDOW_V / 2 ** SEARCH_STEPS
+    for i, w in enumerate(windows_v):
+        steps = int(round(np.log2(2 * w / res)))
+        if not np.isclose(2 * w / 2 ** steps, res):
+            raise ValueError(f"window +-{w * 1e3:g} mV is not a power of two of the search grid")
+        try:
+            return threshold_search(decide, codes, window_v=w, steps=steps)
+        except ValueError:
+            if i == len(windows_v) - 1:
+                raise
+
+
 def trim_search_side_by_side(decide, n):
     """model/offset_cal.sar_trim_code for n slicers at once, cal high, inputs at their CM.
 
@@ -254,9 +275,9 @@ def same_threshold(decide, codes, thr_v, delta_v=RECHECK_V):
 def offset_searches(decide, n=len(SLICERS)):
     """Raw threshold at trim 32, the trim search, the residual threshold at the code found (V, V, codes);
     then the raw thresholds are decided again, which must hold (ValueError otherwise)."""
-    raw = threshold_search(decide, [TRIM_NONE] * n)
+    raw = widening_search(decide, [TRIM_NONE] * n, RAW_WINDOWS_V)
     codes = trim_search_side_by_side(decide, n)
-    residual = threshold_search(decide, codes)
+    residual = widening_search(decide, codes, RESIDUAL_WINDOWS_V)
     if not np.all(same_threshold(decide, [TRIM_NONE] * n, raw)):
         raise ValueError("the raw thresholds moved during the searches (the mismatch did not hold)")
     return raw, codes, residual

@@ -5,6 +5,8 @@ slicer offset: a data slicer and an error slicer under one mismatch sample, one 
 * the decision is read as q - qb at 1 ns, q held by the output latch after ck falls.
 * Sources as in the lane: the inputs through 200 ohm (about 1/gm of the VGA's 6-unit output inverter, 5.3 mS),
 * the clock through a copy of clkbuf's pre-driver and driver loaded as the lane's ck net.
+* KLU: the same thresholds and trim codes as ngspice's default solver in the 31 runs at tt, 9 % less CPU
+.options klu
 .param vcm = 0.85
 * input CM and the data slicers' threshold: a shorted copy of the VGA's unit inverter (nfet w 2, pfet w 4,
 * L 0.15), as rx_bias makes vtrip (Block interfaces, "Bias"); the inputs are set to its voltage after an op

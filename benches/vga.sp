@@ -46,6 +46,10 @@ Rqp xvga.qp qhp 1e15
 Vqp qhp 0 0.85
 Rqn xvga.qn qhn 1e15
 Vqn qhn 0 0.85
+* a mismatch sample (the header sets MC_MM_SWITCH = 1): the sampled rows need the offsets and the step settling
+* only, so the sample runs leave out the transfer and compression that the corner's own run measures
+Vmm mmflag 0 {MC_MM_SWITCH}
+Rmm mmflag 0 1k
 
 .control
 * accumulators live in the const plot
@@ -73,7 +77,9 @@ let ca = 0
 let cb = 0
 let ua = 0
 let ub = 0
+let mm = 0
 op
+let const.mm = v(mmflag)
 let const.vd = v(vdd)
 let const.vt = v(vcm)
 let idd = -i(vddv)*1e3
@@ -98,43 +104,45 @@ while code < 8
   let const.osg = v(outp)-v(outn)
   let const.qps = v(xvga.qp)
   let const.qns = v(xvga.qn)
-  ac dec 20 100 3e10
-  let gd = db((v(outp)-v(outn))/(v(inp)-v(inn)))
-  let gs = db((v(outp)-v(outn))/(v(srcp)-v(srcn)))
-  let g1 = db((v(xvga.o1p)-v(xvga.o1n))/(v(inp)-v(inn)))
-  let g1s = db((v(xvga.o1p)-v(xvga.o1n))/(v(srcp)-v(srcn)))
-  let g2 = db((v(outp)-v(outn))/(v(xvga.o1p)-v(xvga.o1n)))
-  meas ac g0 find gd at=1e8 > /dev/null
-  meas ac gs0 find gs at=1e8 > /dev/null
-  meas ac g10 find g1 at=1e8 > /dev/null
-  meas ac g1s0 find g1s at=1e8 > /dev/null
-  meas ac g20 find g2 at=1e8 > /dev/null
-  meas ac g1g find gd at=1e9 > /dev/null
-  let tg = g0-3
-  let t1 = g1s0-3
-  let t2 = g20-3
-  meas ac fc when gd=tg rise=1 > /dev/null
-  meas ac bw1 when g1s=t1 fall=1 from=1e8 > /dev/null
-  meas ac bw2 when g2=t2 fall=1 from=1e8 > /dev/null
-  let droop = g0 - g1g
-  let bw1g = bw1/1e9
-  let bw2g = bw2/1e9
-  let fck = fc/1e3
-  echo "code $&code: gain $&g0 dB (stages $&g10, $&g20; from the source $&gs0), bw $&bw1g (from the source), $&bw2g GHz, droop at 1 GHz $&droop dB, corner $&fck kHz, offset $&oc mV"
-  if g0 > gmax
-    let const.gmax = g0
-  end
-  if g0 < gmin
-    let const.gmin = g0
-  end
-  if bw1 < bwmin
-    let const.bwmin = bw1
-  end
-  if bw2 < bwmin
-    let const.bwmin = bw2
-  end
-  if fc > fcmax
-    let const.fcmax = fc
+  if mm < 0.5
+    ac dec 20 100 3e10
+    let gd = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+    let gs = db((v(outp)-v(outn))/(v(srcp)-v(srcn)))
+    let g1 = db((v(xvga.o1p)-v(xvga.o1n))/(v(inp)-v(inn)))
+    let g1s = db((v(xvga.o1p)-v(xvga.o1n))/(v(srcp)-v(srcn)))
+    let g2 = db((v(outp)-v(outn))/(v(xvga.o1p)-v(xvga.o1n)))
+    meas ac g0 find gd at=1e8 > /dev/null
+    meas ac gs0 find gs at=1e8 > /dev/null
+    meas ac g10 find g1 at=1e8 > /dev/null
+    meas ac g1s0 find g1s at=1e8 > /dev/null
+    meas ac g20 find g2 at=1e8 > /dev/null
+    meas ac g1g find gd at=1e9 > /dev/null
+    let tg = g0-3
+    let t1 = g1s0-3
+    let t2 = g20-3
+    meas ac fc when gd=tg rise=1 > /dev/null
+    meas ac bw1 when g1s=t1 fall=1 from=1e8 > /dev/null
+    meas ac bw2 when g2=t2 fall=1 from=1e8 > /dev/null
+    let droop = g0 - g1g
+    let bw1g = bw1/1e9
+    let bw2g = bw2/1e9
+    let fck = fc/1e3
+    echo "code $&code: gain $&g0 dB (stages $&g10, $&g20; from the source $&gs0), bw $&bw1g (from the source), $&bw2g GHz, droop at 1 GHz $&droop dB, corner $&fck kHz, offset $&oc mV"
+    if g0 > gmax
+      let const.gmax = g0
+    end
+    if g0 < gmin
+      let const.gmin = g0
+    end
+    if bw1 < bwmin
+      let const.bwmin = bw1
+    end
+    if bw2 < bwmin
+      let const.bwmin = bw2
+    end
+    if fc > fcmax
+      let const.fcmax = fc
+    end
   end
   if oc > offc
     let const.offc = oc
@@ -150,7 +158,7 @@ while code < 8
     let const.offo = oo
   end
 * compression at codes 0 and 7: loop held at its settled state, differential DC sweep each way
-  if (code = 0) | (code = 7)
+  if ((code = 0) | (code = 7)) & (mm < 0.5)
     alter vqp dc = qps
     alter vqn dc = qns
     dc vip 0.005 1.0 0.005
@@ -230,15 +238,19 @@ foreach cbs 1 2 3 4 5 4 3 2 1 0
   let const.ca = cb
 end
 let bwg = bwmin/1e9
-echo "gain_max_db = $&gmax"
-echo "gain_min_db = $&gmin"
-echo "bw_stage_ghz = $&bwg"
-echo "dcoc_corner_hz = $&fcmax"
+if mm < 0.5
+  echo "gain_max_db = $&gmax"
+  echo "gain_min_db = $&gmin"
+  echo "bw_stage_ghz = $&bwg"
+  echo "dcoc_corner_hz = $&fcmax"
+  if ncmp = 2
+    echo "out_1db_mvppd = $&p1db"
+  end
+else
+  echo "info: mismatch sample: offsets and step settling only (the transfer and compression are the corner's own run)"
+end
 echo "offset_mv = $&offc"
 echo "offset_open_mv = $&offo"
-if ncmp = 2
-  echo "out_1db_mvppd = $&p1db"
-end
 echo "vga_step_settle_words = $&wmax"
 .endc
 .end

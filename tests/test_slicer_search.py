@@ -79,7 +79,24 @@ def test_offset_searches_give_a_residual_within_one_step_below_zero():
     res = 2 * slicer.WINDOW_V / 2 ** slicer.SEARCH_STEPS
     assert np.all(np.abs(raw - s.offset_v) <= res)
     assert np.all(residual <= res) and np.all(residual > -s.step_v - res)
-    assert s.transients == 2 * slicer.SEARCH_STEPS + 6 + 2
+    assert s.transients == 10 + 6 + 8 + 2            # raw in +-80 mV, six trials, residual in +-20 mV, recheck
+
+
+def test_a_threshold_outside_the_first_window_is_found_in_the_widest():
+    s = StandIn([0.1, -3e-3], [2.5e-3, 2.5e-3])
+    thr = slicer.widening_search(s.decide, [32, 32], slicer.RAW_WINDOWS_V)
+    res = 2 * slicer.WINDOW_V / 2 ** slicer.SEARCH_STEPS
+    assert np.all(np.abs(thr - s.offset_v) <= res)
+    assert s.transients == 10 + 11
+
+
+def test_the_narrow_window_finds_the_widest_windows_bracket():
+    for off in np.linspace(-19e-3, 19e-3, 37):
+        a, b = StandIn([off], [2.5e-3]), StandIn([off], [2.5e-3])
+        narrow = slicer.widening_search(a.decide, [32], slicer.RESIDUAL_WINDOWS_V)
+        wide = slicer.threshold_search(b.decide, [32])
+        assert narrow[0] == pytest.approx(wide[0], abs=1e-12)
+        assert a.transients == 8
 
 
 def test_a_slicer_beyond_the_trim_range_ends_on_code_0_or_63():
@@ -95,7 +112,7 @@ def test_a_threshold_that_moves_between_searches_fails_the_run():
 
     def drifting(codes, cal, vin_v):
         calls["n"] += 1
-        if calls["n"] == slicer.SEARCH_STEPS + 1:
+        if calls["n"] == 10 + 1:                     # after the raw search (+-80 mV, 10 steps)
             s.offset_v = s.offset_v + 8e-3
         return s.decide(codes, cal, vin_v)
 
