@@ -32,9 +32,9 @@ CI yet: the PI arrival-time bench (see `signoff/pending`).
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` (`make test`) on a clean clone of commit 80782d0 with an empty
-HOME (2026-12-21, 03:47 to 04:21 UTC, 8 cores, nothing else running; 33.6 minutes and 212.8 CPU minutes by
-`time -v` around `.ci/run`). It ran pytest (176 passed, 2 listed misses as strict xfails), `signoff run
+Every figure below comes from one run: `.ci/run` (`make test`) on a clean clone of commit 419c4a1 with an empty
+HOME (2026-12-21, 11:31 to 11:57 UTC, 8 cores, nothing else running; 25.5 minutes and 155.2 CPU minutes by
+`time -v` around `.ci/run`). It ran pytest (180 passed, 2 listed misses as strict xfails), `signoff run
 signoff/vga.toml`, verdict `SIGNOFF PASS` (the drawn VGA: the kit's KLayout DRC and Magic's full rules with zero
 errors, LVS match, its own row and its planted layout fault caught), beside `signoff run signoff/rx.toml`, verdict
 `SIGNOFF PASS` (every row that gates met, the flow rows among them; the termination stretch row, which gates nothing,
@@ -52,7 +52,7 @@ others are seed 1's. Logic rows come from rtl/ in Icarus around the model at tt.
 rx_logic through the stock OpenROAD flow on sky130hd (flow/run.sh), routed and timed at the slow (ss, 1.60 V,
 100 C) and fast (ff, 1.95 V, -40 C) Liberty with a 5 % derate, then the platform's KLayout DRC: setup
 0.2011 ns at slow, hold 0.0804 ns at fast, 0 DRC and routing violations, 5327 cells and
-46547 um2 after routing, 15.0 minutes and 21.1 CPU minutes at two threads. In bench `lane` the codes are the RTL's: at each
+46547 um2 after routing, 13.3 minutes and 19.1 CPU minutes at two threads. In bench `lane` the codes are the RTL's: at each
 corner the bench builds the model, runs `rx_logic`'s training on it (tb/train_lane.py) and reads the codes from its
 registers, then runs the transistor lane with them:
 
@@ -76,8 +76,8 @@ registers, then runs the transistor lane with them:
 | VGA output offset with the offset loop settled, mismatch (transistors, extracted block bench) | at most 15 | 6.6601 | mV | tt sample 28 | 0.050092 | 6.6601 | met |
 | Low-frequency corner of the VGA pair with its DC-offset-cancellation loop closed | at most 1000000 | 63452 | Hz | fast | 21285 | 63452 | met |
 | Combined CTLE and VGA boost at 1 GHz over DC, slow corner, extracted (transistors) | at least 8 | 14.248 | dB | slow | 14.248 | 14.248 | met on the schematic |
-| Smallest phase step of the interpolator over its 64 codes (monotonic) | at least 0 | 1.2672 | deg | slow | 1.2672 | 2.268 | met on the schematic |
-| Interpolator INL over 64 codes per 1 GHz period (transistors) | at most 15 | 8.548 | deg | slow | 6.7867 | 8.548 | met on the schematic |
+| Smallest phase step of the interpolator over its 64 codes (monotonic) | at least 0 | 1.3392 | deg | slow | 1.3392 | 2.556 | met on the schematic |
+| Interpolator INL over 64 codes per 1 GHz period (transistors) | at most 15 | 8.5136 | deg | slow | 6.7534 | 8.5136 | met on the schematic |
 | Error-slicer threshold at the top code | at least 250 | 373.68 | mV | slow | 373.68 | 432.86 | met on the schematic |
 | Error-slicer threshold at the bottom code, as a magnitude below zero | at least 250 | 373.68 | mV | slow | 373.68 | 429.64 | met on the schematic |
 | Smallest step of the 6-bit threshold DAC | at least 0 | 8.3982 | mV | slow | 8.3982 | 10.277 | met on the schematic |
@@ -135,20 +135,24 @@ with the jitter code uncommitted, before this session's CDR): it is not from thi
 and 5 at fast at 6 of 8 (4 at the others); at seed 1 its CDR settled 0.042 / 0.115 / 0.112 UI from the middle of the
 1e-12 span at tt / slow / fast, so the 10 MHz jitter tolerance is 0.61 / 0.47 / 0.44 UIpp (the stretch row asks 0.2).
 
-The run took 33.6 minutes of wall time (spec 28.4 with pytest and the VGA's configuration beside it; the faults'
-reruns 4.3) and 212.8 CPU minutes, with nothing else on the machine: over the 30 minutes that CI aims at, and over
-the 200 CPU minutes that the work's rules allow (measured on this machine). By bench, in CPU minutes from the
-benches' own lines: lanes 46.9, pi 22.9, slicer 21.5 (30 mismatch samples and three corners), flow 21.1, dr5 15.8,
-idle_wake 15.7, models 14.9, logic 5.6, demux 4.6. See "Limits and open items".
+The run took 25.5 minutes of wall time and 155.2 CPU minutes, with nothing else on the machine: within the 30
+minutes that CI aims at and the 200 CPU minutes that the work's rules allow (measured on this machine). By bench, in
+CPU minutes from the benches' own lines: lanes 38.5 (13.2 / 13.9 / 11.5 at tt / slow / fast; at slow it built the
+corner's model, at tt and fast bench model did), flow 19.1, slicer 15.9 (30 mismatch samples and two corners), pi
+15.2, idle_wake 11.7, dr5 10.7, models 9.9, demux 3.1, thr 2.3, logic 2.0. The CI run on 46c6986 (the same product
+tree but for these benches) took 36.8 minutes and 225.2 CPU minutes; what changed between the two, with the same
+figures but for the PI's, which moved by at most 0.29 deg:
 
-Since that run the lane model is built once a sign-off run and corner: benches model, lane and logic (at tt) ask
-model/build.py's `build_lane_once`, which builds it in the first bench's folder and lets the others load it (the same
-cells, corner and model sources; the same codes and figures, `signoff sim` of the three benches at tt). `.ci/run` on
-a clean clone of 46c6986 (the product tree of fae207d) with an empty HOME and nothing else running (2026-12-21, 09:09
-to 09:46 UTC) passed with `SIGNOFF PASS` for both configurations, the same lane codes and 178 pytest cases passed
-(2 listed misses), in 36.8 minutes and 225.2 CPU minutes: lane, model and logic took 3415 CPU s against 4048 above,
-but the other benches took 10 to 15 % more CPU than in the run above (pi 1579 against 1377 s), so the 200 CPU
-minutes are still not met on this machine.
+- benches/slicer.py: the offset searches in KLU (identical thresholds and codes over the 31 runs at tt) and in
+  narrower windows on the same 0.16 mV grid, widened only when a threshold lies outside (26 transients a run
+  against 30; identical values);
+- benches/vga.sp: its mismatch samples leave out the transfer and compression that the corner's own run measures;
+- benches/pi.sp at a 20 ps step limit (10 before), dr5.sp at 40 ps (20) and idle_wake.sp at 30 ps (20), each
+  compared with the old limit at tt, slow and fast outside CI (the decks say by how much their times moved).
+
+The bench CPU of the 46c6986 run against this one: pi 1579 / 909 s, slicer 1705 / 956, dr5 1060 / 641, idle_wake
+1042 / 701, lane + model + logic 3415 / 3018 (unchanged benches, less CPU beside fewer and shorter runs). See
+"Limits and open items".
 
 ## The two commands
 
@@ -200,8 +204,8 @@ What `signoff/pending` lists, in words (each row there has its reason and best f
   own rows at the crossings) is built and met its block benches and the lane at tt, but its CI run stopped in the
   model's builds at slow and fast, so it is not in main's tree: it stands at commit fc0d378 of main's history
   (pending row `slow_silicon_data_path`; design notes doc/vga_rail.md and doc/slicer_input.md).
-- **Unmet aims:** CI takes 33.6 minutes and 212.8 CPU minutes in the run above (aims 30 minutes and 200 CPU
-  minutes; with the shared model build since then, 36.8 minutes and 225.2 CPU minutes in the run on 46c6986); bench lane costs 14.1 to 17.5 CPU minutes a corner (aim 12) and bench model 4.8 to 5.4 (aim 5); the
+- **Unmet aims:** bench lane costs 13.2 and 13.9 CPU minutes at tt and slow in the run above (aim 12; 11.5 at
+  fast); the
   logic is 43,244 um2 after synthesis against the architecture's aim of 25,000 (no attempt at area yet). Two cases of
   tests/test_jtol.py, written for the CDR's earlier, faster loop, stand as listed misses (strict xfails).
 - **Open design items:** the threshold DAC's full scale still follows vdd in the lane (a bandgap-referenced DAC,
