@@ -23,6 +23,20 @@ lane: venv layout
 	cp build/signoff/rx.sim.lane/spec/lane/$(CORNER)/eye_$(CORNER).png doc/eye_$(CORNER).png
 	@echo "lane $(CORNER): figures above; rows not met or not built stand in signoff/pending"
 
+# The lane at the slow corner's crossings (ss, 1.71 V, R and C high, at 27 and -20 C; architecture, "Devices and
+# corners"), outside CI for its cost (about 15 CPU minutes each): each builds its model at the crossing, trains
+# through the RTL and counts 127 bits; benches/crossings.py prints each lane's figures and fails unless each
+# carries its bits with no error. make crossings CROSS_TEMPS=27 runs one.
+CROSS_TEMPS ?= 27,-20
+CROSS_OUT   ?= build/signoff/rx.crossings
+.PHONY: crossings
+crossings: venv layout
+	@mkdir -p build
+	-$(SIGNOFF) sim signoff/rx.toml lane --corner slow --at temp=$(CROSS_TEMPS) -j 2 --out $(CROSS_OUT) \
+	    > build/crossings.log 2>&1
+	@tail -40 build/crossings.log
+	$(PYTHON) benches/crossings.py $(CROSS_OUT) $(CROSS_TEMPS)
+
 model: venv layout
 	$(SIGNOFF) sim signoff/rx.toml model --corner $(CORNER)
 

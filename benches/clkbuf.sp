@@ -17,8 +17,9 @@ XMe1n enx eni 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 XMe2p en enx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMe2n en enx 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 Xcb inp inn en ck ckb vddcb 0 clkbuf
-Cpin_ck ck 0 85f
-Cpin_ckb ckb 0 50f
+* pin loads: ck 2 slicers (43 fF each, charge over swing at tt), 2 demuxes (15 fF) and clkdiv (5 fF); ckb 2 slicers
+Cpin_ck ck 0 121f
+Cpin_ckb ckb 0 86f
 .control
 tran 2p 40n
 * duty and skew over four steady cycles (3 to 7 ns, en high)

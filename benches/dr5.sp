@@ -18,8 +18,9 @@ Xsrc ckip ckin ckqp ckqn clock_source vcm={vcm} va=0.15
 Xpi ckip ckin ckqp ckqn g5 g4 g3 g2 g1 g0 vdd nbias pio pin vdd 0 pi
 Xcb pio pin vdd ck ckb vdd 0 clkbuf
 Xdiv ck rstb clk500 clk250 clk125 vdd 0 clkdiv
-Cpin_ck ck 0 85f
-Cpin_ckb ckb 0 50f
+* pin loads: ck 2 slicers (43 fF each, charge over swing at tt), 2 demuxes (15 fF) and clkdiv (5 fF); ckb 2 slicers
+Cpin_ck ck 0 121f
+Cpin_ckb ckb 0 86f
 Cl_clk250 clk250 0 30f
 Cl_clk125 clk125 0 20f
 Vrstb rstb 0 PWL(0 0 6n 0 6.02n {vdd})

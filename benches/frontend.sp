@@ -1,6 +1,7 @@
 * frontend: CTLE output CM against vtrip, CTLE peaking, and CTLE + VGA boost at 1 GHz over 10 MHz, from the termination
 * rx_bias + rx_term + ctle + vga. Source: 100 ohm differential (50 ohm a side), board AC caps 100 nF, pad + ESD 200 fF a side.
-* Gains are taken against (padp - padn). VGA load: 4 slicer inputs, 20 fF a side each (18.2 to 22.4 fF, slicer header). Supplies split per block for currents.
+* Gains are taken against (padp - padn). VGA load: 4 slicer inputs, 20 fF a side each (18.2 to 22.4 fF, slicer header), and
+* the route to them (cw_sp/cw_sn, rx_lane's estimate). Supplies split per block for currents; the VGA's rail (from rx_bias) through Vmr.
 Vdd_term vdd_term 0 {vdd}
 Vdd_bias vdd_bias 0 {vdd}
 Vdd_ctle vdd_ctle 0 {vdd}
@@ -9,7 +10,8 @@ Vdd_vga vdd_vga 0 {vdd}
 Iref 0 iref 20u
 Rref iref 0 10meg
 Cref iref 0 5p
-Xbias iref vcm_t vtrip nbias_ctle nbias_pi vdd_bias 0 rx_bias
+Xbias iref vcm_t vtrip nbias_ctle nbias_pi vreg vdd_bias 0 rx_bias
+Vmr vreg vregv 0
 * transmitter stand-in: differential AC source, 50 ohm a side, AC-coupled on the board
 Vsrcp srcp 0 dc 0 ac 0.5
 Vsrcn srcn 0 dc 0 ac -0.5
@@ -28,9 +30,11 @@ Xctle padp padn cp cn ctle2 ctle1 ctle0 vtrip nbias_ctle vdd_ctle 0 ctle
 Vg2 vga2 0 dc 0
 Vg1 vga1 0 dc 0
 Vg0 vga0 0 dc 0
-Xvga cp cn sp sn vga2 vga1 vga0 vdd_vga 0 vga
+Xvga cp cn sp sn vga2 vga1 vga0 vregv vdd_vga 0 vga
 Cslp sp 0 80f
 Csln sn 0 80f
+cw_sp sp 0 20f
+cw_sn sn 0 20f
 .control
 op
 let vsup = v(vdd_ctle)
@@ -53,10 +57,12 @@ foreach code 0 1 2 3 4 5 6 7
   if $code = 0
     let ictle = -i(vdd_ctle)*1000
     let ibias = -i(vdd_bias)*1000
-    let ivga = -i(vdd_vga)*1000
+    let ivga = (i(vmr)-i(vdd_vga))*1000
+    let ibias = ibias - i(vmr)*1000
     let vcmt = v(vcm_t)
     let vtr = v(vtrip)
-    echo "info: vcm_t $&vcmt V, vtrip $&vtr V, supply ctle $&ictle mA, bias $&ibias mA, vga $&ivga mA"
+    let vrg = v(vreg)
+    echo "info: vcm_t $&vcmt V, vtrip $&vtr V, vreg $&vrg V, supply ctle $&ictle mA, bias $&ibias mA (rail regulator included), vga $&ivga mA (its rail and vdd pin)"
   end
   ac lin 1 10meg 10meg
   let g10m = db((v(cp)-v(cn))/(v(padp)-v(padn)))

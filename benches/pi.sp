@@ -26,8 +26,9 @@ XMref nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 Xsrc ckip ckin ckqp ckqn clock_source vcm={vcm} va=0.15
 Xpi ckip ckin ckqp ckqn g5 g4 g3 g2 g1 g0 vdd nbias pio pin vddpi 0 pi
 Xcb pio pin vdd ck ckb vdd 0 clkbuf
-Cpin_ck ck 0 85f
-Cpin_ckb ckb 0 50f
+* pin loads: ck 2 slicers (43 fF each, charge over swing at tt), 2 demuxes (15 fF) and clkdiv (5 fF); ckb 2 slicers
+Cpin_ck ck 0 121f
+Cpin_ckb ckb 0 86f
 * Gray bit i (i < 5) of a counting code is high for k in [2^i, 3 x 2^i) mod 2^(i+2), bit 5 for k in [32, 64) mod 64;
 * code k mod 64 from t0 + k x tc
 Vg0 s0 0 PULSE(0 {vdd} {t0+1*tc}  20p 20p {2*tc-20p}  {4*tc})

@@ -56,10 +56,35 @@ FIGURE_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 PROMPT_RE = re.compile(r"^(ngspice \d+ -> )+")
 
 
-def deck_with_corner(template, header, netlist):
-    """The template's title line, then the corner's header and cells, then the rest of the template."""
+PARAM_RE = re.compile(r"^\.param\s+(\w+)\s*=", re.I)
+
+
+def deck_with_corner(template, header, netlist, params=None):
+    """The template's title line, then the corner's header and cells, then params (name: value) as .param lines,
+    then the rest of the template. A .param of the template that the header or params also set (vga_cm from --at
+    or from vga_output_cm) is left out: ngspice keeps the last definition, so the template's default would
+    override the given value."""
+    params = params or {}
     lines = Path(template).read_text().splitlines()
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+    given = {m.group(1).lower() for m in map(PARAM_RE.match, Path(header).read_text().splitlines()) if m}
+    given |= {k.lower() for k in params}
+    body = [ln for ln in lines[1:] if not (PARAM_RE.match(ln) and PARAM_RE.match(ln).group(1).lower() in given)]
+    extra = [f".param {k} = {v:.6g}" for k, v in params.items()]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + extra + body) + "\n"
+
+
+def vga_output_cm(folder, header, netlist):
+    """The VGA's output common mode at the corner (V): rx_bias and the VGA (as drawn, from the bench's cells) at
+    code 0, inputs at vtrip (where the CTLE holds its output CM), operating point. The slicers' input CM in the
+    lane is this node."""
+    deck = "\n".join([
+        "* the VGA's output CM at the corner, for the slicer bench's input CM",
+        f".include {header}", f".include {netlist}",
+        "Vdd vdd 0 {vdd}", "Iref 0 iref 20u", "Rref iref 0 10meg",
+        "Xbias iref vcm_t vtrip nbias_ctle nbias_pi vreg vdd 0 rx_bias",
+        "Xvga vtrip vtrip outp outn 0 0 0 vreg vdd 0 vga",
+        ".control", "op", "let cm = (v(outp) + v(outn)) / 2", 'echo "vga_cm_v = $&cm"', ".endc", ".end", ""])
+    return parse_figures(run_ngspice(folder, "vga_cm", deck), ("vga_cm_v",))["vga_cm_v"]
 
 
 def parse_figures(log, names):
@@ -141,7 +166,8 @@ class OffsetBench:
         self.vdd = vdd
         self.transients = 0
         self.metastable = 0
-        out = spice.run(["op", "let vcm_op = v(vrep)", 'echo "@@vcm $&vcm_op"'])
+        out = spice.run(["op", "let vcm_op = v(vrep)", "if v(cmset) > 0", "let vcm_op = v(cmset)", "end",
+                         'echo "@@vcm $&vcm_op"'])
         vals = [t.split()[1] for t in out if t.startswith("@@vcm ")]
         if len(vals) != 1:
             raise SimulationFailed("the operating point printed no input CM")
@@ -295,13 +321,19 @@ def main():
     where = f"{os.environ.get('SIGNOFF_CORNER', '?')}" + (f" seed {os.environ.get('SIGNOFF_SEED')}" if mismatch
                                                            else "")
     try:
+        params = {}
+        if not any(PARAM_RE.match(ln) and PARAM_RE.match(ln).group(1).lower() == "vga_cm"
+                   for ln in Path(header).read_text().splitlines()):
+            params["vga_cm"] = vga_output_cm(folder, header, netlist)
+            print(f"info: input CM {params['vga_cm'] * 1e3:.1f} mV: the VGA's output CM at this corner (rx_bias and "
+                  "the VGA at code 0, operating point)")
         if not mismatch:
-            log = run_ngspice(folder, "figures", deck_with_corner(FIGURE_DECK, header, netlist))
+            log = run_ngspice(folder, "figures", deck_with_corner(FIGURE_DECK, header, netlist, params))
             for name, value in parse_figures(log, FIGURES).items():
                 print(f"{name} = {value:.6g}")
         else:
             print("info: mismatch sample: the offset searches only (the deck's figures are the corner's own run)")
-        spice = PipeNgspice(folder, "offset", deck_with_corner(OFFSET_DECK, header, netlist))
+        spice = PipeNgspice(folder, "offset", deck_with_corner(OFFSET_DECK, header, netlist, params))
         try:
             bench = OffsetBench(spice, vdd)
             raw, codes, residual = offset_searches(bench.decide)

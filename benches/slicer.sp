@@ -1,17 +1,19 @@
 slicer: input-referred threshold at trim 32, 0, 63 (binary search), resolve time for 5 mV, supply current at 1 GHz
-* One slicer, thp = thn = input CM (the replica trip point below). Each threshold is a binary search (11 steps over +-200 mV, 0.2 mV) on a
+* One slicer, thp = thn = input CM (the VGA's output CM, below). Each threshold is a binary search (11 steps over +-200 mV, 0.2 mV) on a
 * DC input, two clock cycles a step, the decision read at the end of the second cycle (0.37 ns after ck rises at the slicer, tt).
 * The resolve time alternates +-5 mV about the trim-32 threshold, so q toggles every cycle, and is the worse of q rising and q
 * falling, from ck at vdd/2 on the slicer's pin. idd_ua is the slicer's own supply (the clock driver has its own).
 * Run by benches/slicer.py, which includes the corner's header and cells under the title line.
 * Sources as in the lane: the inputs through 200 ohm (about 1/gm of the VGA's 6-unit output inverter, 5.3 mS), the clock
 * through a copy of clkbuf's pre-driver and driver loaded as the lane's ck net (2 demuxes, clkdiv, a second slicer, wire).
-.param vcm = 0.85
-* input CM: a shorted copy of the VGA's unit inverter (nfet w 2, pfet w 4, L 0.15), as rx_bias makes vtrip (Block
-* interfaces, "Bias"); the inputs are set to its voltage after the first operating point
-XRn vrep vrep 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRp vrep vrep vddr vddr sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vddr vddr 0 {vdd}
+.param vga_cm = 0
+* input CM = the VGA's output CM at the corner: the parameter vga_cm (V), which benches/slicer.py sets from an
+* operating point of rx_bias and the VGA (or --at sets); left at 0, the architecture's estimate ("Devices and corners"): the trip of the
+* VGA's lvt unit (nfet_01v8_lvt W 2 L 0.15, pfet_01v8_lvt W 4 L 0.35) shorted and held at 28 uA on its rail
+XRn vrep vrep 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRp vrep vrep vrail vrail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Irail 0 vrail 28u
+Vcmset cmset 0 {vga_cm}
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
 Vss vss 0 0
@@ -22,17 +24,18 @@ XPd ckd ckin vddc vddc sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd
 XNd ckd ckin 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XPc ck ckd vddc vddc sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XNc ck ckd 0 0 sky130_fd_pr__nfet_01v8 w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98
-* the rest of ck's load: 50 fF wire, the other slicer, 2 demuxes and clkdiv (clkbuf's header: 105 fF in all)
-Cck ck 0 82f
+* the rest of ck's load: 50 fF wire, the other slicer (its ck pin, about 43 fF at tt, charge over swing), 2 demuxes
+* and clkdiv (5 fF)
+Cck ck 0 98f
 * input = DC (searched) + an alternating step used only by the resolve run (zero amplitude in the search)
-Vip ip ap {vcm}
-Vin in an {vcm}
+Vip ip ap {vga_cm}
+Vin in an {vga_cm}
 Vap ap 0 PULSE(0 0 1n 20p 20p 980p 2n)
 Van an 0 PULSE(0 0 1n 20p 20p 980p 2n)
 Rsp ip inp 200
 Rsn in inn 200
-Vthp thp 0 {vcm}
-Vthn thn 0 {vcm}
+Vthp thp 0 {vga_cm}
+Vthn thn 0 {vga_cm}
 Vcal cal 0 0
 Vt5 trim5 0 {vdd}
 Vt4 trim4 0 0
@@ -81,6 +84,10 @@ op
 let vsup = v(vdd)
 let vh = vsup/2
 let vcmv = v(vrep)
+if v(cmset) > 0
+  let vcmv = v(cmset)
+end
+echo "info: input CM $&vcmv V"
 alter vthp dc = $&vcmv
 alter vthn dc = $&vcmv
 while ic < 3

@@ -5,14 +5,16 @@ slicer offset: a data slicer and an error slicer under one mismatch sample, one 
 * the decision is read as q - qb at 1 ns, q held by the output latch after ck falls.
 * Sources as in the lane: the inputs through 200 ohm (about 1/gm of the VGA's 6-unit output inverter, 5.3 mS),
 * the clock through a copy of clkbuf's pre-driver and driver loaded as the lane's ck net.
-* KLU: the same thresholds and trim codes as ngspice's default solver in the 31 runs at tt, 9 % less CPU
+* KLU: the same thresholds and trim codes as ngspice's default solver in the 31 runs at tt (NMOS-input slicer), 9 % less CPU
 .options klu
-.param vcm = 0.85
-* input CM and the data slicers' threshold: a shorted copy of the VGA's unit inverter (nfet w 2, pfet w 4,
-* L 0.15), as rx_bias makes vtrip (Block interfaces, "Bias"); the inputs are set to its voltage after an op
-XRn vrep vrep 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRp vrep vrep vddr vddr sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vddr vddr 0 {vdd}
+.param vga_cm = 0
+* input CM = the VGA's output CM at the corner: the parameter vga_cm (V), which benches/slicer.py sets from an
+* operating point of rx_bias and the VGA (or --at sets); left at 0, the architecture's estimate ("Devices and corners"): the trip of the
+* VGA's lvt unit (nfet_01v8_lvt W 2 L 0.15, pfet_01v8_lvt W 4 L 0.35) shorted and held at 28 uA on its rail
+XRn vrep vrep 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRp vrep vrep vrail vrail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Irail 0 vrail 28u
+Vcmset cmset 0 {vga_cm}
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
 Vss vss 0 0
@@ -29,11 +31,11 @@ Cck ck 0 55f
 Vcal cal 0 0
 
 * ---- data slicer: thp = thn = vtrip
-Vipd ipd 0 {vcm}
-Vind ind 0 {vcm}
+Vipd ipd 0 {vga_cm}
+Vind ind 0 {vga_cm}
 Rspd ipd inpd 200
 Rsnd ind innd 200
-Vthd thd 0 {vcm}
+Vthd thd 0 {vga_cm}
 Vd5 d5 0 {vdd}
 Vd4 d4 0 0
 Vd3 d3 0 0
@@ -46,8 +48,8 @@ Cqbd qbd 0 5f
 
 * ---- error slicer: threshold from a thr_dac at code 31, the DAC's code nearest 0 V at tt, where rx_offset_cal holds
 * it during cal (bench thr, tt: codes 63 and 0 at +410.9 and -409.7 mV, so code 31 near -5.9 mV, code 32 near +7.1 mV)
-Vipe ipe 0 {vcm}
-Vine ine 0 {vcm}
+Vipe ipe 0 {vga_cm}
+Vine ine 0 {vga_cm}
 Rspe ipe inpe 200
 Rsne ine inne 200
 Vr5 r5 0 0

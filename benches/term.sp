@@ -5,7 +5,8 @@ Vdd_bias vdd_bias 0 {vdd}
 Iref 0 iref 20u
 Rref iref 0 10meg
 Cref iref 0 5p
-Xbias iref vcm_t vtrip nbias_ctle nbias_pi vdd_bias 0 rx_bias
+* vreg: the VGA's rail, unloaded here
+Xbias iref vcm_t vtrip nbias_ctle nbias_pi vreg vdd_bias 0 rx_bias
 Xterm padp padn vcm_t vdd_term 0 rx_term
 * differential test current: 1 mA into padp, out of padn (no net current into vcm_t)
 Itest padn padp dc 1m

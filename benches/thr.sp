@@ -1,15 +1,16 @@
 thr: error-slicer threshold at thr codes 63 and 0 (binary search), DAC monotonicity over 64 codes (DC), DAC current
-* One thr_dac drives one slicer (trim 32, input CM at the replica trip point below). Each threshold is a binary search (12 steps over
+* One thr_dac drives one slicer (trim 32, input CM at the VGA's output CM, below). Each threshold is a binary search (12 steps over
 * +-600 mV, 0.3 mV) on a DC input, two clock cycles a step, the decision read 450 ps after the second rising
 * edge. The DAC's differential output is then swept over the 64 codes by operating points; its smallest step
 * is referred to the slicer input by the measured ratio (threshold span / DAC span, codes 63 and 0).
-.param vcm = 0.85
-* input CM: a shorted copy of the VGA's unit inverter (nfet w 2, pfet w 4, L 0.15), as rx_bias makes vtrip (Block
-* interfaces, "Bias"); the inputs are set to its voltage after the first operating point, and reach the slicer
-* through 200 ohm (about 1/gm of the VGA's output inverter, as in bench slicer)
-XRn vrep vrep 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRp vrep vrep vddr vddr sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vddr vddr 0 {vdd}
+.param vga_cm = 0
+* input CM = the VGA's output CM at the corner: the parameter vga_cm (V) set on this line (signoff puts a corner's
+* or --at's vga_cm before it, and ngspice keeps the last); left at 0, the architecture's estimate ("Devices and corners"): the trip of the
+* VGA's lvt unit (nfet_01v8_lvt W 2 L 0.15, pfet_01v8_lvt W 4 L 0.35) shorted and held at 28 uA on its rail
+XRn vrep vrep 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRp vrep vrep vrail vrail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Irail 0 vrail 28u
+Vcmset cmset 0 {vga_cm}
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
 Vss vss 0 0
@@ -22,8 +23,8 @@ XMckn1 ckd cki 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=
 XMckp2 ck ckd vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XMckn2 ck ckd 0 0 sky130_fd_pr__nfet_01v8 w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98
 Cck ck 0 100f
-Vip ip 0 {vcm}
-Vin in 0 {vcm}
+Vip ip 0 {vga_cm}
+Vin in 0 {vga_cm}
 Rsp ip inp 200
 Rsn in inn 200
 Vcal cal 0 0
@@ -76,6 +77,10 @@ let idac = 0
 op
 let vsup = v(vdd)
 let vcmv = v(vrep)
+if v(cmset) > 0
+  let vcmv = v(cmset)
+end
+echo "info: input CM $&vcmv V"
 let idac = -i(vdda)
 * thresholds at codes 63 and 0
 while ic < 2

@@ -1,10 +1,11 @@
 vga: pair gain by code, stage bandwidth, DCOC corner, output offset settled and open, CM, compression, offset settling after a code step
-* Inputs: an ideal differential source about vtrip (a shorted replica of the VGA's input-inverter unit, the
-* finger rx_bias must copy) behind the CTLE's output impedance: 288 ohm a side (res_high_po w 2.85 l 1.32, the
+* Supply: rx_bias makes the VGA's rail vreg and vtrip (the unit's trip on that rail) from the bench's 20 uA.
+* Inputs: an ideal differential source about vtrip behind the CTLE's output impedance: 288 ohm a side (res_high_po w 2.85 l 1.32, the
 * CTLE load's poly, so it follows the resistor corner: the CTLE measured 288 / 331 / 240 ohm a side at
 * tt / slow / fast, scratch run of the frontend setup) and 58 fF a side (the CTLE's own output capacitance).
 * Gains are the block's, from its input pins; stage 1's bandwidth is taken from the source, so it holds the
-* source pole. Load: 4 slicer inputs, 20 fF a side each (18.2 to 22.4 fF, slicer header).
+* source pole. Load: 4 slicer inputs, 20 fF a side each (18.2 to 22.4 fF, slicer header), and the route to them,
+* cw_sp/cw_sn as in rx_lane. idd_ma is the VGA's current: its rail (through Vmr) and its own vdd pin.
 * The loop is held open by tying the integrator outputs xvga.qp/xvga.qn through 1 ohm to a source (Rqp/Rqn
 * altered from 1e15 to 1 ohm): at vtrip for offset_open_mv (no correction), at the settled values for the
 * compression sweep (offset kept nulled, the loop cannot follow a DC sweep).
@@ -15,11 +16,14 @@ vga: pair gain by code, stage bandwidth, DCOC corner, output offset settled and 
 * 600 mV / 63) of its value 200 us after the step. The offset steps only through mismatch: nominal runs
 * print 0; the sampled runs give the figure.
 Vdd vdd 0 {vdd}
-* the block has its own supply source, so idd_ma is the block's current alone
+* the block has its own supply source and its rail a meter, so idd_ma is the block's current alone
 Vddv vddv 0 {vdd}
-XNr vtr vtr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPr vtr vtr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Evt vcm 0 vtr 0 1
+Iref 0 iref 20u
+Rref iref 0 10meg
+Cref iref 0 5p
+Xbias iref vcm_t vtrip nbias_ctle nbias_pi vreg vdd 0 rx_bias
+Vmr vreg vregv 0
+Evt vcm 0 vtrip 0 1
 * differential drive about vtrip: srcn mirrors srcp; dc 0 = inputs at vtrip
 Vip srcp vcm dc 0 ac 0.5
 Ein srcn vcm srcp vcm -1
@@ -39,18 +43,28 @@ Vstp stp 0 pwl(0 0 1u 0 1.0011u 1)
 Bc2 vga2 0 v = v(a2) + (v(b2)-v(a2))*v(stp)
 Bc1 vga1 0 v = v(a1) + (v(b1)-v(a1))*v(stp)
 Bc0 vga0 0 v = v(a0) + (v(b0)-v(a0))*v(stp)
-Xvga inp inn outp outn vga2 vga1 vga0 vddv 0 vga
+Xvga inp inn outp outn vga2 vga1 vga0 vregv vddv 0 vga
 Cslp outp 0 80f
 Csln outn 0 80f
+* route to the four slicers (rx_lane's estimate)
+cw_sp outp 0 20f
+cw_sn outn 0 20f
 Rqp xvga.qp qhp 1e15
 Vqp qhp 0 0.85
 Rqn xvga.qn qhn 1e15
 Vqn qhn 0 0.85
+
+* 500 iterations a sweep point (the sweep stopped short at slow with the default 50); no rshunt (1 Tohm from every
+* node): with it every operating point failed ngspice's Newton and fell back on gmin stepping
+.option itl2=500
+* the DCOC integrators' outputs start near where they settle (0.77 V at tt and at ff, 1.71 V, 100 C): the block has a
+* second DC solution with both at 0 V (outputs near 0.46 V), which the operating point reached at ff, 1.71 V, 100 C
+* from another regulator's rail (the same circuit otherwise)
+.nodeset v(xvga.qp)=0.77 v(xvga.qn)=0.77
 * a mismatch sample (the header sets MC_MM_SWITCH = 1): the sampled rows need the offsets and the step settling
 * only, so the sample runs leave out the transfer and compression that the corner's own run measures
 Vmm mmflag 0 {MC_MM_SWITCH}
 Rmm mmflag 0 1k
-
 .control
 * accumulators live in the const plot
 let gmax = -1e3
@@ -69,6 +83,12 @@ let osg = 0
 let qps = 0
 let qns = 0
 let opos = 0
+let ofs0 = 0
+let slp = 0
+let crp = 0
+let crn = 0
+let odp = 0
+let odn = 0
 let ncmp = 0
 let tol = 2.38
 let wmax = 0
@@ -82,8 +102,11 @@ op
 let const.mm = v(mmflag)
 let const.vd = v(vdd)
 let const.vt = v(vcm)
-let idd = -i(vddv)*1e3
+let idd = (i(vmr)-i(vddv))*1e3
 let cmo = (v(outp)+v(outn))/2
+let vrg = v(vreg)
+let vtp = v(vtrip)
+echo "info: rail vreg $&vrg V, vtrip $&vtp V"
 echo "idd_ma = $&idd"
 echo "cm_out_v = $&cmo"
 while code < 8
@@ -157,36 +180,58 @@ while code < 8
   if oo > offo
     let const.offo = oo
   end
-* compression at codes 0 and 7: loop held at its settled state, differential DC sweep each way
+* compression at codes 0 and 7: loop held at its settled state, differential DC sweep each way. reltol 1e-6 for
+* the sweeps: at the default 1e-3 each output is solved to about 0.7 mV, as much as the first points' signal at code
+* 0, so a slope and offset taken there swung the printed point from 261 to 867 mVppd on one DC circuit (slow).
+* Slope and offset from a sweep through zero (+-10 mV a side, central difference); the ratio to the linear
+* output every 50 mV is printed as info, so the curve can be read in the log.
   if ((code = 0) | (code = 7)) & (mm < 0.5)
     alter vqp dc = qps
     alter vqn dc = qns
+    option reltol=1e-6
+    dc vip -0.01 0.01 0.0025
+    let od = v(outp)-v(outn)
+    let vind = v(inp)-v(inn)
+    let const.ofs0 = od[4]
+    let const.slp = (od[8]-od[0])/(vind[8]-vind[0])
     dc vip 0.005 1.0 0.005
     let od = v(outp)-v(outn)
     let vind = v(inp)-v(inn)
-    let a0 = (od[1]-od[0])/(vind[1]-vind[0])
-    let cr = (od-osg)/(a0*vind)
-    if cr[length(cr)-1] < 0.891
+    let const.crp = (od-ofs0)/(slp*vind)
+    let const.odp = od
+    dc vip -0.005 -1.0 -0.005
+    let od = v(outp)-v(outn)
+    let vind = v(inp)-v(inn)
+    let const.crn = (od-ofs0)/(slp*vind)
+    let const.odn = od
+    option reltol=1e-3
+    let gl = slp
+    echo "info: code $&code: held loop, slope $&gl, offset $&ofs0 V; ratio to linear with the source at 50 mV to 1 V a side, every 50 mV:"
+    let k = 9
+    while k < 200
+      let rp = crp[k]
+      let rn = crn[k]
+      let vo = odp[k]-ofs0
+      let vs = (k+1)*5
+      echo "info:   source $&vs mV a side: $&rp and $&rn, output $&vo V"
+      let k = k + 10
+    end
+    if (vecmin(crp) < 0.891) & (vecmin(crn) < 0.891)
+      let cr = crp
+      let od = odp
       meas dc op1 find od when cr=0.891 fall=1 > /dev/null
       let const.opos = op1
-      dc vip -0.005 -1.0 -0.005
-      let od = v(outp)-v(outn)
-      let vind = v(inp)-v(inn)
-      let a0 = (od[1]-od[0])/(vind[1]-vind[0])
-      let cr = (od-osg)/(a0*vind)
-      if cr[length(cr)-1] < 0.891
-        meas dc oneg find od when cr=0.891 fall=1 > /dev/null
-        let swing = 2*min(abs(opos-osg), abs(oneg-osg))*1e3
-        echo "code $&code: 1 dB compression at $&swing mVppd out"
-        if swing < p1db
-          let const.p1db = swing
-        end
-        let const.ncmp = ncmp + 1
-      else
-        echo "code $&code: no 1 dB compression within the negative sweep"
+      let cr = crn
+      let od = odn
+      meas dc oneg find od when cr=0.891 fall=1 > /dev/null
+      let swing = 2*min(abs(opos-ofs0), abs(oneg-ofs0))*1e3
+      echo "code $&code: 1 dB compression at $&swing mVppd out"
+      if swing < p1db
+        let const.p1db = swing
       end
+      let const.ncmp = ncmp + 1
     else
-      echo "code $&code: no 1 dB compression within the positive sweep"
+      echo "code $&code: no 1 dB compression within one of the sweeps"
     end
   end
   let const.code = code + 1
@@ -243,14 +288,14 @@ if mm < 0.5
   echo "gain_min_db = $&gmin"
   echo "bw_stage_ghz = $&bwg"
   echo "dcoc_corner_hz = $&fcmax"
-  if ncmp = 2
-    echo "out_1db_mvppd = $&p1db"
-  end
 else
   echo "info: mismatch sample: offsets and step settling only (the transfer and compression are the corner's own run)"
 end
 echo "offset_mv = $&offc"
 echo "offset_open_mv = $&offo"
+if ncmp = 2
+  echo "out_1db_mvppd = $&p1db"
+end
 echo "vga_step_settle_words = $&wmax"
 .endc
 .end

@@ -5,8 +5,8 @@ This script generated doc/vga_layout.png from build/layout/vga.gds (written by l
     $PYTHON_EXE layout/plot_layout.py [build/layout/vga.gds] [doc/vga_layout.png]
 
 Layers drawn, bottom to top: nwell, diffusion, poly, poly-resistor markers, met1 to met4 and the MIM, each
-a flat translucent colour, so the rows, the feedback resistors, the sense stacks and the capacitors read at
-block scale.
+a flat translucent colour, so the rows, the feedback resistors, the sense stacks, the MIM pair and the vreg
+decoupling under it read at block scale.
 """
 import sys
 

@@ -30,8 +30,9 @@ from model.measure import rising_crossings
 from model.spice import SimulationFailed, read_wrdata, run_ngspice
 
 SLICER_IN_F = 4 * 20e-15       # four slicers' inputs (slicer header: 18.2 to 22.4 fF a side each)
-CK_LOAD_F = 2 * 25e-15 + 2 * 15e-15 + 5e-15   # ck pin loads: 2 slicers (21 to 28 fF each) + 2 demuxes + clkdiv
-CKB_LOAD_F = 2 * 25e-15                       # ckb: 2 slicers
+ROUTE_F = 20e-15               # the VGA-to-slicer route a side, cw_sp/cw_sn of rx_lane
+CK_LOAD_F = 2 * 43e-15 + 2 * 15e-15 + 5e-15   # ck pin loads: 2 slicers (about 43 fF each at tt) + 2 demuxes + clkdiv
+CKB_LOAD_F = 2 * 43e-15                       # ckb: 2 slicers
 CLK_PERIOD_S = 1e-9
 
 
@@ -57,15 +58,16 @@ def reference_lines(tag):
 
 
 def frontend_lines(ctle_code, vga_code, tag=""):
-    """The front end from the pads padp/padn to the slicer inputs sp/sn, loaded by four slicers; tag makes
-    the nets of a copy unique (iref{tag} must be driven by the caller when tag is not empty)."""
+    """The front end from the pads padp/padn to the slicer inputs sp/sn, loaded by four slicers and the route
+    to them; tag makes the nets of a copy unique (iref{tag} must be driven by the caller when tag is not empty)."""
     t = tag
     return [f"Xterm{t} padp{t} padn{t} vcm_t{t} vdd_rx 0 rx_term",
-            f"Xbias{t} iref{t} vcm_t{t} vtrip{t} nbias_ctle{t} nbias_pi{t} vdd_rx 0 rx_bias",
+            f"Xbias{t} iref{t} vcm_t{t} vtrip{t} nbias_ctle{t} nbias_pi{t} vreg{t} vdd_rx 0 rx_bias",
             f"Xctle{t} padp{t} padn{t} cp{t} cn{t} " + " ".join(_code_pins(ctle_code))
             + f" vtrip{t} nbias_ctle{t} vdd_rx 0 ctle",
-            f"Xvga{t} cp{t} cn{t} sp{t} sn{t} " + " ".join(_code_pins(vga_code)) + " vdd_rx 0 vga",
-            f"Csp{t} sp{t} 0 {SLICER_IN_F}", f"Csn{t} sn{t} 0 {SLICER_IN_F}"]
+            f"Xvga{t} cp{t} cn{t} sp{t} sn{t} " + " ".join(_code_pins(vga_code)) + f" vreg{t} vdd_rx 0 vga",
+            f"Csp{t} sp{t} 0 {SLICER_IN_F}", f"Csn{t} sn{t} 0 {SLICER_IN_F}",
+            f"cw_sp{t} sp{t} 0 {ROUTE_F}", f"cw_sn{t} sn{t} 0 {ROUTE_F}"]
 
 
 def _code_pins(code):
@@ -166,10 +168,7 @@ def vga_compression(folder, head_lines):
     """(clip_v, gain, x_v, y_v): per VGA code the fitted clip level c_v and small-signal gain g of
     y = c_v tanh(g x / c_v), and the measured curves (x: input, y: output, differential V)."""
     lines = ["* model: VGA large-signal transfer at every code, a 100 MHz triangle (model/blocks.py)",
-             *head_lines, *bench_supply_lines(),
-             "Xbias iref vcm_t vtrip nbias_ctle nbias_pi vdd_rx 0 rx_bias",
-             # rx_bias needs its vcm_t load as in the lane: rx_term's decoupling
-             "Xterm padp padn vcm_t vdd_rx 0 rx_term", "Rpp padp vcm_t 1", "Rpn padn vcm_t 1"]
+             *head_lines, "Vrx vdd_rx 0 {vdd}"]
     t0 = 2e-9
     q = TRI_PERIOD_S / 4
     tri = (f"pwl(0 0 {t0:.4e} 0 {t0 + q:.4e} {TRI_PEAK_V} {t0 + 3 * q:.4e} {-TRI_PEAK_V} "
@@ -178,9 +177,18 @@ def vga_compression(folder, head_lines):
     vecs = ["v(x)"]
     for v in range(8):
         t = f"_{v}"
-        lines += [f"Bip{t} ip{t} 0 v = v(vtrip) + 0.5 * v(x)", f"Bin{t} in{t} 0 v = v(vtrip) - 0.5 * v(x)",
-                  f"Xvga{t} ip{t} in{t} op{t} on{t} " + " ".join(code_nodes(v, 3)) + " vdd_rx 0 vga",
-                  f"Cop{t} op{t} 0 {SLICER_IN_F}", f"Con{t} on{t} 0 {SLICER_IN_F}"]
+        # each copy on its own rx_bias (its rail vreg and vtrip, as in the lane), with rx_term's decoupling on vcm_t
+        lines += [*reference_lines(t),
+                  f"Xbias{t} iref{t} vcm_t{t} vtrip{t} nbias_ctle{t} nbias_pi{t} vreg{t} vdd_rx 0 rx_bias",
+                  f"Xterm{t} padp{t} padn{t} vcm_t{t} vdd_rx 0 rx_term", f"Rpp{t} padp{t} vcm_t{t} 1",
+                  f"Rpn{t} padn{t} vcm_t{t} 1",
+                  f"Bip{t} ip{t} 0 v = v(vtrip{t}) + 0.5 * v(x)", f"Bin{t} in{t} 0 v = v(vtrip{t}) - 0.5 * v(x)",
+                  f"Xvga{t} ip{t} in{t} op{t} on{t} " + " ".join(code_nodes(v, 3)) + f" vreg{t} vdd_rx 0 vga",
+                  f"Cop{t} op{t} 0 {SLICER_IN_F + ROUTE_F}", f"Con{t} on{t} 0 {SLICER_IN_F + ROUTE_F}",
+                  # the DCOC integrators start near where they settle, as in bench vga (the block has a second DC
+                  # state with both at 0 V; without this the eight-copy deck at slow printed an error, "out of range
+                  # for ^", in its first Newton steps)
+                  f".nodeset v(xvga{t}.qp)=0.77 v(xvga{t}.qn)=0.77"]
         vecs.append(f"y{t}")
     t_stop = t0 + TRI_PERIOD_S
     ctl = [".control", f"tran 5p {t_stop:.4e} 0 20p"] + [f"let y_{v} = v(op_{v}) - v(on_{v})" for v in range(8)]
@@ -234,7 +242,8 @@ def fit_tanh(x, y, x_max):
 PI_CHAIN = (2, 5, 10, 13, 18, 21, 26, 29, 34, 37, 42, 45, 50, 53, 58, 61)
 POWER_UP_HOLD_S = 8.5e-9     # the first code settles from the operating point over about 8 ns at slow (clkbuf's
                              # AC-coupled inputs: 4.9 ps still to go after 6.5 ns, model's PI run at slow with bypass)
-STEP_HOLD_S = 4.2e-9
+STEP_HOLD_S = 5.2e-9         # a code arriving at 4.9 ns keeps 3 ns of rises before the next can arrive (at 4.2 ns the
+                             # last rises of code 29 at fast were 5.1 ps from settled with the 121 fF clock pins)
 ARRIVAL_S = (2.0e-9, 5.2e-9)  # the model's PI run (tt) saw 2.9 to 4.9 ns
 TAIL_S = 9.5e-9              # the last code: its latest arrival plus 4 rises
 NOMINAL_STEP_S = 1e-9 / 64
@@ -267,7 +276,7 @@ def pi_table(folder, head_lines, vdd, chain=PI_CHAIN):
     lines = ["* model: PI code-to-phase table at the slicers' clock pins (model/blocks.py)",
              *head_lines, f".include {Path(__file__).resolve().parents[1] / 'channel' / 'clock_source.spice'}",
              *bench_supply_lines(),
-             "Xbias iref vcm_t vtrip nbias_ctle nbias_pi vdd_rx 0 rx_bias",
+             "Xbias iref vcm_t vtrip nbias_ctle nbias_pi vreg vdd_rx 0 rx_bias",
              "Xterm padp padn vcm_t vdd_rx 0 rx_term", "Rpp padp vcm_t 1", "Rpn padn vcm_t 1",
              "Xclk ckip ckin ckqp ckqn clock_source",
              "Xpi ckip ckin ckqp ckqn g5 g4 g3 g2 g1 g0 vdd_rx nbias_pi pip pin vdd_rx 0 pi",
@@ -352,9 +361,10 @@ def pi_full_table(codes, phase_s):
 
 
 # ---------------------------------------------------------------------------------------------- slicer
-CK_FALL_S = 0.10e-9          # ck starts high (the op's decision), falls for a full 500 ps reset as in the lane,
-CK_RISE_S = 0.60e-9          # and rises once at the driver chain's input: the decision measured
-READ_S = 1.05e-9             # decisions read 450 ps after it (q - qb)
+CK_FALL_S = 0.10e-9          # ck starts high (the op's state), then runs one whole 1 ns cycle at the same input
+CK_RISE_S = 1.60e-9          # (the slicer's preamplifier nodes and trim current start each decision from where
+READ_S = 2.05e-9             # the last reset left them, not from the op), and its second rise is the decision
+                             # measured, read 450 ps later (q - qb), as the slicer bench reads its second cycle
 STEP_MV = 50.0               # the sampling instant: a step from -50 to +50 mV, 5 ps long
 SEARCH_STEPS = 7
 TRIM_CODES = (16, 48)
@@ -365,14 +375,14 @@ THR_SPAN_MV = {"trim": 160.0, "thr": 350.0}
 
 def _slicer_copy(t, inp_node, thp, thn, trim):
     """A slicer copy with its own copy of clkbuf's ck pre-driver and driver (clkbuf's sizes, as the slicer
-    bench has them) into the rest of the lane's ck net (82 fF); its differential input v(inp_node) about
-    vtrip (the VGA's output sits near it), through 200 ohm (the VGA's output stage)."""
+    bench has them) into the rest of the lane's ck net (98 fF, as the slicer bench has it); its differential
+    input v(inp_node) about vtrip (the VGA's output sits near it), through 200 ohm (the VGA's output stage)."""
     p, n = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8"
     return [f"XPd{t} ckd{t} ckin vdd_rx vdd_rx {p} w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38",
             f"XNd{t} ckd{t} ckin 0 0 {n} w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08",
             f"XPc{t} ck{t} ckd{t} vdd_rx vdd_rx {p} w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58",
             f"XNc{t} ck{t} ckd{t} 0 0 {n} w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98",
-            f"Cck{t} ck{t} 0 82f",
+            f"Cck{t} ck{t} 0 98f",
             f"Bip{t} ip{t} 0 v = v(vtrip) + 0.5 * v({inp_node})",
             f"Bin{t} in{t} 0 v = v(vtrip) - 0.5 * v({inp_node})",
             f"Rsp{t} ip{t} inp{t} 200", f"Rsn{t} in{t} inn{t} 200",
@@ -393,10 +403,11 @@ def slicer_search(folder, head_lines, vdd):
     Thresholds to about 1.3 mV (trim) and 2.7 mV (thr). Returns a dict of these."""
     lines = [f"* model: slicer sampling delay, thresholds and trim, binary searches (model/blocks.py)",
              *head_lines, *bench_supply_lines(),
-             "Xbias iref vcm_t vtrip nbias_ctle nbias_pi vdd_rx 0 rx_bias",
+             "Xbias iref vcm_t vtrip nbias_ctle nbias_pi vreg vdd_rx 0 rx_bias",
              "Xterm padp padn vcm_t vdd_rx 0 rx_term", "Rpp padp vcm_t 1", "Rpn padn vcm_t 1",
-             f"Vckin ckin 0 pwl(0 {{vdd}} {CK_FALL_S:.4e} {{vdd}} {CK_FALL_S + 20e-12:.4e} 0 {CK_RISE_S:.4e} 0 "
-             f"{CK_RISE_S + 20e-12:.4e} {{vdd}})"]
+             f"Vckin ckin 0 pwl(0 {{vdd}} {CK_FALL_S:.4e} {{vdd}} {CK_FALL_S + 20e-12:.4e} 0 "
+             f"{CK_FALL_S + 0.5e-9:.4e} 0 {CK_FALL_S + 0.52e-9:.4e} {{vdd}} {CK_RISE_S - 0.5e-9:.4e} {{vdd}} "
+             f"{CK_RISE_S - 0.48e-9:.4e} 0 {CK_RISE_S:.4e} 0 {CK_RISE_S + 20e-12:.4e} {{vdd}})"]
     targets = [("trim", c) for c in TRIM_CODES] + [("thr", c) for c in THR_CODES]
     for i, (kind, code) in enumerate(targets):
         t = f"_{i}"
@@ -430,7 +441,7 @@ def slicer_search(folder, head_lines, vdd):
     for i in range(d):                                 # a 1 means the threshold lies below the input
         ctl += [f"  if dq_{i} > 0", f"    let hi_{i} = m_{i}", "  else", f"    let lo_{i} = m_{i}", "  end"]
     ctl += [f"  if dq_{d} > 0", f"    let lo_{d} = m_{d}", "  else", f"    let hi_{d} = m_{d}", "  end"]
-    ctl += ["  if k = 0", f"    meas tran tck when v(ck_0) = {vdd / 2:.4f} rise=1", "    let tckr = tck", "  end",
+    ctl += ["  if k = 0", f"    meas tran tck when v(ck_0) = {vdd / 2:.4f} rise=2", "    let tckr = tck", "  end",
             "  let k = k + 1", "end"]
     ctl += [f"let r_{i} = (lo_{i} + hi_{i}) / 2" for i in range(n)]
     ctl += [f"let w_{i} = hi_{i} - lo_{i}" for i in range(n)]

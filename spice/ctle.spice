@@ -52,9 +52,10 @@ XSD4 cb4 ctle2 srcp vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=3
 XRLP outp cmcx vss sky130_fd_pr__res_high_po w=2.85 l=1.65
 XRLN outn cmcx vss sky130_fd_pr__res_high_po w=2.85 l=1.65
 * self-biased PMOS half: gates on the centre tap, a diode for CM (low CM impedance, fast) and a current source for the signal
-* lvt, L 0.35: 33 uA/um at VSG 0.95 V; 4 x 2.6 um carries 0.34 mA at tt
-XMS1 outp cmcx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 ad=0.754 as=0.754 pd=5.78 ps=5.78 m=4 mult=4
-XMS2 outn cmcx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 ad=0.754 as=0.754 pd=5.78 ps=5.78 m=4 mult=4
+* lvt, L 0.35: 2 x 2.6 um, so that at fast (vtrip 0.67 V, VSG 1.22 V) it carries less than the tail and the
+* controlled half keeps range (4 fingers carried the whole tail there at a CM 47 mV over vtrip)
+XMS1 outp cmcx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 ad=0.754 as=0.754 pd=5.78 ps=5.78 m=2 mult=2
+XMS2 outn cmcx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 ad=0.754 as=0.754 pd=5.78 ps=5.78 m=2 mult=2
 * controlled PMOS half: gate from the CM amplifier, supplies the rest of the tail current (0.28-0.51 mA over corners)
 XMP1 outp pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 ad=0.754 as=0.754 pd=5.78 ps=5.78 m=4 mult=4
 XMP2 outn pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 ad=0.754 as=0.754 pd=5.78 ps=5.78 m=4 mult=4

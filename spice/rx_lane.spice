@@ -13,9 +13,14 @@
 
 * analog front end: termination, bias, CTLE, VGA (slicer input = vga outputs sp/sn)
 Xterm padp padn vcm_t vdd vss rx_term
-Xbias iref vcm_t vtrip nbias_ctle nbias_pi vdd vss rx_bias
+Xbias iref vcm_t vtrip nbias_ctle nbias_pi vreg vdd vss rx_bias
 Xctle padp padn cp cn ctle2 ctle1 ctle0 vtrip nbias_ctle vdd vss ctle
-Xvga cp cn sp sn vga2 vga1 vga0 vdd vss vga
+Xvga cp cn sp sn vga2 vga1 vga0 vreg vdd vss vga
+* VGA-to-slicer route, a side (floorplan estimate): the four slicers stand in a column beside the VGA's output
+* edge at about 30 um pitch, so sp/sn run about 120 um along the column plus 4 stubs of about 10 um, 160 um of
+* met2/met3 at about 0.12 fF/um to substrate and neighbours: 20 fF
+cw_sp sp vss 20f
+cw_sn sn vss 20f
 
 * clock path: the PI stays on in idle (en tied high); only clkbuf gates the clock
 Xpi ckip ckin ckqp ckqn pi5 pi4 pi3 pi2 pi1 pi0 vdd nbias_pi pip pin vdd vss pi

@@ -71,7 +71,8 @@ DEAD_PRBS_AT = (256, 512)          # words after calibration at which the dead l
 
 # A check that misses for a known limit, with its reason: printed as a listed miss, not counted as a failure.
 LISTED_MISSES = {}
-CALFAIL_OFFSETS_MV = (12.0, -7.0, 120.0, -15.0)   # ee beyond the trim range (about +-86 mV at 2.7 mV a code)
+CALFAIL_OFFSETS_MV = (12.0, -7.0, None, -15.0)   # ee: CALFAIL_BEYOND x the trim's half range at the lane's trim step
+CALFAIL_BEYOND = 1.4   # 120 mV was beyond +-86 mV at 2.7 mV a code, within +-178 mV at the PMOS-input slicer's 5.55
 LOCK_TARGETS = (0, 32)
 
 
@@ -717,7 +718,9 @@ class Bench:
         """A slicer offset beyond the trim range: that slicer flagged, the others trimmed (to the code the
         search port gives on the same offsets), CAL within its time-out, training going on to ACQUIRE."""
         b, L = self.book, self.loop
-        self.lane.configure(seed=SEED_CALFAIL, slicer_offset_mv=CALFAIL_OFFSETS_MV)
+        beyond = CALFAIL_BEYOND * 32 * self.lane.trim_step_mv
+        offsets = tuple(beyond if o is None else o for o in CALFAIL_OFFSETS_MV)
+        self.lane.configure(seed=SEED_CALFAIL, slicer_offset_mv=offsets)
         states = []
         L.recorders.append(lambda p: states.append(field_of(p, F_STATE)))
         try:
@@ -731,7 +734,7 @@ class Bench:
         trims = [field_of(p, f) for f in F_TRIM]
         step = self.lane.trim_step_mv
         # the error slicers see the threshold DAC's 0 V code (half a step above 0 V) during cal
-        ref = [o + (self.lane.thr_mv(THR_ZERO_CODE) if i >= 2 else 0.0) for i, o in enumerate(CALFAIL_OFFSETS_MV)]
+        ref = [o + (self.lane.thr_mv(THR_ZERO_CODE) if i >= 2 else 0.0) for i, o in enumerate(offsets)]
         expect = [sar_trim_code(lambda c, o=o: 1 if o + (c - 32) * step < 0 else 0) for o in ref]
         b.check("cal_fail flags the ee slicer alone", (st >> 8) & 0xF == 0b0100, f"cal_fail 0x{(st >> 8) & 0xF:x}")
         b.check("the flagged slicer keeps its end code", trims[2] in (0, 63), f"trim ee {trims[2]}")

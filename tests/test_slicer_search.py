@@ -146,10 +146,26 @@ def test_figures_missing_or_garbled_in_the_deck_log_fail():
 
 def test_the_corner_is_included_below_the_title(tmp_path):
     t = tmp_path / "t.sp"
-    t.write_text("title line\nR1 a 0 1k\n.end\n")
-    lines = slicer.deck_with_corner(t, "/h.spice", "/n.spice").splitlines()
-    assert lines[:3] == ["title line", ".include /h.spice", ".include /n.spice"]
-    assert lines[-1] == ".end"
+    t.write_text("title line\n.param vga_cm = 0\nR1 a 0 1k\n.end\n")
+    h, n = tmp_path / "h.spice", tmp_path / "n.spice"
+    h.write_text("* tt\n.temp 27\n")
+    n.write_text("* cells\n")
+    lines = slicer.deck_with_corner(t, h, n).splitlines()
+    assert lines[:3] == ["title line", f".include {h}", f".include {n}"]
+    assert lines[-1] == ".end" and ".param vga_cm = 0" in lines
+
+
+def test_a_given_parameter_replaces_the_templates_default(tmp_path):
+    t = tmp_path / "t.sp"
+    t.write_text("title line\n.param vga_cm = 0\nR1 a 0 1k\n.end\n")
+    h, n = tmp_path / "h.spice", tmp_path / "n.spice"
+    h.write_text("* tt\n")
+    n.write_text("* cells\n")
+    lines = slicer.deck_with_corner(t, h, n, {"vga_cm": 0.72}).splitlines()
+    assert ".param vga_cm = 0.72" in lines and ".param vga_cm = 0" not in lines
+    h.write_text("* tt\n.param vga_cm = 0.75\n")
+    lines = slicer.deck_with_corner(t, h, n).splitlines()
+    assert not any(x.startswith(".param vga_cm") for x in lines)
 
 
 def test_pipe_ngspice_returns_what_a_command_prints_and_raises_on_an_error(tmp_path):

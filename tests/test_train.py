@@ -223,8 +223,9 @@ def test_agc_step_table():
 
 def agc_window_end(dmean, vga, direction=0, state=AGC):
     """One Trainer word at the end of a locked AGC window with the window's mean dLev `dmean`; returns the
-    VGA code after it and the sub-step."""
-    tr = Trainer()
+    VGA code after it and the sub-step. The dLev codes below are written for a target of 43 (the step table's
+    test above), so the Trainer is given that target, whatever the design's default."""
+    tr = Trainer(TrainParams(dlev_target_code=43))
     tr.state, tr.sub, tr.vga, tr.dir, tr.ctle = state, 2, vga, direction, 3
     tr.cdr.win_done, tr.cdr.lock, tr.cdr.dmean = True, True, dmean
     tr.cdr.dlev = dmean << 3

@@ -34,12 +34,13 @@ R1 padp vcm_t 50
 R2 padn vcm_t 50
 .ends rx_term
 
-.subckt rx_bias iref vcm_t vtrip nbias_ctle nbias_pi vdd vss
+.subckt rx_bias iref vcm_t vtrip nbias_ctle nbias_pi vreg vdd vss
 Rref iref vss 30k
 Evcm vcm_t vss vdd vss 0.6
 Evtrip vtrip vss vdd vss 0.5
 Enc nbias_ctle vss iref vss 1
 Enp nbias_pi vss iref vss 1
+Evreg vreg vss vdd vss 0.75
 .ends rx_bias
 
 * ctle: H(s) = a0 (1 + s/wz) / (1 + s/wp)^2 around 1 GHz; boost set by the code (a0 falls, HF gain fixed).
@@ -63,7 +64,7 @@ Eon outn vtrip p2 0 -0.5
 .ends ctle
 
 * vga: gain 0..14 dB by code, two poles at 6 GHz, soft limit at +-0.4 V differential; output CM at vdd/2.
-.subckt vga inp inn outp outn vga2 vga1 vga0 vdd vss
+.subckt vga inp inn outp outn vga2 vga1 vga0 vreg vdd vss
 Bg g vss V = pow(10, 2 * (4*(v(vga2,vss)>0.9 ? 1 : 0) + 2*(v(vga1,vss)>0.9 ? 1 : 0) + (v(vga0,vss)>0.9 ? 1 : 0)) / 20)
 Bin x 0 V = 0.4 * tanh(v(g) * v(inp, inn) / 0.4)
 Gp1 0 p1 x 0 1m

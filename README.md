@@ -1,11 +1,14 @@
 # phalanx-rx
 
-phalanx-rx is a 2 GBd NRZ receiver slice in SKY130 (1.8 V core devices, low-threshold NMOS where speed needs
-it) for accelerator-to-accelerator links across a board: from the pad, through a 30 cm stripline with two
-connectors (14.25 dB at 1 GHz), to a 16-bit word at 125 MHz. It has termination, a source-degenerated CTLE,
-two pseudo-differential inverter Cherry-Hooper VGA stages with a DC-offset-cancellation loop, four StrongARM
-slicers with capacitive trim and threshold DACs, a 64-code current-mode phase interpolator, a CML-to-CMOS
-clock buffer with a glitch-free idle gate, static dividers and a 1:8 demultiplexer. Logic in SystemVerilog
+phalanx-rx is a 2 GBd NRZ receiver slice in SKY130 (1.8 V core devices, low-threshold devices where speed or
+slow silicon needs them) for accelerator-to-accelerator links across a board: from the pad, through a 30 cm
+stripline with two connectors (14.25 dB at 1 GHz), to a 16-bit word at 125 MHz. It has termination, a
+source-degenerated CTLE, two pseudo-differential inverter Cherry-Hooper VGA stages on low-threshold units with a
+DC-offset-cancellation loop, fed from a rail that rx_bias regulates so that a replica unit's gm times a resistor
+holds (the stages' gain then holds over process, supply and temperature), four slicers (a PMOS-input dynamic
+preamplifier into a StrongARM latch, for the VGA's low output common mode) with current trim and threshold DACs,
+a 64-code current-mode phase interpolator, a CML-to-CMOS clock buffer with a glitch-free idle gate, static
+dividers and a 1:8 demultiplexer. Logic in SystemVerilog
 (Mueller-Muller CDR, training, registers, PRBS7) and a NumPy statistical-eye model complete it. The lane
 trains itself: at each corner the RTL, simulated in Icarus, trains on the model built from that corner's block
 simulations, and the transistor lane runs with the codes read from the RTL's registers. The VGA pair is drawn

@@ -667,6 +667,22 @@ Scratch runs in /work/runs/vga15b on the schematic, 2026-12-21.
   still settling (5.1 ps to go against 3) with the clock pins' load raised from 85 to 121 fF for the new slicer's
   43 fF pin, and at slow vga_compression's deck of eight VGA copies, each on its own rx_bias, printed an ngspice
   error in its first Newton steps (out of range for ^) before gmin stepping converged, which the model's runner
-  takes as a failed run. Benches model and lane gave no value at slow and fast. Not mended this session: the work
-  was taken back out of main's tree (it stays at fc0d378 in main's history) so that main stays as signed off;
-  pending row slow_silicon_data_path.
+  takes as a failed run. Benches model and lane gave no value at slow and fast. Not mended that session: the work
+  was taken back out of main's tree (it stayed at fc0d378 in main's history). Mended in the next session, on
+  fc0d378's product files over the trimmed benches of 419c4a1: the PI table holds each code 5.2 ns instead of 4.2,
+  so a code arriving at 4.9 ns keeps 3 ns of rises before the next can arrive, and each VGA copy of vga_compression
+  starts from a .nodeset of its DCOC integrators at 0.77 V, as bench vga does. Both model builds then ran at tt,
+  slow and fast (bench model, signoff sim on the integration clone, 2026-12-21: PI tables of 16 codes, steps 9.2 to
+  22.2 ps a code; vga_compression 58 to 60 CPU s).
+- **LR1 missed at slow on the new data path:** in those runs the model's own training left the VGA at code 1 at slow
+  (`agc_spare` 1 against 2; tt 3, fast 4). Cause: the training's dLev target, code 43, was set for the NMOS-input
+  slicer's input-referred threshold span (+-406 / +-381 / +-408 mV: 148 / 139 / 149 mV); through the PMOS-input
+  slicer the DAC spans -345 to +336 / -285 to +288 / -345 to +336 mV (DAC x 0.969 / 0.859 / 0.922 against about
+  1.13), so code 43 stood for 120 / 106 / 120 mV, and the AGC brought the eye down to that with the VGA's gain at
+  slow also 1.5 dB above tt's at code 0. Fix: DLEV_TARGET_CODE 46 (152 / 133 / 152 mV) in rx_train and the model,
+  about 2 dB more eye: the model's training then chose VGA 4 / 2 / 5 at tt / slow / fast (`agc_spare` 3 / 2 / 2;
+  bench model on the integration clone, 2026-12-21). At slow and fast the spare is the least the row allows.
+- **The logic bench's case "slicer beyond trim range" no longer reached beyond it** on the PMOS-input slicer: its
+  error slicer's offset was a fixed 120 mV, beyond +-86 mV at the NMOS-input slicer's 2.7 mV a code, but within
+  +-178 mV at the 5.55 mV a code that the model measures on the new slicer; the search trimmed it (code 10) and
+  two checks failed. Fix: the offset is 1.4 times the trim's half range at the lane model's own step.

@@ -23,12 +23,14 @@ bias unit are fixed here. A block that needs a different level changes this page
   such units in parallel (`m=N mult=N`), source at vss.
 - `vcm_t`: the termination's common mode and so the CTLE input common mode, about 1.0 to 1.1 V at tt,
   made by `rx_bias`, decoupled by MOS capacitors inside `rx_term`.
-- `vtrip`: the trip voltage of a shorted replica of the VGA's first inverter, made by `rx_bias` with its own
-  decoupling. Every VGA inverter, the first included, is built from one unit,
-  `nfet_01v8 w=2` with `pfet_01v8 w=4`, both l=0.15, repeated with `m=N mult=N`; the trip point moves with
-  finger width (0.872 V at w=1, 0.853 V at w=2, 0.838 V at w=16, tt; vga bench scratch runs), so the replica
-  is that same unit, not only the same ratio. `vtrip` is the CTLE's output common-mode target and the threshold input
-  (`thp` = `thn` = `vtrip`) of the two data slicers.
+- `vreg` (output of `rx_bias`; the `vreg` input of `vga`): the VGA's rail, regulated so that two gm cells made
+  of the VGA's unit hold gm x Ra = 1 (Ra a res_high_po of the feedback resistors' kind), with a floor; about
+  1.21 to 1.48 V over the corners and crossings (doc/vga_rail.md). The VGA's code inverters stay on `vdd`.
+- `vtrip`: the trip voltage of a shorted replica of the VGA's unit on `vreg`, made by `rx_bias` with its own
+  decoupling. Every VGA inverter, the first included, is built from one unit, `nfet_01v8_lvt w=2 l=0.15` with
+  `pfet_01v8_lvt w=4 l=0.35`, repeated with `m=N mult=N`, so the replica is that same unit on the same rail.
+  `vtrip` is the CTLE's output common-mode target and the threshold input (`thp` = `thn` = `vtrip`) of the two
+  data slicers.
 
 ## Signal path
 
@@ -36,7 +38,7 @@ bias unit are fixed here. A block that needs a different level changes this page
 |---|---|---|
 | pads (AC-coupled on the board) | `rx_term` padp/padn = `ctle` inp/inn | CM `vcm_t`; up to 800 mVppd at DC, about 150 mVppd at 1 GHz after the channel |
 | `ctle` outp/outn | `vga` inp/inn | CM `vtrip` +- 15 mV at every corner; 100 to 400 mVppd; the VGA's input attenuator loads the CTLE with 2.27 kohm differential (no CM current) |
-| `vga` outp/outn | 4 x `slicer` inp/inn | CM the VGA's own trip point (near `vtrip`); linear to >= 500 mVppd; each slicer input 18 to 22 fF (slicer header) |
+| `vga` outp/outn | 4 x `slicer` inp/inn | CM the VGA's own trip point (near `vtrip`: 0.67 to 0.77 V over the corners and crossings); linear to >= 400 mVppd; a 20 fF route a side (`cw_sp`/`cw_sn`); the slicer's input CM range is 0.55 to 0.90 V (doc/slicer_input.md) |
 | `thr_dac` thp/thn | error `slicer` thp/thn | CM about vdd/2; input-referred threshold -406 mV (code 0) to +405 mV (code 63) at tt (bench model's slicer runs; the architecture's +-300 mV design value was passed when the DAC's attenuator went from 1/6 to 1/5) |
 | `slicer` q | `demux` de / do | CMOS; decision `q = 1` when v(inp) - v(inn) > v(thp) - v(thn), taken at the rising edge of the slicer's `ck` pin and held until the next |
 

@@ -1,6 +1,5 @@
 # Slicer input for the VGA's low common mode (issue 15, item 3)
 
-Not on main's tree: the PMOS-input slicer this note describes is at commit fc0d378 of main's history (merged and then taken back out of the tree on 2026-12-21, because the CI run on it stopped in the model's builds at slow and fast; see `signoff/pending`, row slow_silicon_data_path). Figures below name that work's runs.
 
 The VGA on lvt units and a regulated rail puts its output CM, the slicers' input CM, near the trip of an lvt unit
 held near 28 uA (architecture, "Devices and corners"; design review SR1). The first cut's NMOS lvt input pair has

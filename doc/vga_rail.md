@@ -1,6 +1,5 @@
 # The VGA on low-threshold units and a gm-regulated rail
 
-Not on main's tree: the VGA on low-threshold units and its regulated rail this note describes is at commit fc0d378 of main's history (merged and then taken back out of the tree on 2026-12-21, because the CI run on it stopped in the model's builds at slow and fast; see `signoff/pending`, row slow_silicon_data_path). Figures below name that work's runs.
 
 Design note for issue 15, items 1, 2 and 4 (design review BR1, BR4, SR1 to SR3). Figures name their runs; "schematic"
 means `signoff sim signoff/rx.toml BENCH --schematic` on the clone's spice/ (the drawn VGA is not yet redrawn).
