@@ -35,6 +35,11 @@ Cslp sp 0 80f
 Csln sn 0 80f
 cw_sp sp 0 20f
 cw_sn sn 0 20f
+* the VGA's DCOC integrators start near where they settle, as in bench vga; KLU. Each analysis below starts its
+* operating point afresh (154 of them fell back on gmin stepping at tt in the CI run on 06a391c): one ac a code or
+* pair, 10 MHz to 1 GHz in three points (ngspice's lin 2 gives one), not one ac at each frequency
+.nodeset v(xvga.qp)=0.77 v(xvga.qn)=0.77
+.options klu
 .control
 op
 let vsup = v(vdd_ctle)
@@ -64,11 +69,11 @@ foreach code 0 1 2 3 4 5 6 7
     let vrg = v(vreg)
     echo "info: vcm_t $&vcmt V, vtrip $&vtr V, vreg $&vrg V, supply ctle $&ictle mA, bias $&ibias mA (rail regulator included), vga $&ivga mA (its rail and vdd pin)"
   end
-  ac lin 1 10meg 10meg
-  let g10m = db((v(cp)-v(cn))/(v(padp)-v(padn)))
+  ac lin 3 10meg 1g
+  let gcc = db((v(cp)-v(cn))/(v(padp)-v(padn)))
+  let g10m = gcc[0]
   set g10 = "$&g10m"
-  ac lin 1 1g 1g
-  let g1g = db((v(cp)-v(cn))/(v(padp)-v(padn)))
+  let g1g = gcc[2]
   set g1 = "$&g1g"
   let pk = $g1 - $g10
   echo "info: ctle code $code gain10m $g10 dB gain1g $g1 dB peaking $&pk dB, cm error $cme mV, vga out cm $vcm mV"
@@ -95,11 +100,11 @@ foreach code 0 1 2 3 4 5 6 7
     alter vg2 dc = $&w2
     alter vg1 dc = $&w1
     alter vg0 dc = $&w0
-    ac lin 1 10meg 10meg
-    let g10m = db((v(sp)-v(sn))/(v(padp)-v(padn)))
+    ac lin 3 10meg 1g
+    let gss = db((v(sp)-v(sn))/(v(padp)-v(padn)))
+    let g10m = gss[0]
     set g10 = "$&g10m"
-    ac lin 1 1g 1g
-    let g1g = db((v(sp)-v(sn))/(v(padp)-v(padn)))
+    let g1g = gss[2]
     let bst = g1g - $g10
     if bst > $bmax
       set bmax = "$&bst"

@@ -180,15 +180,17 @@ while code < 8
   if oo > offo
     let const.offo = oo
   end
-* compression at codes 0 and 7: loop held at its settled state, differential DC sweep each way. reltol 1e-6 for
+* compression at codes 0 and 7: loop held at its settled state, differential DC sweep each way. reltol 1e-5 for
 * the sweeps: at the default 1e-3 each output is solved to about 0.7 mV, as much as the first points' signal at code
-* 0, so a slope and offset taken there swung the printed point from 261 to 867 mVppd on one DC circuit (slow).
+* 0, so a slope and offset taken there swung the printed point from 261 to 867 mVppd on one DC circuit (slow); at
+* 1e-6 nearly every point at ss, 1.71 V, -20 C fell back on gmin stepping (the CI run on 06a391c: 626 s for that
+* run), where 1e-5 gave the same 1 dB points (1300.86 and 1554.98 mVppd at codes 0 and 7) with none.
 * Slope and offset from a sweep through zero (+-10 mV a side, central difference); the ratio to the linear
 * output every 50 mV is printed as info, so the curve can be read in the log.
   if ((code = 0) | (code = 7)) & (mm < 0.5)
     alter vqp dc = qps
     alter vqn dc = qns
-    option reltol=1e-6
+    option reltol=1e-5
     dc vip -0.01 0.01 0.0025
     let od = v(outp)-v(outn)
     let vind = v(inp)-v(inn)
