@@ -128,7 +128,7 @@ reason and best figure.
      - The AGC had no gain below its target: dLev sat near 167 to 209 mV at VGA code 0.
      - VGA pair moved about 6 dB down (attenuator ahead of stage 1, feedback raised): -6.5 to +6.9 dB at tt.
      - Bench model at every corner: agc_vga_code and row agc_spare; logic bench lighter-channel case.
-     - Built: row agc_spare met at every corner.
+     - Built: row agc_spare met at every corner; on the slow-silicon data path (VGA on low-threshold units, PMOS-input slicer) the dLev target moved from code 43 to 46 to stay at 150 mV through the new slicer (43 left the VGA at code 1 at slow), and the CI run on ef51a42 met it at 3 / 2 / 2 codes at tt / slow / fast (the least it allows at slow and fast).
    * - LR2
      - high
      - The PI code was averaged and windowed without its wrap.
@@ -176,18 +176,18 @@ reason and best figure.
      - The regulated VGA rail takes the slicer's input common mode down to 0.61 to 0.79 V, where the NMOS-input slicer loses half its gm and its 300 ps resolve.
      - The slicer's input range stated as 0.55 to 0.90 V (the VGA's output CM is 0.67 to 0.77 V over the corners and crossings, doc/vga_rail.md): a PMOS-input dynamic preamplifier (low-threshold pair) into an NMOS StrongARM latch whose sources ride on the inverted clock, with a current trim switched in during evaluation (doc/slicer_input.md; three rounds, doc/failures.md). Bench slicer takes its input CM from an operating point of rx_bias and the drawn VGA at the corner.
      - Bench slicer: rows slicer_resolve (slow), slicer_trim_lsb and slicer_trim_range (tt), slicer_offset (30 samples), and own rows slicer_resolve_ss and slicer_trim_range_ss at ss, 1.71 V, -20 and 27 C; helper runs slicer15c/b4_cm_* and b3_off_tt (2026-12-21): 226.8 / 285.4 / 262.8 ps at slow / ss -20 C / ss 27 C.
-     - Built; see the README's results for the run's figures. Its current (409 uA a slicer at tt) is over the budget: pending slicer_current.
+     - Built; met in the CI run on ef51a42 (the README's results). Its current (409 uA a slicer at tt) is over the budget: pending slicer_current.
    * - SR2
      - high
      - A rail that holds the unit's current spreads the VGA pair's gain by 7.6 dB over corners and compresses at 313 mVppd at ff, 1.71 V, 100 C.
      - rx_bias regulates the VGA's rail vreg so that two gm cells of the VGA's unit hold gm x Ra = 1 (Ra of the feedback resistors' kind), with a floor (doc/vga_rail.md): the pair's gain per code stays within +-1.5 dB of tt at every corner and crossing (nominal); the two cells compared with each other keep mismatch from taking the rail to a limit (one sample in 30 did with one cell).
      - Bench vga: own rows vga_gain_code0 / code7 at every corner and at ss, 1.71 V, -20 and 27 C and at ff, 1.71 V, 100 C, vga_compression at every corner and vga_compression_ff_hot; agc_spare at every corner (bench model); helper runs vga15/vH, vH2 and vga15b/pm, mc3, mco.
-     - Built; see the README's results. The rail's spread over mismatch still moves the gain (code 0 -13.2 to +2.0 dB over 30 seeds): pending vga_gain_mismatch.
+     - Built; met in the CI run on ef51a42 (the README's results). The rail's spread over mismatch still moves the gain (code 0 -13.2 to +2.0 dB over 30 seeds): pending vga_gain_mismatch.
    * - SR3
      - medium
      - Headroom at ss cold caps the low-threshold unit at about 28 uA, and the low-threshold PMOS halves gm per capacitance.
      - Low-threshold units (nfet_01v8_lvt W 2, pfet_01v8_lvt W 4 L 0.35), 8 in each Gm and 16 in each TIA inverter, about 3 mA at tt; redrawn (layout/vga.tcl) and estimated with the route before drawing (3.28 GHz at slow on the schematic).
-     - Bench vga on the extraction: bw_stage_ghz printed (2.82 GHz at slow, helper run vgalay15/f1); boost row at slow and own row boost_ss_cold at ss, 1.71 V, -20 C (16.07 dB in the integration run int_ss20).
+     - Bench vga on the extraction: bw_stage_ghz printed (2.84 GHz at slow in the CI run on ef51a42; 2.82 in helper run vgalay15/f1); boost row at slow and own row boost_ss_cold at ss, 1.71 V, -20 C (16.07 dB in the integration run int_ss20).
      - Boost met; stage bandwidth 2.82 GHz at slow against 3: pending vga_stage_bw.
    * - SR4
      - medium
@@ -206,7 +206,7 @@ reason and best figure.
      - The VGA's regular-threshold units lose their overdrive in slow silicon below 100 C; a lane at ss, 1.8 V, 27 C fails to train.
      - Low-threshold units on the gm-regulated rail (SR2, SR3); the CTLE's CM feedback follows the new vtrip (its self-biased half at 2 fingers).
      - Bench vga's gain and DCOC rows at ss, 1.71 V, -20 and 27 C (own rows); `make crossings`, the lane at ss, 1.71 V, 27 and -20 C trained through the RTL.
-     - Data path built and its crossing rows in CI; the lane at the crossings does not run yet: its model build stops in the PI table (the clock path, BR2): pending crossings_lane.
+     - Data path built and its crossing rows met in the CI run on ef51a42; the lane at the crossings does not run yet: its model build stops in the PI table (the clock path, BR2): pending crossings_lane.
    * - BR2
      - high
      - The PI stalls at the end of each quadrant and the clock's duty error is 21.9 ps at ss, 1.71 V, -20 C (clkbuf's self-biased first stage at 3 uA).
@@ -218,12 +218,12 @@ reason and best figure.
      - The slicer resolves 5 mV in 392 ps and trims +-44.5 mV at ss cold (17 mV of overdrive on its NMOS pair).
      - The PMOS-input slicer (SR1).
      - Own rows slicer_resolve_ss and slicer_trim_range_ss at ss, 1.71 V, -20 and 27 C, at the VGA's output CM there (286.3 ps and 89.1 mV at -20 C in the integration run int_ss20).
-     - Built; see the README's results.
+     - Built; met in the CI run on ef51a42 (the README's results).
    * - BR4
      - medium
      - The VGA-to-slicer net carries no route capacitance.
      - cw_sp / cw_sn, 20 fF a side (a 160 um route from the VGA's output edge to four slicers beside it), in rx_lane.spice and in benches vga, vga_dcoc, frontend and the model's decks.
-     - Bench vga on the extraction with the route: 2.82 GHz at slow (helper run vgalay15/f1).
+     - Bench vga on the extraction with the route: 2.84 GHz at slow in the CI run on ef51a42 (2.82 in helper run vgalay15/f1).
      - Built; the bandwidth target is missed: pending vga_stage_bw.
    * - BR5
      - medium

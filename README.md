@@ -35,9 +35,9 @@ CI yet: the PI arrival-time bench (see `signoff/pending`).
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` (`make test`) on a clean clone of commit 419c4a1 with an empty
-HOME (2026-12-21, 11:31 to 11:57 UTC, 8 cores, nothing else running; 25.5 minutes and 155.2 CPU minutes by
-`time -v` around `.ci/run`). It ran pytest (180 passed, 2 listed misses as strict xfails), `signoff run
+Every figure below comes from one run: `.ci/run` (`make test`) on a clean clone of commit ef51a42 with an empty
+HOME (2026-12-21, 13:56 to 14:29 UTC, 8 cores, nothing else running; 32.2 minutes and 195.6 CPU minutes by
+`time -v` around `.ci/run`). It ran pytest (181 passed, 2 listed misses as strict xfails), `signoff run
 signoff/vga.toml`, verdict `SIGNOFF PASS` (the drawn VGA: the kit's KLayout DRC and Magic's full rules with zero
 errors, LVS match, its own row and its planted layout fault caught), beside `signoff run signoff/rx.toml`, verdict
 `SIGNOFF PASS` (every row that gates met, the flow rows among them; the termination stretch row, which gates nothing,
@@ -54,76 +54,92 @@ model built in that run from block simulations at the corner; `dr3_pi_pp` is the
 others are seed 1's. Logic rows come from rtl/ in Icarus around the model at tt. The flow rows come from bench `flow`:
 rx_logic through the stock OpenROAD flow on sky130hd (flow/run.sh), routed and timed at the slow (ss, 1.60 V,
 100 C) and fast (ff, 1.95 V, -40 C) Liberty with a 5 % derate, then the platform's KLayout DRC: setup
-0.2011 ns at slow, hold 0.0804 ns at fast, 0 DRC and routing violations, 5327 cells and
-46547 um2 after routing, 13.3 minutes and 19.1 CPU minutes at two threads. In bench `lane` the codes are the RTL's: at each
+0.1949 ns at slow, hold 0.0881 ns at fast, 0 DRC and routing violations, 5336 cells and
+46351 um2 after routing, 15.4 minutes and 21.7 CPU minutes at two threads. In bench `lane` the codes are the RTL's: at each
 corner the bench builds the model, runs `rx_logic`'s training on it (tb/train_lane.py) and reads the codes from its
 registers, then runs the transistor lane with them:
 
 | Corner | CTLE | VGA | PI (mean of the last 256 locked words) | dLev code (model's mV) | Trims de/do/ee/eo | Words to done |
 |---|---|---|---|---|---|---|
-| tt | 5 | 4 | 53 | 44 (159.98 mV) | 31/31/30/30 | 17257 |
-| slow | 4 | 4 | 16 | 44 (147.02 mV) | 31/31/31/31 | 17553 |
-| fast | 5 | 3 | 61 | 43 (151.76 mV) | 31/31/29/29 | 15168 |
+| tt | 5 | 4 | 54 | 47 (163.16 mV) | 31/31/31/31 | 20242 |
+| slow | 4 | 2 | 53 | 46 (133.19 mV) | 31/31/31/31 | 18169 |
+| fast | 5 | 5 | 2 | 46 (152.12 mV) | 30/30/30/30 | 15832 |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors at 2 GBd through the channel over one 127-bit period after a 16-bit preamble (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | PRBS7 errors at 2 GBd through the channel at the typical corner (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | PRBS7 bits counted after the 16-bit preamble (transistors) | at least 127 | 127 | bits | tt | 127 | 127 | met on the schematic |
-| Differential eye height at the slicer input, slow corner, extracted (transistors) | at least 80 | 231.5 | mV | slow | 231.5 | 231.5 | met on the schematic |
-| Model eye height against the transistor eye at the same corner | at most 20 | 8.2 | % | tt | 2.81 | 8.2 | met on the schematic |
-| Model eye height at the slicer input over the counted PRBS7 bits, trained codes, no noise (model) | at least 80 | 240.41 | mV | slow | 240.41 | 272.81 | met on the schematic |
-| Model eye height at the slicer input at the typical corner (model) | at least 80 | 272.81 | mV | tt | 272.81 | 272.81 | met on the schematic |
-| Receiver energy at 2 GBd with clock buffers included (transistors) | at most 25 | 8.234 | pJ/bit | tt | 8.234 | 8.234 | met on the schematic |
-| Residual slicer offset after trim, fixed-seed mismatch (transistors, block bench) | at most 12 | 6.016 | mV | tt sample 22 | 0.2344 | 6.016 | met on the schematic |
-| VGA output offset with the offset loop settled, mismatch (transistors, extracted block bench) | at most 15 | 6.6601 | mV | tt sample 28 | 0.050092 | 6.6601 | met |
-| Low-frequency corner of the VGA pair with its DC-offset-cancellation loop closed | at most 1000000 | 63452 | Hz | fast | 21285 | 63452 | met |
-| Combined CTLE and VGA boost at 1 GHz over DC, slow corner, extracted (transistors) | at least 8 | 14.248 | dB | slow | 14.248 | 14.248 | met on the schematic |
-| Smallest phase step of the interpolator over its 64 codes (monotonic) | at least 0 | 1.3392 | deg | slow | 1.3392 | 2.556 | met on the schematic |
-| Interpolator INL over 64 codes per 1 GHz period (transistors) | at most 15 | 8.5136 | deg | slow | 6.7534 | 8.5136 | met on the schematic |
-| Error-slicer threshold at the top code | at least 250 | 373.68 | mV | slow | 373.68 | 432.86 | met on the schematic |
-| Error-slicer threshold at the bottom code, as a magnitude below zero | at least 250 | 373.68 | mV | slow | 373.68 | 429.64 | met on the schematic |
-| Smallest step of the 6-bit threshold DAC | at least 0 | 8.3982 | mV | slow | 8.3982 | 10.277 | met on the schematic |
+| Differential eye height at the slicer input, slow corner, extracted (transistors) | at least 80 | 206.75 | mV | slow | 206.75 | 206.75 | met on the schematic |
+| Model eye height against the transistor eye at the same corner | at most 20 | 7.54 | % | tt | 2.5 | 7.54 | met on the schematic |
+| Model eye height at the slicer input over the counted PRBS7 bits, trained codes, no noise (model) | at least 80 | 218.62 | mV | slow | 218.62 | 282.7 | met on the schematic |
+| Model eye height at the slicer input at the typical corner (model) | at least 80 | 282.7 | mV | tt | 282.7 | 282.7 | met on the schematic |
+| Receiver energy at 2 GBd with clock buffers included (transistors) | at most 25 | 9.479 | pJ/bit | tt | 9.479 | 9.479 | met on the schematic |
+| Residual slicer offset after trim, fixed-seed mismatch (transistors, block bench) | at most 12 | 5.234 | mV | tt sample 1 | 0.8594 | 5.234 | met on the schematic |
+| VGA output offset with the offset loop settled, mismatch (transistors, extracted block bench) | at most 15 | 6.2668 | mV | tt sample 6 | 0.32669 | 6.2668 | met on the schematic |
+| Low-frequency corner of the VGA pair with its DC-offset-cancellation loop closed | at most 1000000 | 40586 | Hz | fast | 23681 | 40586 | met on the schematic |
+| Combined CTLE and VGA boost at 1 GHz over DC, slow corner, extracted (transistors) | at least 8 | 14.767 | dB | slow | 14.767 | 14.767 | met on the schematic |
+| Smallest phase step of the interpolator over its 64 codes (monotonic) | at least 0 | 1.3248 | deg | slow | 1.3248 | 2.3328 | met on the schematic |
+| Interpolator INL over 64 codes per 1 GHz period (transistors) | at most 15 | 8.5165 | deg | slow | 6.7508 | 8.5165 | met on the schematic |
+| Error-slicer threshold at the top code | at least 250 | 282.86 | mV | slow | 282.86 | 325.34 | met on the schematic |
+| Error-slicer threshold at the bottom code, as a magnitude below zero | at least 250 | 282.86 | mV | slow | 282.86 | 325.34 | met on the schematic |
+| Smallest step of the 6-bit threshold DAC | at least 0 | 6.3571 | mV | slow | 6.3571 | 7.7535 | met on the schematic |
 | Channel loss at 1 GHz, connectors included, pads excluded, through scikit-rf | at least 14, at most 14.5 | 14.264 | dB | tt | 14.264 | 14.264 | met on the schematic |
 | Words from wake to error-free, no retraining (model) | at most 256 | 0 | words | tt | 0 | 0 | met on the schematic |
 | Words from wake to error-free, no retraining (logic) | at most 256 | 0 | words | tt | 0 | 0 | met on the schematic |
 | Training states entered after wake (logic) | at most 0 | 0 | entries | tt | 0 | 0 | met on the schematic |
 | Failed checks of the logic's bench | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
 | Outputs of the logic that are not 0 or 1 after reset with the clocks running (Icarus) | at most 0 | 0 | outputs | tt | 0 | 0 | met on the schematic |
-| Worst setup slack of the routed logic over the slow and fast corners with a 5% derate | at least 0 | 0.2011 | ns | tt | 0.2011 | 0.2011 | met |
-| Worst hold slack of the routed logic over the slow and fast corners with a 5% derate | at least 0 | 0.0804 | ns | tt | 0.0804 | 0.0804 | met |
+| Worst setup slack of the routed logic over the slow and fast corners with a 5% derate | at least 0 | 0.1949 | ns | tt | 0.1949 | 0.1949 | met |
+| Worst hold slack of the routed logic over the slow and fast corners with a 5% derate | at least 0 | 0.0881 | ns | tt | 0.0881 | 0.0881 | met |
 | DRC and routing violations of the routed logic | at most 0 | 0 | errors | tt | 0 | 0 | met |
-| Timing margin at 1e-12 with 0.02 UI rms RJ and 2 mV rms noise (model) | at least 0.3 | 0.666 | UI | tt | 0.666 | 0.7 | met on the schematic (stretch) |
-| Sinusoidal jitter tolerance at 10 MHz (model) | at least 0.2 | 0.44 | UIpp | fast | 0.44 | 0.61 | met on the schematic (stretch) |
-| Differential eye height at the slicer input, every corner | at least 80 | 231.5 | mV | slow | 231.5 | 252.14 | met on the schematic (stretch) |
-| Receiver energy at 2 GBd, every corner | at most 25 | 10.691 | pJ/bit | fast | 7.036 | 10.691 | met on the schematic (stretch) |
-| Slicer offset before trim, fixed-seed mismatch | no limit | 12.73 | mV | tt sample 1 | 2.891 | 39.77 | measured on the schematic (stretch) |
-| VGA output offset with the offset loop open, mismatch | no limit | 5.0829 | mV | tt sample 1 | 3.8374 | 99.374 | measured (stretch) |
+| Timing margin at 1e-12 with 0.02 UI rms RJ and 2 mV rms noise (model) | at least 0.3 | 0.672 | UI | tt | 0.672 | 0.702 | met on the schematic (stretch) |
+| Sinusoidal jitter tolerance at 10 MHz (model) | at least 0.2 | 0.42 | UIpp | fast | 0.42 | 0.59 | met on the schematic (stretch) |
+| Differential eye height at the slicer input, every corner | at least 80 | 206.75 | mV | slow | 206.75 | 262.87 | met on the schematic (stretch) |
+| Receiver energy at 2 GBd, every corner | at most 25 | 10.738 | pJ/bit | fast | 8.508 | 10.738 | met on the schematic (stretch) |
+| Slicer offset before trim, fixed-seed mismatch | no limit | 8.047 | mV | tt sample 1 | 0.3906 | 27.27 | measured on the schematic (stretch) |
+| VGA output offset with the offset loop open, mismatch | no limit | 16.261 | mV | tt sample 1 | 2.8986 | 133.24 | measured on the schematic (stretch) |
 | Termination resistance, each side | at least 45, at most 55 | 58.425 | ohm | slow | 42.435 | 58.425 | missed on the schematic (stretch) |
 | Design review DR5: missing or extra clk125 edges while the PI code steps over the quadrant boundaries and the wrap on a running clock | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 | Design review DR5: ck high or low times under 350 ps in the same run | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
 | Second review R2-3: missing or extra clk125 edges through five idle entries (en = ck_run \| !idle falling after a clk125 rise) and five asynchronous wakes swept over one ck period, pi (en high), clkbuf and clkdiv in transistors | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 | Second review R2-3: ck high or low times under 350 ps in the same run (the run also prints wake_ck_delay_ps, en rise to the first ck rise, worst) | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| Design review LR1: VGA codes to spare both ways (the smaller side) at the AGC's final code of the model's own training, 30 cm channel; the VGA code itself is printed as agc_vga_code | at least 2 | 3 | codes | tt | 3 | 3 | met on the schematic |
-| Design review DR3 and SR5: the locked PI code's wrapped peak-to-peak over the last 1000 of the 1024 mission words after the model's own training at the corner, the worst over 8 training seeds (1 to 8) (the logic bench's 1000-word case gives the RTL's at tt) | at most 2 | 1 | codes | tt | 1 | 1 | met on the schematic |
-| Design review DR1: CTLE output common mode against vtrip, worst of the 8 codes (the VGA output CM is printed as vga_cm_mv) | at most 15 | 5.0442 | mV | slow | 0.74111 | 5.0442 | met on the schematic |
-| Words of 8 ns after a single VGA code step over codes 0 to 5 until the output offset stays within 2.38 mV (a quarter of the threshold DAC step) of its final value, mismatch; sets the training's W_VGA (design review LR4) | no limit | 1 | words | tt sample 1 | 0 | 789 | measured (stretch) |
-| Clock duty-cycle error (architecture timing budget) | at most 15 | 6.9855 | ps | fast | 0.0845 | 6.9855 | met on the schematic |
+| Design review LR1: VGA codes to spare both ways (the smaller side) at the AGC's final code of the model's own training, 30 cm channel; the VGA code itself is printed as agc_vga_code | at least 2 | 2 | codes | slow | 2 | 3 | met on the schematic |
+| Design review DR3 and SR5: the locked PI code's wrapped peak-to-peak over the last 1000 of the 1024 mission words after the model's own training at the corner, the worst over 8 training seeds (1 to 8) (the logic bench's 1000-word case gives the RTL's at tt) | at most 2 | 2 | codes | slow | 1 | 2 | met on the schematic |
+| Design review DR1: CTLE output common mode against vtrip, worst of the 8 codes (the VGA output CM is printed as vga_cm_mv) | at most 15 | 6.2545 | mV | slow | 0.53019 | 6.2545 | met on the schematic |
+| Words of 8 ns after a single VGA code step over codes 0 to 5 until the output offset stays within 2.38 mV (a quarter of the threshold DAC step) of its final value, mismatch; sets the training's W_VGA (design review LR4) | no limit | 1 | words | tt sample 1 | 1 | 243 | measured on the schematic (stretch) |
+| Clock duty-cycle error (architecture timing budget) | at most 15 | 8.8123 | ps | fast | 1.068 | 8.8123 | met on the schematic |
 | Runt ck pulses while the gate enable toggles asynchronously (glitch-free gate) | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
 | Divider edges not where a /2 /4 /8 counter puts them, clk125 rising with clk250 | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 | The dividers continue from their state after the clock stops for 20 ns (static) | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
 | Demultiplexed bits wrong after word alignment; the run also prints q_setup_ps and q_hold_ps to clk250's rising edge (design review DR11) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Slicer trim step, average | at most 4 | 2.4523 | mV | tt | 2.4523 | 2.4523 | met on the schematic |
-| Slicer trim range, the smaller end as a magnitude | at least 50 | 76.953 | mV | tt | 76.953 | 76.953 | met on the schematic |
-| Slicer: ck rise to q at vdd/2 for a 5 mV input | at most 300 | 273.86 | ps | slow | 273.86 | 273.86 | met on the schematic |
+| Slicer trim step, average | at most 4 | 3.2738 | mV | tt | 3.2738 | 3.2738 | met on the schematic |
+| Slicer trim range, the smaller end as a magnitude | at least 50 | 101.17 | mV | tt | 101.17 | 101.17 | met on the schematic |
+| Slicer: ck rise to q at vdd/2 for a 5 mV input | at most 300 | 227.31 | ps | slow | 227.31 | 227.31 | met on the schematic |
+| VGA pair gain at code 0 (the least) within +-1.5 dB of its tt value (architecture, Devices and corners) | at least -7.59, at most -4.59 | -4.9112 | dB | slow | -7.0573 | -4.9112 | met on the schematic |
+| VGA pair gain at code 7 (the most) within +-1.5 dB of its tt value | at least 6.2, at most 9.2 | 7.1733 | dB | fast | 7.1733 | 7.7789 | met on the schematic |
+| VGA pair gain at code 0 at ss, 1.71 V, -20 and 27 C, within +-1.5 dB of its tt value | at least -7.59, at most -4.59 | -4.9094 | dB | slow temp=27 | -4.9173 | -4.9094 | met on the schematic |
+| VGA pair gain at code 7 at ss, 1.71 V, -20 and 27 C, within +-1.5 dB of its tt value | at least 6.2, at most 9.2 | 7.9917 | dB | slow temp=-20 | 7.9576 | 7.9917 | met on the schematic |
+| VGA pair gain at code 0 at ff, 1.71 V, 100 C, within +-1.5 dB of its tt value | at least -7.59, at most -4.59 | -6.8816 | dB | fast temp=100 vdd=1.71 | -6.8816 | -6.8816 | met on the schematic |
+| VGA pair gain at code 7 at ff, 1.71 V, 100 C, within +-1.5 dB of its tt value | at least 6.2, at most 9.2 | 6.2861 | dB | fast temp=100 vdd=1.71 | 6.2861 | 6.2861 | met on the schematic |
+| DCOC corner (the specification's dcoc_corner row) at ss, 1.71 V, -20 and 27 C | at most 1000000 | 24054 | Hz | slow temp=27 | 24015 | 24054 | met on the schematic |
+| VGA output 1 dB compression at codes 0 and 7, the smaller, both polarities (architecture budget: >= 400 mVppd at every corner and crossing, dLev's 150 mV plus the residual ISI; 500 the aim) | at least 400 | 451.99 | mVppd | fast | 451.99 | 908.87 | met on the schematic |
+| VGA output 1 dB compression at ff, 1.71 V, 100 C | at least 400 | 529.06 | mVppd | fast temp=100 vdd=1.71 | 529.06 | 529.06 | met on the schematic |
+| Combined CTLE and VGA boost at 1 GHz over DC (the specification's boost row) at ss, 1.71 V, -20 C | at least 8 | 16.066 | dB | slow temp=-20 | 16.066 | 16.066 | met on the schematic |
+| Slicer: ck rise to q at vdd/2 for a 5 mV input, at ss, 1.71 V, -20 and 27 C | at most 300 | 286.26 | ps | slow temp=-20 | 263.7 | 286.26 | met on the schematic |
+| Slicer trim range, the smaller end as a magnitude, at ss, 1.71 V, -20 and 27 C | at least 50 | 75.391 | mV | slow temp=27 | 75.391 | 89.062 | met on the schematic |
 
 
-The drawn VGA (`signoff/vga.toml` in the same run): 85.6 x 91.4 um, `vga.area_um2` 7823.8, extracted wiring
-capacitance `vga.wiring_fF` 804 fF in all (per side on the signal nodes: gp 7.2 fF, x1 17.7, o1 17.0, x2 15.5, out
-15.0, from `signoff extract` on the layout of the last session); its own row, the DCOC corner on the extraction,
-63.4 kHz at fast (limit 1 MHz). Its stage bandwidth in this run's bench vga is 3.97 / 3.17 / 5.13 GHz at tt / slow /
-fast against the architecture's 3 GHz; with wire resistance extracted too (a scratch RC configuration, outside CI,
-last session) it was 2.88 GHz at slow (pending). Boost at slow (14.25 dB) and the slow eye (231.5 mV) hold on it.
+The drawn VGA (`signoff/vga.toml` in the same run): 102.1 x 91.4 um, `vga.area_um2` 9331.9, extracted wiring
+capacitance `vga.wiring_fF` 1108 fF in all: low-threshold units, 8 in each Gm and 16 in each TIA inverter, on the
+rail vreg that rx_bias regulates against gm x Ra of two gm cells (doc/vga_rail.md), and the 20 fF route a side to
+the four slicers (cw_sp / cw_sn). Its own row, the DCOC corner on the extraction, is 40.6 kHz at fast (limit
+1 MHz). Its stage bandwidth in this run's bench vga is 3.30 / 2.84 / 3.77 GHz at tt / slow / fast against the
+architecture's 3 GHz (pending vga_stage_bw). The crossing rows of bench vga, frontend and slicer (signoff/rx.toml,
+`at` on the slow corner at -20 and 27 C and on the fast corner at 100 C and 1.71 V) are in the table above: the
+pair's gain at codes 0 and 7 within +-1.5 dB of tt everywhere (worst ff, 1.71 V, 100 C at code 7, 6.29 dB against
+7.69), code-0 compression 452 mVppd at fast and 529 at ff hot, boost 16.07 dB at ss, 1.71 V, -20 C, the slicer's
+5 mV resolved in 286.3 / 263.7 ps at ss, 1.71 V, -20 / 27 C.
 
 ![The drawn VGA](doc/vga_layout.png)
 
@@ -134,28 +150,24 @@ this run's logic-bench trace), the channel's loss in `doc/channel_loss.png`, and
 run's `spec/values.csv` by `doc/make_datasheet.py`, in `doc/datasheet.md`. The jitter tolerance curve over 1 to
 100 MHz at tt in `doc/jtol.png` with its table `doc/jtol.md` is older (`make jtol`, from a bench-model run on 3fe0a97
 with the jitter code uncommitted, before this session's CDR): it is not from this run and is to be redrawn
-(design review BR12). In this run the model's own training chose CTLE 5 at tt at all 8 seeds, 4 at slow at all 8,
-and 5 at fast at 6 of 8 (4 at the others); at seed 1 its CDR settled 0.042 / 0.115 / 0.112 UI from the middle of the
-1e-12 span at tt / slow / fast, so the 10 MHz jitter tolerance is 0.61 / 0.47 / 0.44 UIpp (the stretch row asks 0.2).
+(design review BR12). In this run the model's own training chose CTLE 5 at tt at 7 of 8 seeds (6 at the other), 4
+at slow at 7 of 8 (5), and 5 at fast at 6 of 8 (6), and VGA 4 / 2 / 5 at every seed; at seed 1 its CDR settled
+0.021 / 0.113 / 0.111 UI from the middle of the 1e-12 span at tt / slow / fast, so the 10 MHz jitter tolerance is
+0.59 / 0.46 / 0.42 UIpp (the stretch row asks 0.2).
 
-The run took 25.5 minutes of wall time and 155.2 CPU minutes, with nothing else on the machine: within the 30
-minutes that CI aims at and the 200 CPU minutes that the work's rules allow (measured on this machine). By bench, in
-CPU minutes from the benches' own lines: lanes 38.5 (13.2 / 13.9 / 11.5 at tt / slow / fast; at slow it built the
-corner's model, at tt and fast bench model did), flow 19.1, slicer 15.9 (30 mismatch samples and two corners), pi
-15.2, idle_wake 11.7, dr5 10.7, models 9.9, demux 3.1, thr 2.3, logic 2.0. The CI run on 46c6986 (the same product
-tree but for these benches) took 36.8 minutes and 225.2 CPU minutes; what changed between the two, with the same
-figures but for the PI's, which moved by at most 0.29 deg:
-
-- benches/slicer.py: the offset searches in KLU (identical thresholds and codes over the 31 runs at tt) and in
-  narrower windows on the same 0.16 mV grid, widened only when a threshold lies outside (26 transients a run
-  against 30; identical values);
-- benches/vga.sp: its mismatch samples leave out the transfer and compression that the corner's own run measures;
-- benches/pi.sp at a 20 ps step limit (10 before), dr5.sp at 40 ps (20) and idle_wake.sp at 30 ps (20), each
-  compared with the old limit at tt, slow and fast outside CI (the decks say by how much their times moved).
-
-The bench CPU of the 46c6986 run against this one: pi 1579 / 909 s, slicer 1705 / 956, dr5 1060 / 641, idle_wake
-1042 / 701, lane + model + logic 3415 / 3018 (unchanged benches, less CPU beside fewer and shorter runs). See
-"Limits and open items".
+The run took 32.2 minutes of wall time and 195.6 CPU minutes, with nothing else on the machine: within the 200 CPU
+minutes that the work's rules allow (measured on this machine), over the 30 minutes that CI aims at. By bench, in CPU
+minutes from the benches' own lines (or, for the plain decks vga and frontend, their run folders' times): lanes
+53.4 (17.8 / 16.4 / 19.2 at tt / slow / fast, each building its corner's model), vga 30.1 (of it 8.9 for the
+crossing run at ss, 1.71 V, -20 C), flow 21.7, slicer 21.4 (30 mismatch samples, tt, slow and the two crossings), pi
+14.0, idle_wake 11.9, dr5 10.0, frontend 6.8, demux 3.8, models 2.3, logic 2.1. Against the CI run on 419c4a1 (the
+first cut's data path: 25.5 minutes, 155.2 CPU minutes) the lane and bench vga grew most with the new VGA and
+slicer; the CI run on 06a391c (the same tree before frontend's and vga's decks were trimmed) took 38.2 minutes and
+223.6 CPU minutes (doc/failures.md, the integration of the slow-silicon data path). In the run on 419c4a1 the benches
+slicer, pi, dr5 and idle_wake took 33 to 44 % less CPU than in the run on 46c6986 (36.8 minutes, 225.2 CPU
+minutes) through KLU and narrower windows in the slicer's offset searches, vga's mismatch samples without the
+transfer and compression, and step limits of 20 / 40 / 30 ps in pi / dr5 / idle_wake, each compared with the old
+limit at tt, slow and fast outside CI (the decks say by how much their times moved). See "Limits and open items".
 
 ## The two commands
 
@@ -200,20 +212,25 @@ What `signoff/pending` lists, in words (each row there has its reason and best f
 - **Not in CI yet:** the PI arrival-time sweep of the second review (R2-1) is written (benches/pi_arrival.sp: 0 runts
   and 0 clk125 edge errors at tt, slow and fast outside CI, last sessions) but costs 6 to 8 CPU minutes a corner, and
   its arrival steps reached 54 to 84 ps against 50; its per-corner calibration is in the deck and not yet run.
-- **Crossed corners (run once outside CI):** at ss, 1.71 V, -20 C the inverter VGA loses its gain (Vtn + |Vtp|
-  about equals the supply), the PI is not monotonic, the clock buffer's duty error is 21.9 ps and the slicer
-  resolves in 392 ps. The specification's ranges allow that crossing, so the lane is not yet good over them. The
-  data path's repair (the VGA on low-threshold units on a gm-regulated rail, redrawn, and a PMOS-input slicer, with
-  own rows at the crossings) is built and met its block benches and the lane at tt, but its CI run stopped in the
-  model's builds at slow and fast, so it is not in main's tree: it stands at commit fc0d378 of main's history
-  (pending row `slow_silicon_data_path`; design notes doc/vga_rail.md and doc/slicer_input.md).
-- **Unmet aims:** bench lane costs 13.2 and 13.9 CPU minutes at tt and slow in the run above (aim 12; 11.5 at
-  fast); the
+- **Crossed corners:** the data path now holds in slow silicon below 100 C: the VGA on low-threshold units and a
+  gm-regulated rail, redrawn, and the PMOS-input slicer meet their crossing rows in CI (ss, 1.71 V, -20 and 27 C;
+  ff, 1.71 V, 100 C). The clock path does not yet: at ss, 1.71 V, -20 C the PI is not monotonic (smallest step
+  -1.72 deg, INL 20.4 deg) and the clock buffer's duty error is 21.9 ps (scratch crossing runs, earlier sessions),
+  and the lane at ss, 1.71 V, 27 and -20 C (`make crossings`) stops in its model's PI table, so it carries no bits
+  there yet (pending crossings_lane; the slow-silicon clock path is the next issue).
+- **Unmet aims:** CI takes 32.2 minutes in the run above (aim 30); bench lane costs 16.4 to 19.2 CPU minutes a corner
+  with its model's build (aim 12); the
   logic is 43,244 um2 after synthesis against the architecture's aim of 25,000 (no attempt at area yet). Two cases of
   tests/test_jtol.py, written for the CDR's earlier, faster loop, stand as listed misses (strict xfails).
+- **Budgets and margins of the new data path:** the drawn VGA's stage bandwidth at slow is 2.84 GHz with the route
+  (3 GHz a stage); its rail spreads over mismatch (code-0 gain -13.2 to +2.0 dB over 30 samples); the VGA with its
+  regulator takes about 5.1 mA at ff, 1.71 V, 100 C (5.0); a slicer draws 407 uA at tt (four over the 1.5 mA of
+  slicers and DACs); the VGA has a second DC state with both DCOC integrators at 0 V, which the benches start away
+  from; bench thr takes its input CM from an estimate; the model's slicer takes the trim as linear from trim codes
+  16 and 48 (5.55 mV a code at tt) where bench slicer measures 3.27 mV a code over 0 to 63. LR1's `agc_spare` is
+  met at the least it allows at slow and fast (2 codes).
 - **Open design items:** the threshold DAC's full scale still follows vdd in the lane (a bandgap-referenced DAC,
   spice/thr_dac_bandgap.spice, meets bench thr at every corner at block level and waits for the training's dLev
-  target to move with it); the drawn VGA's stage bandwidth at slow is 3.17 GHz on the capacitance-only extraction but
-  2.88 GHz with wire resistance too; the termination stretch row misses at slow and fast (58.4 and 42.4 ohm) until
+  target to move with it); the termination stretch row misses at slow and fast (58.4 and 42.4 ohm) until
   the leg trim of design review DR8. With the CTLE's planted fault (a pair 10 times too narrow) the model's
   training ends done on an 11.5 mV eye: the training does not yet refuse a lane whose eye is nearly closed.

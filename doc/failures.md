@@ -686,3 +686,15 @@ Scratch runs in /work/runs/vga15b on the schematic, 2026-12-21.
   error slicer's offset was a fixed 120 mV, beyond +-86 mV at the NMOS-input slicer's 2.7 mV a code, but within
   +-178 mV at the 5.55 mV a code that the model measures on the new slicer; the search trimmed it (code 10) and
   two checks failed. Fix: the offset is 1.4 times the trim's half range at the lane model's own step.
+- **CI over its CPU with the data path in (the CI run on 06a391c):** exit 0 and `SIGNOFF PASS` for both
+  configurations, but 38.2 minutes and 223.6 CPU minutes against 25.5 and 155.2 for 419c4a1. By bench (CPU s, the
+  benches' own lines or run folders' times): lane 3090 against 2310 (the VGA's 8 and 16 units an inverter, the new
+  slicers, the rail's regulator), vga 2107 against 597 (nominal runs 110 to 135 s against 41, and the crossing run at
+  ss, 1.71 V, -20 C 626 s), frontend 1114 (every one of its 154 operating points at tt fell back on gmin stepping),
+  slicer 1268 against 956 (its two crossing runs), pi 999 against 909 (121 fF on the clock pins). Repairs tried
+  the same day: frontend's two ac analyses a code or pair as one of three points, with the VGA's DCOC integrators by
+  .nodeset and KLU (identical figures at tt and tt at -20 C, about half its CPU; kept), vga's compression sweeps at
+  reltol 1e-5 for 1e-6 (identical 1 dB points at tt and at ss, 1.71 V, -20 C, no gain in time there: the run at ss
+  cold still took 708 s, so its cost lies elsewhere in the deck, not yet found; kept, the figures being the same), and KLU in bench vga
+  (each mismatch sample took about 280 s against 29 to 38: not used). Itl1 500 in frontend left most of the gmin
+  fallbacks in place (not used).
