@@ -662,7 +662,9 @@ Scratch runs in /work/runs/vga15b on the schematic, 2026-12-21.
   each corner in signoff/vga.toml) and vtrip from a replica unit on it.
 - **The lane at ss, 1.71 V, 27 and -20 C (make crossings) does not run yet:** the model build's PI table finds code
   21 still settling 21.9 ps from its last read, 4.2 ns after it arrived. The data path's crossing rows are met at
-  block level; the clock path at ss below 100 C is the next issue's (slow-silicon clock path).
+  block level; the clock path at ss below 100 C is the next issue's (slow-silicon clock path). With the table's
+  hold at 5.2 ns (ef51a42's tree, signoff sim of bench lane at the two crossings, 2026-12-21) it still stops: code
+  26 still settling (-8.5 ps to go) at 27 C, code 13 not arriving at -20 C.
 - **The CI run on fc0d378 (the data path merged) stopped** in the model's builds: at fast the PI table's code 29 was
   still settling (5.1 ps to go against 3) with the clock pins' load raised from 85 to 121 fF for the new slicer's
   43 fF pin, and at slow vga_compression's deck of eight VGA copies, each on its own rx_bias, printed an ngspice
