@@ -59,6 +59,11 @@ PROMPT_RE = re.compile(r"^(ngspice \d+ -> )+")
 PARAM_RE = re.compile(r"^\.param\s+(\w+)\s*=", re.I)
 
 
+def param_names(lines):
+    """The names (lower case) that .param lines among lines define."""
+    return {m.group(1).lower() for m in map(PARAM_RE.match, lines) if m}
+
+
 def deck_with_corner(template, header, netlist, params=None):
     """The template's title line, then the corner's header and cells, then params (name: value) as .param lines,
     then the rest of the template. A .param of the template that the header or params also set (vga_cm from --at
@@ -66,9 +71,8 @@ def deck_with_corner(template, header, netlist, params=None):
     override the given value."""
     params = params or {}
     lines = Path(template).read_text().splitlines()
-    given = {m.group(1).lower() for m in map(PARAM_RE.match, Path(header).read_text().splitlines()) if m}
-    given |= {k.lower() for k in params}
-    body = [ln for ln in lines[1:] if not (PARAM_RE.match(ln) and PARAM_RE.match(ln).group(1).lower() in given)]
+    given = param_names(Path(header).read_text().splitlines()) | {k.lower() for k in params}
+    body = [ln for ln in lines[1:] if not param_names([ln]) & given]
     extra = [f".param {k} = {v:.6g}" for k, v in params.items()]
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + extra + body) + "\n"
 
@@ -83,6 +87,8 @@ def vga_output_cm(folder, header, netlist):
         "Vdd vdd 0 {vdd}", "Iref 0 iref 20u", "Rref iref 0 10meg",
         "Xbias iref vcm_t vtrip nbias_ctle nbias_pi vreg vdd 0 rx_bias",
         "Xvga vtrip vtrip outp outn 0 0 0 vreg vdd 0 vga",
+        # the DCOC integrators start near where they settle, as in bench vga (the block's second DC state)
+        ".nodeset v(xvga.qp)=0.77 v(xvga.qn)=0.77",
         ".control", "op", "let cm = (v(outp) + v(outn)) / 2", 'echo "vga_cm_v = $&cm"', ".endc", ".end", ""])
     return parse_figures(run_ngspice(folder, "vga_cm", deck), ("vga_cm_v",))["vga_cm_v"]
 
@@ -322,8 +328,7 @@ def main():
                                                            else "")
     try:
         params = {}
-        if not any(PARAM_RE.match(ln) and PARAM_RE.match(ln).group(1).lower() == "vga_cm"
-                   for ln in Path(header).read_text().splitlines()):
+        if "vga_cm" not in param_names(Path(header).read_text().splitlines()):
             params["vga_cm"] = vga_output_cm(folder, header, netlist)
             print(f"info: input CM {params['vga_cm'] * 1e3:.1f} mV: the VGA's output CM at this corner (rx_bias and "
                   "the VGA at code 0, operating point)")

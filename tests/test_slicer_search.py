@@ -144,23 +144,24 @@ def test_figures_missing_or_garbled_in_the_deck_log_fail():
         slicer.parse_figures("slicer bench: a threshold search left the window", slicer.FIGURES)
 
 
-def test_the_corner_is_included_below_the_title(tmp_path):
-    t = tmp_path / "t.sp"
+def deck_files(tmp_path, header):
+    """A template with a .param default, a corner header and a cells file (the slicer bench's three inputs)."""
+    t, h, n = tmp_path / "t.sp", tmp_path / "h.spice", tmp_path / "n.spice"
     t.write_text("title line\n.param vga_cm = 0\nR1 a 0 1k\n.end\n")
-    h, n = tmp_path / "h.spice", tmp_path / "n.spice"
-    h.write_text("* tt\n.temp 27\n")
+    h.write_text(header)
     n.write_text("* cells\n")
+    return t, h, n
+
+
+def test_the_corner_is_included_below_the_title(tmp_path):
+    t, h, n = deck_files(tmp_path, "* tt\n.temp 27\n")
     lines = slicer.deck_with_corner(t, h, n).splitlines()
     assert lines[:3] == ["title line", f".include {h}", f".include {n}"]
     assert lines[-1] == ".end" and ".param vga_cm = 0" in lines
 
 
 def test_a_given_parameter_replaces_the_templates_default(tmp_path):
-    t = tmp_path / "t.sp"
-    t.write_text("title line\n.param vga_cm = 0\nR1 a 0 1k\n.end\n")
-    h, n = tmp_path / "h.spice", tmp_path / "n.spice"
-    h.write_text("* tt\n")
-    n.write_text("* cells\n")
+    t, h, n = deck_files(tmp_path, "* tt\n")
     lines = slicer.deck_with_corner(t, h, n, {"vga_cm": 0.72}).splitlines()
     assert ".param vga_cm = 0.72" in lines and ".param vga_cm = 0" not in lines
     h.write_text("* tt\n.param vga_cm = 0.75\n")
