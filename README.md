@@ -214,7 +214,9 @@ What `signoff/pending` lists, in words (each row there has its reason and best f
   its arrival steps reached 54 to 84 ps against 50; its per-corner calibration is in the deck and not yet run.
 - **Crossed corners:** the data path now holds in slow silicon below 100 C: the VGA on low-threshold units and a
   gm-regulated rail, redrawn, and the PMOS-input slicer meet their crossing rows in CI (ss, 1.71 V, -20 and 27 C;
-  ff, 1.71 V, 100 C). The clock path does not yet: at ss, 1.71 V, -20 C the PI is not monotonic (smallest step
+  ff, 1.71 V, 100 C). Run once outside CI on ef51a42's tree (signoff sim with --at, 2026-12-21): bench frontend at
+  ss, 1.71 V, 27 C (CTLE CM error 5.2 mV against 15, boost 15.57 dB) and bench thr at ss, 1.71 V, -20 and 27 C
+  (threshold span 388 / 337 mV each way against 250, monotonic). The clock path does not yet: at ss, 1.71 V, -20 C the PI is not monotonic (smallest step
   -1.72 deg, INL 20.4 deg) and the clock buffer's duty error is 21.9 ps (scratch crossing runs, earlier sessions),
   and the lane at ss, 1.71 V, 27 and -20 C (`make crossings`) stops in its model's PI table, so it carries no bits
   there yet (pending crossings_lane; the slow-silicon clock path is the next issue).
