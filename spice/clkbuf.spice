@@ -31,7 +31,14 @@ Cw_clkn clkn vss 5f
 * ---- enable retimed on ck's falling edge (clkn rising): en_l changes only while ck is low
 Xff en clkn clkp enl enlb vdd vss cb_dff
 
-* ---- gate: ck = clk_p & en_l (from clk_n by NOR), ckb = !(clk_p & en_l) (from clk_p by NAND)
+* ---- gate and drivers (the stage that drives the slicers' clock pins)
+Xdrv clkp clkn enl enlb ck ckb vdd vss clkbuf_drive
+.ends clkbuf
+
+* gate and drivers: ck = clk_p & en_l (NOR of clk_n and en_lb), ckb its complement (NAND), each through a
+* pre-driver and driver; the slicer benches drive their clock pins through this stage
+.subckt clkbuf_drive clkp clkn enl enlb ck ckb vdd vss
+* ---- gate
 XPa1 ga  clkn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR(clk_n, en_lb): series P 4 gives equal rise and fall
 XPa2 gck enlb ga  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNa1 gck clkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -58,7 +65,7 @@ Cw_ckd ckd vss 3f
 Cw_ckbd ckbd vss 3f
 Cw_ck ck vss 50f                                              $ wire to 2 slicers, 2 demuxes, clkdiv
 Cw_ckb ckb vss 50f                                            $ wire to 2 slicers
-.ends clkbuf
+.ends clkbuf_drive
 
 * rising-edge master-slave flop with transmission gates: q = d at the rise of c (cb = !c)
 .subckt cb_dff d c cb q qb vdd vss
