@@ -43,7 +43,7 @@ OFFSET_DECK = ROOT / "benches" / "slicer_offset.sp"
 FIGURES = ("thr_code32_mv", "thr_code0_mv", "thr_code63_mv", "trim_lsb_mv", "trim_range_mv", "resolve_ps",
            "idd_ua")
 SLICERS = ("data", "error")          # instance suffixes d and e in benches/slicer_offset.sp
-T_STEP_S = 1e-9                      # one transient: ck rises at the slicers about 0.23 ns (tt), q read at 1 ns
+T_STEP_S = 1.2e-9                    # one transient: ck rises at the slicers 0.38 ns (tt) to 0.48 ns (slow), q read at 1.2 ns
 WINDOW_V = 0.16                      # threshold searches over +-160 mV at most (3 sigma of the raw offset is about 40 mV)
 SEARCH_STEPS = 11                    # 320 mV / 2^11 = 0.16 mV
 # Each search starts in a narrower window at the same 0.16 mV grid, and widens only if a threshold lies outside

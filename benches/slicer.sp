@@ -1,11 +1,11 @@
 slicer: input-referred threshold at trim 32, 0, 63 (binary search), resolve time for 5 mV, supply current at 1 GHz
 * One slicer, thp = thn = input CM (the VGA's output CM, below). Each threshold is a binary search (11 steps over +-200 mV, 0.2 mV) on a
-* DC input, two clock cycles a step, the decision read at the end of the second cycle (0.37 ns after ck rises at the slicer, tt).
+* DC input, two clock cycles a step, the decision read at the end of the second cycle (0.36 ns after ck rises at the slicer, tt).
 * The resolve time alternates +-5 mV about the trim-32 threshold, so q toggles every cycle, and is the worse of q rising and q
 * falling, from ck at vdd/2 on the slicer's pin. idd_ua is the slicer's own supply (the clock driver has its own).
 * Run by benches/slicer.py, which includes the corner's header and cells under the title line.
 * Sources as in the lane: the inputs through 200 ohm (about 1/gm of the VGA's 6-unit output inverter, 5.3 mS), the clock
-* through a copy of clkbuf's pre-driver and driver loaded as the lane's ck net (2 demuxes, clkdiv, a second slicer, wire).
+* through clkbuf's own gate and drivers (clkbuf_drive, gate open) loaded as the lane's ck and ckb nets, fed from clk_in (below).
 .param vga_cm = 0
 * input CM = the VGA's output CM at the corner: the parameter vga_cm (V), which benches/slicer.py sets from an
 * operating point of rx_bias and the VGA (or --at sets); left at 0, the architecture's estimate ("Devices and corners"): the trip of the
@@ -17,16 +17,21 @@ Vcmset cmset 0 {vga_cm}
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
 Vss vss 0 0
-* 1 GHz clock, 20 ps edges at the driver chain's input; ck rises about 50 ps later at 0.5 ns + k ns
-Vck ckin 0 PULSE(0 {vdd} 0.5n 20p 20p 480p 1n)
-* clkbuf's ck pre-driver (P 3.4 / N 1.25) and driver (P 11 / N 3.7) on their own supply (not in idd_ua)
-XPd ckd ckin vddc vddc sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
-XNd ckd ckin 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XPc ck ckd vddc vddc sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
-XNc ck ckd 0 0 sky130_fd_pr__nfet_01v8 w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98
-* the rest of ck's load: 50 fF wire, the other slicer (its ck pin, about 43 fF at tt, charge over swing), 2 demuxes
-* and clkdiv (5 fF)
-Cck ck 0 98f
+* 1 GHz clock, complementary 20 ps edges into clk_in; ck rises at the slicer's pin at 0.64 ns + k ns (tt), as with the
+* former driver copy fed at 0.5 ns: clk_in and clkbuf_drive take 380 ps at tt (483 at slow and ss 1.71 V -20 C, 305 at
+* fast), so ck comes 72 ps later at slow and 54 ps earlier at fast than before
+Vckp ckpi 0 PULSE(0 {vdd} 0.26n 20p 20p 480p 1n)
+Vckn ckni 0 PULSE({vdd} 0 0.26n 20p 20p 480p 1n)
+Xip ckpi clkp vddc 0 clk_in
+Xin ckni clkn vddc 0 clk_in
+* clkp/clkn: clkbuf's 5 fF wire and the retiming flop's and keepers' clock gates (4.2 um, about 8 fF)
+Cclkp clkp 0 13f
+Cclkn clkn 0 13f
+* clkbuf's gate (open: enl high, enlb low), pre-drivers, drivers and the ck/ckb wires, on their own supply (not in idd_ua)
+Xdrv clkp clkn vddc 0 ck ckb vddc 0 clkbuf_drive
+* pins: ck the other ck slicer (43 fF at tt, charge over swing), 2 demuxes (15 fF) and clkdiv (5 fF); ckb 2 slicers
+Cck ck 0 78f
+Cckb ckb 0 86f
 * input = DC (searched) + an alternating step used only by the resolve run (zero amplitude in the search)
 Vip ip ap {vga_cm}
 Vin in an {vga_cm}
@@ -47,6 +52,15 @@ X1 inp inn thp thn ck q qb cal trim5 trim4 trim3 trim2 trim1 trim0 vdd vss slice
 * demux-like load on the outputs
 Cq q 0 5f
 Cqb qb 0 5f
+
+* clkbuf's input stage as clkp/clkn see it: complementary CMOS edges of 112 to 118 ps (10-90 %) into clkbuf_drive at tt,
+* as clkp/clkn show in bench clkbuf (116 / 112 ps rise / fall); ck's edge at the pin does not follow this edge
+.subckt clk_in a y vdd vss
+XMp1 an a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn1 an a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp2 y an vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ P 2.1 / N 0.7: clkp's edges at tt
+XMn2 y an vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+.ends clk_in
 
 .control
 set num_threads=1

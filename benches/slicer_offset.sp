@@ -1,10 +1,12 @@
 slicer offset: a data slicer and an error slicer under one mismatch sample, one decision a transient
 * Circuit only: benches/slicer.py includes the corner's header and cells above it, runs ngspice on it in pipe
 * mode and steps the trim searches and threshold searches through `alter` and `tran` in that one process.
-* Each transient starts from the operating point at the sources' values: ck rises once (at the slicers about 0.23 ns, tt) and
-* the decision is read as q - qb at 1 ns, q held by the output latch after ck falls.
+* Each transient starts from the operating point at the sources' values: ck rises once (at the slicers 0.38 ns at tt, 0.48 at
+* slow) and the decision is read as q - qb at 1.2 ns, q held by the output latch after ck falls: 0.72 ns after ck's rise
+* and 0.21 ns after its fall at slow, as at 1 ns with the former copy of the driver (ck then at 0.24 ns at tt, 0.27 at slow).
 * Sources as in the lane: the inputs through 200 ohm (about 1/gm of the VGA's 6-unit output inverter, 5.3 mS),
-* the clock through a copy of clkbuf's pre-driver and driver loaded as the lane's ck net.
+* the clock through clkbuf's own gate and drivers (clkbuf_drive, gate open) loaded as the lane's ck and ckb nets, fed from
+* clk_in (below).
 * KLU: the same thresholds and trim codes as ngspice's default solver in the 31 runs at tt (NMOS-input slicer), 9 % less CPU
 .options klu
 .param vga_cm = 0
@@ -18,15 +20,20 @@ Vcmset cmset 0 {vga_cm}
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
 Vss vss 0 0
-* one rising clock edge a transient
-Vck ckin 0 PULSE(0 {vdd} 0.1n 20p 20p 480p 1n)
-* clkbuf's ck pre-driver (P 3.4 / N 1.25) and driver (P 11 / N 3.7)
-XPd ckd ckin vddc vddc sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
-XNd ckd ckin 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XPc ck ckd vddc vddc sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
-XNc ck ckd 0 0 sky130_fd_pr__nfet_01v8 w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98
-* the rest of ck's load besides these two slicers: 50 fF wire, 2 demuxes and clkdiv
-Cck ck 0 55f
+* one rising clock edge a transient, complementary 20 ps edges into clk_in from t = 0 (ck at the slicers 0.31 to 0.48 ns
+* later, fast to slow)
+Vckp ckpi 0 PULSE(0 {vdd} 0 20p 20p 480p 1n)
+Vckn ckni 0 PULSE({vdd} 0 0 20p 20p 480p 1n)
+Xip ckpi clkp vddc 0 clk_in
+Xin ckni clkn vddc 0 clk_in
+* clkp/clkn: clkbuf's 5 fF wire and the retiming flop's and keepers' clock gates (4.2 um, about 8 fF)
+Cclkp clkp 0 13f
+Cclkn clkn 0 13f
+* clkbuf's gate (open: enl high, enlb low), pre-drivers, drivers and the ck/ckb wires
+Xdrv clkp clkn vddc 0 ck ckb vddc 0 clkbuf_drive
+* pins besides these two slicers: ck 2 demuxes (15 fF) and clkdiv (5 fF); ckb the 2 odd slicers (43 fF each at tt)
+Cck ck 0 35f
+Cckb ckb 0 86f
 * cal: both slicers at once, as rx_offset_cal searches the four
 Vcal cal 0 0
 
@@ -68,4 +75,13 @@ Ve0 e0 0 0
 XSe inpe inne thpe thne ck qe qbe cal e5 e4 e3 e2 e1 e0 vdd vss slicer
 Cqe qe 0 5f
 Cqbe qbe 0 5f
+
+* clkbuf's input stage as clkp/clkn see it: complementary CMOS edges of 112 to 118 ps (10-90 %) into clkbuf_drive at tt,
+* as clkp/clkn show in bench clkbuf (116 / 112 ps rise / fall); ck's edge at the pins does not follow this edge
+.subckt clk_in a y vdd vss
+XMp1 an a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn1 an a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp2 y an vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ P 2.1 / N 0.7: clkp's edges at tt
+XMn2 y an vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+.ends clk_in
 .end
