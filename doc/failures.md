@@ -700,3 +700,31 @@ Scratch runs in /work/runs/vga15b on the schematic, 2026-12-21.
   cold still took 708 s, so its cost lies elsewhere in the deck, not yet found; kept, the figures being the same), and KLU in bench vga
   (each mismatch sample took about 280 s against 29 to 38: not used). Itl1 500 in frontend left most of the gmin
   fallbacks in place (not used).
+
+## Slicer benches clocked through clkbuf_drive (BR5)
+
+Bench slicer (signoff sim, samples 0, tt / slow / fast and ss, 1.71 V, -20 and 27 C, ff, 1.71 V, 100 C, 2026-12-21;
+runs /work/runs/slicerclk/before_* on 5dd9ed6 and after_* on this change), with scratch copies of its figures deck at
+ff, 1.71 V, 100 C, slow and ss, 1.71 V, -20 C (/work/runs/slicerclk/why).
+- **Trim step and range fell 13 to 14 % at ff, 1.71 V, 100 C** (2.555 to 2.204 mV a code, 79.3 to 68.8 mV) and 3 to
+  8 % at slow and ss, 1.71 V, 27 and -20 C, once ck came through clkbuf_drive; every row stays met. The trim acts by the
+  charge its units pass into ap/aq in evaluation, on top of what the partial resets of ap/aq (W 0.6) and ua/uq leave,
+  and those resets take most of ck's low half at these corners; so the step follows ck's edge and duty at the pin. Two
+  causes, told apart by scratch decks with the new stage at the former load (98 fF beside the slicer): at ff hot, the
+  load: the former benches left the two demuxes' 30 fF off ck (98 fF against the lane's 128 fF with the wire); ck's
+  rise at the pin slows from 160 to 189 ps (10-90 %), ap/aq stand at 0.30 V in place of 0.19 V at ck's mid-rise, the
+  latch fires sooner and the trim passes less (81.6 mV with the new stage at 98 fF; 66.8 with the former driver copy
+  at 128 fF). At ss, 1.71 V, -20 C, the duty: ck is high 484 ps at the pin through the NOR and drivers against 506 ps
+  from the ideal edge (the duty error of the design review's FR8), the longer low half empties ua further (0.16 V
+  against 0.22 V at ck's mid-rise, code 0) and the trim passes less (81.8 mV at 98 fF, 83.2 at 128 fF, 89.1 before).
+  At slow both (83.8 before, 80.7 at 98 fF, 79.5 mV). Fix: none needed for the rows (68.8 mV against 50 at ff hot,
+  73.0 at ss, 1.71 V, 27 C); the figures now carry the lane's load and clock.
+- **The mismatch samples drew other values for the same seeds** (sample 24: raw offset 35.08 mV against 4.45 mV with
+  the former deck). Cause: the kit's mismatch draws follow the devices' order in the deck, and the clock stage's 28
+  transistors (4 before) now stand before the slicers; with the stage moved after the slicers in scratch copies of
+  both decks, the data slicer's raw offset was 17.27 mV in both. The 30 samples are new draws: trimmed offset at most
+  4.45 mV (median 1.80) against 5.23 (2.42) in the CI run on ef51a42.
+- **The offset deck's clock edge came 0.09 to 0.21 ns later** (clk_in and clkbuf_drive take 0.31 to 0.48 ns from the
+  source edge, fast to slow, against 0.22 to 0.27 ns for the driver copy), so reading at 1 ns would have left 0.52 ns
+  after ck's rise at slow in place of 0.73. Fix: the read at 1.2 ns (0.72 ns after the rise and 0.21 ns after the fall
+  at slow, as before); 20 % more time points a decision.

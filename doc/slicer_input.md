@@ -211,3 +211,35 @@ reset), 73 uA in the latch's precharge, 81 uA in the rest (output stage, buffers
 1.71 V, -20 C: 77, 118, 67 and 68 uA (330). Four slicers at tt take 1.64 mA against the 1.5 mA budget for four
 slicers and two DACs (the DAC 44 uA at tt, bench thr): left open. The tail is the lever (a tail node that does
 not fall in reset, or ap/aq that stop short of vdd), not tried.
+
+## Clock through clkbuf_drive (design review BR5)
+
+Benches slicer.sp and slicer_offset.sp drive the slicers' ck through clkbuf's own gate and drivers (clkbuf_drive, gate
+open), fed by two inverters with clkp/clkn's edges in bench clkbuf at tt, and load ck and ckb as the lane does (ck 121
+fF of pins, ckb 86 fF, the 50 fF wires inside clkbuf_drive), less the slicers a deck holds. The former benches drove a
+copy of the ck pre-driver and driver from an ideal 20 ps edge and left the two demuxes' 30 fF off ck.
+
+Bench slicer (signoff sim, schematic, samples 0, 2026-12-21), before on 5dd9ed6 (/work/runs/slicerclk/before_*),
+after on this change (/work/runs/slicerclk/after_*). Offsets are at nominal devices (data / error slicer's larger).
+
+| Run | trim step (mV) | trim range (mV) | resolve 5 mV (ps) | slicer idd (uA) | offset raw (mV) | offset trimmed (mV) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 3.274 / 3.224 | 101.2 / 99.8 | 197.5 / 195.4 | 407.3 / 407.3 | 4.297 / 4.297 | 1.641 / 1.641 | 21 / 42 |
+| slow | 2.663 / 2.527 | 83.8 / 79.5 | 227.3 / 225.1 | 345.8 / 343.6 | 4.297 / 4.297 | 1.797 / 1.641 | 34 / 32 |
+| ss, 1.71 V, -20 C | 2.914 / 2.679 | 89.1 / 83.2 | 286.3 / 286.5 | 330.7 / 330.2 | 4.922 / 4.922 | 0.234 / 0.234 | 22 / 37 |
+| ss, 1.71 V, 27 C | 2.421 / 2.331 | 75.4 / 73.0 | 263.7 / 264.3 | 339.7 / 339.7 | 4.609 / 4.609 | 0.078 / 2.266 | 37 / 49 |
+| fast | 3.962 / 3.913 | 122.7 / 121.3 | 143.0 / 139.9 | 450.4 / 452.2 | 4.297 / 4.141 | 1.172 / 1.172 | 38 / 41 |
+| ff, 1.71 V, 100 C | 2.555 / 2.204 | 79.3 / 68.8 | 171.0 / 165.9 | 433.8 / 432.9 | 3.984 / 3.828 | 1.172 / 1.016 | 22 / 33 |
+
+Each cell is before / after. At ss, 1.71 V, 27 C the error slicer's search ended one code lower (33 for 34), within
+one step. Under mismatch (tt, 30 samples, /work/runs/slicerclk/after_tt_mc30): trimmed offset 0.55 to 4.45 mV
+(median 1.80), raw 1.33 to 35.1 mV (median 10.0); the CI run on ef51a42 had 0.86 to 5.23 (2.42) and 0.39 to 27.3
+(10.0) on other draws (Design failures, "Slicer benches clocked through clkbuf_drive", says why the draws moved). A sample's offset searches took 16 to 39 CPU s
+(mean 21.6) against 12 s for the former deck on the same sample (sample 24, run back to back: 16 s after); the
+transients run 1.2 ns for 1 and take 263 time points for 220. The CPU column varies by a third from run to run
+under the machine's load (the same tt run took 22 s before and 39 s after when run back to back).
+
+The trim step and range fall most at ff, 1.71 V, 100 C (14 %): the 30 fF more on ck slows its edge, and the
+partial reset of ap/aq there leaves them higher at the start of evaluation; at ss, 1.71 V, -20 C the NOR and
+drivers' shorter ck high time (484 against 506 ps at the pin) does the same through ua/uq (Design failures,
+"Slicer benches clocked through clkbuf_drive").
