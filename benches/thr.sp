@@ -1,8 +1,10 @@
 thr: error-slicer threshold at thr codes 63 and 0 (binary search), DAC monotonicity over 64 codes (DC), DAC current
 * One thr_dac drives one slicer (trim 32, input CM at the VGA's output CM, below). Each threshold is a binary search (12 steps over
-* +-600 mV, 0.3 mV) on a DC input, two clock cycles a step, the decision read 450 ps after the second rising
-* edge. The DAC's differential output is then swept over the 64 codes by operating points; its smallest step
-* is referred to the slicer input by the measured ratio (threshold span / DAC span, codes 63 and 0).
+* +-600 mV, 0.3 mV) on a DC input, two clock cycles a step, the decision read at the end of the second cycle (0.44 ns
+* after ck rises at the slicer, tt). The DAC's differential output is then swept over the 64 codes by operating points; its
+* smallest step is referred to the slicer input by the measured ratio (threshold span / DAC span, codes 63 and 0).
+* Sources as in the lane: the inputs through 200 ohm (about 1/gm of the VGA's 6-unit output inverter, 5.3 mS), the clock
+* through clkbuf's own gate and drivers (clkbuf_drive, gate open) loaded as the lane's ck and ckb nets, fed from clk_in (below).
 .param vga_cm = 0
 * input CM = the VGA's output CM at the corner: the parameter vga_cm (V) set on this line (signoff puts a corner's
 * or --at's vga_cm before it, and ngspice keeps the last); left at 0, the architecture's estimate ("Devices and corners"): the trip of the
@@ -14,15 +16,24 @@ Vcmset cmset 0 {vga_cm}
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
 Vss vss 0 0
-* ck: a 1 GHz pulse through a copy of clkbuf's ck driver (W 3.4 / 1.25, W 11 / 3.7) into the rest of its ck load;
-* the pulse crosses mid-rail at 0.43 ns and 1.43 ns; the chain adds about 120 ps (bench demux, same driver, tt), so ck
-* rises at the slicer near 0.55 ns and 1.55 ns
-Vck cki 0 PULSE(0 {vdd} 0.42n 20p 20p 480p 1n)
-XMckp1 ckd cki vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
-XMckn1 ckd cki 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMckp2 ck ckd vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMckn2 ck ckd 0 0 sky130_fd_pr__nfet_01v8 w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98
-Cck ck 0 100f
+Vddc vddc 0 {vdd}
+* 1 GHz clock, complementary 20 ps edges into clk_in; ck rises at the slicer's pin at 0.56 ns + k ns (tt), as with the
+* former driver copy fed at 0.42 ns: clk_in and clkbuf_drive take 380 ps at tt
+Vckp ckpi 0 PULSE(0 {vdd} 0.18n 20p 20p 480p 1n)
+Vckn ckni 0 PULSE({vdd} 0 0.18n 20p 20p 480p 1n)
+Xip ckpi clkp vddc 0 clk_in
+Xin ckni clkn vddc 0 clk_in
+* clkp/clkn: clkbuf's 5 fF wire and the retiming flop's and keepers' clock gates (4.2 um, about 8 fF)
+Cclkp clkp 0 13f
+Cclkn clkn 0 13f
+* clkbuf's gate (open: enl high, enlb low), pre-drivers, drivers and the ck/ckb wires, on their own supply
+* clkbuf_drive is a subcircuit of clkbuf's file, not a cell that signoff supplies by name: included here
+.include spice/clkbuf.spice
+Xdrv clkp clkn vddc 0 ck ckb vddc 0 clkbuf_drive
+* pins: ck the data slicer beside this error slicer (43 fF at tt, charge over swing), 2 demuxes (15 fF) and clkdiv
+* (5 fF); ckb the 2 odd slicers
+Cck ck 0 78f
+Cckb ckb 0 86f
 Vip ip 0 {vga_cm}
 Vin in 0 {vga_cm}
 Rsp ip inp 200
@@ -44,6 +55,17 @@ XD thr5 thr4 thr3 thr2 thr1 thr0 thp thn vdda vss thr_dac
 XS inp inn thp thn ck q qb cal trim5 trim4 trim3 trim2 trim1 trim0 vdd vss slicer
 Cq q 0 5f
 Cqb qb 0 5f
+
+* clkbuf's input stage as clkp/clkn see it: complementary CMOS edges of 112 to 118 ps (10-90 %) into clkbuf_drive at tt,
+* as clkp/clkn show in bench clkbuf (116 / 112 ps rise / fall). Elsewhere 85 to 167 ps against clkbuf's 97 to 157, but
+* 127 to 146 ps at ss, 1.71 V, -20 C against 203 to 207 (clkbuf's starved first stage): ck's edge at the pin does not
+* follow this edge (the same within 0.1 ps from 207 to 232 ps edges there), only its time (56 ps later)
+.subckt clk_in a y vdd vss
+XMp1 an a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ buffers the ideal edge
+XMn1 an a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp2 y an vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ P 2.1 / N 0.7: clkp's edges at tt
+XMn2 y an vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+.ends clk_in
 
 .control
 set num_threads=1
