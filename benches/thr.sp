@@ -18,7 +18,8 @@ Vdda vdda 0 {vdd}
 Vss vss 0 0
 Vddc vddc 0 {vdd}
 * 1 GHz clock, complementary 20 ps edges into clk_in; ck rises at the slicer's pin at 0.56 ns + k ns (tt), as with the
-* former driver copy fed at 0.42 ns: clk_in and clkbuf_drive take 380 ps at tt
+* former driver copy fed at 0.42 ns: clk_in and clkbuf_drive take 378 ps at tt (479 at slow and ss 1.71 V -20 and 27 C,
+* 304 at fast), so ck comes 66 ps later at slow and 56 ps earlier at fast than before, and the read 0.34 ns after it at slow
 Vckp ckpi 0 PULSE(0 {vdd} 0.18n 20p 20p 480p 1n)
 Vckn ckni 0 PULSE({vdd} 0 0.18n 20p 20p 480p 1n)
 Xip ckpi clkp vddc 0 clk_in

@@ -728,3 +728,20 @@ ff, 1.71 V, 100 C, slow and ss, 1.71 V, -20 C (/work/runs/slicerclk/why).
   source edge, fast to slow, against 0.22 to 0.27 ns for the driver copy), so reading at 1 ns would have left 0.52 ns
   after ck's rise at slow in place of 0.73. Fix: the read at 1.2 ns (0.72 ns after the rise and 0.21 ns after the fall
   at slow, as before); 20 % more time points a decision.
+
+## Bench thr clocked through clkbuf_drive (BR5)
+
+Bench thr (signoff sim, samples 0, tt / slow / fast, ss 1.71 V -20 and 27 C, ff 1.71 V 100 C, 2026-12-21; runs
+/work/runs/thrclk/before_* on ab47339 and after_* on this change), with scratch copies of its deck at ff, 1.71 V, 100 C.
+- **clkbuf_drive was an unknown subcircuit in the plain deck** (ngspice error, run void): signoff supplies a deck's
+  cells by the names it instantiates, and clkbuf_drive is a subcircuit of clkbuf's file, not a cell; naming clkbuf in
+  the bench's `cell` list stops signoff ("the deck of bench thr does not instantiate clkbuf"). Fix: the deck
+  includes spice/clkbuf.spice; signoff inlines it, drops the clkbuf subcircuit (a cell's copy) and keeps clkbuf_drive.
+- **thr_high and thr_low miss at ff, 1.71 V, 100 C, before and after this change** (247.7 and 242.1 mV each way
+  against 250; no row of bench thr runs there). Cause: the DAC's span follows vdd (333.6 mV at 1.71 V against 369.2
+  at fast, pending thr_dac_reference) and the slicer's threshold-to-DAC ratio is at its lowest there (0.743, 0.726
+  after). The 5.6 mV fall with this change is ck's load: the lane's 128 fF on the pin beside the slicer (the other ck
+  slicer, two demuxes, clkdiv and the wire) against the former 100 fF, with ck's rise at the pin 160 to 189 ps
+  (10-90 %); the new stage at 100 fF gives 248.9 mV, the former driver copy at 128 fF 240.4. Fix: none here (the
+  datasheet's "1.71 to 1.89 V, -20 to 100 C" for these rows does not hold at this crossing); left open with the
+  threshold DAC's reference.
