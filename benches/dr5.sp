@@ -70,8 +70,10 @@ let h = v(clk125) gt 0.9
 let dh = h[1,$&nm] - h[0,$&nm2]
 let nr = length(dh)*mean((dh gt 0)*win)
 let clk125_edge_errors = 0
+let dmax = 0
 let n = 1
 meas tran tp when v(clk125)=0.9 rise=1 td=6n > /dev/null
+let tfirst_ns = tp*1e9
 * a clock that stops early or starts late counts too: no gap over 8.25 ns at either end of the window
 if tp - 6e-9 > 8.25e-9
   let clk125_edge_errors = clk125_edge_errors + 1
@@ -81,6 +83,9 @@ while n < nr
   meas tran tc when v(clk125)=0.9 rise=$&n td=6n > /dev/null
   if abs(tc - tp - 8e-9) > 0.25e-9
     let clk125_edge_errors = clk125_edge_errors + 1
+  end
+  if abs(tc - tp - 8e-9) > dmax
+    let dmax = abs(tc - tp - 8e-9)
   end
   let tp = tc
 end
@@ -92,6 +97,8 @@ let c = v(ck) gt 0.9
 let dc = c[1,$&nm] - c[0,$&nm2]
 let ncr = length(dc)*mean((dc gt 0)*win)
 let ck_runt_pulses = 0
+let hmin = 1
+let lmin = 1
 let n = 1
 while n < ncr
   meas tran tr when v(ck)=0.9 rise=$&n td=6n > /dev/null
@@ -104,9 +111,20 @@ while n < ncr
   if tr2 - tf < 350e-12
     let ck_runt_pulses = ck_runt_pulses + 1
   end
+  if tf - tr < hmin
+    let hmin = tf - tr
+  end
+  if tr2 - tf < lmin
+    let lmin = tr2 - tf
+  end
   let n = n + 1
 end
+let dmax_ps = dmax*1e12
+let hmin_ps = hmin*1e12
+let lmin_ps = lmin*1e12
 echo "counted after 6 ns: $&nr clk125 rises, $&ncr ck rises"
+echo "info: first clk125 rise after 6 ns at $&tfirst_ns ns"
+echo "info: clk125 intervals at most $&dmax_ps ps off 8 ns; ck high at least $&hmin_ps ps, low at least $&lmin_ps ps"
 echo "clk125_edge_errors = $&clk125_edge_errors"
 echo "ck_runt_pulses = $&ck_runt_pulses"
 * the run's own CPU time: ngspice's /proc entry, read by a one-line Python (the parent of the shell, or its parent)
