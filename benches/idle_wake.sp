@@ -16,16 +16,20 @@ idle_wake: ck runt pulses and missing or extra clk125 edges through idle entries
 * at every 8th; ck_run falls 0.29 ns (slow 0.40, fast 0.22) and en 0.65 ns (0.90, 0.47) after a clk125 rise.
 * - rstb low to 6.4 ns, released inside a ck low time (6.21 to 6.70 ns at tt); clk125 rises at 8.08 and 16.08 ns.
 * - entry 0 at the second clk125 rise (16.08 ns), after one clk125 period checked from the reset.
-* - five wakes, the idle PWL edges at 27.85, 54.05, 80.25, 106.45 and 132.65 ns, 0.2 ns apart over one ck period; the
-*   buffer and the OR add 0.29 ns, so en rises 0.85, 0.65, 0.43, 0.23 and 0.03 ns before a retime edge at tt (slow
-*   within 5 ps of these; fast 0.81 to 0.19 ns, the last 1 ps after the edge). ck is stopped 10.5 to 12.5 ns a gap.
+* - five wakes, the idle PWL edges at 20.85, 40.05, 59.25, 78.45 and 97.65 ns (19.2 ns apart: 0.2 ns apart over one
+*   ck period); the buffer and the OR add 0.29 ns, so en rises 0.85, 0.65, 0.43, 0.23 and 0.03 ns before a retime edge
+*   at tt (slow within 5 ps of these; fast 0.81 to 0.19 ns, the last 7 ps after the edge). Each gap is as short as its
+*   case allows: the wake comes 2.97 to 4.77 ns after the entry's clk125 rise, after D has risen again and with the
+*   gate shut, so ck is stopped 3.5 to 5.5 ns a gap (the first cut of this bench stopped it 10.5 to 12.5 ns; its entry
+*   and wake times against the retime edge were the same within 5 ps at tt, slow and fast).
 * - after each wake clk125 rises (A) at the 7th ck rise and (B) 8 ns later; idle rises 2.4 to 3.4 ns and D falls 3.4
 *   to 4.4 ns after A (still mid-word if the first ck rise after the wake slips a period), so the next entry is at B;
-*   D rises again 2.4 to 3.4 ns after B. Wakes 1 to 4 each enter again at B; after wake 5 the run ends 2.4 ns after B
-*   (150.5 ns), so each running stretch after a wake holds two clk125 periods.
+*   D rises again 2.42 ns after B (clk125 is stopped until the wake). Wakes 1 to 4 each enter again at B; after wake 5
+*   the run ends at 115.5 ns, 1.4 ns after B at tt, slow and fast (wake 5 is at the retime edge, and its first ck rise
+*   comes a period later), so each running stretch after a wake holds two clk125 periods.
 * Figures:
 * - ck_runt_pulses: ck high or low times under 350 ps, from the first ck rise after rstb's release (an idle stop holds
-*   ck low for 10 ns or more: a long low time is not a runt).
+*   ck low for 3 ns or more: a long low time is not a runt).
 * - clk125_edge_errors: for each pair of successive clk125 rises, a count of ck rises between them other than 8
 *   (across each idle gap too), and, where en stayed high between them, an interval not 8 ns +- 0.25 ns; plus a first
 *   clk125 rise more than 8.25 ns after rstb's release, or a last one more than 8.25 ns before the end.
@@ -59,15 +63,15 @@ Vrstb rstb 0 PWL(0 0 6.40n 0 6.42n {vdd})
 
 * ---- the gate enable, en = ck_run | !idle, as the logic makes it
 * D of the ck_run flop, !(idle_q & freeze_q): falls mid-word before each entry, rises in each gap
-Vrund rund 0 PWL(0 {vdd} 14.00n {vdd} 14.02n 0 21.00n 0 21.02n {vdd} 39.50n {vdd} 39.52n 0 46.50n 0 46.52n {vdd}
-+ 66.50n {vdd} 66.52n 0 73.50n 0 73.52n {vdd} 92.50n {vdd} 92.52n 0 99.50n 0 99.52n {vdd}
-+ 118.50n {vdd} 118.52n 0 125.50n 0 125.52n {vdd})
+Vrund rund 0 PWL(0 {vdd} 14.00n {vdd} 14.02n 0 18.50n 0 18.52n {vdd} 32.50n {vdd} 32.52n 0 39.50n 0 39.52n {vdd}
++ 52.50n {vdd} 52.52n 0 58.50n 0 58.52n {vdd} 71.50n {vdd} 71.52n 0 77.50n 0 77.52n {vdd}
++ 90.50n {vdd} 90.52n 0 96.50n 0 96.52n {vdd})
 Xffrun rund clk125 ckrun vdd 0 logic_ff
 Cw_ckrun ckrun 0 3f
 * !idle from the host: falls mid-word before each entry, rises at each wake (phases .75 .95 .15 .35 .55 ns)
-Vidle idlebs 0 PWL(0 {vdd} 13.00n {vdd} 13.02n 0 27.85n 0 27.87n {vdd} 38.50n {vdd} 38.52n 0 54.05n 0 54.07n {vdd}
-+ 65.50n {vdd} 65.52n 0 80.25n 0 80.27n {vdd} 91.50n {vdd} 91.52n 0 106.45n 0 106.47n {vdd}
-+ 117.50n {vdd} 117.52n 0 132.65n 0 132.67n {vdd})
+Vidle idlebs 0 PWL(0 {vdd} 13.00n {vdd} 13.02n 0 20.85n 0 20.87n {vdd} 31.50n {vdd} 31.52n 0 40.05n 0 40.07n {vdd}
++ 51.50n {vdd} 51.52n 0 59.25n 0 59.27n {vdd} 70.50n {vdd} 70.52n 0 78.45n 0 78.47n {vdd}
++ 89.50n {vdd} 89.52n 0 97.65n 0 97.67n {vdd})
 Xidle idlebs idleb vdd 0 logic_out
 Xor ckrun idleb en vdd 0 logic_or2
 Cw_en en 0 20f                                                $ wire from the logic to clkbuf (estimate)
@@ -131,8 +135,8 @@ save v(ck) v(clk125) v(en) v(ckrun) v(xcb.clkn)
 * a 30 ps step limit (edges and runts are counted, not timed to the picosecond): at slow and fast the same figures as
 * at 20 ps, the entries' and wakes' times against the retime edge within 8 ps, the wake sweep on the same side of
 * each edge; at 40 ps those times moved up to 16 ps and the last wake at slow crossed its edge
-tran 10p 150.5n 0 30p
-let tend = 150.5e-9
+tran 10p 115.5n 0 30p
+let tend = 115.5e-9
 let t0 = 6.42e-9
 let nt = length(time)
 let nm = nt - 1
