@@ -2,9 +2,12 @@ dr5: missing or extra clk125 edges and ck runt pulses while the pi code steps on
 * pi + clkbuf + clkdiv on the bench's 1 GHz I/Q (50 ohm a phase); nbias from a diode unit fed 20 uA; ck/ckb loads as in
 * pi.sp; the Gray bits come through a logic cell's output stage.
 * The Gray code steps one code every 2.3 ns (asynchronous to the 1 GHz clock and to the pi's 2 ns retime clock),
-* from 14 up through 15|16, 31|32, 47|48 and the wrap 63|0 to 2, then down through the wrap to 61 (57 steps).
+* from 15 up through 15|16, 31|32, 47|48 and the wrap 63|0, then back down through the wrap to 63 (50 steps, the
+* fewest that cross every boundary and the wrap both ways; each step between boundaries moves one cell, as at them).
 * clkdiv's rstb is low for the first 6 ns, as in the lane (the pi's two-rank retiming brings its first code to the
 * cells within 4.2 ns; a runt before that is held off the dividers by the reset). Edges are counted from its release.
+* The first step (7 ns) reaches the cells 2 to 4.2 ns later, after the first clk125 rise (8.2 ns at tt); the run ends
+* 12.5 ns after the last step (119.7 ns), so the clk125 interval in which that step lands is closed and checked.
 * Figures: clk125_edge_errors (intervals between successive clk125 rises after 6 ns that are not 8 ns +- 0.25 ns,
 * plus a gap over 8.25 ns at either end), ck_runt_pulses (ck high or low times under 350 ps, from the first ck rise
 * after 6 ns).
@@ -24,23 +27,20 @@ Cpin_ckb ckb 0 86f
 Cl_clk250 clk250 0 30f
 Cl_clk125 clk125 0 20f
 Vrstb rstb 0 PWL(0 0 6n 0 6.02n {vdd})
-* Gray code of 14, 15 ... 63, 0, 1, 2, 1, 0, 63, 62, 61: step n (n = 0, 1, ...) at 10 ns + n x 2.3 ns, each bit a PWL
-Vg5 s5 0 PWL(0.00n 0 49.10n 0 49.12n {vdd} 122.70n {vdd} 122.72n 0 134.20n 0 134.22n {vdd})
-Vg4 s4 0 PWL(0.00n 0 12.30n 0 12.32n {vdd} 85.90n {vdd} 85.92n 0)
-Vg3 s3 0 PWL(0.00n {vdd} 30.70n {vdd} 30.72n 0 67.50n 0 67.52n {vdd} 104.30n {vdd} 104.32n 0)
-Vg2 s2 0 PWL(0.00n 0 21.50n 0 21.52n {vdd} 39.90n {vdd} 39.92n 0 58.30n 0 58.32n {vdd} 76.70n {vdd} 76.72n 0
-+ 95.10n 0 95.12n {vdd} 113.50n {vdd} 113.52n 0)
-Vg1 s1 0 PWL(0.00n 0 16.90n 0 16.92n {vdd} 26.10n {vdd} 26.12n 0 35.30n 0 35.32n {vdd} 44.50n {vdd} 44.52n 0
-+ 53.70n 0 53.72n {vdd} 62.90n {vdd} 62.92n 0 72.10n 0 72.12n {vdd} 81.30n {vdd} 81.32n 0 90.50n 0 90.52n
-+ {vdd} 99.70n {vdd} 99.72n 0 108.90n 0 108.92n {vdd} 118.10n {vdd} 118.12n 0 127.30n 0 127.32n {vdd} 129.60n
-+ {vdd} 129.62n 0 138.80n 0 138.82n {vdd})
-Vg0 s0 0 PWL(0.00n {vdd} 10.00n {vdd} 10.02n 0 14.60n 0 14.62n {vdd} 19.20n {vdd} 19.22n 0 23.80n 0 23.82n
-+ {vdd} 28.40n {vdd} 28.42n 0 33.00n 0 33.02n {vdd} 37.60n {vdd} 37.62n 0 42.20n 0 42.22n {vdd} 46.80n {vdd}
-+ 46.82n 0 51.40n 0 51.42n {vdd} 56.00n {vdd} 56.02n 0 60.60n 0 60.62n {vdd} 65.20n {vdd} 65.22n 0 69.80n 0
-+ 69.82n {vdd} 74.40n {vdd} 74.42n 0 79.00n 0 79.02n {vdd} 83.60n {vdd} 83.62n 0 88.20n 0 88.22n {vdd} 92.80n
-+ {vdd} 92.82n 0 97.40n 0 97.42n {vdd} 102.00n {vdd} 102.02n 0 106.60n 0 106.62n {vdd} 111.20n {vdd} 111.22n
-+ 0 115.80n 0 115.82n {vdd} 120.40n {vdd} 120.42n 0 125.00n 0 125.02n {vdd} 131.90n {vdd} 131.92n 0 136.50n 0
-+ 136.52n {vdd})
+* Gray code of 15, 16 ... 63, 0, 63: step n (n = 0 ... 49) at 7 ns + n x 2.3 ns, each bit a PWL
+Vg5 s5 0 PWL(0.00n 0 43.80n 0 43.82n {vdd} 117.40n {vdd} 117.42n 0 119.70n 0 119.72n {vdd})
+Vg4 s4 0 PWL(0.00n 0 7.00n 0 7.02n {vdd} 80.60n {vdd} 80.62n 0)
+Vg3 s3 0 PWL(0.00n {vdd} 25.40n {vdd} 25.42n 0 62.20n 0 62.22n {vdd} 99.00n {vdd} 99.02n 0)
+Vg2 s2 0 PWL(0.00n 0 16.20n 0 16.22n {vdd} 34.60n {vdd} 34.62n 0 53.00n 0 53.02n {vdd} 71.40n {vdd} 71.42n 0
++ 89.80n 0 89.82n {vdd} 108.20n {vdd} 108.22n 0)
+Vg1 s1 0 PWL(0.00n 0 11.60n 0 11.62n {vdd} 20.80n {vdd} 20.82n 0 30.00n 0 30.02n {vdd} 39.20n {vdd} 39.22n 0
++ 48.40n 0 48.42n {vdd} 57.60n {vdd} 57.62n 0 66.80n 0 66.82n {vdd} 76.00n {vdd} 76.02n 0 85.20n 0 85.22n {vdd}
++ 94.40n {vdd} 94.42n 0 103.60n 0 103.62n {vdd} 112.80n {vdd} 112.82n 0)
+Vg0 s0 0 PWL(0.00n 0 9.30n 0 9.32n {vdd} 13.90n {vdd} 13.92n 0 18.50n 0 18.52n {vdd} 23.10n {vdd} 23.12n 0 27.70n
++ 0 27.72n {vdd} 32.30n {vdd} 32.32n 0 36.90n 0 36.92n {vdd} 41.50n {vdd} 41.52n 0 46.10n 0 46.12n {vdd} 50.70n
++ {vdd} 50.72n 0 55.30n 0 55.32n {vdd} 59.90n {vdd} 59.92n 0 64.50n 0 64.52n {vdd} 69.10n {vdd} 69.12n 0 73.70n 0
++ 73.72n {vdd} 78.30n {vdd} 78.32n 0 82.90n 0 82.92n {vdd} 87.50n {vdd} 87.52n 0 92.10n 0 92.12n {vdd} 96.70n
++ {vdd} 96.72n 0 101.30n 0 101.32n {vdd} 105.90n {vdd} 105.92n 0 110.50n 0 110.52n {vdd} 115.10n {vdd} 115.12n 0)
 * the Gray bits through a logic cell's output stage (two inverters, the last W 0.65 / 1.0 as a sky130hd flop's)
 Xo0 s0 g0 vdd 0 logic_out
 Xo1 s1 g1 vdd 0 logic_out
@@ -59,8 +59,10 @@ XMn2 y an vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1
 .control
 save v(ck) v(clk125)
 * a 40 ps step limit: the same figures and the same counts of ck and clk125 rises at tt, slow and fast as at 20 ps
-* (0 and 0; 20 ps had given the figures of 10 ps for 38 % less CPU), for 25 to 40 % less CPU again
-tran 10p 142n 0 40p
+* (0 and 0; 20 ps had given the figures of 10 ps for 38 % less CPU), for 25 to 40 % less CPU again; 50 and 60 ps (this
+* stepping, tt and slow) moved the first clk125 rise 9 to 20 ps and the worst clk125 interval up to 10 ps: not used
+tran 10p 132.2n 0 40p
+let tend = 132.2e-9
 let nt = length(time)
 let nm = nt - 1
 let nm2 = nt - 2
@@ -89,7 +91,7 @@ while n < nr
   end
   let tp = tc
 end
-if 142e-9 - tp > 8.25e-9
+if tend - tp > 8.25e-9
   let clk125_edge_errors = clk125_edge_errors + 1
 end
 * ck: every high and low time from the first rise after 6 ns
