@@ -80,7 +80,8 @@ let tfirst_ns = tp*1e9
 if tp - 6e-9 > 8.25e-9
   let clk125_edge_errors = clk125_edge_errors + 1
 end
-while n < nr
+* counts from length x mean are not exact integers: each loop stops half a count short
+while n < nr - 0.5
   let n = n + 1
   meas tran tc when v(clk125)=0.9 rise=$&n td=6n > /dev/null
   if abs(tc - tp - 8e-9) > 0.25e-9
@@ -102,16 +103,18 @@ let ck_runt_pulses = 0
 let hmin = 1
 let lmin = 1
 let n = 1
-while n < ncr
+while n < ncr - 0.5
   meas tran tr when v(ck)=0.9 rise=$&n td=6n > /dev/null
   meas tran tf when v(ck)=0.9 fall=1 td=$&tr > /dev/null
   let m = n + 1
   meas tran tr2 when v(ck)=0.9 rise=$&m td=6n > /dev/null
   if tf - tr < 350e-12
     let ck_runt_pulses = ck_runt_pulses + 1
+    echo "info: ck high from $&tr to $&tf s"
   end
   if tr2 - tf < 350e-12
     let ck_runt_pulses = ck_runt_pulses + 1
+    echo "info: ck low from $&tf to $&tr2 s"
   end
   if tf - tr < hmin
     let hmin = tf - tr

@@ -700,3 +700,21 @@ Scratch runs in /work/runs/vga15b on the schematic, 2026-12-21.
   cold still took 708 s, so its cost lies elsewhere in the deck, not yet found; kept, the figures being the same), and KLU in bench vga
   (each mismatch sample took about 280 s against 29 to 38: not used). Itl1 500 in frontend left most of the gmin
   fallbacks in place (not used).
+
+## Bench costs of dr5 and idle_wake; dividers and demux at the crossings (2026-12-21)
+
+- **dr5 counted a runt that was not there** (`ck_runt_pulses` 1, a ck low time of -504 ps): on the shortened
+  stepping at a 50 ps step limit at tt and slow, and at 40 ps with the clkbuf candidate of the clkbuf helper at tt.
+  Cause: the bench's loops ran while `n < ncr` (and `n < nr` for clk125), counts made as length x mean, which are
+  not exact integers; a count a hair over 125 asked meas for a 126th ck rise, which failed and kept its old value
+  (meas on the saved ck of that run found all 125 rises). A count a hair under would have left the last pair
+  unchecked, silently. Fix: both loops stop half a count short, as idle_wake's do; each runt now prints its times
+  (bench dr5 at tt, slow, fast: 0 and 0, the same info lines).
+- **The clkbuf candidate (helper branch clkbuf, 1149f06) leaves start-up runts after the dividers' reset**: with
+  it in a scratch copy, idle_wake at slow counted three ck high times of 101, 288 and 340 ps between 7.2 and 9.4 ns,
+  after rstb's release at 6.4 ns, and one 342 ps low time at 7.6 ns at ss, 1.71 V, -20 C; dr5 counted two high times
+  after its release at 6 ns, 247 and 315 ps at 7.2 and 8.2 ns at slow, 251 and 323 ps at 6.2 and 7.2 ns at ss,
+  1.71 V, -20 C (tt: 0 runts in both benches; 0 clk125 edge errors everywhere).
+  Cause: ck has not settled when the reset that the lane holds for 6 ns ends (the candidate's start-up); no runt
+  came at a code step, an entry or a wake. Not mended here: clkbuf belongs to that helper's work; the candidate's
+  start-up, or the lane's and the benches' reset hold, has to change before it lands.
