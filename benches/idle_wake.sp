@@ -18,10 +18,10 @@ idle_wake: ck runt pulses and missing or extra clk125 edges through idle entries
 * - entry 0 at the second clk125 rise (16.08 ns), after one clk125 period checked from the reset.
 * - five wakes, the idle PWL edges at 20.85, 40.05, 59.25, 78.45 and 97.65 ns (19.2 ns apart: 0.2 ns apart over one
 *   ck period); the buffer and the OR add 0.29 ns, so en rises 0.85, 0.65, 0.43, 0.23 and 0.03 ns before a retime edge
-*   at tt (slow within 5 ps of these; fast 0.81 to 0.19 ns, the last 7 ps after the edge). Each gap is as short as its
+*   at tt (slow within 7 ps of these; fast 0.81 to 0.19 ns, the last 7 ps after the edge). Each gap is as short as its
 *   case allows: the wake comes 2.97 to 4.77 ns after the entry's clk125 rise, after D has risen again and with the
 *   gate shut, so ck is stopped 3.5 to 5.5 ns a gap (the first cut of this bench stopped it 10.5 to 12.5 ns; its entry
-*   and wake times against the retime edge were the same within 5 ps at tt, slow and fast).
+*   and wake times against the retime edge were the same within 6 ps at tt, slow and fast).
 * - after each wake clk125 rises (A) at the 7th ck rise and (B) 8 ns later; idle rises 2.4 to 3.4 ns and D falls 3.4
 *   to 4.4 ns after A (still mid-word if the first ck rise after the wake slips a period), so the next entry is at B;
 *   D rises again 2.42 ns after B (clk125 is stopped until the wake). Wakes 1 to 4 each enter again at B; after wake 5
