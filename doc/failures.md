@@ -745,3 +745,21 @@ Bench thr (signoff sim, samples 0, tt / slow / fast, ss 1.71 V -20 and 27 C, ff 
   (10-90 %); the new stage at 100 fF gives 248.9 mV, the former driver copy at 128 fF 240.4. Fix: none here (the
   datasheet's "1.71 to 1.89 V, -20 to 100 C" for these rows does not hold at this crossing); left open with the
   threshold DAC's reference.
+
+## Bench costs of dr5 and idle_wake; dividers and demux at the crossings (2026-12-21)
+
+- **dr5 counted a runt that was not there** (`ck_runt_pulses` 1, a ck low time of -504 ps): on the shortened
+  stepping at a 50 ps step limit at tt and slow, and at 40 ps with the clkbuf candidate of the clkbuf helper at tt.
+  Cause: the bench's loops ran while `n < ncr` (and `n < nr` for clk125), counts made as length x mean, which are
+  not exact integers; a count a hair over 125 asked meas for a 126th ck rise, which failed and kept its old value
+  (meas on the saved ck of that run found all 125 rises). A count a hair under would have left the last pair
+  unchecked, silently. Fix: both loops stop half a count short, as idle_wake's do; each runt now prints its times
+  (bench dr5 at tt, slow, fast: 0 and 0, the same info lines).
+- **The clkbuf candidate (helper branch clkbuf, 1149f06) leaves start-up runts after the dividers' reset**: with
+  it in a scratch copy, idle_wake at slow counted three ck high times of 101, 288 and 340 ps between 7.2 and 9.4 ns,
+  after rstb's release at 6.4 ns, and one 342 ps low time at 7.6 ns at ss, 1.71 V, -20 C; dr5 counted two high times
+  after its release at 6 ns, 247 and 315 ps at 7.2 and 8.2 ns at slow, 251 and 323 ps at 6.2 and 7.2 ns at ss,
+  1.71 V, -20 C (tt: 0 runts in both benches; 0 clk125 edge errors everywhere).
+  Cause: ck has not settled when the reset that the lane holds for 6 ns ends (the candidate's start-up); no runt
+  came at a code step, an entry or a wake. Not mended here: clkbuf belongs to that helper's work; the candidate's
+  start-up, or the lane's and the benches' reset hold, has to change before it lands.
