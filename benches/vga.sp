@@ -13,8 +13,9 @@ vga: pair gain by code, stage bandwidth, DCOC corner, output offset settled and 
 * operating point at code a and steps to code b at 1 us. vga_step_settle_words is the largest, over the
 * single-code steps 0-1-2-3-4-5-4-3-2-1-0 (the codes the AGC visits), of the 8 ns words from the step until
 * the differential output offset stays within 2.38 mV (a quarter of the threshold DAC's 9.52 mV step,
-* 600 mV / 63) of its value 200 us after the step. The offset steps only through mismatch: nominal runs
-* print 0; the sampled runs give the figure.
+* 600 mV / 63) of its value 200 us after the step. The offset steps only through mismatch, and the row
+* vga_step_settle reads the sampled runs alone: the step transients run in the mismatch samples only (a corner's
+* own run printed 0 or 1 word from them).
 Vdd vdd 0 {vdd}
 * the block has its own supply source and its rail a meter, so idd_ma is the block's current alone
 Vddv vddv 0 {vdd}
@@ -62,7 +63,8 @@ Vqn qhn 0 0.85
 * from another regulator's rail (the same circuit otherwise)
 .nodeset v(xvga.qp)=0.77 v(xvga.qn)=0.77
 * a mismatch sample (the header sets MC_MM_SWITCH = 1): the sampled rows need the offsets and the step settling
-* only, so the sample runs leave out the transfer and compression that the corner's own run measures
+* only, so the sample runs leave out the transfer and compression that the corner's own run measures, and the
+* corner's own run leaves out the step settling
 Vmm mmflag 0 {MC_MM_SWITCH}
 Rmm mmflag 0 1k
 .control
@@ -238,11 +240,12 @@ while code < 8
   end
   let const.code = code + 1
 end
-* ---- offset settling after single-code steps, loop closed; a tighter reltol resolves the
-*      differential offset well below the tolerance (the default 1e-3 of 0.85 V moved it by 0.1 mV)
+* ---- offset settling after single-code steps, loop closed, mismatch samples only; a tighter reltol resolves
+*      the differential offset well below the tolerance (the default 1e-3 of 0.85 V moved it by 0.1 mV)
 alter rqp = 1e15
 alter rqn = 1e15
 option reltol=1e-5
+if mm > 0.5
 foreach cbs 1 2 3 4 5 4 3 2 1 0
   let const.cb = $cbs
   let const.ua = floor(ca/4)*vd
@@ -284,6 +287,7 @@ foreach cbs 1 2 3 4 5 4 3 2 1 0
   end
   let const.ca = cb
 end
+end
 let bwg = bwmin/1e9
 if mm < 0.5
   echo "gain_max_db = $&gmax"
@@ -298,6 +302,8 @@ echo "offset_open_mv = $&offo"
 if ncmp = 2
   echo "out_1db_mvppd = $&p1db"
 end
-echo "vga_step_settle_words = $&wmax"
+if mm > 0.5
+  echo "vga_step_settle_words = $&wmax"
+end
 .endc
 .end
