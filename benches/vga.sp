@@ -97,6 +97,8 @@ let wmax = 0
 let w = 0
 let ca = 0
 let cb = 0
+let cend = 1
+let cneg = -1
 let ua = 0
 let ub = 0
 let mm = 0
@@ -186,9 +188,15 @@ while code < 8
 * the sweeps: at the default 1e-3 each output is solved to about 0.7 mV, as much as the first points' signal at code
 * 0, so a slope and offset taken there swung the printed point from 261 to 867 mVppd on one DC circuit (slow); at
 * 1e-6 nearly every point at ss, 1.71 V, -20 C fell back on gmin stepping (the CI run on 06a391c: 626 s for that
-* run), where 1e-5 gave the same 1 dB points (1300.86 and 1554.98 mVppd at codes 0 and 7) with none.
+* run); 1e-5 gives the same 1 dB points (1300.86 and 1554.98 mVppd at codes 0 and 7), but there too about 400 sweep
+* points fell back on gmin stepping (sweeps to 1 V), and the sweeps were most of that run's time.
 * Slope and offset from a sweep through zero (+-10 mV a side, central difference); the ratio to the linear
-* output every 50 mV is printed as info, so the curve can be read in the log.
+* output every 50 mV, up to where the sweep stops, is printed as info. Each sweep stops past its 1 dB point: the
+* ratio first fell below 0.891 at 0.40 to 0.85 V a side of source at code 0 (fast to ss, 1.71 V, -20 C) and at 0.20
+* to 0.25 V at code 7, at every corner and crossing, so code 0 sweeps to 0.9 V and code 7 to 0.4 V. Where the
+* ratio has not fallen past 0.891 by then, the whole sweep to 1 V runs; its first points are the same, so the 1 dB
+* figure is too. At ss, 1.71 V, -20 C the code-0 points past 0.6 V fall back on gmin stepping and cost most
+* (0.6 to 1.0 V: about 39 of the sweep's 44 CPU s, a scratch run in pieces).
   if ((code = 0) | (code = 7)) & (mm < 0.5)
     alter vqp dc = qps
     alter vqn dc = qns
@@ -198,21 +206,41 @@ while code < 8
     let vind = v(inp)-v(inn)
     let const.ofs0 = od[4]
     let const.slp = (od[8]-od[0])/(vind[8]-vind[0])
-    dc vip 0.005 1.0 0.005
+    let const.cend = 0.9
+    if code = 7
+      let const.cend = 0.4
+    end
+    let const.cneg = -cend
+    dc vip 0.005 $&cend 0.005
     let od = v(outp)-v(outn)
     let vind = v(inp)-v(inn)
     let const.crp = (od-ofs0)/(slp*vind)
     let const.odp = od
-    dc vip -0.005 -1.0 -0.005
+    if vecmin(crp) >= 0.891
+      dc vip 0.005 1.0 0.005
+      let od = v(outp)-v(outn)
+      let vind = v(inp)-v(inn)
+      let const.crp = (od-ofs0)/(slp*vind)
+      let const.odp = od
+    end
+    dc vip -0.005 $&cneg -0.005
     let od = v(outp)-v(outn)
     let vind = v(inp)-v(inn)
     let const.crn = (od-ofs0)/(slp*vind)
     let const.odn = od
+    if vecmin(crn) >= 0.891
+      dc vip -0.005 -1.0 -0.005
+      let od = v(outp)-v(outn)
+      let vind = v(inp)-v(inn)
+      let const.crn = (od-ofs0)/(slp*vind)
+      let const.odn = od
+    end
     option reltol=1e-3
     let gl = slp
     echo "info: code $&code: held loop, slope $&gl, offset $&ofs0 V; ratio to linear with the source at 50 mV to 1 V a side, every 50 mV:"
     let k = 9
-    while k < 200
+    let nk = min(length(crp), length(crn))
+    while k < nk
       let rp = crp[k]
       let rn = crn[k]
       let vo = odp[k]-ofs0
