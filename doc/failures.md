@@ -700,3 +700,23 @@ Scratch runs in /work/runs/vga15b on the schematic, 2026-12-21.
   cold still took 708 s, so its cost lies elsewhere in the deck, not yet found; kept, the figures being the same), and KLU in bench vga
   (each mismatch sample took about 280 s against 29 to 38: not used). Itl1 500 in frontend left most of the gmin
   fallbacks in place (not used).
+
+## Bench vga's CPU (FR17)
+
+Runs with `signoff sim signoff/rx.toml vga`, one ngspice thread, 2026-12-21, CPU seconds of each ngspice run
+(/proc, on a machine shared with other runs, so within about 20 %).
+- **The run at ss, 1.71 V, -20 C cost four to six times a nominal run** (220 to 270 CPU s here against 40 to 54;
+  532 to 708 s in CI). Cause, found by time-stamping its log line by line and by a scratch copy that swept in
+  pieces: the held compression sweeps, not the transients (10 step transients about 1 s each there). 397 sweep
+  points fell back on gmin stepping, nearly all of them at code 0 past 0.6 V a side of source (0.605 to 1.0 V:
+  39 of the 44 CPU s of one code-0 sweep) and at code 7 past its 1 dB point; the earlier note that reltol 1e-5 left
+  none was wrong. Fix: each sweep stops past its 1 dB point (code 0 at 0.9 V, its crossing at 0.40 to 0.85 V over
+  the corners and crossings; code 7 at 0.4 V, crossing at 0.20 to 0.25 V), with the whole sweep to 1 V as the
+  fallback where the ratio has not yet fallen past 0.891; the first points are the same, so the 1 dB figures are
+  the same to every printed digit at tt, slow, fast and the crossings. 128 fallbacks and about 90 CPU s left there.
+  Tried and not used (scratch copy of the code-0 sweep at ss, 1.71 V, -20 C, 42 CPU s, 66 fallbacks): itl2 100
+  (67, 44 s), rshunt 1e12 set before the sweep (67, 51 s), 1 Gohm from each sense-stack inner node (67, 40 s).
+  Open: which node fails Newton there.
+- **The step transients ran in every nominal run** though row vga_step_settle reads the samples alone (with
+  `--samples 3` its line says 3 values). Fix: they run in the mismatch samples only; nominal runs no longer print
+  vga_step_settle_words.
