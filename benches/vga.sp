@@ -75,7 +75,8 @@ let bwmin = 1e15
 let fcmax = 0
 let offc = 0
 let offo = 0
-let p1db = 1e3
+* p1db starts above any swing (1e3 mVppd capped the printed figure: ss, 1.71 V, -20 C printed 1000 for 1300.86)
+let p1db = 1e9
 let code = 0
 let vd = 0
 let vt = 0

@@ -720,3 +720,8 @@ Runs with `signoff sim signoff/rx.toml vga`, one ngspice thread, 2026-12-21, CPU
 - **The step transients ran in every nominal run** though row vga_step_settle reads the samples alone (with
   `--samples 3` its line says 3 values). Fix: they run in the mismatch samples only; nominal runs no longer print
   vga_step_settle_words.
+- **out_1db_mvppd printed 1000 at ss, 1.71 V, -20 and 27 C**: its accumulator started at 1000 mVppd, and the
+  1 dB points there (1300.86 and 1554.98 mVppd at codes 0 and 7 at -20 C, 1107.36 and 1445.17 at 27 C) are above
+  it, so neither was taken. No row reads the figure at those crossings (vga_compression is at the locked corners,
+  vga_compression_ff_hot at ff, 1.71 V, 100 C, all under 1000). Fix: the accumulator starts at 1e9; the crossings
+  now print 1300.86 and 1107.36 mVppd, every other figure the same (signoff sim at slow, which runs both).
