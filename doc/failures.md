@@ -763,3 +763,28 @@ Bench thr (signoff sim, samples 0, tt / slow / fast, ss 1.71 V -20 and 27 C, ff 
   Cause: ck has not settled when the reset that the lane holds for 6 ns ends (the candidate's start-up); no runt
   came at a code step, an entry or a wake. Not mended here: clkbuf belongs to that helper's work; the candidate's
   start-up, or the lane's and the benches' reset hold, has to change before it lands.
+
+## Bench vga's CPU (FR17)
+
+Runs with `signoff sim signoff/rx.toml vga`, one ngspice thread, 2026-12-21, CPU seconds of each ngspice run
+(/proc, on a machine shared with other runs, so within about 20 %).
+- **The run at ss, 1.71 V, -20 C cost four to six times a nominal run** (220 to 270 CPU s here against 40 to 54;
+  532 to 708 s in CI). Cause, found by time-stamping its log line by line and by a scratch copy that swept in
+  pieces: the held compression sweeps, not the transients (10 step transients about 1 s each there). 397 sweep
+  points fell back on gmin stepping, nearly all of them at code 0 past 0.6 V a side of source (0.605 to 1.0 V:
+  39 of the 44 CPU s of one code-0 sweep) and at code 7 past its 1 dB point; the earlier note that reltol 1e-5 left
+  none was wrong. Fix: each sweep stops past its 1 dB point (code 0 at 0.9 V, its crossing at 0.40 to 0.85 V over
+  the corners and crossings; code 7 at 0.4 V, crossing at 0.20 to 0.25 V), with the whole sweep to 1 V as the
+  fallback where the ratio has not yet fallen past 0.891; the first points are the same, so the 1 dB figures are
+  the same to every printed digit at tt, slow, fast and the crossings. 128 fallbacks and about 90 CPU s left there.
+  Tried and not used (scratch copy of the code-0 sweep at ss, 1.71 V, -20 C, 42 CPU s, 66 fallbacks): itl2 100
+  (67, 44 s), rshunt 1e12 set before the sweep (67, 51 s), 1 Gohm from each sense-stack inner node (67, 40 s).
+  Open: which node fails Newton there.
+- **The step transients ran in every nominal run** though row vga_step_settle reads the samples alone (with
+  `--samples 3` its line says 3 values). Fix: they run in the mismatch samples only; nominal runs no longer print
+  vga_step_settle_words.
+- **out_1db_mvppd printed 1000 at ss, 1.71 V, -20 and 27 C**: its accumulator started at 1000 mVppd, and the
+  1 dB points there (1300.86 and 1554.98 mVppd at codes 0 and 7 at -20 C, 1107.36 and 1445.17 at 27 C) are above
+  it, so neither was taken. No row reads the figure at those crossings (vga_compression is at the locked corners,
+  vga_compression_ff_hot at ff, 1.71 V, 100 C, all under 1000). Fix: the accumulator starts at 1e9; the crossings
+  now print 1300.86 and 1107.36 mVppd, every other figure the same (signoff sim at slow, which runs both).
