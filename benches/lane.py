@@ -44,9 +44,12 @@ from model.spice import SimulationFailed, read_wrdata, run_ngspice  # noqa: E402
 
 SENT_BITS = 160            # preamble + counted + what fills the pipeline
 TX_SEED = 0x7F             # fixed non-zero PRBS7 seed
-# The last counted bit leaves the pads at about 73 ns and is read from the demux at the clk250 rise of 80.3 ns
-# (lane at tt, demux lag -5); 86 ns leaves one more word for a later lag or a slower corner.
-T_STOP_S = 86e-9
+# The transient ends at the last time a figure reads: the last counted bit is read from the demux at the 18th
+# clk250 rise after the reset, 79.79 / 80.04 / 79.75 ns at tt / slow / fast (demux lag -4 bits at each; bench lane
+# on 5dd9ed6's tree); clkdiv counts the PI's ck from the reset, so that rise moves by up to one ck period (1 ns)
+# with the PI code: 81.5 ns covers slow's at any code with its edge. The eye scan over 8 UI and the energy window
+# end by 76.5 ns. A read past the end leaves the counted bits short, and row prbs_bits fails.
+T_STOP_S = 81.5e-9
 # The whole lane's step limit: at 15 ps against 10 ps, the same lane deck at tt (bench lane, rerun at 10 ps and
 # 92 ns) gave an eye of 210.70 against 212.03 mV (-0.63 %), energy 8.176 against 8.175 pJ/bit, 0 errors both,
 # the Mueller-Muller lock 2 ps earlier, for 565 against 726 s of CPU. 20 ps moved the pre-run's eye by -1.3 %.
