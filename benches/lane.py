@@ -85,10 +85,11 @@ def tran_lines(vecs, t_stop_s, out_name, t_step="2p", t_max="10p"):
 
     The analysis is set 1 ns longer and paused at t_stop_s: ngspice can end a transient with a step of one
     rounding unit before its final time, which fails to converge ("timestep too small" at the final time;
-    the lane at tt, met once in CI); read_tran checks that the run reached t_stop_s."""
+    the lane at tt, met once in CI); read_tran checks that the run reached t_stop_s. The log ends with ngspice's
+    counts (rusage): the operating point's iterations are its total less the transient's."""
     return [".save " + " ".join(vecs), f".tran {t_step} {t_stop_s + 1e-9:.4e} 0 {t_max}",
             ".control", f"stop when time > {t_stop_s:.4e}", "run", "set wr_singlescale", "set wr_vecnames",
-            f"wrdata {out_name} " + " ".join(vecs), ".endc", ".end"]
+            f"wrdata {out_name} " + " ".join(vecs), "rusage all", ".endc", ".end"]
 
 
 def read_tran(path, t_stop_s):
@@ -131,8 +132,25 @@ def whole_lane(ctx, codes):
         lines.append(f"Cl_{n} {n} 0 20f")
     vecs = ["v(xlane.sp)", "v(xlane.sn)", "v(clk250)", "i(vrx)"] + [f"v(d{i})" for i in range(8)]
     lines += tran_lines(vecs, T_STOP_S, "lane.txt", t_max=LANE_T_MAX)
-    run_ngspice(folder, "lane", "\n".join(lines) + "\n")
+    log = run_ngspice(folder, "lane", "\n".join(lines) + "\n")
+    print(f"info: lane: {op_iterations(log)}")
     return read_tran(folder / "lane.txt", T_STOP_S), bits
+
+
+def op_iterations(log):
+    """The operating point's iterations and its path, from the whole lane's log (rusage and ngspice's notes)."""
+    counts = {}
+    for line in log.splitlines():
+        name, _, value = line.partition("=")
+        if name.strip() in ("Total iterations", "Transient iterations", "Transient timepoints"):
+            counts[name.strip()] = int(value.split()[0])
+    if "Total iterations" not in counts or "Transient iterations" not in counts:
+        return "ngspice printed no iteration counts"
+    path = ("gmin stepping" if "gmin stepping completed" in log.lower()
+            else "source stepping" if "source stepping completed" in log.lower() else "Newton")
+    return (f"operating point {counts['Total iterations'] - counts['Transient iterations']} iterations ({path}); "
+            f"transient {counts['Transient iterations']} iterations, {counts.get('Transient timepoints', '?')} "
+            "time points")
 
 
 # ---------------------------------------------------------------------------------------------- measures
