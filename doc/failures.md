@@ -700,3 +700,34 @@ Scratch runs in /work/runs/vga15b on the schematic, 2026-12-21.
   cold still took 708 s, so its cost lies elsewhere in the deck, not yet found; kept, the figures being the same), and KLU in bench vga
   (each mismatch sample took about 280 s against 29 to 38: not used). Itl1 500 in frontend left most of the gmin
   fallbacks in place (not used).
+
+## CPU of bench lane and the model's build (design review FR17, branch cpulane)
+
+Runs: bench lane through `signoff sim ... lane -j 1` at tt, slow and fast on 5dd9ed6's tree and on this branch
+(run folders /work/runs/cpulane/old_* and new_*), and scratch decks from those run folders, 2026-12-21.
+
+- **The model's compression as a held-loop DC sweep does not give the transient's fit.** One VGA on its rx_bias, the
+  DCOC loop settled at zero input by an operating point, then held (qp/qn tied through 1 ohm to their settled levels,
+  as bench vga holds them) and the input swept from -0.6 to +0.6 V in 5 mV steps at reltol 1e-5: at tt the tanh fit
+  gave clip levels of 792 / 966 / 1163 / 1294 / 1401 / 1260 / 1118 / 1032 mV at codes 0..7 against the transient's 366
+  / 430 / 518 / 591 / 721 / 771 / 802 / 813 (1.27 to 2.25 times), and gains 0.08 to 0.15 dB lower (-6.10 / +7.67 dB at
+  codes 0 / 7 against -5.99 / +7.79). Cause: the 100 MHz triangle is not quasi-static for this VGA: its output lags
+  the input by 140 to 160 ps (the attenuator's pole and two stages; the best-fitting delay of the static curve to the
+  transient's output, codes 0, 4 and 7), which at the triangle's 0.24 mV/ps is 34 to 38 mV of input, so the rising and
+  falling halves differ by 34 / 80 / 187 mV of output at 50 mV in (codes 0 / 4 / 7), and the peak output at 0.6 V in
+  is 11 % lower than the static curve's. The tanh fit through that loop is what the model clips to. Not used: the
+  model's clip levels, and with them its eye and possibly its trained codes, would move. (It also cost 43 CPU s
+  against the transient's 22 at tt.) Whether the model should clip to the static curve, to a 2 GBd measurement, or to
+  the present fit is the model's question, left open (pending lane_cpu).
+- **A .nodeset of the VGA's DCOC integrators (xlane.xvga.qp/qn at 0.77 V) does not change the whole lane's operating
+  point:** the lane deck of the tt run, its transient stopped at 2 ps with ngspice's counts, took 1760 operating-point
+  iterations with and without it (Newton fails, dynamic gmin stepping fails, true gmin stepping succeeds; 34 to 36 CPU
+  s a run, 7 to 10 s of it the kit's parameter expansion). That operating point is not a clean logic state: the odd
+  slicers balanced (q = qb = 1.17 V), ckb at 1.07 V (the clock source's I pair at zero at t = 0), the PI's retiming
+  flops all at 1 (the code is 54, Gray 101101). Given back as .nodeset, the whole solution (1349 nodes of the lane)
+  converged in 9 iterations, 454 of them (the lane's own nets, the PI's and the demuxes' nets and flop nodes, slicers,
+  clkbuf) in 49, 274 (without the slicers) in 86; without the PI's decode nets (188), without the PI, either demux or
+  the front end, or with only the nodes away from the rails (442), it fell back on gmin stepping again. ngspice's
+  nodeset load under KLU costs about 2 ms a nodeset an iteration (24 s of matrix load for 274 nodesets, 53 s for 454),
+  so none was cheaper than gmin stepping (about 28 s at tt); their values are also the tt run's, at its codes. Source
+  stepping (gminsteps 0) took 1515 iterations. Not used; open (pending lane_cpu).
