@@ -731,3 +731,13 @@ Runs: bench lane through `signoff sim ... lane -j 1` at tt, slow and fast on 5dd
   nodeset load under KLU costs about 2 ms a nodeset an iteration (24 s of matrix load for 274 nodesets, 53 s for 454),
   so none was cheaper than gmin stepping (about 28 s at tt); their values are also the tt run's, at its codes. Source
   stepping (gminsteps 0) took 1515 iterations. Not used; open (pending lane_cpu).
+- **Smaller operating-point guesses found at tt only.** The CTLE's common-mode loop (xctle cmda, cmtail, pcm, cmcx)
+  with the DCOC's qp/qn, 6 nodes at the tt run's levels, took the whole lane's operating point at tt to 77 iterations
+  without gmin stepping (5 s of analysis against 35), but to another state (ck high and ckb low, 537 nodes more than
+  10 mV from gmin stepping's) and with more transient iterations at the start (127 against 19 over the first 2 ps); at
+  slow and at fast, with tt's levels or their own (pcm 0.45 / 0.71 / 1.02 V at slow / tt / fast), it fell back on gmin
+  stepping. In the model's front-end deck (frontend_pad_ac: 19 operating points, 19 / 16 / 19 of them by gmin
+  stepping, 10049 / 8580 / 13020 iterations at tt / slow / fast, 11 to 14 CPU s) the CTLE's four nodes at tt's levels
+  gave 3907 / 993 / 13035 iterations (6 / 1 / 19 by gmin stepping), with transfers up to 0.0034 dB and 0.013 deg from
+  the deck without them (another point within Newton's tolerance): not used, since the model's figures would not stay
+  the same to the digit.
