@@ -788,3 +788,44 @@ Runs with `signoff sim signoff/rx.toml vga`, one ngspice thread, 2026-12-21, CPU
   it, so neither was taken. No row reads the figure at those crossings (vga_compression is at the locked corners,
   vga_compression_ff_hot at ff, 1.71 V, 100 C, all under 1000). Fix: the accumulator starts at 1e9; the crossings
   now print 1300.86 and 1107.36 mVppd, every other figure the same (signoff sim at slow, which runs both).
+
+## CPU of bench lane and the model's build (design review FR17, branch cpulane)
+
+Runs: bench lane through `signoff sim ... lane -j 1` at tt, slow and fast on 5dd9ed6's tree and on this branch
+(run folders /work/runs/cpulane/old_* and new_*), and scratch decks from those run folders, 2026-12-21.
+
+- **The model's compression as a held-loop DC sweep does not give the transient's fit.** One VGA on its rx_bias, the
+  DCOC loop settled at zero input by an operating point, then held (qp/qn tied through 1 ohm to their settled levels,
+  as bench vga holds them) and the input swept from -0.6 to +0.6 V in 5 mV steps at reltol 1e-5: at tt the tanh fit
+  gave clip levels of 792 / 966 / 1163 / 1294 / 1401 / 1260 / 1118 / 1032 mV at codes 0..7 against the transient's 366
+  / 430 / 518 / 591 / 721 / 771 / 802 / 813 (1.27 to 2.25 times), and gains 0.08 to 0.15 dB lower (-6.10 / +7.67 dB at
+  codes 0 / 7 against -5.99 / +7.79). Cause: the 100 MHz triangle is not quasi-static for this VGA: its output lags
+  the input by 140 to 160 ps (the attenuator's pole and two stages; the best-fitting delay of the static curve to the
+  transient's output, codes 0, 4 and 7), which at the triangle's 0.24 mV/ps is 34 to 38 mV of input, so the rising and
+  falling halves differ by 34 / 80 / 187 mV of output at 50 mV in (codes 0 / 4 / 7), and the peak output at 0.6 V in
+  is 11 % lower than the static curve's. The tanh fit through that loop is what the model clips to. Not used: the
+  model's clip levels, and with them its eye and possibly its trained codes, would move. (It also cost 43 CPU s
+  against the transient's 22 at tt.) Whether the model should clip to the static curve, to a 2 GBd measurement, or to
+  the present fit is the model's question, left open (pending lane_cpu).
+- **A .nodeset of the VGA's DCOC integrators (xlane.xvga.qp/qn at 0.77 V) does not change the whole lane's operating
+  point:** the lane deck of the tt run, its transient stopped at 2 ps with ngspice's counts, took 1760 operating-point
+  iterations with and without it (Newton fails, dynamic gmin stepping fails, true gmin stepping succeeds; 34 to 36 CPU
+  s a run, 7 to 10 s of it the kit's parameter expansion). That operating point is not a clean logic state: the odd
+  slicers balanced (q = qb = 1.17 V), ckb at 1.07 V (the clock source's I pair at zero at t = 0), the PI's retiming
+  flops all at 1 (the code is 54, Gray 101101). Given back as .nodeset, the whole solution (1349 nodes of the lane)
+  converged in 9 iterations, 454 of them (the lane's own nets, the PI's and the demuxes' nets and flop nodes, slicers,
+  clkbuf) in 49, 274 (without the slicers) in 86; without the PI's decode nets (188), without the PI, either demux or
+  the front end, or with only the nodes away from the rails (442), it fell back on gmin stepping again. ngspice's
+  nodeset load under KLU costs about 2 ms a nodeset an iteration (24 s of matrix load for 274 nodesets, 53 s for 454),
+  so none was cheaper than gmin stepping (about 28 s at tt); their values are also the tt run's, at its codes. Source
+  stepping (gminsteps 0) took 1515 iterations. Not used; open (pending lane_cpu).
+- **Smaller operating-point guesses found at tt only.** The CTLE's common-mode loop (xctle cmda, cmtail, pcm, cmcx)
+  with the DCOC's qp/qn, 6 nodes at the tt run's levels, took the whole lane's operating point at tt to 77 iterations
+  without gmin stepping (5 s of analysis against 35), but to another state (ck high and ckb low, 537 nodes more than
+  10 mV from gmin stepping's) and with more transient iterations at the start (127 against 19 over the first 2 ps); at
+  slow and at fast, with tt's levels or their own (pcm 0.45 / 0.71 / 1.02 V at slow / tt / fast), it fell back on gmin
+  stepping. In the model's front-end deck (frontend_pad_ac: 19 operating points, 19 / 16 / 19 of them by gmin
+  stepping, 10049 / 8580 / 13020 iterations at tt / slow / fast, 11 to 14 CPU s) the CTLE's four nodes at tt's levels
+  gave 3907 / 993 / 13035 iterations (6 / 1 / 19 by gmin stepping), with transfers up to 0.0034 dB and 0.013 deg from
+  the deck without them (another point within Newton's tolerance): not used, since the model's figures would not stay
+  the same to the digit.
