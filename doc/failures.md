@@ -700,3 +700,28 @@ Scratch runs in /work/runs/vga15b on the schematic, 2026-12-21.
   cold still took 708 s, so its cost lies elsewhere in the deck, not yet found; kept, the figures being the same), and KLU in bench vga
   (each mismatch sample took about 280 s against 29 to 38: not used). Itl1 500 in frontend left most of the gmin
   fallbacks in place (not used).
+
+## Clock buffer for slow silicon (clkbuf on lvt, FR6 to FR8)
+
+Runs of bench clkbuf (the reworked deck: vdd/2, after 20 ns, a code-like step, two amplitudes) in /work/runs/clkbuf.
+
+- **AC-coupled lvt inverters straight from the pi, on a replica bias** (run v1, tt): delay slope 0.19 ps/mV and duty
+  error 19.4 ps. The replica was half the input inverter's width, and sky130's lvt devices are binned by width, so
+  its trip sat off the inverter's (0.86 against 0.64 V at ss cold). Fix: replica and inverters made of one unit
+  (N 0.5 / P 1.0, by m), and an lvt CML limiter ahead of the inverters (slope 0.06 ps/mV at tt).
+- **Limiter with a resistor tail** (v2, v3, ss 1.71 V -20 C): settle 3.5 to 4.1 ns, duty error 47 to 84 ps. The tail
+  current followed the input's amplitude, so a code step moved the outputs' mean, which settled through the AC
+  coupling; the first inverter (one unit) was too weak for its load at ss cold and its output sat 0.25 V below the
+  next stage's trip. Fix: a mirror tail from a resistor reference; the first inverter two units.
+- **Both sides high too long**: the limiter's tail node follows the larger input at twice the clock, so its outputs
+  carry a 2 GHz common-mode ripple (each side high 516 ps at ss cold at its own mid-level), which single-ended
+  inverters turn into duty error (clk_p 583, clk_n 576 ps high). lvt keepers between bp and bn at half strength
+  latched (v5, ck stopped). Fix: lvt keepers between clk_p and clk_n at half the second stage: an error both sides
+  share becomes delay (clk_p 518, clk_n 513 ps; duty 14.2 ps, v6).
+- **Settling after a code step grew as the bias resistor shrank** (v8, v9): a phase step leaves an area V x d on
+  each coupling capacitor, a kick of V d / tau, so a short tau gives a larger kick (3.6 ns with 1.9 kohm). Fix:
+  21 kohm and 128 fF (tau about 3 ns): 1.56 ns at ss cold, the first edge after the step 2.3 ps late and the rest
+  within 0.4 ps.
+- **Gate and drivers spread duty over the corners** (v10, v11): the NAND's and NOR's stacked devices and the
+  driver's larger fan-out move ck's high time by -10 to +11 ps from corner to corner. Partial fix: four stages a
+  path, the enable device 3x the clock device at the rail side, so each gate switches as an inverter.
