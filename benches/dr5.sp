@@ -68,7 +68,8 @@ let nm2 = nt - 2
 let win = time[1,$&nm] gt 6e-9
 let h = v(clk125) gt 0.9
 let dh = h[1,$&nm] - h[0,$&nm2]
-let nr = length(dh)*mean((dh gt 0)*win)
+* counts rounded: length x mean can come out as 17.000000000000004 and run the loop one rise too far
+let nr = floor(length(dh)*mean((dh gt 0)*win) + 0.5)
 let clk125_edge_errors = 0
 let n = 1
 meas tran tp when v(clk125)=0.9 rise=1 td=6n > /dev/null
@@ -90,7 +91,7 @@ end
 * ck: every high and low time from the first rise after 6 ns
 let c = v(ck) gt 0.9
 let dc = c[1,$&nm] - c[0,$&nm2]
-let ncr = length(dc)*mean((dc gt 0)*win)
+let ncr = floor(length(dc)*mean((dc gt 0)*win) + 0.5)
 let ck_runt_pulses = 0
 let n = 1
 while n < ncr
