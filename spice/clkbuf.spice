@@ -1,36 +1,32 @@
-* clkbuf: CML to CMOS (AC-coupled lvt inverters on a replica bias), glitch-free gate (en retimed on ck's fall), ck/ckb drivers.
+* clkbuf: CML to CMOS (lvt CML limiter, AC-coupled self-biased lvt inverters), glitch-free gate (en retimed on ck's fall), ck/ckb drivers.
 * In: inp/inn CML from pi (any CM; 0.40 to 0.54 Vpp a side at 1 GHz behind 250 ohm); en CMOS (1 = run, asynchronous). Out: ck, ckb CMOS, ckb = !ck (gated: ck 0, ckb 1).
 * Loads: ck 2 slicers + 2 demuxes + clkdiv + cw 50 fF; ckb 2 slicers + cw 50 fF. Budget 1.2 mA at tt; duty error and ck-to-ckb skew <= 15 ps at vdd/2.
-* The input inverters sit at a replica's trip through fixed resistors (not self-biased), so a change of the pi's amplitude
-* moves no bias; lvt devices give them overdrive in slow silicon, so the delay does not follow the amplitude.
+* The limiter fixes the swing that the self-biased inverters see, so a change of the pi's amplitude moves no bias; lvt
+* devices give the limiter and the inverters overdrive in slow silicon, so the delay does not follow the amplitude.
 * Gate and drivers are four stages a path (gate + three inverters): the rise/fall imbalance of one stage cancels the next's.
 .subckt clkbuf inp inn en ck ckb vdd vss
 
-* ---- replica bias: a shorted copy of the input inverter gives its trip point at every corner
-XNr vb vb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the input inverter's unit: same widths, same trip
-XPr vb vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * ---- lvt CML limiter, DC-coupled to the pi (its CM 1.35 to 1.5 V): the pair switches fully at the smallest code,
-* ---- so its output swing, and the edges behind it, do not follow the pi's amplitude; R tail and R loads of one kind
-XMa oq inp ts vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt: switches fully on 0.2 V a side at ss cold
+* ---- so its output swing, and the edges behind it, do not follow the pi's amplitude; mirror tail, R loads
+XMa oq inp ts vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt: overdrive at ss cold at the pi CM
 XMb op inn ts vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ op in phase with inp
 XMt ts nt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail: a fixed current, so the outputs' mean does not follow the amplitude
 XMtr nt nt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:5 mirror
 XRr vdd nt vss sky130_fd_pr__res_high_po w=0.35 l=48         $ reference (vdd - Vgs) / R, of the loads' kind: the swing I RL holds over R
-XRLa vdd oq vss sky130_fd_pr__res_high_po w=0.69 l=12        $ load: I Rt / RL sets the swing, ~0.6 Vpp a side at tt, pole ~45 ps
+XRLa vdd oq vss sky130_fd_pr__res_high_po w=0.69 l=12        $ load: I RL sets the swing, about 0.6 Vpp a side at tt
 XRLb vdd op vss sky130_fd_pr__res_high_po w=0.69 l=12
 Cw_op op vss 3f
 Cw_oq oq vss 3f
 
-* ---- AC coupling: each side's inverter input sits at the trip, so it crosses at the limiter's mean
+* ---- AC coupling: each side's inverter input settles at its own trip, so it crosses at the limiter's mean
 XCp op ap sky130_fd_pr__cap_mim_m3_1 w=8 l=8             $ coupling, large against the inverter's gate
 XCn oq an sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XRbp vb ap vss sky130_fd_pr__res_high_po w=0.35 l=20           $ bias resistor: HP corner well below 1 GHz
-XRbn vb an vss sky130_fd_pr__res_high_po w=0.35 l=20
+XRfp bp ap vss sky130_fd_pr__res_high_po w=0.35 l=40           $ self-bias, Rf C / (1 + A) ~1 ns: start-up offsets go, code steps leave little
+XRfn bn an vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * ---- first inverters (lvt): Vtn + |Vtp| ~1.2 V leaves overdrive at ss, 1.71 V, -20 C
 XN1p bp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lvt: gain that does not collapse in slow silicon
-XP1p bp ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt P min L 0.35; P/N 2 as the replica
+XP1p bp ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt P min L 0.35; P/N 2
 XN1n bn an vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XP1n bn an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_bp bp vss 3f
