@@ -718,10 +718,26 @@ Runs of bench clkbuf (the reworked deck: vdd/2, after 20 ns, a code-like step, t
   inverters turn into duty error (clk_p 583, clk_n 576 ps high). lvt keepers between bp and bn at half strength
   latched (v5, ck stopped). Fix: lvt keepers between clk_p and clk_n at half the second stage: an error both sides
   share becomes delay (clk_p 518, clk_n 513 ps; duty 14.2 ps, v6).
-- **Settling after a code step grew as the bias resistor shrank** (v8, v9): a phase step leaves an area V x d on
-  each coupling capacitor, a kick of V d / tau, so a short tau gives a larger kick (3.6 ns with 1.9 kohm). Fix:
-  21 kohm and 128 fF (tau about 3 ns): 1.56 ns at ss cold, the first edge after the step 2.3 ps late and the rest
-  within 0.4 ps.
+- **Settling after a code step grew as the bias resistor shrank** (v8, v9, v19): with a fixed (replica) bias the
+  coupling's common mode settles through the replica's 1/gm as well, and an amplitude step moves the limiter's mean,
+  so ck crept by 1.2 ps for 3 ns (settle 3.1 to 3.6 ns with 1.9 to 6 kohm). 21 kohm (tau about 3 ns) settled in
+  1.56 ns, but see the next note.
+- **dr5 at slow: ck runts after power-up with the long coupling time constant** (dr5 c2 slow: 2 runts, 304 ps high at
+  6.2 ns; idle_wake c2 slow: 3). The pi's outputs carry a large differential offset until its first code reaches
+  its cells (about 4 ns); the coupling stored it and gave it back for 3 tau. Bias resistor 10 kohm: 1 runt (dr5 c3
+  slow); 6 to 7 kohm: settle 3.1 ns. Fix: the replica dropped; each input inverter self-biased through 40 kohm, its
+  loop time constant Rf C / (1 + A) about 1 ns for both offset and common mode, while the limiter keeps the swing it
+  sees fixed, so the pi's amplitude moves no bias (the first cut's fault): settle 0.86 to 2.5 ns, dr5's power-up
+  highs 411 ps and more at slow (scratch run of dr5's deck to 22 ns).
+- **A scratch run without signoff's start-up file disagreed with the bench** (dr5 c3 slow: 1 runt in signoff, 0 in
+  a plain ngspice run of the same deck): signoff's .spiceinit sets ngbehavior=hsa, which changes the power-up
+  transient. Fix: scratch decks run with that .spiceinit beside them.
 - **Gate and drivers spread duty over the corners** (v10, v11): the NAND's and NOR's stacked devices and the
   driver's larger fan-out move ck's high time by -10 to +11 ps from corner to corner. Partial fix: four stages a
   path, the enable device 3x the clock device at the rail side, so each gate switches as an inverter.
+- **Bench dr5 counted a false clk125 error at tt with the new clkbuf** (dr5 c2 tt: the measure tc failed at rise
+  18): its rise counts came from length x mean, 17.000000000000004, so the loop read one rise too many and kept
+  the old value. Fix: the counts rounded (dr5 c2b tt: 0 errors, 0 runts).
+- **Open: duty and skew margins at ss, 1.71 V, -20 C** (bench clkbuf c4 sscold: duty 12.8 ps, skew 13.7 ps against
+  15): the self-bias leaves the first inverters' mean where their rise and fall balance, not at the next stage's
+  trip, so slow cold silicon keeps 5 to 7 ps more than the replica bias did.
