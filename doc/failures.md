@@ -701,6 +701,94 @@ Scratch runs in /work/runs/vga15b on the schematic, 2026-12-21.
   (each mismatch sample took about 280 s against 29 to 38: not used). Itl1 500 in frontend left most of the gmin
   fallbacks in place (not used).
 
+## Slicer benches clocked through clkbuf_drive (BR5)
+
+Bench slicer (signoff sim, samples 0, tt / slow / fast and ss, 1.71 V, -20 and 27 C, ff, 1.71 V, 100 C, 2026-12-21;
+runs /work/runs/slicerclk/before_* on 5dd9ed6 and after_* on this change), with scratch copies of its figures deck at
+ff, 1.71 V, 100 C, slow and ss, 1.71 V, -20 C (/work/runs/slicerclk/why).
+- **Trim step and range fell 13 to 14 % at ff, 1.71 V, 100 C** (2.555 to 2.204 mV a code, 79.3 to 68.8 mV) and 3 to
+  8 % at slow and ss, 1.71 V, 27 and -20 C, once ck came through clkbuf_drive; every row stays met. The trim acts by the
+  charge its units pass into ap/aq in evaluation, on top of what the partial resets of ap/aq (W 0.6) and ua/uq leave,
+  and those resets take most of ck's low half at these corners; so the step follows ck's edge and duty at the pin. Two
+  causes, told apart by scratch decks with the new stage at the former load (98 fF beside the slicer): at ff hot, the
+  load: the former benches left the two demuxes' 30 fF off ck (98 fF against the lane's 128 fF with the wire); ck's
+  rise at the pin slows from 160 to 189 ps (10-90 %), ap/aq stand at 0.30 V in place of 0.19 V at ck's mid-rise, the
+  latch fires sooner and the trim passes less (81.6 mV with the new stage at 98 fF; 66.8 with the former driver copy
+  at 128 fF). At ss, 1.71 V, -20 C, the duty: ck is high 484 ps at the pin through the NOR and drivers against 506 ps
+  from the ideal edge (the duty error of the design review's FR8), the longer low half empties ua further (0.16 V
+  against 0.22 V at ck's mid-rise, code 0) and the trim passes less (81.8 mV at 98 fF, 83.2 at 128 fF, 89.1 before).
+  At slow both (83.8 before, 80.7 at 98 fF, 79.5 mV). Fix: none needed for the rows (68.8 mV against 50 at ff hot,
+  73.0 at ss, 1.71 V, 27 C); the figures now carry the lane's load and clock.
+- **The mismatch samples drew other values for the same seeds** (sample 24: raw offset 35.08 mV against 4.45 mV with
+  the former deck). Cause: the kit's mismatch draws follow the devices' order in the deck, and the clock stage's 28
+  transistors (4 before) now stand before the slicers; with the stage moved after the slicers in scratch copies of
+  both decks, the data slicer's raw offset was 17.27 mV in both. The 30 samples are new draws: trimmed offset at most
+  4.45 mV (median 1.80) against 5.23 (2.42) in the CI run on ef51a42.
+- **The offset deck's clock edge came 0.09 to 0.21 ns later** (clk_in and clkbuf_drive take 0.31 to 0.48 ns from the
+  source edge, fast to slow, against 0.22 to 0.27 ns for the driver copy), so reading at 1 ns would have left 0.52 ns
+  after ck's rise at slow in place of 0.73. Fix: the read at 1.2 ns (0.72 ns after the rise and 0.21 ns after the fall
+  at slow, as before); 20 % more time points a decision.
+
+## Bench thr clocked through clkbuf_drive (BR5)
+
+Bench thr (signoff sim, samples 0, tt / slow / fast, ss 1.71 V -20 and 27 C, ff 1.71 V 100 C, 2026-12-21; runs
+/work/runs/thrclk/before_* on ab47339 and after_* on this change), with scratch copies of its deck at ff, 1.71 V, 100 C.
+- **clkbuf_drive was an unknown subcircuit in the plain deck** (ngspice error, run void): signoff supplies a deck's
+  cells by the names it instantiates, and clkbuf_drive is a subcircuit of clkbuf's file, not a cell; naming clkbuf in
+  the bench's `cell` list stops signoff ("the deck of bench thr does not instantiate clkbuf"). Fix: the deck
+  includes spice/clkbuf.spice; signoff inlines it, drops the clkbuf subcircuit (a cell's copy) and keeps clkbuf_drive.
+- **thr_high and thr_low miss at ff, 1.71 V, 100 C, before and after this change** (247.7 and 242.1 mV each way
+  against 250; no row of bench thr runs there). Cause: the DAC's span follows vdd (333.6 mV at 1.71 V against 369.2
+  at fast, pending thr_dac_reference) and the slicer's threshold-to-DAC ratio is at its lowest there (0.743, 0.726
+  after). The 5.6 mV fall with this change is ck's load: the lane's 128 fF on the pin beside the slicer (the other ck
+  slicer, two demuxes, clkdiv and the wire) against the former 100 fF, with ck's rise at the pin 160 to 189 ps
+  (10-90 %); the new stage at 100 fF gives 248.9 mV, the former driver copy at 128 fF 240.4. Fix: none here (the
+  datasheet's "1.71 to 1.89 V, -20 to 100 C" for these rows does not hold at this crossing); left open with the
+  threshold DAC's reference.
+
+## Bench costs of dr5 and idle_wake; dividers and demux at the crossings (2026-12-21)
+
+- **dr5 counted a runt that was not there** (`ck_runt_pulses` 1, a ck low time of -504 ps): on the shortened
+  stepping at a 50 ps step limit at tt and slow, and at 40 ps with the clkbuf candidate of the clkbuf helper at tt.
+  Cause: the bench's loops ran while `n < ncr` (and `n < nr` for clk125), counts made as length x mean, which are
+  not exact integers; a count a hair over 125 asked meas for a 126th ck rise, which failed and kept its old value
+  (meas on the saved ck of that run found all 125 rises). A count a hair under would have left the last pair
+  unchecked, silently. Fix: both loops stop half a count short, as idle_wake's do; each runt now prints its times
+  (bench dr5 at tt, slow, fast: 0 and 0, the same info lines).
+- **The clkbuf candidate (helper branch clkbuf, 1149f06) leaves start-up runts after the dividers' reset**: with
+  it in a scratch copy, idle_wake at slow counted three ck high times of 101, 288 and 340 ps between 7.2 and 9.4 ns,
+  after rstb's release at 6.4 ns, and one 342 ps low time at 7.6 ns at ss, 1.71 V, -20 C; dr5 counted two high times
+  after its release at 6 ns, 247 and 315 ps at 7.2 and 8.2 ns at slow, 251 and 323 ps at 6.2 and 7.2 ns at ss,
+  1.71 V, -20 C (tt: 0 runts in both benches; 0 clk125 edge errors everywhere).
+  Cause: ck has not settled when the reset that the lane holds for 6 ns ends (the candidate's start-up); no runt
+  came at a code step, an entry or a wake. Not mended here: clkbuf belongs to that helper's work; the candidate's
+  start-up, or the lane's and the benches' reset hold, has to change before it lands.
+
+## Bench vga's CPU (FR17)
+
+Runs with `signoff sim signoff/rx.toml vga`, one ngspice thread, 2026-12-21, CPU seconds of each ngspice run
+(/proc, on a machine shared with other runs, so within about 20 %).
+- **The run at ss, 1.71 V, -20 C cost four to six times a nominal run** (220 to 270 CPU s here against 40 to 54;
+  532 to 708 s in CI). Cause, found by time-stamping its log line by line and by a scratch copy that swept in
+  pieces: the held compression sweeps, not the transients (10 step transients about 1 s each there). 397 sweep
+  points fell back on gmin stepping, nearly all of them at code 0 past 0.6 V a side of source (0.605 to 1.0 V:
+  39 of the 44 CPU s of one code-0 sweep) and at code 7 past its 1 dB point; the earlier note that reltol 1e-5 left
+  none was wrong. Fix: each sweep stops past its 1 dB point (code 0 at 0.9 V, its crossing at 0.40 to 0.85 V over
+  the corners and crossings; code 7 at 0.4 V, crossing at 0.20 to 0.25 V), with the whole sweep to 1 V as the
+  fallback where the ratio has not yet fallen past 0.891; the first points are the same, so the 1 dB figures are
+  the same to every printed digit at tt, slow, fast and the crossings. 128 fallbacks and about 90 CPU s left there.
+  Tried and not used (scratch copy of the code-0 sweep at ss, 1.71 V, -20 C, 42 CPU s, 66 fallbacks): itl2 100
+  (67, 44 s), rshunt 1e12 set before the sweep (67, 51 s), 1 Gohm from each sense-stack inner node (67, 40 s).
+  Open: which node fails Newton there.
+- **The step transients ran in every nominal run** though row vga_step_settle reads the samples alone (with
+  `--samples 3` its line says 3 values). Fix: they run in the mismatch samples only; nominal runs no longer print
+  vga_step_settle_words.
+- **out_1db_mvppd printed 1000 at ss, 1.71 V, -20 and 27 C**: its accumulator started at 1000 mVppd, and the
+  1 dB points there (1300.86 and 1554.98 mVppd at codes 0 and 7 at -20 C, 1107.36 and 1445.17 at 27 C) are above
+  it, so neither was taken. No row reads the figure at those crossings (vga_compression is at the locked corners,
+  vga_compression_ff_hot at ff, 1.71 V, 100 C, all under 1000). Fix: the accumulator starts at 1e9; the crossings
+  now print 1300.86 and 1107.36 mVppd, every other figure the same (signoff sim at slow, which runs both).
+
 ## Clock buffer for slow silicon (clkbuf on lvt, FR6 to FR8)
 
 Runs of bench clkbuf (the reworked deck: vdd/2, after 20 ns, a code-like step, two amplitudes) in /work/runs/clkbuf.
@@ -735,9 +823,6 @@ Runs of bench clkbuf (the reworked deck: vdd/2, after 20 ns, a code-like step, t
 - **Gate and drivers spread duty over the corners** (v10, v11): the NAND's and NOR's stacked devices and the
   driver's larger fan-out move ck's high time by -10 to +11 ps from corner to corner. Partial fix: four stages a
   path, the enable device 3x the clock device at the rail side, so each gate switches as an inverter.
-- **Bench dr5 counted a false clk125 error at tt with the new clkbuf** (dr5 c2 tt: the measure tc failed at rise
-  18): its rise counts came from length x mean, 17.000000000000004, so the loop read one rise too many and kept
-  the old value. Fix: the counts rounded (dr5 c2b tt: 0 errors, 0 runts).
 - **Open: duty and skew margins at ss, 1.71 V, -20 C** (bench clkbuf c4 sscold: duty 12.8 ps, skew 13.7 ps against
   15): the self-bias leaves the first inverters' mean where their rise and fall balance, not at the next stage's
   trip, so slow cold silicon keeps 5 to 7 ps more than the replica bias did.
