@@ -13,7 +13,8 @@ clkbuf: the clock as the slicers use it: duty and skew at vdd/2 after settling, 
 *   inverters, the last W 0.65 / 1.0 as a sky130hd flop's), as the logic drives it
 * The amplitudes are read at inp (peak to peak over the windows); delay is ck's rise against the input's rising zero
 * crossing at the source. Loads: ck 121 fF (2 slicers, 2 demuxes, clkdiv), ckb 86 fF (2 slicers); wires are in clkbuf.
-* Figures: duty_error_ps (worst of ck's and ckb's mean high time against 500 ps over both windows), ck_skew_ps (ckb's
+* Figures: duty_error_ps (worst of ck's and ckb's mean high time against 500 ps over both windows; duty_ck_ps and
+* duty_ckb_ps each alone), ck_skew_ps (ckb's
 * edges against ck's opposite edges, worst), delay_slope_ps_per_mv ((dL - dH) over the amplitudes at inp, magnitude),
 * settle_ns, runt_pulses (ck high or ckb low times under 400 ps from 20 ns on), i_clkbuf_ma (20 to 41 ns, en high).
 .options klu
@@ -46,6 +47,8 @@ tran 2p 60n 0 5p
 let vh = v(vdd)[0]/2
 * ---- duty, skew and delay in the two settled windows (4 cycles each; ck rises after 20 ns and after 37 ns)
 let dutyw = 0
+let dck = 0
+let dckb = 0
 let skew = 0
 let dly = vector(2)
 let vpp = vector(2)
@@ -86,6 +89,12 @@ while w < 2
   end
   let e1 = abs(hck/4 - 500e-12)
   let e2 = abs(hckb/4 - 500e-12)
+  if e1 > dck
+    let dck = e1
+  end
+  if e2 > dckb
+    let dckb = e2
+  end
   if e1 > dutyw
     let dutyw = e1
   end
@@ -183,6 +192,8 @@ while n <= nlow
 end
 let duty_error_ps = dutyw*1e12
 let ck_skew_ps = skew*1e12
+let duty_ck_ps = dck*1e12
+let duty_ckb_ps = dckb*1e12
 let delay_slope_ps_per_mv = abs(dly[1] - dly[0])/abs(vpp[0] - vpp[1])
 let runt_pulses = runts
 let i_clkbuf_ma = -icb*1e3
@@ -193,6 +204,8 @@ let vpp_lo_mv = vpp[1]*1e3
 let ck_pulses = nrise
 echo "duty_error_ps = $&duty_error_ps"
 echo "ck_skew_ps = $&ck_skew_ps"
+echo "duty_ck_ps = $&duty_ck_ps"
+echo "duty_ckb_ps = $&duty_ckb_ps"
 echo "delay_slope_ps_per_mv = $&delay_slope_ps_per_mv"
 echo "settle_ns = $&settle_ns"
 echo "runt_pulses = $&runt_pulses"
