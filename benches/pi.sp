@@ -1,21 +1,33 @@
-pi phase table: delay of ck at the slicer clock pins against ckip, all 64 codes (Gray at the port)
+pi phase table: ck and ckb at the slicer clock pins against ckip, 64 codes (Gray at the port), the clock settled
 * pi + clkbuf with the slicer/demux/clkdiv ck pin loads; nbias from a diode unit fed by 20 uA (rx_bias later).
 * The pi retimes its code on its own 2 ns clock ck2 (rank 1 samples the Gray code on a ck2 rise, rank 2 loads the cells
 * on the next), so the bench steps its code in step with ck2: a first short run finds a ck2 rise, and code k then
-* changes at t0 + k x tc, 1 ns before a ck2 rise (tc = 2 ns + 15.625 ps follows ck2 as the phase grows one code a
-* step), k = 1 .. 64 (code 0 again at k = 64: every code is read one step after the one below it, code 0 too).
-* Code 0 is held for 15 ns first: clkbuf's AC-coupled inputs settle from the operating point with a 2.2 ns time
-* constant (a scratch run at slow, this pi + clkbuf with codes 0 to 3 held 10 ns each: code 0 read 12 deg late at
-* 5.7 ns, within 0.1 deg after 13 ns).
-* Each code reaches the cells about 3 ns after it changes and holds them for one tc; its phase is read at the
-* first ck rise at least 1 ns after the cell that the step moves has switched (that cell's leg-select node, read in
-* the same run), and the bench checks that the next code has not reached the cells by then. A code step also leaves
-* about a tenth of itself to settle through that coupling (same scratch run), so each phase is read at the same
-* delay after its own step, with a like part of it still to come (a 0.5 ns delay straddled a ck rise at slow: reads
-* 0.53 or 1.46 ns after the switch, steps 1.3 to 8.3 deg at the quadrant boundaries).
+* changes at t0 + k x tc, 1 ns before a ck2 rise (tc = nh x 2 ns + 15.625 ps follows ck2 as the phase grows one code
+* a step; nh = 1, the 2 ns retime grid), k = 1 .. 64 (code 0 again at k = 64, after the step 63 -> 0). Each code
+* reaches the cells about 3 ns after it changes (the moving cell's leg-select node, go, crossing half the supply, read
+* in the same run) and holds them one tc. Code 0 is held from the operating point until code 1 changes at 16 ns or
+* later, so that the first read comes 20 ns or later after it (checked in the run; ck creeps for about 17 ns from the
+* operating point at ss, 1.71 V, -20 C: design review FR7).
+* Reads, as late as each code's hold allows: the last rising and the last falling crossing of the pi's output
+* (outp - outn) before the next code reaches the cells, and the ck and ckb edges that those two crossings launch
+* (ck rise and ckb fall from the rising one, ck fall and ckb rise from the falling one), all at half the supply. An
+* edge launched before the next code reached the cells carries none of it, however late it reaches ck. A read whose
+* crossings lie outside its own code's hold is counted, and any such read leaves the run without figures.
+* Settling, in the same run: after the step 63 -> 0 code 0 is held 8 ns more, and each of the four edges is followed
+* there cycle by cycle against its place at the end of that hold (within 1 ps: the architecture's settling target).
+* 63 -> 0 is a quadrant boundary, where a step changes the pi's amplitude most (from 15 cells on one pair and 1 on the
+* next to 16 on one: 6 % against under 1 % mid-quadrant), and clkbuf's AC coupling settles from an amplitude change
+* (FR7). A read is settled when each of its edges lies at least as many cycles after its own code reached the cells
+* as that edge's first settled cycle after 63 -> 0; any unsettled read leaves the run without figures (they are then
+* printed as an info line only). So does code 0's first read more than 1 ps from its read after 63 -> 0 (ck still
+* moving from the operating point).
+* Per code: ck phase at its rise, ckb phase at its rise, high times (from the edges read; each read's edges lie within
+* one period of a settled code, so a high time is taken modulo the 1 ns period), ck fall to ckb rise and ck rise to
+* ckb fall.
 * Gray bits come from PULSE trains through a logic cell's output stage (two inverters, the last W 0.65 / 1.0 as a
 * sky130hd flop's). Saves only the nodes that it reads; tran max step 20 ps.
-* Writes pi_table.txt (code, phase_deg; code 0 last) to the run folder. Figures: min_step_deg, max_step_deg, inl_deg, i_pi_ma.
+* Writes pi_table.txt (code, ck_phase_deg, ckb_phase_deg, ck_high_ps, ckb_high_ps; codes 0 to 63) to the run folder.
+* Figures: min_step_deg, max_step_deg, inl_deg, ck_duty_error_ps, ckb_duty_error_ps, ck_ckb_skew_ps, i_pi_ma.
 .include channel/clock_source.spice
 .options klu
 .param tc=2.015625n t0=5n vcm=1.2
@@ -30,13 +42,13 @@ Xcb pio pin vdd ck ckb vdd 0 clkbuf
 Cpin_ck ck 0 121f
 Cpin_ckb ckb 0 86f
 * Gray bit i (i < 5) of a counting code is high for k in [2^i, 3 x 2^i) mod 2^(i+2), bit 5 for k in [32, 64) mod 64;
-* code k mod 64 from t0 + k x tc
-Vg0 s0 0 PULSE(0 {vdd} {t0+1*tc}  20p 20p {2*tc-20p}  {4*tc})
-Vg1 s1 0 PULSE(0 {vdd} {t0+2*tc}  20p 20p {4*tc-20p}  {8*tc})
-Vg2 s2 0 PULSE(0 {vdd} {t0+4*tc}  20p 20p {8*tc-20p}  {16*tc})
-Vg3 s3 0 PULSE(0 {vdd} {t0+8*tc}  20p 20p {16*tc-20p} {32*tc})
-Vg4 s4 0 PULSE(0 {vdd} {t0+16*tc} 20p 20p {32*tc-20p} {64*tc})
-Vg5 s5 0 PULSE(0 {vdd} {t0+32*tc} 20p 20p {32*tc-20p} {64*tc})
+* code k mod 64 from t0 + k x tc, k = 1 .. 64, then code 0 held to the end (each train stops after its last pulse)
+Vg0 s0 0 PULSE(0 {vdd} {t0+1*tc}  20p 20p {2*tc-20p}  {4*tc} 16)
+Vg1 s1 0 PULSE(0 {vdd} {t0+2*tc}  20p 20p {4*tc-20p}  {8*tc} 8)
+Vg2 s2 0 PULSE(0 {vdd} {t0+4*tc}  20p 20p {8*tc-20p}  {16*tc} 4)
+Vg3 s3 0 PULSE(0 {vdd} {t0+8*tc}  20p 20p {16*tc-20p} {32*tc} 2)
+Vg4 s4 0 PULSE(0 {vdd} {t0+16*tc} 20p 20p {32*tc-20p} {64*tc} 1)
+Vg5 s5 0 PULSE(0 {vdd} {t0+32*tc} 20p 20p {32*tc-20p} {64*tc} 1)
 Xo0 s0 g0 vdd 0 logic_out
 Xo1 s1 g1 vdd 0 logic_out
 Xo2 s2 g2 vdd 0 logic_out
@@ -52,23 +64,31 @@ XMn2 y an vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1
 .ends logic_out
 
 .control
-save v(ckip) v(ck) v(xpi.c2p) i(vddpi) v(xpi.xc0.go) v(xpi.xc1.go) v(xpi.xc2.go) v(xpi.xc3.go) v(xpi.xc4.go)
-+ v(xpi.xc5.go) v(xpi.xc6.go) v(xpi.xc7.go) v(xpi.xc8.go) v(xpi.xc9.go) v(xpi.xc10.go) v(xpi.xc11.go)
-+ v(xpi.xc12.go) v(xpi.xc13.go) v(xpi.xc14.go) v(xpi.xc15.go)
-* pass 1, code 0 held: a ck2 rise after 3 ns; code 1 then comes 1 ns before a ck2 rise, at 15 ns or later
+save v(vdd) v(ckip) v(ck) v(ckb) v(pio) v(pin) v(xpi.c2p) i(vddpi) v(xpi.xc0.go) v(xpi.xc1.go) v(xpi.xc2.go)
++ v(xpi.xc3.go) v(xpi.xc4.go) v(xpi.xc5.go) v(xpi.xc6.go) v(xpi.xc7.go) v(xpi.xc8.go) v(xpi.xc9.go) v(xpi.xc10.go)
++ v(xpi.xc11.go) v(xpi.xc12.go) v(xpi.xc13.go) v(xpi.xc14.go) v(xpi.xc15.go)
+* pass 1, code 0 held: half the supply, and a ck2 rise after 3 ns; code 1 then comes 1 ns before a ck2 rise, at 16 ns
+* or later
 tran 10p 6n
-meas tran ts2 when v(xpi.c2p)=0.9 rise=1 td=3n > /dev/null
+let vhp = 0.5*v(vdd)[0]
+meas tran ts2 when v(xpi.c2p)=$&vhp rise=1 td=3n > /dev/null
 * what outlives this run lives in the const plot
 set ts2s = "$&ts2"
+set vhs = "$&vhp"
 setplot const
-let tcv = 2.015625e-9
+let vh = $vhs
+* retime periods a code is held: a step's settling at ck is checked against its reads below
+let nh = 1
+let tcv = nh*2e-9 + 15.625e-12
 let t1 = $ts2s - 1e-9
-while t1 < 15e-9
+while t1 < 16e-9
   let t1 = t1 + 2e-9
 end
 let t0v = t1 - tcv
-let tend = t0v + 64*tcv + 5.6e-9
+* code 0's last change at t0 + 64 tc, its cells about 3.5 ns later, then held 8 ns for the settling read
+let tend = t0v + 64*tcv + 12e-9
 alterparam t0 = $&t0v
+alterparam tc = $&tcv
 reset
 * pass 2: the sweep
 * a 20 ps step limit: against 10 ps, every code's phase moved by the same 0.5 to 0.6 deg within 0.07 deg at tt
@@ -76,73 +96,270 @@ reset
 * 0.11 deg; 35 % less CPU
 tran 10p $&tend 0 20p
 let vcm = 1.2
-let ph = vector(64)*0
-let lat = vector(64)*0
-let rd = vector(64)*0
-let late = 0
-let tprev = 0
-echo "code phase_deg" > pi_table.txt
-* (code 0's line comes last: it is read after the step 63 -> 0)
-* step k = 16 q + j + 1 (to code k mod 64) moves cell j; read 1 ns after that cell's leg select (go) has switched
+let pid = v(pio) - v(pin)
+* sw[k]: step k (to code k mod 64) reaches the cells; step k = 16 q + j + 1 moves cell j
+let sw = vector(65)*0
+let lat = vector(65)*0
 let k = 1
 let q = 0
 while q < 4
   foreach nd xpi.xc0.go xpi.xc1.go xpi.xc2.go xpi.xc3.go xpi.xc4.go xpi.xc5.go xpi.xc6.go xpi.xc7.go xpi.xc8.go xpi.xc9.go xpi.xc10.go xpi.xc11.go xpi.xc12.go xpi.xc13.go xpi.xc14.go xpi.xc15.go
     if k < 65
       let tch = t0v + k*tcv
-      meas tran tsw when v($nd)=0.9 cross=1 td=$&tch > /dev/null
-      if tsw < tprev
-        let late = late + 1
-      end
-      let tw = tsw + 1e-9
-      meas tran ti when v(ckip)=$&vcm rise=1 td=$&tw > /dev/null
-      meas tran tk when v(ck)=0.9 rise=1 td=$&tw > /dev/null
-      let tprev = tk
-      let d = (tk - ti)*360e9
-      let kc = k - 64*floor(k/64)
-      let ph[kc] = d - 360*floor(d/360)
-      let rd[kc] = tk - tsw
-      let lat[kc] = tsw - tch
-      let p = ph[kc]
-      echo "$&kc $&p" >> pi_table.txt
+      meas tran tsw when v($nd)=$&vh cross=1 td=$&tch > /dev/null
+      let sw[k] = tsw
+      let lat[k] = tsw - tch
     end
     let k = k + 1
   end
   let q = q + 1
 end
+* sw[0]: code 0 reaches the cells at the operating point; its first read ends where code 1 arrives
+* reads: code k (k = 1 .. 64, code k mod 64) ends at sw[k+1]; code 0 after 63 -> 0 at sw[64] + (sw[64] - sw[63])
+let ph = vector(64)*0
+let phb = vector(64)*0
+let hi = vector(64)*0
+let hib = vector(64)*0
+let sk = vector(64)*0
+let dcb = vector(64)*0
+* each read edge's time after its own code reached the cells: ck rise, ck fall, ckb rise, ckb fall
+let ofr = vector(64)*0
+let off = vector(64)*0
+let ofbr = vector(64)*0
+let ofbf = vector(64)*0
+let bad = 0
+let tfirst = 1
+let k = 0
+while k < 65
+  if k = 0
+    let ts = 0
+    let tn = sw[1]
+  else
+    let ts = sw[k]
+    if k < 64
+      let tn = sw[k + 1]
+    else
+      let tn = sw[64] + (sw[64] - sw[63])
+    end
+  end
+  let td = tn - 1e-9
+  meas tran tpr when pid=0 rise=1 td=$&td > /dev/null
+  meas tran tpf when pid=0 fall=1 td=$&td > /dev/null
+  if tpr >= tn
+    let bad = bad + 1
+  end
+  if tpf >= tn
+    let bad = bad + 1
+  end
+  if tpr <= ts
+    let bad = bad + 1
+  end
+  if tpf <= ts
+    let bad = bad + 1
+  end
+  meas tran tr when v(ck)=$&vh rise=1 td=$&tpr > /dev/null
+  meas tran tf when v(ck)=$&vh fall=1 td=$&tpf > /dev/null
+  meas tran tbr when v(ckb)=$&vh rise=1 td=$&tpf > /dev/null
+  meas tran tbf when v(ckb)=$&vh fall=1 td=$&tpr > /dev/null
+  let tdi = tr - 1e-9
+  meas tran ti when v(ckip)=$&vcm rise=1 td=$&tdi > /dev/null
+  let tdi = tbr - 1e-9
+  meas tran tib when v(ckip)=$&vcm rise=1 td=$&tdi > /dev/null
+  let d = (tr - ti)*360e9
+  let db = (tbr - tib)*360e9
+  let h = tf - tr
+  let hb = tbf - tbr
+  let s1 = abs(tbr - tf)
+  let s2 = abs(tbf - tr)
+  if k = 0
+    let ph0 = d - 360*floor(d/360)
+    let trst = tr
+  else
+    let kc = k - 64*floor(k/64)
+    let ph[kc] = d - 360*floor(d/360)
+    let phb[kc] = db - 360*floor(db/360)
+    let hi[kc] = h - 1e-9*floor(h/1e-9)
+    let hib[kc] = hb - 1e-9*floor(hb/1e-9)
+    let sk[kc] = s1
+    if s2 > s1
+      let sk[kc] = s2
+    end
+    let dcb[kc] = tr - tpr
+    let ofr[kc] = tr - ts
+    let off[kc] = tf - ts
+    let ofbr[kc] = tbr - ts
+    let ofbf[kc] = tbf - ts
+    let te = tr
+    if tf < te
+      let te = tf
+    end
+    if tbr < te
+      let te = tbr
+    end
+    if tbf < te
+      let te = tbf
+    end
+    if k = 1
+      let tfirst = te
+    end
+  end
+  let k = k + 1
+end
+* settling after 63 -> 0 (code 0 held from sw[64] to the end): each edge kind, cycle by cycle, against its place at
+* the end (the mean of the last three cycles: an edge time carries a few tenths of a ps from the 20 ps step);
+* st[n]: the time after sw[64] of its first cycle that stays within 1 ps (ck rise, ck fall, ckb rise, ckb fall)
+let st = vector(4)*0
+let n = 0
+foreach nn ck ckb
+  foreach dir rise fall
+    let e = vector(16)*0
+    let w = vector(16)*0
+    let m = 0
+    let tx = sw[64]
+* one edge a period: only look for the next one while a whole period is left
+    while tx < tend - 1.1e-9
+      meas tran tx when v($nn)=$&vh $dir=1 td=$&tx > /dev/null
+      let tdi = tx - 1e-9
+      meas tran ti when v(ckip)=$&vcm rise=1 td=$&tdi > /dev/null
+      if m < 16
+        let e[m] = tx
+        let w[m] = tx - ti
+        let m = m + 1
+      end
+    end
+    let last = m - 1
+    let wend = (w[last] + w[last - 1] + w[last - 2])/3
+    let j = last + 1
+    let first = 0
+    while j > 0
+      let j = j - 1
+      let dw = w[j] - wend
+      let dw = dw - 1e-9*floor(dw/1e-9 + 0.5)
+      if abs(dw) > 1e-12
+        if first = 0
+          let first = j + 1
+        end
+      end
+    end
+    if first > last
+      let st[n] = 1
+    else
+      let st[n] = e[first] - sw[64]
+    end
+    let n = n + 1
+  end
+end
+* a read is settled when each edge lies within a quarter period of, or after, that edge's first settled cycle
+let uns = 0
+let k = 0
+while k < 64
+  let u = 0
+  if ofr[k] < st[0] - 0.25e-9
+    let u = 1
+  end
+  if off[k] < st[1] - 0.25e-9
+    let u = 1
+  end
+  if ofbr[k] < st[2] - 0.25e-9
+    let u = 1
+  end
+  if ofbf[k] < st[3] - 0.25e-9
+    let u = 1
+  end
+  let uns = uns + u
+  let k = k + 1
+end
+* code 0 at its first read against its read after 63 -> 0 (what is left of the operating point's settling): more
+* than 1 ps leaves the run without figures
+let dw0 = (ph0 - ph[0])/360e9
+let dw0 = dw0 - 1e-9*floor(dw0/1e-9 + 0.5)
+let w0ps = dw0*1e12
+let uns0 = 0
+if abs(dw0) > 1e-12
+  let uns0 = 1
+end
 meas tran ipi avg i(vddpi) from=$&t1 to=$&tend > /dev/null
 * steps k -> k+1 and 63 -> 0, wrapped into (-180, 180]
-let st = vector(64)*0
+let stp = vector(64)*0
+let stb = vector(64)*0
 let u = vector(64)*0
 let u[0] = ph[0]
 let k = 0
 while k < 64
   let kn = k + 1 - 64*floor((k + 1)/64)
   let s = ph[kn] - ph[k]
-  let st[k] = s - 360*floor((s + 180)/360)
+  let stp[k] = s - 360*floor((s + 180)/360)
+  let s = phb[kn] - phb[k]
+  let stb[k] = s - 360*floor((s + 180)/360)
   if k < 63
-    let u[kn] = u[k] + st[k]
+    let u[kn] = u[k] + stp[k]
   end
   let k = k + 1
 end
 let e = u - 5.625*vector(64)
 let e = e - mean(e)
-let min_step_deg = vecmin(st)
-let max_step_deg = vecmax(st)
+let min_step_deg = vecmin(stp)
+let max_step_deg = vecmax(stp)
 let inl_deg = vecmax(abs(e))
+let ckb_min_step = vecmin(stb)
+let ckb_max_step = vecmax(stb)
+let ck_duty_error_ps = vecmax(abs(hi - 500e-12))*1e12
+let ckb_duty_error_ps = vecmax(abs(hib - 500e-12))*1e12
+let ck_ckb_skew_ps = vecmax(sk)*1e12
 let i_pi_ma = -ipi*1e3
-let latmin = vecmin(lat)*1e9
-let latmax = vecmax(lat)*1e9
-let rdmin = vecmin(rd)*1e9
-let rdmax = vecmax(rd)*1e9
-echo "info: codes reach the cells $&latmin to $&latmax ns after they change, read $&rdmin to $&rdmax ns after; $&late read after the next code arrived"
-if late > 0
-  echo "pi bench: a phase was read after the next code had reached the cells; no figures"
+echo "code ck_phase_deg ckb_phase_deg ck_high_ps ckb_high_ps" > pi_table.txt
+let k = 0
+while k < 64
+  let p = ph[k]
+  let pb = phb[k]
+  let hp = hi[k]*1e12
+  let hbp = hib[k]*1e12
+  echo "$&k $&p $&pb $&hp $&hbp" >> pi_table.txt
+  let k = k + 1
+end
+let latmin = vecmin(lat[1,64])*1e9
+let latmax = vecmax(lat[1,64])*1e9
+let o1 = vecmin(ofr)*1e9
+let o2 = vecmax(ofr)*1e9
+let ob1 = vecmin(ofbr)*1e9
+let ob2 = vecmax(ofbr)*1e9
+let ob3 = vecmin(ofbf)*1e9
+let ob4 = vecmax(ofbf)*1e9
+let st0 = st[0]*1e9
+let st1 = st[1]*1e9
+let st2 = st[2]*1e9
+let st3 = st[3]*1e9
+let dmin = vecmin(dcb)*1e9
+let dmax = vecmax(dcb)*1e9
+let tf1 = tfirst*1e9
+let t1n = t1*1e9
+echo "info: threshold $&vh V; code 1 changes at $&t1n ns, its first read edge at $&tf1 ns"
+echo "info: codes reach the cells $&latmin to $&latmax ns after they change"
+echo "info: read after the cells switched, ns: ck rise $&o1 to $&o2, ckb rise $&ob1 to $&ob2, ckb fall $&ob3 to $&ob4"
+echo "info: pi output to ck rise $&dmin to $&dmax ns"
+echo "info: 63 -> 0 settled within 1 ps, ns after the cells switched: ck rise $&st0, ck fall $&st1, ckb rise $&st2, ckb fall $&st3"
+echo "info: code 0 at its first read, $&w0ps ps from its place at the end"
+echo "info: ckb phase steps $&ckb_min_step to $&ckb_max_step deg"
+echo "info: $&bad read crossings outside their code's hold; $&uns reads before ck settled"
+if bad > 0
+  echo "pi bench: a read's pi crossings lie outside its code's hold; no figures"
 else
-echo "min_step_deg = $&min_step_deg"
-echo "max_step_deg = $&max_step_deg"
-echo "inl_deg = $&inl_deg"
-echo "i_pi_ma = $&i_pi_ma"
+  if uns + uns0 > 0
+    echo "pi bench: $&uns codes read before ck settled from their step, $&uns0 from the operating point; no figures"
+    echo "info: unsettled: min_step_deg $&min_step_deg inl_deg $&inl_deg ck_duty_error_ps $&ck_duty_error_ps ckb_duty_error_ps $&ckb_duty_error_ps ck_ckb_skew_ps $&ck_ckb_skew_ps"
+  else
+    if tfirst < 20e-9
+      echo "pi bench: the first read comes before 20 ns; no figures"
+    else
+      echo "min_step_deg = $&min_step_deg"
+      echo "max_step_deg = $&max_step_deg"
+      echo "inl_deg = $&inl_deg"
+      echo "ck_duty_error_ps = $&ck_duty_error_ps"
+      echo "ckb_duty_error_ps = $&ckb_duty_error_ps"
+      echo "ck_ckb_skew_ps = $&ck_ckb_skew_ps"
+      echo "i_pi_ma = $&i_pi_ma"
+    end
+  end
 end
 * the run's own CPU time: ngspice's /proc entry, read by a one-line Python (the parent of the shell, or its parent)
 shell python3 -c "import os;p=os.getppid();p=p if open('/proc/%d/comm'%p).read().startswith('ngspice') else int(open('/proc/%d/stat'%p).read().split()[3]);s=open('/proc/%d/stat'%p).read().split();print('info: cpu %.0f s (ngspice)'%((int(s[13])+int(s[14]))/os.sysconf('SC_CLK_TCK')))"
