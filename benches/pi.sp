@@ -4,23 +4,24 @@ pi phase table: ck and ckb at the slicer clock pins against ckip, 64 codes (Gray
 * on the next), so the bench steps its code in step with ck2: a first short run finds a ck2 rise, and code k then
 * changes at t0 + k x tc, 1 ns before a ck2 rise (tc = nh x 2 ns + 15.625 ps follows ck2 as the phase grows one code
 * a step; nh = 1, the 2 ns retime grid), k = 1 .. 64 (code 0 again at k = 64, after the step 63 -> 0). Each code
-* reaches the cells about 3 ns after it changes (the moving cell's leg-select node, go, crossing half the supply, read
-* in the same run) and holds them one tc. Code 0 is held from the operating point until code 1 changes at 16 ns or
-* later, so that the first read comes 20 ns or later after it (checked in the run; ck creeps for about 17 ns from the
-* operating point at ss, 1.71 V, -20 C: design review FR7).
+* reaches the cells about 3 ns after it changes (the moving cell's leg-select node, go, leaving its rail: 10 % of the
+* supply from it, read in the same run) and holds them one tc. Code 0 is held from the operating point until code 1
+* changes at 16 ns or later, so that the first read comes 20 ns or later after it (checked in the run; ck creeps for
+* about 17 ns from the operating point at ss, 1.71 V, -20 C: design review FR7).
 * Reads, as late as each code's hold allows: the last rising and the last falling crossing of the pi's output
 * (outp - outn) before the next code reaches the cells, and the ck and ckb edges that those two crossings launch
 * (ck rise and ckb fall from the rising one, ck fall and ckb rise from the falling one), all at half the supply. An
 * edge launched before the next code reached the cells carries none of it, however late it reaches ck. A read whose
 * crossings lie outside its own code's hold is counted, and any such read leaves the run without figures.
 * Settling, in the same run: after the step 63 -> 0 code 0 is held 8 ns more, and each of the four edges is followed
-* there cycle by cycle against its place at the end of that hold (within 1 ps: the architecture's settling target).
+* there cycle by cycle against its place at the end of that hold (within 1 ps, the architecture's settling target,
+* beyond the spread that the 20 ps time step leaves in the hold's last cycles).
 * 63 -> 0 is a quadrant boundary, where a step changes the pi's amplitude most (from 15 cells on one pair and 1 on the
 * next to 16 on one: 6 % against under 1 % mid-quadrant), and clkbuf's AC coupling settles from an amplitude change
 * (FR7). A read is settled when each of its edges lies at least as many cycles after its own code reached the cells
 * as that edge's first settled cycle after 63 -> 0; any unsettled read leaves the run without figures (they are then
-* printed as an info line only). So does code 0's first read more than 1 ps from its read after 63 -> 0 (ck still
-* moving from the operating point).
+* printed as an info line only). So does code 0's ck rise before code 1 arrives more than 1 ps from its place at
+* the end (ck still moving from the operating point).
 * Per code: ck phase at its rise, ckb phase at its rise, high times (from the edges read; each read's edges lie within
 * one period of a settled code, so a high time is taken modulo the 1 ns period), ck fall to ckb rise and ck rise to
 * ckb fall.
@@ -97,7 +98,10 @@ reset
 tran 10p $&tend 0 20p
 let vcm = 1.2
 let pid = v(pio) - v(pin)
-* sw[k]: step k (to code k mod 64) reaches the cells; step k = 16 q + j + 1 moves cell j
+* sw[k]: step k (to code k mod 64) reaches the cells, when the moving cell's go leaves its rail (10 % of the supply
+* from it: none of the cell's current has moved before); step k = 16 q + j + 1 moves cell j
+let vlo = 0.1*vh/0.5
+let vhi = 0.9*vh/0.5
 let sw = vector(65)*0
 let lat = vector(65)*0
 let k = 1
@@ -106,7 +110,12 @@ while q < 4
   foreach nd xpi.xc0.go xpi.xc1.go xpi.xc2.go xpi.xc3.go xpi.xc4.go xpi.xc5.go xpi.xc6.go xpi.xc7.go xpi.xc8.go xpi.xc9.go xpi.xc10.go xpi.xc11.go xpi.xc12.go xpi.xc13.go xpi.xc14.go xpi.xc15.go
     if k < 65
       let tch = t0v + k*tcv
-      meas tran tsw when v($nd)=$&vh cross=1 td=$&tch > /dev/null
+      meas tran gv find v($nd) at=$&tch > /dev/null
+      if gv < vh
+        meas tran tsw when v($nd)=$&vlo rise=1 td=$&tch > /dev/null
+      else
+        meas tran tsw when v($nd)=$&vhi fall=1 td=$&tch > /dev/null
+      end
       let sw[k] = tsw
       let lat[k] = tsw - tch
     end
@@ -145,17 +154,26 @@ while k < 65
   let td = tn - 1e-9
   meas tran tpr when pid=0 rise=1 td=$&td > /dev/null
   meas tran tpf when pid=0 fall=1 td=$&td > /dev/null
+  let b = 0
   if tpr >= tn
-    let bad = bad + 1
+    let b = b + 1
   end
   if tpf >= tn
-    let bad = bad + 1
+    let b = b + 1
   end
   if tpr <= ts
-    let bad = bad + 1
+    let b = b + 1
   end
   if tpf <= ts
-    let bad = bad + 1
+    let b = b + 1
+  end
+  if b > 0
+    let bad = bad + b
+    let v1 = ts*1e9
+    let v2 = tn*1e9
+    let v3 = tpr*1e9
+    let v4 = tpf*1e9
+    echo "info: step $&k: cells at $&v1 ns, next code at $&v2 ns, pi rising crossing read at $&v3 ns, falling at $&v4 ns"
   end
   meas tran tr when v(ck)=$&vh rise=1 td=$&tpr > /dev/null
   meas tran tf when v(ck)=$&vh fall=1 td=$&tpf > /dev/null
@@ -172,8 +190,20 @@ while k < 65
   let s1 = abs(tbr - tf)
   let s2 = abs(tbf - tr)
   if k = 0
-    let ph0 = d - 360*floor(d/360)
-    let trst = tr
+    let w0 = tr - ti
+    let tdi = tpr - 2e-9
+    meas tran tx when v(ck)=$&vh rise=1 td=$&tdi > /dev/null
+    let tdi = tx - 1e-9
+    meas tran ti when v(ckip)=$&vcm rise=1 td=$&tdi > /dev/null
+    let dx = tx - ti - w0
+    let dy = dx - 1e-9*floor(dx/1e-9 + 0.5)
+    let tdi = tpr - 1e-9
+    meas tran tx when v(ck)=$&vh rise=1 td=$&tdi > /dev/null
+    let tdi = tx - 1e-9
+    meas tran ti when v(ckip)=$&vcm rise=1 td=$&tdi > /dev/null
+    let dx = tx - ti - w0
+    let dy = dy + dx - 1e-9*floor(dx/1e-9 + 0.5)
+    let w0 = w0 + dy/3
   else
     let kc = k - 64*floor(k/64)
     let ph[kc] = d - 360*floor(d/360)
@@ -206,9 +236,12 @@ while k < 65
   let k = k + 1
 end
 * settling after 63 -> 0 (code 0 held from sw[64] to the end): each edge kind, cycle by cycle, against its place at
-* the end (the mean of the last three cycles: an edge time carries a few tenths of a ps from the 20 ps step);
-* st[n]: the time after sw[64] of its first cycle that stays within 1 ps (ck rise, ck fall, ckb rise, ckb fall)
+* the end, the mean of the hold's last three cycles; an edge time carries up to about 1 ps from the 20 ps step, seen as
+* the spread of those three cycles about their mean (sp), so a cycle counts as settled within 1 ps + sp of the end;
+* st[n]: the time after sw[64] of its first cycle that stays there (ck rise, ck fall, ckb rise, ckb fall)
 let st = vector(4)*0
+let wf = vector(4)*0
+let spr = vector(4)*0
 let n = 0
 foreach nn ck ckb
   foreach dir rise fall
@@ -228,14 +261,27 @@ foreach nn ck ckb
       end
     end
     let last = m - 1
-    let wend = (w[last] + w[last - 1] + w[last - 2])/3
+    let dv = w - w[last]
+    let dv = dv - 1e-9*floor(dv/1e-9 + 0.5)
+    let wend = w[last] + (dv[last - 1] + dv[last - 2])/3
+    let wf[n] = wend
+    let dv = w - wend
+    let dv = dv - 1e-9*floor(dv/1e-9 + 0.5)
+    let sp = abs(dv[last])
+    if abs(dv[last - 1]) > sp
+      let sp = abs(dv[last - 1])
+    end
+    if abs(dv[last - 2]) > sp
+      let sp = abs(dv[last - 2])
+    end
+    let spr[n] = sp
+    let dvp = dv[0,last]*1e12
+    echo "info: after 63 -> 0, $nn $dir a cycle, ps from its place at the end: $&dvp"
     let j = last + 1
     let first = 0
     while j > 0
       let j = j - 1
-      let dw = w[j] - wend
-      let dw = dw - 1e-9*floor(dw/1e-9 + 0.5)
-      if abs(dw) > 1e-12
+      if abs(dv[j]) > 1e-12 + sp
         if first = 0
           let first = j + 1
         end
@@ -269,13 +315,13 @@ while k < 64
   let uns = uns + u
   let k = k + 1
 end
-* code 0 at its first read against its read after 63 -> 0 (what is left of the operating point's settling): more
-* than 1 ps leaves the run without figures
-let dw0 = (ph0 - ph[0])/360e9
+* code 0's ck rise over the three cycles before code 1 reaches the cells against its place at the end (the same mean
+* of three), what is left of the operating point's settling: more than 1 ps + sp leaves the run without figures
+let dw0 = w0 - wf[0]
 let dw0 = dw0 - 1e-9*floor(dw0/1e-9 + 0.5)
 let w0ps = dw0*1e12
 let uns0 = 0
-if abs(dw0) > 1e-12
+if abs(dw0) > 1e-12 + spr[0]
   let uns0 = 1
 end
 meas tran ipi avg i(vddpi) from=$&t1 to=$&tend > /dev/null
@@ -329,6 +375,7 @@ let st0 = st[0]*1e9
 let st1 = st[1]*1e9
 let st2 = st[2]*1e9
 let st3 = st[3]*1e9
+let sprps = vecmax(spr)*1e12
 let dmin = vecmin(dcb)*1e9
 let dmax = vecmax(dcb)*1e9
 let tf1 = tfirst*1e9
@@ -337,29 +384,33 @@ echo "info: threshold $&vh V; code 1 changes at $&t1n ns, its first read edge at
 echo "info: codes reach the cells $&latmin to $&latmax ns after they change"
 echo "info: read after the cells switched, ns: ck rise $&o1 to $&o2, ckb rise $&ob1 to $&ob2, ckb fall $&ob3 to $&ob4"
 echo "info: pi output to ck rise $&dmin to $&dmax ns"
-echo "info: 63 -> 0 settled within 1 ps, ns after the cells switched: ck rise $&st0, ck fall $&st1, ckb rise $&st2, ckb fall $&st3"
-echo "info: code 0 at its first read, $&w0ps ps from its place at the end"
+echo "info: 63 -> 0 settled within 1 ps beyond the end spread (at most $&sprps ps), ns after the cells switched: ck rise $&st0, ck fall $&st1, ckb rise $&st2, ckb fall $&st3"
+echo "info: code 0 before code 1 arrives, $&w0ps ps from its place at the end (ck rise, mean of three cycles)"
 echo "info: ckb phase steps $&ckb_min_step to $&ckb_max_step deg"
 echo "info: $&bad read crossings outside their code's hold; $&uns reads before ck settled"
+let ok = 1
 if bad > 0
   echo "pi bench: a read's pi crossings lie outside its code's hold; no figures"
+  let ok = 0
+end
+if uns + uns0 > 0
+  echo "pi bench: $&uns codes read before ck settled from their step, $&uns0 from the operating point; no figures"
+  let ok = 0
+end
+if tfirst < 20e-9
+  echo "pi bench: the first read comes before 20 ns; no figures"
+  let ok = 0
+end
+if ok > 0
+  echo "min_step_deg = $&min_step_deg"
+  echo "max_step_deg = $&max_step_deg"
+  echo "inl_deg = $&inl_deg"
+  echo "ck_duty_error_ps = $&ck_duty_error_ps"
+  echo "ckb_duty_error_ps = $&ckb_duty_error_ps"
+  echo "ck_ckb_skew_ps = $&ck_ckb_skew_ps"
+  echo "i_pi_ma = $&i_pi_ma"
 else
-  if uns + uns0 > 0
-    echo "pi bench: $&uns codes read before ck settled from their step, $&uns0 from the operating point; no figures"
-    echo "info: unsettled: min_step_deg $&min_step_deg inl_deg $&inl_deg ck_duty_error_ps $&ck_duty_error_ps ckb_duty_error_ps $&ckb_duty_error_ps ck_ckb_skew_ps $&ck_ckb_skew_ps"
-  else
-    if tfirst < 20e-9
-      echo "pi bench: the first read comes before 20 ns; no figures"
-    else
-      echo "min_step_deg = $&min_step_deg"
-      echo "max_step_deg = $&max_step_deg"
-      echo "inl_deg = $&inl_deg"
-      echo "ck_duty_error_ps = $&ck_duty_error_ps"
-      echo "ckb_duty_error_ps = $&ckb_duty_error_ps"
-      echo "ck_ckb_skew_ps = $&ck_ckb_skew_ps"
-      echo "i_pi_ma = $&i_pi_ma"
-    end
-  end
+  echo "info: not judged: min_step_deg $&min_step_deg, inl_deg $&inl_deg, ck_duty_error_ps $&ck_duty_error_ps, ckb_duty_error_ps $&ckb_duty_error_ps, ck_ckb_skew_ps $&ck_ckb_skew_ps"
 end
 * the run's own CPU time: ngspice's /proc entry, read by a one-line Python (the parent of the shell, or its parent)
 shell python3 -c "import os;p=os.getppid();p=p if open('/proc/%d/comm'%p).read().startswith('ngspice') else int(open('/proc/%d/stat'%p).read().split()[3]);s=open('/proc/%d/stat'%p).read().split();print('info: cpu %.0f s (ngspice)'%((int(s[13])+int(s[14]))/os.sysconf('SC_CLK_TCK')))"

@@ -700,3 +700,28 @@ Scratch runs in /work/runs/vga15b on the schematic, 2026-12-21.
   cold still took 708 s, so its cost lies elsewhere in the deck, not yet found; kept, the figures being the same), and KLU in bench vga
   (each mismatch sample took about 280 s against 29 to 38: not used). Itl1 500 in frontend left most of the gmin
   fallbacks in place (not used).
+
+## Bench pi reading the clock as it is used (ck and ckb at half the supply, settled)
+
+- **The settling hold after 63 -> 0 saw the code step on.** The first run of the reworked deck found ck's rise
+  "settled" only at the end of its 8 ns hold: it moved 15 ps every 2 ns. Cause: the Gray bits' PULSE trains are
+  periodic, so after 63 -> 0 the code counted on (0, 1, 2, ...); the old deck stopped 5.6 ns after the step and never
+  saw it. Fix: each train stops after its last pulse within the 64 steps (PULSE's pulse count).
+- **An end place averaged across the period's wrap.** ck's fall sat about 333 ps from its "end place" in every cycle at
+  fast: the mean of the hold's last three cycles mixed edge times just after and just before an I-clock rise (0 and
+  1 ns). Fix: the three are averaged as differences from the last, wrapped into half a period.
+- **Edge times carry about 1 ps from the 20 ps step.** In the hold at fast, ckb's fall scattered by +-1.1 ps cycle to
+  cycle about a fixed place, so a 1 ps settling test on single edges was decided by the step size. The deck now
+  counts a cycle settled within 1 ps beyond the spread of the hold's last three cycles (printed with the settling).
+  Not mended: a jump of 1.1 to 1.9 ps in ck's and ckb's rise five cycles into the hold at tt with the clkbuf
+  candidate (a39543b), then flat within 0.1 ps, looks numerical too, but a run at a 10 ps step is needed to tell.
+- **The next code's arrival taken at half the supply of go.** At ss, 1.71 V, -20 C with the clkbuf candidate, 8 of
+  the 260 crossing checks fell outside their code's hold: the cells switch there close to a rising crossing of the
+  pi's output, so the crossing read as "last before the next code" lay within a few ps of go's mid-swing, after the
+  moving cell's current had begun to move. Fix: a code reaches the cells when the moving cell's go leaves its rail
+  (10 % of the supply from it).
+- **With today's clkbuf (5dd9ed6) the 2 ns grid does not leave ck settled at slow.** Bench pi at slow: ckb's rise
+  settles within 1 ps 2.96 ns after the cells switch and is read at 1.96 to 2.11 ns; code 0 is still 4.9 ps from its
+  place at the end when code 1 arrives, about 21 ns after the operating point. The bench gives no figures there
+  (printed as info: min step 1.30 deg, INL 8.89 deg, ck duty 13.1 ps, ckb duty 20.5 ps, skew 26.1 ps). The clock
+  path's (FR7, FR8), not the bench's.
