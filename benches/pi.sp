@@ -20,8 +20,8 @@ pi phase table: ck and ckb at the slicer clock pins against ckip, 64 codes (Gray
 * next to 16 on one: 6 % against under 1 % mid-quadrant), and clkbuf's AC coupling settles from an amplitude change
 * (FR7). A read is settled when each of its edges lies at least as many cycles after its own code reached the cells
 * as that edge's first settled cycle after 63 -> 0; any unsettled read leaves the run without figures (they are then
-* printed as an info line only). So does code 0's ck rise before code 1 arrives more than 1 ps from its place at
-* the end (ck still moving from the operating point).
+* printed as an info line only). So does code 0's ck rise before code 1 arrives more than 1 ps beyond that spread
+* from its place at the end (ck still moving from the operating point).
 * Per code: ck phase at its rise, ckb phase at its rise, high times (from the edges read; each read's edges lie within
 * one period of a settled code, so a high time is taken modulo the 1 ns period), ck fall to ckb rise and ck rise to
 * ckb fall.
