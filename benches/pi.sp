@@ -6,8 +6,9 @@ pi phase table: ck and ckb at the slicer clock pins against ckip, 64 codes (Gray
 * a step; nh = 1, the 2 ns retime grid), k = 1 .. 64 (code 0 again at k = 64, after the step 63 -> 0). Each code
 * reaches the cells about 3 ns after it changes (the moving cell's leg-select node, go, leaving its rail: 10 % of the
 * supply from it, read in the same run) and holds them one tc. Code 0 is held from the operating point until code 1
-* changes at 16 ns or later, so that the first read comes 20 ns or later after it (checked in the run; ck creeps for
-* about 17 ns from the operating point at ss, 1.71 V, -20 C: design review FR7).
+* changes at 30 ns or later, so that the first read comes after ck has settled from the operating point (checked in
+* the run, below): ck creeps from it for about 17 ns at ss, 1.71 V, -20 C (design review FR7), and with the clkbuf
+* candidate a39543b at slow it came within 1 ps only about 25 ns after it (a scratch run of this deck).
 * Reads, as late as each code's hold allows: the last rising and the last falling crossing of the pi's output
 * (outp - outn) before the next code reaches the cells, and the ck and ckb edges that those two crossings launch
 * (ck rise and ckb fall from the rising one, ck fall and ckb rise from the falling one), all at half the supply. An
@@ -68,7 +69,7 @@ XMn2 y an vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1
 save v(vdd) v(ckip) v(ck) v(ckb) v(pio) v(pin) v(xpi.c2p) i(vddpi) v(xpi.xc0.go) v(xpi.xc1.go) v(xpi.xc2.go)
 + v(xpi.xc3.go) v(xpi.xc4.go) v(xpi.xc5.go) v(xpi.xc6.go) v(xpi.xc7.go) v(xpi.xc8.go) v(xpi.xc9.go) v(xpi.xc10.go)
 + v(xpi.xc11.go) v(xpi.xc12.go) v(xpi.xc13.go) v(xpi.xc14.go) v(xpi.xc15.go)
-* pass 1, code 0 held: half the supply, and a ck2 rise after 3 ns; code 1 then comes 1 ns before a ck2 rise, at 16 ns
+* pass 1, code 0 held: half the supply, and a ck2 rise after 3 ns; code 1 then comes 1 ns before a ck2 rise, at 30 ns
 * or later
 tran 10p 6n
 let vhp = 0.5*v(vdd)[0]
@@ -82,7 +83,7 @@ let vh = $vhs
 let nh = 1
 let tcv = nh*2e-9 + 15.625e-12
 let t1 = $ts2s - 1e-9
-while t1 < 16e-9
+while t1 < 30e-9
   let t1 = t1 + 2e-9
 end
 let t0v = t1 - tcv
