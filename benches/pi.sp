@@ -152,9 +152,22 @@ while k < 65
       let tn = sw[64] + (sw[64] - sw[63])
     end
   end
-  let td = tn - 1e-9
+* the last crossing of each sense before tn: look from 1.1 ns before it (a crossing just after td can fall between
+* two time points and be passed over), then take the next one too if it still comes before tn
+  let td = tn - 1.1e-9
   meas tran tpr when pid=0 rise=1 td=$&td > /dev/null
+  let td = tpr + 0.5e-9
+  meas tran tq when pid=0 rise=1 td=$&td > /dev/null
+  if tq < tn
+    let tpr = tq
+  end
+  let td = tn - 1.1e-9
   meas tran tpf when pid=0 fall=1 td=$&td > /dev/null
+  let td = tpf + 0.5e-9
+  meas tran tq when pid=0 fall=1 td=$&td > /dev/null
+  if tq < tn
+    let tpf = tq
+  end
   let b = 0
   if tpr >= tn
     let b = b + 1

@@ -713,8 +713,11 @@ Scratch runs in /work/runs/vga15b on the schematic, 2026-12-21.
 - **Edge times carry about 1 ps from the 20 ps step.** In the hold at fast, ckb's fall scattered by +-1.1 ps cycle to
   cycle about a fixed place, so a 1 ps settling test on single edges was decided by the step size. The deck now
   counts a cycle settled within 1 ps beyond the spread of the hold's last three cycles (printed with the settling).
-  Not mended: a jump of 1.1 to 1.9 ps in ck's and ckb's rise five cycles into the hold at tt with the clkbuf
-  candidate (a39543b), then flat within 0.1 ps, looks numerical too, but a run at a 10 ps step is needed to tell.
+  Not mended: at tt with the clkbuf candidate (a39543b) ck's and ckb's rise jumped by 1.1 to 1.9 ps five cycles into
+  the hold and then stayed flat within 0.1 ps, so the deck found them settled only 5.2 to 5.7 ns after the step and
+  gave no figures; the same deck at a 10 ps step limit (a scratch copy) shows ck's rise 0.9 ps from its end place in
+  the first cycle and decaying smoothly, every read settled (242 CPU s against 204 at 20 ps, runs under different
+  load). The jump is the 20 ps step's; the deck stays at 20 ps for CPU, so its settling test can fail on it.
 - **The next code's arrival taken at half the supply of go.** At ss, 1.71 V, -20 C with the clkbuf candidate, 8 of
   the 260 crossing checks fell outside their code's hold: the cells switch there close to a rising crossing of the
   pi's output, so the crossing read as "last before the next code" lay within a few ps of go's mid-swing, after the
@@ -725,3 +728,22 @@ Scratch runs in /work/runs/vga15b on the schematic, 2026-12-21.
   place at the end when code 1 arrives, about 21 ns after the operating point. The bench gives no figures there
   (printed as info: min step 1.30 deg, INL 8.89 deg, ck duty 13.1 ps, ckb duty 20.5 ps, skew 26.1 ps). The clock
   path's (FR7, FR8), not the bench's.
+- **ck still moving from the operating point at the first read.** With code 1 at 16 ns, code 0's ck rise was still
+  4.9 ps (today's clkbuf) and -4.0 ps (the candidate) from its place at the end when code 1 arrived at slow, 5.1 ps
+  at ss, 1.71 V, 27 C and 6.3 ps at -20 C (candidate). A scratch copy holding code 0 to 40 ns traced it at slow with
+  the candidate: -71.7 ps at 6 ns, -12.5 ps at 14 ns, -2.1 ps at 22 ns, -0.6 ps at 26 ns (a time constant of about
+  4.7 ns). Fix: code 1 comes at 30 ns or later (about 9 % more simulated time); the check stays in the run.
+- **The clkbuf candidate a39543b against the real pi's code step** (bench pi, 2 ns grid, 20 ps step): each edge
+  within 1 ps of its end place 0.7 to 1.8 ns after 63 -> 0 at fast and at ff, 1.71 V, 100 C; 1.1 to 3.1 ns at slow
+  (ck's fall -1.1 to -1.4 ps in the first two cycles), 1.6 to 4.1 ns at ss, 1.71 V, 27 C (ck's fall -1.8 ps at the
+  second cycle) and 5.1 to 5.6 ns at -20 C (about 2 to 3 ps for four cycles). The reads come 1.7 to 2.7 ns after the
+  step, so the deck gives figures only at fast and ff hot. Holding each code two retime periods (a scratch copy,
+  code 1 at 40 ns) settled every read at slow: min step 3.38 deg, INL 5.12 deg, ck duty 2.14 ps, ckb duty 18.7 ps,
+  skew 10.1 ps, at 291 CPU s against 156 for the 2 ns grid. The settling is the clkbuf's (FR7); the grid stays at
+  2 ns for CPU (PR1).
+- **A crossing just after a measure's start passed over.** With the next code's arrival taken 10 % into go's swing,
+  10 of the reads at slow (12 with the candidate) found no rising crossing of the pi's output in the last nanosecond
+  before it and took the one after (7 to 19 ps after the next code arrived): at slow the cells switch just before a
+  rising crossing, so the one wanted lay a few ps after the measure's start, between two 20 ps time points, where
+  ngspice's `meas ... td=` does not look. Fix: each crossing is looked for from 1.1 ns before the next code's
+  arrival, and the following one taken instead when it too comes before it.
