@@ -721,7 +721,7 @@ Scratch runs in /work/runs/vga15b on the schematic, 2026-12-21.
 - **Reads outside their code's hold at ss, 1.71 V, -20 C** (clkbuf candidate): 8 of the 260 crossing checks. First
   taken for the next code's arrival read at go's mid-swing, after the moving cell's current may have begun to move;
   the arrival is now read when go leaves its rail (10 % of the supply from it), which is the safer side, but that
-  alone did not mend it (10 such reads at slow on today's clkbuf). Cause and fix: the next item.
+  alone did not mend it (10 such reads at slow on today's clkbuf). Cause and fix: "a crossing just after a measure's start passed over", below.
 - **With today's clkbuf (5dd9ed6) the 2 ns grid does not leave ck settled at slow.** Bench pi at slow: ckb's rise
   settles within 1 ps 2.96 ns after the cells switch and is read at 1.96 to 2.11 ns; code 0 is still 4.9 ps from its
   place at the end when code 1 arrives, about 21 ns after the operating point. The bench gives no figures there
