@@ -746,3 +746,10 @@ Scratch runs in /work/runs/vga15b on the schematic, 2026-12-21.
   rising crossing, so the one wanted lay a few ps after the measure's start, between two 20 ps time points, where
   ngspice's `meas ... td=` does not look. Fix: each crossing is looked for from 1.1 ns before the next code's
   arrival, and the following one taken instead when it too comes before it.
+- **The 20 ps step's jump in the settling hold, traced but not mended.** The jump of about 1 to 2 ps came 4.6 to 5 ns
+  after the cells switched for 63 -> 0, where the Gray trains' last periods end (a breakpoint that restarts the
+  time-step pattern). A scratch copy with a dummy source stepping every tc to the end (the sweep's breakpoint
+  pattern through the hold; clkbuf candidate, tt) removed that jump but left ck's and ckb's rise wandering by
+  +-0.7 to 1.9 ps over the hold, so ckb's rise still "settled" 3.25 ns after the step (at a 10 ps step: 1.17 ns).
+  Not kept. Open: the settling test at 1 ps needs a 10 ps step limit (about 20 % more CPU in this run pair, 35 % by
+  the 419c4a1 comparison), or another way to time the edges.
