@@ -867,3 +867,56 @@ Runs of bench clkbuf (the reworked deck: vdd/2, after 20 ns, a code-like step, t
 - **Open: duty and skew margins at ss, 1.71 V, -20 C** (bench clkbuf c4 sscold: duty 12.8 ps, skew 13.7 ps against
   15): the self-bias leaves the first inverters' mean where their rise and fall balance, not at the next stage's
   trip, so slow cold silicon keeps 5 to 7 ps more than the replica bias did.
+
+## Bench pi reading the clock as it is used (ck and ckb at half the supply, settled)
+
+- **The settling hold after 63 -> 0 saw the code step on.** The first run of the reworked deck found ck's rise
+  "settled" only at the end of its 8 ns hold: it moved 15 ps every 2 ns. Cause: the Gray bits' PULSE trains are
+  periodic, so after 63 -> 0 the code counted on (0, 1, 2, ...); the old deck stopped 5.6 ns after the step and never
+  saw it. Fix: each train stops after its last pulse within the 64 steps (PULSE's pulse count).
+- **An end place averaged across the period's wrap.** ck's fall sat about 333 ps from its "end place" in every cycle at
+  fast: the mean of the hold's last three cycles mixed edge times just after and just before an I-clock rise (0 and
+  1 ns). Fix: the three are averaged as differences from the last, wrapped into half a period.
+- **Edge times carry about 1 ps from the 20 ps step.** In the hold at fast, ckb's fall scattered by +-1.1 ps cycle to
+  cycle about a fixed place, so a 1 ps settling test on single edges was decided by the step size. The deck now
+  counts a cycle settled within 1 ps beyond the spread of the hold's last three cycles (printed with the settling).
+  Not mended: at tt with the clkbuf candidate (a39543b) ck's and ckb's rise jumped by 1.1 to 1.9 ps five cycles into
+  the hold and then stayed flat within 0.1 ps, so the deck found them settled only 5.2 to 5.7 ns after the step and
+  gave no figures; the same deck at a 10 ps step limit (a scratch copy) shows ck's rise 0.9 ps from its end place in
+  the first cycle and decaying smoothly, every read settled (242 CPU s against 204 at 20 ps, runs under different
+  load). The jump is the 20 ps step's; the deck stays at 20 ps for CPU, so its settling test can fail on it.
+- **Reads outside their code's hold at ss, 1.71 V, -20 C** (clkbuf candidate): 8 of the 260 crossing checks. First
+  taken for the next code's arrival read at go's mid-swing, after the moving cell's current may have begun to move;
+  the arrival is now read when go leaves its rail (10 % of the supply from it), which is the safer side, but that
+  alone did not mend it (10 such reads at slow on today's clkbuf). Cause and fix: "a crossing just after a measure's start passed over", below.
+- **With today's clkbuf (5dd9ed6) the 2 ns grid does not leave ck settled at slow.** Bench pi at slow: ckb's rise
+  settles within 1 ps 2.96 ns after the cells switch and is read at 1.96 to 2.11 ns; code 0 is still 4.9 ps from its
+  place at the end when code 1 arrives, about 21 ns after the operating point. The bench gives no figures there
+  (printed as info: min step 1.30 deg, INL 8.89 deg, ck duty 13.1 ps, ckb duty 20.5 ps, skew 26.1 ps). The clock
+  path's (FR7, FR8), not the bench's.
+- **ck still moving from the operating point at the first read.** With code 1 at 16 ns, code 0's ck rise was still
+  4.9 ps (today's clkbuf) and -4.0 ps (the candidate) from its place at the end when code 1 arrived at slow, 5.1 ps
+  at ss, 1.71 V, 27 C and 6.3 ps at -20 C (candidate). A scratch copy holding code 0 to 40 ns traced it at slow with
+  the candidate: -71.7 ps at 6 ns, -12.5 ps at 14 ns, -2.1 ps at 22 ns, -0.6 ps at 26 ns (a time constant of about
+  4.7 ns). Fix: code 1 comes at 30 ns or later (about 9 % more simulated time); the check stays in the run.
+- **The clkbuf candidate a39543b against the real pi's code step** (bench pi, 2 ns grid, 20 ps step): each edge
+  within 1 ps of its end place 0.7 to 1.8 ns after 63 -> 0 at fast and at ff, 1.71 V, 100 C; 1.1 to 3.1 ns at slow
+  (ck's fall -1.1 to -1.4 ps in the first two cycles), 1.6 to 4.1 ns at ss, 1.71 V, 27 C (ck's fall -1.8 ps at the
+  second cycle) and 5.1 to 5.6 ns at -20 C (about 2 to 3 ps for four cycles). The reads come 1.7 to 2.7 ns after the
+  step, so the deck gives figures only at fast and ff hot. Holding each code two retime periods (a scratch copy,
+  code 1 at 40 ns) settled every read at slow: min step 3.38 deg, INL 5.12 deg, ck duty 2.14 ps, ckb duty 18.7 ps,
+  skew 10.1 ps, at 291 CPU s against 156 for the 2 ns grid. The settling is the clkbuf's (FR7); the grid stays at
+  2 ns for CPU (PR1).
+- **A crossing just after a measure's start passed over.** With the next code's arrival taken 10 % into go's swing,
+  10 of the reads at slow (12 with the candidate) found no rising crossing of the pi's output in the last nanosecond
+  before it and took the one after (7 to 19 ps after the next code arrived): at slow the cells switch just before a
+  rising crossing, so the one wanted lay a few ps after the measure's start, between two 20 ps time points, where
+  ngspice's `meas ... td=` does not look. Fix: each crossing is looked for from 1.1 ns before the next code's
+  arrival, and the following one taken instead when it too comes before it.
+- **The 20 ps step's jump in the settling hold, traced but not mended.** The jump of about 1 to 2 ps came 4.6 to 5 ns
+  after the cells switched for 63 -> 0, where the Gray trains' last periods end (a breakpoint that restarts the
+  time-step pattern). A scratch copy with a dummy source stepping every tc to the end (the sweep's breakpoint
+  pattern through the hold; clkbuf candidate, tt) removed that jump but left ck's and ckb's rise wandering by
+  +-0.7 to 1.9 ps over the hold, so ckb's rise still "settled" 3.25 ns after the step (at a 10 ps step: 1.17 ns).
+  Not kept. Open: the settling test at 1 ps needs a 10 ps step limit (about 20 % more CPU in this run pair, 35 % by
+  the 419c4a1 comparison), or another way to time the edges.
