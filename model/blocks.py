@@ -231,21 +231,27 @@ def fit_tanh(x, y, x_max):
 
 
 # ---------------------------------------------------------------------------------------------- PI
-# The pi retimes its Gray code in two ranks on a 2 ns clock of its own: a code change of one Gray bit reaches
-# the cells 2.1 to 4.2 ns later (pi bench, tt), on an edge of that clock. After it arrives, ck's phase settles
-# over several periods (the first edge 5 to 14 ps short of the final phase, the third about 1 ps; model's PI
-# run, tt). The table is read on one pi + clkbuf along a chain of codes in which each step flips one Gray bit
-# (a mirror step of 3 or 5 codes), 16 codes spread over the period, each held STEP_HOLD: arrivals fall on the
-# 2 ns retime grid, so each code stays 4 ns or more and shows 4 ck rises or more. A code's arrival is the first
-# ck rise that jumps by more than half the code step; its settled phase is the Aitken extrapolation of the
-# last three rises before the next code's arrival.
+# The pi retimes its Gray code in two ranks on ck2, its own clock at half its output's rate: rank 1 samples the code
+# on a ck2 rise and rank 2 loads the cells' leg selects on the next, so a code that changes 1 ns before a ck2 rise
+# reaches the cells about 3.1 to 3.6 ns later (pi bench); ck's phase then settles through clkbuf. The table is read
+# on one pi + clkbuf along a chain of codes in which each step flips one Gray bit (a mirror step of 3 or 5 codes),
+# 16 codes spread over the period. A first short run, the first code held, finds a ck2 rise; in the second the codes
+# change 1 ns before ck2 rises, STEP_PERIODS ck2 periods apart (each period stretched by the last step's nominal
+# phase, as ck2 follows the pi's output). A code's arrival is the switch of the leg select (go) of a cell that its
+# step moves; its settled phase is the Aitken extrapolation of the last three ck rises that follow the arrival by
+# SETTLE_S or more and come before the next code's arrival.
 PI_CHAIN = (2, 5, 10, 13, 18, 21, 26, 29, 34, 37, 42, 45, 50, 53, 58, 61)
+CK2_PERIOD_S = 2e-9
+FIND_CK2_S = (3e-9, 6e-9)    # the first run: a ck2 rise after 3 ns, as the pi bench finds one
+LEAD_S = 1e-9                # a code changes half a ck2 period before the rise that samples it
+STEP_PERIODS = 3             # 6 ns from a code's arrival to the next's: with 4 ns, code 10 at slow was still 3.5 ps
+                             # from settled 3.7 ns after its arrival, a settle of 0.57 a ns through clkbuf's
+                             # AC-coupling bias (scratch run of this table at slow on main's clkbuf, 2026-12-21)
+SETTLE_S = 1.0e-9            # the rises read: from 1 ns after the arrival (the first rise after the switch is partial)
 POWER_UP_HOLD_S = 8.5e-9     # the first code settles from the operating point over about 8 ns at slow (clkbuf's
                              # AC-coupled inputs: 4.9 ps still to go after 6.5 ns, model's PI run at slow with bypass)
-STEP_HOLD_S = 5.2e-9         # a code arriving at 4.9 ns keeps 3 ns of rises before the next can arrive (at 4.2 ns the
-                             # last rises of code 29 at fast were 5.1 ps from settled with the 121 fF clock pins)
-ARRIVAL_S = (2.0e-9, 5.2e-9)  # the model's PI run (tt) saw 2.9 to 4.9 ns
-TAIL_S = 9.5e-9              # the last code: its latest arrival plus 4 rises
+ARRIVAL_S = (2.5e-9, 4.5e-9)  # a code's change to its cells' switch: 3.1 to 3.6 ns in the pi bench (tt, slow)
+TAIL_S = 0.5e-9              # the last code: its switch comes up to 0.5 ns after the ck2 rise (the flops)
 NOMINAL_STEP_S = 1e-9 / 64
 MAX_EXTRAPOLATION_S = 3e-12
 
@@ -266,15 +272,61 @@ def settled(phases):
     return p2 - d2 * d2 / (d2 - d1)
 
 
+def pi_cell_phase(k, j):
+    """The phase (0..3: I, Q, -I, -Q) that cell j of the pi takes at code k: q + (r > j), q = k div 16, r = k mod 16."""
+    return k // 16 + (k % 16 > j)
+
+
+def moving_cell(a, b):
+    """The first cell whose leg (even or odd) the step from code a to code b changes."""
+    for j in range(16):
+        if (pi_cell_phase(a, j) - pi_cell_phase(b, j)) % 2:
+            return j
+    raise ValueError(f"the step {a} -> {b} moves no cell's leg")
+
+
+def go_node(a, b):
+    """The leg select (go) of the cell that the step a -> b moves, as the pi's instance Xpi names it."""
+    return f"v(xpi.xc{moving_cell(a, b)}.go)"
+
+
+def pi_schedule(chain):
+    """(t_apply, t_stop) of the second run, before the shift to the ck2 rise that the first run finds: code i
+    (i >= 1) changes LEAD_S before a ck2 rise, its cells switch about one ck2 period after it, and the run ends one
+    hold after the last code's switch. Times count from a ck2 rise of the first run (shift 0 to CK2_PERIOD_S)."""
+    hold = STEP_PERIODS * CK2_PERIOD_S
+    first = int(np.ceil(POWER_UP_HOLD_S / CK2_PERIOD_S)) - 1   # the ck2 rise that samples code 1
+    t_apply = [0.0]
+    for i in range(1, len(chain)):
+        drift = (chain[i - 1] - chain[0]) * NOMINAL_STEP_S      # ck2 follows the pi's phase at code i - 1
+        t_apply.append((first + (i - 1) * STEP_PERIODS) * CK2_PERIOD_S + drift - LEAD_S)
+    t_stop = t_apply[-1] + LEAD_S + CK2_PERIOD_S + hold + TAIL_S
+    return t_apply, t_stop
+
+
+def logic_out_lines():
+    """A logic cell's output stage (two inverters, the last W 0.65 / 1.0 as a sky130hd flop's), as the pi bench
+    drives the code pins."""
+    p, n = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8"
+    return [".subckt logic_out a y vdd vss",
+            f"XMp1 an a vdd vdd {p} w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+            f"XMn1 an a vss vss {n} w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+            f"XMp2 y an vdd vdd {p} w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            f"XMn2 y an vss vss {n} w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88",
+            ".ends logic_out"]
+
+
 def pi_table(folder, head_lines, vdd, chain=PI_CHAIN):
     """(codes, phase_s, t_i_s): ck's settled rise at the slicers' clock pin after the I clock's rise (s, in
     [0, 1 ns)) at the chain's codes (sorted), and a rising crossing of the I clock modulo 1 ns. One pi +
-    clkbuf into the lane's clock-pin loads, fed by the bench's clock source and rx_bias."""
+    clkbuf into the lane's clock-pin loads, fed by the bench's clock source and rx_bias, its code pins by a logic
+    cell's output stage."""
     for a, b in zip(chain[:-1], chain[1:]):
         if bin(gray(a) ^ gray(b)).count("1") != 1:
             raise ValueError(f"pi_table: the step {a} -> {b} flips more than one Gray bit")
     lines = ["* model: PI code-to-phase table at the slicers' clock pins (model/blocks.py)",
              *head_lines, f".include {Path(__file__).resolve().parents[1] / 'channel' / 'clock_source.spice'}",
+             *logic_out_lines(), ".param tsh=0",
              *bench_supply_lines(),
              "Xbias iref vcm_t vtrip nbias_ctle nbias_pi vreg vdd_rx 0 rx_bias",
              "Xterm padp padn vcm_t vdd_rx 0 rx_term", "Rpp padp vcm_t 1", "Rpn padn vcm_t 1",
@@ -282,72 +334,99 @@ def pi_table(folder, head_lines, vdd, chain=PI_CHAIN):
              "Xpi ckip ckin ckqp ckqn g5 g4 g3 g2 g1 g0 vdd_rx nbias_pi pip pin vdd_rx 0 pi",
              "Xbuf pip pin vdd_rx ck ckb vdd_rx 0 clkbuf",
              f"Cck ck 0 {CK_LOAD_F}", f"Cckb ckb 0 {CKB_LOAD_F}"]
-    t_apply = [0.0] + [POWER_UP_HOLD_S + i * STEP_HOLD_S for i in range(len(chain) - 1)]
-    t_stop = t_apply[-1] + TAIL_S
+    t_apply, t_stop = pi_schedule(chain)
+    t_end = t_stop + CK2_PERIOD_S                 # the analysis' end, past the latest stop (shift up to a period)
     for b in range(6):
-        pts = []
-        for i, k in enumerate(chain):
-            level = vdd if (gray(k) >> b) & 1 else 0.0
-            t_on = t_apply[i] + 1e-12 if i else 0.0
-            t_off = t_apply[i + 1] if i + 1 < len(chain) else t_stop + 1e-9
-            pts += [f"{t_on:.5e} {level}", f"{t_off:.5e} {level}"]
-        lines.append(f"Vg{b} g{b} 0 pwl({' '.join(pts)})")
-    vecs = ["v(ckip)", "v(ckin)", "v(ck)"]
+        level = [vdd if (gray(k) >> b) & 1 else 0.0 for k in chain]
+        pts = [f"0 {level[0]}"]
+        for i in range(1, len(chain)):
+            if level[i] != level[i - 1]:
+                pts += [f"{{tsh+{t_apply[i]:.6e}}} {level[i - 1]}", f"{{tsh+{t_apply[i] + 20e-12:.6e}}} {level[i]}"]
+        pts.append(f"{t_end + 1e-9:.6e} {level[-1]}")
+        lines += [f"Vs{b} s{b} 0 pwl({' '.join(pts)})", f"Xo{b} s{b} g{b} vdd_rx 0 logic_out"]
+    gos = sorted({go_node(a, b) for a, b in zip(chain[:-1], chain[1:])})
+    vecs = ["v(ckip)", "v(ckin)", "v(ck)", "v(xpi.c2p)", *gos]
     # a 20 ps step limit: 45 % less CPU than 10 ps, edges 1.5 ps later (one-code scratch runs of this deck, tt)
-    lines += [".options klu", ".save " + " ".join(vecs), f".tran 5p {t_stop + 1e-9:.4e} 0 20p", ".control",
-              f"stop when time > {t_stop:.4e}", "run", *_wr_lines("pi_table.txt", vecs), ".endc", ".end", ""]
+    lines += [".options klu", ".save " + " ".join(vecs), f".tran 5p {t_end:.4e} 0 20p", ".control",
+              f"tran 5p {FIND_CK2_S[1]:.4e} 0 20p",
+              f"meas tran tck2 when v(xpi.c2p)={vdd / 2:.4f} rise=1 td={FIND_CK2_S[0]:.4e}",
+              f"let tshv = tck2 - {CK2_PERIOD_S:.4e} * floor(tck2 / {CK2_PERIOD_S:.4e})",
+              "print tshv", f"let tstop = tshv + {t_stop:.6e}",
+              "alterparam tsh = $&tshv", "reset",
+              "stop when time > $&tstop", "run", *_wr_lines("pi_table.txt", vecs), ".endc", ".end", ""]
     folder = Path(folder)
-    run_ngspice(folder, "pi_table", "\n".join(lines))
+    log = run_ngspice(folder, "pi_table", "\n".join(lines))
+    got = parse_prints(log)
+    if "tshv" not in got:
+        raise SimulationFailed("pi_table: the first run found no ck2 rise")
     w = read_wrdata(folder / "pi_table.txt")
-    if w["time"][-1] < t_stop:
+    t_apply = [0.0] + [got["tshv"] + t for t in t_apply[1:]]
+    if w["time"][-1] < got["tshv"] + t_stop:
         raise SimulationFailed(f"pi_table: the transient ended at {w['time'][-1] * 1e9:.3f} ns")
-    codes, phase, t_i = pi_phases_from_run(w, vdd, chain, t_apply)
+    codes, phase, t_i = pi_phases_from_run(w, vdd, chain, t_apply, log_to=folder / "pi_table_reads.txt")
     return codes, phase, t_i
 
 
-def pi_phases_from_run(w, vdd, chain, t_apply):
-    """The settled phase of each code of the chain from the run's ck and I clock (see PI_CHAIN's comment)."""
+def crossings(t, v, level):
+    """Times at which v crosses level either way (linear interpolation)."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    above = v > level
+    idx = np.nonzero(above[:-1] != above[1:])[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def pi_phases_from_run(w, vdd, chain, t_apply, log_to=None):
+    """The settled phase of each code of the chain from the run's ck, I clock and the moving cells' leg selects
+    (see PI_CHAIN's comment); log_to: a text file of each code's arrival and reads."""
     t_i = rising_crossings(w["time"], w["v(ckip)"] - w["v(ckin)"], 0.0)
     t_ck = rising_crossings(w["time"], w["v(ck)"], vdd / 2)
-    t_ck = t_ck[t_ck > t_i[0]]
+    t_ck = t_ck[t_ck > t_i[0]] if len(t_i) else t_ck
     if len(t_i) < 2 or len(t_ck) < 8:
         raise SimulationFailed("pi_table: the clocks did not run")
     if np.any(np.diff(t_ck) < 0.6 * CLK_PERIOD_S):
         raise SimulationFailed("pi_table: an extra ck edge (two rises less than 0.6 ns apart)")
     ph = np.array([(e - t_i[t_i <= e][-1]) for e in t_ck]) % CLK_PERIOD_S
-    ph_d = np.r_[0.0, (np.diff(ph) + CLK_PERIOD_S / 2) % CLK_PERIOD_S - CLK_PERIOD_S / 2]   # rise to rise
-    arrival = [None]
+    arrival = [0.0]
     for i in range(1, len(chain)):
-        step = ((chain[i] - chain[i - 1] + 32) % 64 - 32) * NOMINAL_STEP_S
-        before = np.nonzero(t_ck <= t_apply[i] + ARRIVAL_S[0])[0]
-        if len(before) == 0:
-            raise SimulationFailed(f"pi_table: no ck edge before code {chain[i]} could arrive")
-        moved = ((ph - ph[before[-1]] + CLK_PERIOD_S / 2) % CLK_PERIOD_S - CLK_PERIOD_S / 2) * np.sign(step)
-        win = np.nonzero((t_ck > t_apply[i] + ARRIVAL_S[0]) & (t_ck < t_apply[i] + ARRIVAL_S[1] + CLK_PERIOD_S)
-                         & (moved > 0.5 * abs(step)))[0]
-        if len(win) == 0:
-            raise SimulationFailed(f"pi_table: code {chain[i]} (applied at {t_apply[i] * 1e9:.1f} ns) did "
-                                   "not arrive")
-        j = win[0]
-        # a rise at the cells' switch moves part of the step (met at slow): it belongs to the new code, and
-        # the rise after it is transitional too
-        partial = (j - 1 > before[-1] and j >= 2
-                   and (ph_d[j - 1] * np.sign(step) > max(2 * abs(ph_d[j - 2]), 1e-12)))
-        arrival.append((j - 1, 2) if partial else (j, 1))   # (first rise of the new code, rises to drop)
-    arrival.append((len(t_ck), 0))
-    phase = []
+        sw = crossings(w["time"], w[go_node(chain[i - 1], chain[i])], vdd / 2)
+        sw = sw[(sw > t_apply[i]) & (sw < t_apply[i] + ARRIVAL_S[1] + CK2_PERIOD_S)]
+        if len(sw) == 0:
+            raise SimulationFailed(f"pi_table: code {chain[i]} (applied at {t_apply[i] * 1e9:.2f} ns) did not reach "
+                                   "the cells")
+        if not ARRIVAL_S[0] < sw[0] - t_apply[i] < ARRIVAL_S[1]:
+            raise SimulationFailed(f"pi_table: code {chain[i]} reached the cells {(sw[0] - t_apply[i]) * 1e9:.2f} ns "
+                                   f"after it changed, off the ck2 rise it was applied for ({ARRIVAL_S[0] * 1e9:.1f} "
+                                   f"to {ARRIVAL_S[1] * 1e9:.1f} ns)")
+        arrival.append(sw[0])
+    arrival.append(w["time"][-1])
+    phase, notes = [], []
+    try:
+        _read_codes(chain, ph, t_ck, arrival, t_apply, phase, notes)
+    finally:
+        if log_to is not None:
+            Path(log_to).write_text("code arrival_ns latency_ns settled_ps then each read as "
+                                    "rise_after_arrival_ns:off_settled_ps\n" + "\n".join(notes) + "\n")
+    order = np.argsort(chain)
+    return np.array(chain)[order], np.array(phase)[order], float(t_i[-1] % CLK_PERIOD_S)
+
+
+def _read_codes(chain, ph, t_ck, arrival, t_apply, phase, notes):
+    """Each code's settled phase (appended to phase) from its rises between SETTLE_S after its arrival and the
+    next code's arrival; a line of its reads appended to notes."""
     for i, k in enumerate(chain):
-        start, drop = arrival[i] if i else (0, 0)
-        seg = ph[start + drop:arrival[i + 1][0]]
+        start = arrival[i] + SETTLE_S if i else 0.0
+        sel = (t_ck >= start) & (t_ck < arrival[i + 1])
+        seg = ph[sel]
         if len(seg) < 2:
             raise SimulationFailed(f"pi_table: code {k} shows {len(seg)} settled ck rises, fewer than 2")
-        seg = np.unwrap(seg[-3:] * 2 * np.pi / CLK_PERIOD_S) * CLK_PERIOD_S / (2 * np.pi)
-        p = settled(seg)
+        seg = np.unwrap(seg * 2 * np.pi / CLK_PERIOD_S) * CLK_PERIOD_S / (2 * np.pi)
+        p = settled(seg[-3:])
+        notes.append(f"{k} {arrival[i] * 1e9:.4f} {(arrival[i] - t_apply[i]) * 1e9 if i else 0.0:.4f} {p * 1e12:.3f} "
+                     + " ".join(f"{(t - arrival[i]) * 1e9:.3f}:{(x - p) * 1e12:+.2f}"
+                                for t, x in zip(t_ck[sel], seg)))
         if abs(p - seg[-1]) > MAX_EXTRAPOLATION_S:
             raise SimulationFailed(f"pi_table: code {k} still settling ({(p - seg[-1]) * 1e12:.1f} ps to go)")
         phase.append(p % CLK_PERIOD_S)
-    order = np.argsort(chain)
-    return np.array(chain)[order], np.array(phase)[order], float(t_i[-1] % CLK_PERIOD_S)
 
 
 def pi_full_table(codes, phase_s):
