@@ -1,30 +1,50 @@
-* clkbuf: CML to CMOS (AC-coupled self-biased inverters), glitch-free gate (en retimed on ck's fall), ck/ckb drivers.
-* In: inp/inn CML from pi (any CM; 0.4 Vpp a side at 1 GHz in the bench); en CMOS (1 = run, asynchronous). Out: ck, ckb CMOS, ckb = !ck (gated: ck 0, ckb 1).
-* Loads: ck 2 slicers + 2 demuxes + clkdiv (55 fF) + cw 50 fF; ckb 2 slicers (20 fF) + cw 50 fF. Budget 2.0 mA (0.66 mA at tt); duty error <= 15 ps (bench clkbuf with junction areas: 1.3 tt, 6.0 slow, 5.3 fast).
+* clkbuf: CML to CMOS (AC-coupled lvt inverters on a replica bias), glitch-free gate (en retimed on ck's fall), ck/ckb drivers.
+* In: inp/inn CML from pi (any CM; 0.40 to 0.54 Vpp a side at 1 GHz behind 250 ohm); en CMOS (1 = run, asynchronous). Out: ck, ckb CMOS, ckb = !ck (gated: ck 0, ckb 1).
+* Loads: ck 2 slicers + 2 demuxes + clkdiv + cw 50 fF; ckb 2 slicers + cw 50 fF. Budget 1.2 mA at tt; duty error and ck-to-ckb skew <= 15 ps at vdd/2.
+* The input inverters sit at a replica's trip through fixed resistors (not self-biased), so a change of the pi's amplitude
+* moves no bias; lvt devices give them overdrive in slow silicon, so the delay does not follow the amplitude.
+* Gate and drivers are four stages a path (gate + three inverters): the rise/fall imbalance of one stage cancels the next's.
 .subckt clkbuf inp inn en ck ckb vdd vss
 
-* ---- AC coupling and self-biased first inverters: each side settles at its own trip point, so the
-* ---- crossing of each side sits at its mean whatever the pi's CM (duty set by the waveform's symmetry)
-XCp inp ap sky130_fd_pr__cap_mim_m3_1 w=8 l=8             $ 130 fF: HP corner ~150 MHz with Rf/(1+A)
-XCn inn an sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XRfp ap bp vss sky130_fd_pr__res_high_po w=0.35 l=50           $ 50 kohm feedback: bias only, loads little
-XRfn an bn vss sky130_fd_pr__res_high_po w=0.35 l=50
-XP1p bp ap vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ Wp 3.2 / Wn 1: equal rise and fall (duty), ~150 uA at trip
-XN1p bp ap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP1n bn an vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XN1n bn an vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- replica bias: a shorted copy of the input inverter gives its trip point at every corner
+XNr vb vb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the input inverter's unit: same widths, same trip
+XPr vb vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- lvt CML limiter, DC-coupled to the pi (its CM 1.35 to 1.5 V): the pair switches fully at the smallest code,
+* ---- so its output swing, and the edges behind it, do not follow the pi's amplitude; R tail and R loads of one kind
+XMa oq inp ts vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt: switches fully on 0.2 V a side at ss cold
+XMb op inn ts vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ op in phase with inp
+XMt ts nt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail: a fixed current, so the outputs' mean does not follow the amplitude
+XMtr nt nt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:5 mirror
+XRr vdd nt vss sky130_fd_pr__res_high_po w=0.35 l=48         $ reference (vdd - Vgs) / R, of the loads' kind: the swing I RL holds over R
+XRLa vdd oq vss sky130_fd_pr__res_high_po w=0.69 l=12        $ load: I Rt / RL sets the swing, ~0.6 Vpp a side at tt, pole ~45 ps
+XRLb vdd op vss sky130_fd_pr__res_high_po w=0.69 l=12
+Cw_op op vss 3f
+Cw_oq oq vss 3f
+
+* ---- AC coupling: each side's inverter input sits at the trip, so it crosses at the limiter's mean
+XCp op ap sky130_fd_pr__cap_mim_m3_1 w=8 l=8             $ coupling, large against the inverter's gate
+XCn oq an sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XRbp vb ap vss sky130_fd_pr__res_high_po w=0.35 l=20           $ bias resistor: HP corner well below 1 GHz
+XRbn vb an vss sky130_fd_pr__res_high_po w=0.35 l=20
+
+* ---- first inverters (lvt): Vtn + |Vtp| ~1.2 V leaves overdrive at ss, 1.71 V, -20 C
+XN1p bp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lvt: gain that does not collapse in slow silicon
+XP1p bp ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt P min L 0.35; P/N 2 as the replica
+XN1n bn an vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP1n bn an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_bp bp vss 3f
 Cw_bn bn vss 3f
 
-* ---- second inverters to full swing, cross-coupled keepers hold clk_p / clk_n complementary
-XP2p clkp bp vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ clk_p: in phase with inp; Wp 3.2 puts clk_p/clk_n at 50% duty
-XN2p clkp bp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP2n clkn bn vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ clk_n: in phase with inn
-XN2n clkn bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPxa clkp clkn vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ keepers at ~1/3 strength: align, do not fight
-XNxa clkp clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPxb clkn clkp vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNxb clkn clkp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- second inverters (lvt, same ratio: same trip) to full swing; cross-coupled keepers hold clk_p / clk_n complementary
+XN2p clkp bp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clk_p in phase with inp; three first-stage units
+XP2p clkp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2n clkn bn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clk_n in phase with inn
+XP2n clkn bn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPxa clkp clkn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt keepers at half the stage: an error both sides share (both high long) turns into delay
+XNxa clkp clkn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPxb clkn clkp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNxb clkn clkp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Cw_clkp clkp vss 5f
 Cw_clkn clkn vss 5f
 
@@ -35,34 +55,39 @@ Xff en clkn clkp enl enlb vdd vss cb_dff
 Xdrv clkp clkn enl enlb ck ckb vdd vss clkbuf_drive
 .ends clkbuf
 
-* gate and drivers: ck = clk_p & en_l (NOR of clk_n and en_lb), ckb its complement (NAND), each through a
-* pre-driver and driver; the slicer benches drive their clock pins through this stage
+* gate and drivers: ck = clk_p & en_l (NAND of clk_p and en_l, then three inverters), ckb its complement (NOR of clk_n
+* and en_lb, then three inverters); four stages a path, so the rise/fall imbalance of one inverting stage is taken back
+* by the next at every corner. The slicer benches drive their clock pins through this stage.
 .subckt clkbuf_drive clkp clkn enl enlb ck ckb vdd vss
-* ---- gate
-XPa1 ga  clkn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR(clk_n, en_lb): series P 4 gives equal rise and fall
-XPa2 gck enlb ga  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNa1 gck clkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNa2 gck enlb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPb1 gckb clkp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ NAND(clk_p, en_l): sized down to the NOR's delay (skew)
-XPb2 gckb enl  vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XNb1 gckb clkp gb  vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XNb2 gb   enl  vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XPxc gck gckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ keepers: the two paths cross in step
-XNxc gck gckb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPxd gckb gck vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNxd gckb gck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- gates: the clock's device next to the output, the enable's (static while the clock runs) next to the rail
+XPa1 ga clkp vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ NAND(clk_p, en_l) = !ck
+XPa2 ga enl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable: only holds ga high while stopped
+XNa1 ga clkp na vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ clock device next to the output
+XNa2 na enl vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ enable 3x wide: a small series R, so the gate switches as an inverter
+XPb2 pb enlb vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ NOR(clk_n, en_lb) = ck; enable 3x wide, as in the NAND
+XPb1 gb clkn pb vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XNb1 gb clkn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XNb2 gb enlb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable: only holds gb low while stopped
+XPxc ga gb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ keepers: the two paths cross in step
+XNxc ga gb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPxd gb ga vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNxd gb ga vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- drivers: P/N 3 for equal edges, fan-out ~3 a stage into 105 fF (ck) and 70 fF (ckb)
-XP3a ckd  gck vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ fan-out ~3
-XN3a ckd  gck vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ N 1.25 (P/N 2.7): tpHL = tpLH into the driver; 1.1 left ck 6.9 ps short (clkbuf bench tt)
-XP4a ck   ckd vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 105 fF: ~80 ps stage delay
-XN4a ck   ckd vss vss sky130_fd_pr__nfet_01v8 w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98
-XP3b ckbd gckb vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ smaller pre-driver: same fan-out as ck's
-XN3b ckbd gckb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ N 0.75: ckb the complement of ck at mid-rail (skew)
-XP4b ckb  ckbd vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 70 fF: 2/3 of ck's driver, same edge
-XN4b ckb  ckbd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Cw_ckd ckd vss 3f
-Cw_ckbd ckbd vss 3f
+* ---- three inverters a path, fan-out ~3 a stage into ck's 171 fF and ckb's 136 fF
+XP2a a2 ga vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ P/N ~2.8 through the chain
+XN2a a2 ga vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XP3a a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ pre-driver
+XN3a a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XP4a ck a3 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ driver, 171 fF
+XN4a ck a3 vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
+XP2b b2 gb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XN2b b2 gb vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XP3b b3 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ pre-driver, ckb at 0.8 of ck
+XN3b b3 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XP4b ckb b3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ driver, 136 fF
+XN4b ckb b3 vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+Cw_a3 a3 vss 3f
+Cw_b3 b3 vss 3f
 Cw_ck ck vss 50f                                              $ wire to 2 slicers, 2 demuxes, clkdiv
 Cw_ckb ckb vss 50f                                            $ wire to 2 slicers
 .ends clkbuf_drive
