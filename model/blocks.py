@@ -244,12 +244,14 @@ PI_CHAIN = (2, 5, 10, 13, 18, 21, 26, 29, 34, 37, 42, 45, 50, 53, 58, 61)
 CK2_PERIOD_S = 2e-9
 FIND_CK2_S = (3e-9, 6e-9)    # the first run: a ck2 rise after 3 ns, as the pi bench finds one
 LEAD_S = 1e-9                # a code changes half a ck2 period before the rise that samples it
-STEP_PERIODS = 3             # 6 ns from a code's arrival to the next's: with 4 ns, code 10 at slow was still 3.5 ps
-                             # from settled 3.7 ns after its arrival, a settle of 0.57 a ns through clkbuf's
-                             # AC-coupling bias (scratch run of this table at slow on main's clkbuf, 2026-12-21)
+STEP_PERIODS = 2             # 4 ns from a code's arrival to the next's, three rises read: with clkbuf's lvt limiter
+                             # and replica bias every code's reads at ss, 1.71 V, -20 C lay within 1.3 ps of its
+                             # last from 1.7 ns after its arrival (scratch run of this table, clkbuf a39543b); on the
+                             # self-biased clkbuf before it, code 10 at slow was 3.5 ps from settled 3.7 ns after
+                             # its arrival (it needed 3 periods there)
 SETTLE_S = 1.0e-9            # the rises read: from 1 ns after the arrival (the first rise after the switch is partial)
-POWER_UP_HOLD_S = 8.5e-9     # the first code settles from the operating point over about 8 ns at slow (clkbuf's
-                             # AC-coupled inputs: 4.9 ps still to go after 6.5 ns, model's PI run at slow with bypass)
+POWER_UP_HOLD_S = 24e-9      # the first code's rises creep from the operating point: at ss, 1.71 V, -20 C still
+                             # 5.1 ps from settled at 20 ns, 0.78 a ns (scratch runs of this table, clkbuf a39543b)
 ARRIVAL_S = (2.5e-9, 4.5e-9)  # a code's change to its cells' switch: 3.1 to 3.6 ns in the pi bench (tt, slow)
 TAIL_S = 0.5e-9              # the last code: its switch comes up to 0.5 ns after the ck2 rise (the flops)
 NOMINAL_STEP_S = 1e-9 / 64
