@@ -700,3 +700,26 @@ Scratch runs in /work/runs/vga15b on the schematic, 2026-12-21.
   cold still took 708 s, so its cost lies elsewhere in the deck, not yet found; kept, the figures being the same), and KLU in bench vga
   (each mismatch sample took about 280 s against 29 to 38: not used). Itl1 500 in frontend left most of the gmin
   fallbacks in place (not used).
+
+## The model's PI table on the slow-silicon clock path (helper modelclock)
+
+- **The table's arrival test could not see a code arrive at ss, 1.71 V, -20 C.** It looked for the first ck rise
+  that moved more than half the code step; through the self-biased clkbuf a step of 10 to 13 first moved ck 11.4 ps
+  and settled over 5.7 ns, so "code 13 does not arrive". Fix: the codes change 1 ns before a rise of the pi's retime
+  clock ck2 (a first 6 ns run finds one), so each reaches the cells one ck2 period later (3.1 to 3.7 ns in the runs
+  below); its arrival is read from the leg select (go) of a cell that its step moves, and its phase from the ck
+  rises 1 ns or more after that and before the next code's arrival. A code that never reaches the cells, or reaches
+  them off the planned ck2 rise, fails the build.
+- **No single hold served main's clkbuf at all three locked corners.** With the new reads, a 4 ns hold left code 10
+  at slow 3.5 ps from settled 3.7 ns after its arrival (settle 0.57 a ns); a 6 ns hold built at tt and slow but
+  failed at fast: after the quadrant steps (codes 18, 34, 50) and at code 61 ck still crept 0.5 ps a ns 4 to 6 ns
+  after arrival, and Aitken's extrapolation of steps of 0.53 then 0.51 ps read code 34 as 10.3 ps from settled
+  (bench model at fast, run folder /work/runs/modelclock/p3_fast; scratch runs of the table). Not mended on that
+  clkbuf: the table's hold is set for clkbuf a39543b (branch clkbuf), where each code's reads lie within 1.3 ps of
+  its last from 1.7 ns after its arrival at ss, 1.71 V, -20 C; the 4 ns hold builds there.
+- **The first code creeps from the operating point for about 20 ns at ss, 1.71 V, -20 C** on clkbuf a39543b
+  (121 ps from settled 7 ns in, 5.1 ps at 20 ns, 0.78 a ns at the end; FR7 saw 17 ns on the earlier clkbuf). The
+  table's first code is now held 24 ns; the cause (the bias of clkbuf's coupling, or rx_bias's reference) is not
+  traced. At tt two start-ups of the same cells (the old deck and the new one, whose code pins go through a logic
+  cell's output stage) settled code 2 2.6 ps apart at 11 ns, and codes 2 to 13 kept 2.5 ps of it: the table's first
+  codes carry what is left of that creep.
