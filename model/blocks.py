@@ -16,7 +16,8 @@ arrays; model/build.py turns them into a ModelLane.
                      (the DCOC's corner lies 3 decades lower), fitted to c_v tanh(g x / c_v) up to +-0.4 V in.
   pi_table           ck's settled rise at the slicers' clock pin after the I clock's rise at 16 PI codes spread
                      over the period: one pi + clkbuf into the lane's clock-pin loads, stepped along a chain
-                     of codes one Gray bit apart (PI_CHAIN); pi_full_table interpolates the other 48.
+                     of codes one Gray bit apart (PI_CHAIN) in step with the pi's retime clock, each read after
+                     its cells have switched; pi_full_table interpolates the other 48.
   slicer_search      the slicer's sampling delay after ck's rise at its pin, its input-referred threshold at
                      two trims (trim step, offset) and at two threshold codes (the DAC's input-referred gain),
                      binary searches on five slicer copies; thr_dac_table: the DAC's output at all 64 codes (one
@@ -233,26 +234,28 @@ def fit_tanh(x, y, x_max):
 # ---------------------------------------------------------------------------------------------- PI
 # The pi retimes its Gray code in two ranks on ck2, its own clock at half its output's rate: rank 1 samples the code
 # on a ck2 rise and rank 2 loads the cells' leg selects on the next, so a code that changes 1 ns before a ck2 rise
-# reaches the cells about 3.1 to 3.6 ns later (pi bench); ck's phase then settles through clkbuf. The table is read
-# on one pi + clkbuf along a chain of codes in which each step flips one Gray bit (a mirror step of 3 or 5 codes),
-# 16 codes spread over the period. A first short run, the first code held, finds a ck2 rise; in the second the codes
-# change 1 ns before ck2 rises, STEP_PERIODS ck2 periods apart (each period stretched by the last step's nominal
-# phase, as ck2 follows the pi's output). A code's arrival is the switch of the leg select (go) of a cell that its
-# step moves; its settled phase is the Aitken extrapolation of the last three ck rises that follow the arrival by
-# SETTLE_S or more and come before the next code's arrival.
+# reaches the cells about 3.1 to 3.7 ns later; ck's phase then settles through clkbuf. The table is read on one pi +
+# clkbuf along a chain of codes in which each step flips one Gray bit (a mirror step of 3 or 5 codes), 16 codes spread
+# over the period. A first short run, the first code held, finds a ck2 rise; in the second the codes change 1 ns
+# before ck2 rises, STEP_PERIODS ck2 periods apart (each period stretched by the last step's nominal phase, as ck2
+# follows the pi's output). A code's arrival is the switch of the leg select (go) of a cell that its step moves; its
+# settled phase is the Aitken extrapolation of the last three ck rises that follow the arrival by SETTLE_S or more and
+# come before the next code's arrival.
 PI_CHAIN = (2, 5, 10, 13, 18, 21, 26, 29, 34, 37, 42, 45, 50, 53, 58, 61)
 CK2_PERIOD_S = 2e-9
 FIND_CK2_S = (3e-9, 6e-9)    # the first run: a ck2 rise after 3 ns, as the pi bench finds one
 LEAD_S = 1e-9                # a code changes half a ck2 period before the rise that samples it
-STEP_PERIODS = 2             # 4 ns from a code's arrival to the next's, three rises read: with clkbuf's lvt limiter
-                             # and replica bias every code's reads at ss, 1.71 V, -20 C lay within 1.3 ps of its
-                             # last from 1.7 ns after its arrival (scratch run of this table, clkbuf a39543b); on the
-                             # self-biased clkbuf before it, code 10 at slow was 3.5 ps from settled 3.7 ns after
-                             # its arrival (it needed 3 periods there)
+STEP_PERIODS = 2             # 4 ns from a code's arrival to the next's, three rises read (1.6 to 3.9 ns after it):
+                             # on clkbuf 1149f06 (lvt limiter, replica-biased coupling) every read lay within 2.8 ps
+                             # of its code's settled value at tt, 3.8 at fast, 1.3 at slow and ss, 1.71 V, -20 and
+                             # 27 C (bench model, 2026-12-21); on the self-biased clkbuf before it code 10 at slow was
+                             # 3.5 ps from settled 3.7 ns after its arrival (it needed 3 periods there)
 SETTLE_S = 1.0e-9            # the rises read: from 1 ns after the arrival (the first rise after the switch is partial)
 POWER_UP_HOLD_S = 24e-9      # the first code's rises creep from the operating point: at ss, 1.71 V, -20 C still
-                             # 5.1 ps from settled at 20 ns, 0.78 a ns (scratch runs of this table, clkbuf a39543b)
-ARRIVAL_S = (2.5e-9, 4.5e-9)  # a code's change to its cells' switch: 3.1 to 3.6 ns in the pi bench (tt, slow)
+                             # 5.1 ps from settled at 20 ns, 0.78 a ns (scratch run of this table, clkbuf a39543b);
+                             # 1.9 ps at its last read before code 5 (bench model there, clkbuf 1149f06)
+ARRIVAL_S = (2.5e-9, 4.5e-9)  # a code's change to its cells' switch: 3.2 to 3.7 ns in this table's runs at the
+                              # corners and crossings (bench model, 2026-12-21), 3.1 to 3.6 in the pi bench
 TAIL_S = 0.5e-9              # the last code: its switch comes up to 0.5 ns after the ck2 rise (the flops)
 NOMINAL_STEP_S = 1e-9 / 64
 MAX_EXTRAPOLATION_S = 3e-12
