@@ -723,3 +723,13 @@ Scratch runs in /work/runs/vga15b on the schematic, 2026-12-21.
   traced. At tt two start-ups of the same cells (the old deck and the new one, whose code pins go through a logic
   cell's output stage) settled code 2 2.6 ps apart at 11 ns, and codes 2 to 13 kept 2.5 ps of it: the table's first
   codes carry what is left of that creep.
+- **Bench model at tt stopped in the PI table on clkbuf a39543b:** code 26 still settling, 3.8 ps to go 3.8 ns after
+  its arrival (reads 5.05, 4.35, 3.76 ps short: 0.84 a ns; code 13 alike, 2.6 ps to go), where main's clkbuf settled
+  the same steps at 0.5 a ns (run folder /work/runs/modelclock/c_tt). On clkbuf 1149f06 (same input stage, the driver
+  chain resized) the same table builds at tt, its worst code 1.44 ps from settled at its last read, 3.8 ns after
+  arrival (settle about 0.7 a ns): a code step at tt does not settle to 1 ps within 3 ns at ck in this run, though
+  within the table's 3 ps check (bench model at tt, /work/runs/modelclock/d_tt). Not mended here: clkbuf is not the
+  model's; the 4 ns hold stands on 1149f06 at tt, slow, fast and ss, 1.71 V, -20 and 27 C.
+- **The lane at ss, 1.71 V, 27 and -20 C now builds its model and runs** on the new table over clkbuf 1149f06 (signoff
+  sim of bench lane at each crossing, run folders /work/runs/modelclock/lane_27 and lane_m20): 0 errors in 127 bits
+  at both, eye 272.12 / 272.59 mV, model_eye_error 4.8 / 9.06 %, lock distance 0.2 / 1.39 codes.
