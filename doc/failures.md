@@ -920,3 +920,36 @@ Runs of bench clkbuf (the reworked deck: vdd/2, after 20 ns, a code-like step, t
   +-0.7 to 1.9 ps over the hold, so ckb's rise still "settled" 3.25 ns after the step (at a 10 ps step: 1.17 ns).
   Not kept. Open: the settling test at 1 ps needs a 10 ps step limit (about 20 % more CPU in this run pair, 35 % by
   the 419c4a1 comparison), or another way to time the edges.
+
+## The model's PI table on the slow-silicon clock path (helper modelclock)
+
+- **The table's arrival test could not see a code arrive at ss, 1.71 V, -20 C.** It looked for the first ck rise
+  that moved more than half the code step; through the self-biased clkbuf a step of 10 to 13 first moved ck 11.4 ps
+  and settled over 5.7 ns, so "code 13 does not arrive". Fix: the codes change 1 ns before a rise of the pi's retime
+  clock ck2 (a first 6 ns run finds one), so each reaches the cells one ck2 period later (3.1 to 3.7 ns in the runs
+  below); its arrival is read from the leg select (go) of a cell that its step moves, and its phase from the ck
+  rises 1 ns or more after that and before the next code's arrival. A code that never reaches the cells, or reaches
+  them off the planned ck2 rise, fails the build.
+- **No single hold served main's clkbuf at all three locked corners.** With the new reads, a 4 ns hold left code 10
+  at slow 3.5 ps from settled 3.7 ns after its arrival (settle 0.57 a ns); a 6 ns hold built at tt and slow but
+  failed at fast: after the quadrant steps (codes 18, 34, 50) and at code 61 ck still crept 0.5 ps a ns 4 to 6 ns
+  after arrival, and Aitken's extrapolation of steps of 0.53 then 0.51 ps read code 34 as 10.3 ps from settled
+  (bench model at fast, run folder /work/runs/modelclock/p3_fast; scratch runs of the table). Not mended on that
+  clkbuf: the table's hold is set for clkbuf a39543b (branch clkbuf), where each code's reads lie within 1.3 ps of
+  its last from 1.7 ns after its arrival at ss, 1.71 V, -20 C; the 4 ns hold builds there.
+- **The first code creeps from the operating point for about 20 ns at ss, 1.71 V, -20 C** on clkbuf a39543b
+  (121 ps from settled 7 ns in, 5.1 ps at 20 ns, 0.78 a ns at the end; FR7 saw 17 ns on the earlier clkbuf). The
+  table's first code is now held 24 ns; the cause (the bias of clkbuf's coupling, or rx_bias's reference) is not
+  traced. At tt two start-ups of the same cells (the old deck and the new one, whose code pins go through a logic
+  cell's output stage) settled code 2 2.6 ps apart at 11 ns, and codes 2 to 13 kept 2.5 ps of it: the table's first
+  codes carry what is left of that creep.
+- **Bench model at tt stopped in the PI table on clkbuf a39543b:** code 26 still settling, 3.8 ps to go 3.8 ns after
+  its arrival (reads 5.05, 4.35, 3.76 ps short: 0.84 a ns; code 13 alike, 2.6 ps to go), where main's clkbuf settled
+  the same steps at 0.5 a ns (run folder /work/runs/modelclock/c_tt). On clkbuf 1149f06 (same input stage, the driver
+  chain resized) the same table builds at tt, its worst code 1.44 ps from settled at its last read, 3.8 ns after
+  arrival (settle about 0.7 a ns): a code step at tt does not settle to 1 ps within 3 ns at ck in this run, though
+  within the table's 3 ps check (bench model at tt, /work/runs/modelclock/d_tt). Not mended here: clkbuf is not the
+  model's; the 4 ns hold stands on 1149f06 at tt, slow, fast and ss, 1.71 V, -20 and 27 C.
+- **The lane at ss, 1.71 V, 27 and -20 C now builds its model and runs** on the new table over clkbuf 1149f06 (signoff
+  sim of bench lane at each crossing, run folders /work/runs/modelclock/lane_27 and lane_m20): 0 errors in 127 bits
+  at both, eye 272.12 / 272.59 mV, model_eye_error 4.8 / 9.06 %, lock distance 0.2 / 1.39 codes.
