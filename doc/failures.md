@@ -749,20 +749,22 @@ Bench thr (signoff sim, samples 0, tt / slow / fast, ss 1.71 V -20 and 27 C, ff 
 ## Bench costs of dr5 and idle_wake; dividers and demux at the crossings (2026-12-21)
 
 - **dr5 counted a runt that was not there** (`ck_runt_pulses` 1, a ck low time of -504 ps): on the shortened
-  stepping at a 50 ps step limit at tt and slow, and at 40 ps with the clkbuf candidate of the clkbuf helper at tt.
+  stepping at a 50 ps step limit at tt and slow, and at 40 ps with an intermediate clkbuf (1149f06) at tt.
   Cause: the bench's loops ran while `n < ncr` (and `n < nr` for clk125), counts made as length x mean, which are
   not exact integers; a count a hair over 125 asked meas for a 126th ck rise, which failed and kept its old value
   (meas on the saved ck of that run found all 125 rises). A count a hair under would have left the last pair
   unchecked, silently. Fix: both loops stop half a count short, as idle_wake's do; each runt now prints its times
   (bench dr5 at tt, slow, fast: 0 and 0, the same info lines).
-- **The clkbuf candidate (helper branch clkbuf, 1149f06) leaves start-up runts after the dividers' reset**: with
+- **An intermediate clkbuf (1149f06) leaves start-up runts after the dividers' reset**: with
   it in a scratch copy, idle_wake at slow counted three ck high times of 101, 288 and 340 ps between 7.2 and 9.4 ns,
   after rstb's release at 6.4 ns, and one 342 ps low time at 7.6 ns at ss, 1.71 V, -20 C; dr5 counted two high times
   after its release at 6 ns, 247 and 315 ps at 7.2 and 8.2 ns at slow, 251 and 323 ps at 6.2 and 7.2 ns at ss,
   1.71 V, -20 C (tt: 0 runts in both benches; 0 clk125 edge errors everywhere).
   Cause: ck has not settled when the reset that the lane holds for 6 ns ends (the candidate's start-up); no runt
-  came at a code step, an entry or a wake. Not mended here: clkbuf belongs to that helper's work; the candidate's
-  start-up, or the lane's and the benches' reset hold, has to change before it lands.
+  came at a code step, an entry or a wake. Fix, in clkbuf itself (b1cb37f): self-biased input inverters with Rf C / (1 + A) about 1 ns in place of the
+  replica bias, so the pi's start-up offset is gone before the reset ends: 0 runts and 0 clk125 edge errors in dr5
+  and idle_wake at tt, slow, fast and ss, 1.71 V, -20 C (runs of 2026-12-21 on that clkbuf; see the clock buffer's
+  section).
 
 ## Bench vga's CPU (FR17)
 
@@ -789,7 +791,7 @@ Runs with `signoff sim signoff/rx.toml vga`, one ngspice thread, 2026-12-21, CPU
   vga_compression_ff_hot at ff, 1.71 V, 100 C, all under 1000). Fix: the accumulator starts at 1e9; the crossings
   now print 1300.86 and 1107.36 mVppd, every other figure the same (signoff sim at slow, which runs both).
 
-## CPU of bench lane and the model's build (design review FR17, branch cpulane)
+## CPU of bench lane and the model's build (design review FR17)
 
 Runs: bench lane through `signoff sim ... lane -j 1` at tt, slow and fast on 5dd9ed6's tree and on this branch
 (run folders /work/runs/cpulane/old_* and new_*), and scratch decks from those run folders, 2026-12-21.
@@ -921,7 +923,7 @@ Runs of bench clkbuf (the reworked deck: vdd/2, after 20 ns, a code-like step, t
   Not kept. Open: the settling test at 1 ps needs a 10 ps step limit (about 20 % more CPU in this run pair, 35 % by
   the 419c4a1 comparison), or another way to time the edges.
 
-## The model's PI table on the slow-silicon clock path (helper modelclock)
+## The model's PI table on the slow-silicon clock path
 
 - **The table's arrival test could not see a code arrive at ss, 1.71 V, -20 C.** It looked for the first ck rise
   that moved more than half the code step; through the self-biased clkbuf a step of 10 to 13 first moved ck 11.4 ps
@@ -948,8 +950,7 @@ Runs of bench clkbuf (the reworked deck: vdd/2, after 20 ns, a code-like step, t
   the same steps at 0.5 a ns (run folder /work/runs/modelclock/c_tt). On clkbuf 1149f06 (same input stage, the driver
   chain resized) the same table builds at tt, its worst code 1.44 ps from settled at its last read, 3.8 ns after
   arrival (settle about 0.7 a ns): a code step at tt does not settle to 1 ps within 3 ns at ck in this run, though
-  within the table's 3 ps check (bench model at tt, /work/runs/modelclock/d_tt). Not mended here: clkbuf is not the
-  model's; the 4 ns hold stands on 1149f06 at tt, slow, fast and ss, 1.71 V, -20 and 27 C.
+  within the table's 3 ps check (bench model at tt, /work/runs/modelclock/d_tt). The 4 ns hold stands on 1149f06 at tt, slow, fast and ss, 1.71 V, -20 and 27 C.
 - **The lane at ss, 1.71 V, 27 and -20 C now builds its model and runs** on the new table over clkbuf 1149f06 (signoff
   sim of bench lane at each crossing, run folders /work/runs/modelclock/lane_27 and lane_m20): 0 errors in 127 bits
   at both, eye 272.12 / 272.59 mV, model_eye_error 4.8 / 9.06 %, lock distance 0.2 / 1.39 codes.
