@@ -36,55 +36,18 @@ Csln sn 0 80f
 cw_sp sp 0 20f
 cw_sn sn 0 20f
 * the VGA's DCOC integrators start near where they settle, as in bench vga; KLU. Each analysis below starts its
-* operating point afresh (154 of them fell back on gmin stepping at tt in the CI run on 06a391c): one ac a code or
-* pair, 10 MHz to 1 GHz in three points (ngspice's lin 2 gives one), not one ac at each frequency
+* operating point afresh (154 of them fell back on gmin stepping at tt in the CI run on 06a391c): one ac a code
+* pair, 10 MHz to 1 GHz in three points (ngspice's lin 2 gives one), not one ac at each frequency. keepopinfo: each ac
+* leaves its operating point as a plot beside it, read there in place of a second op at the same codes (the same
+* values to 16 digits, scratch decks of 2026-12-21); the CTLE's figures come from the pairs at VGA code 0. Each
+* pair's plots are destroyed once read (kept, 128 plots took 16 of the run's 42 s at tt)
 .nodeset v(xvga.qp)=0.77 v(xvga.qn)=0.77
-.options klu
+.options klu keepopinfo
 .control
-op
-let vsup = v(vdd_ctle)
+let vsup = @vdd_ctle[dc]
 set vs = "$&vsup"
-* ---- CTLE codes (VGA at code 0): output CM against vtrip, CTLE peaking, VGA output CM
 set cmmax = 0
 set pkmax = -100
-foreach code 0 1 2 3 4 5 6 7
-  let v2 = floor($code/4)*$vs
-  let v1 = (floor($code/2) - 2*floor($code/4))*$vs
-  let v0 = ($code - 2*floor($code/2))*$vs
-  alter vc2 dc = $&v2
-  alter vc1 dc = $&v1
-  alter vc0 dc = $&v0
-  op
-  let cmerr = abs((v(cp)+v(cn))/2 - v(vtrip))*1000
-  set cme = "$&cmerr"
-  let vgacm = (v(sp)+v(sn))/2*1000
-  set vcm = "$&vgacm"
-  if $code = 0
-    let ictle = -i(vdd_ctle)*1000
-    let ibias = -i(vdd_bias)*1000
-    let ivga = (i(vmr)-i(vdd_vga))*1000
-    let ibias = ibias - i(vmr)*1000
-    let vcmt = v(vcm_t)
-    let vtr = v(vtrip)
-    let vrg = v(vreg)
-    echo "info: vcm_t $&vcmt V, vtrip $&vtr V, vreg $&vrg V, supply ctle $&ictle mA, bias $&ibias mA (rail regulator included), vga $&ivga mA (its rail and vdd pin)"
-  end
-  ac lin 3 10meg 1g
-  let gcc = db((v(cp)-v(cn))/(v(padp)-v(padn)))
-  let g10m = gcc[0]
-  set g10 = "$&g10m"
-  let g1g = gcc[2]
-  set g1 = "$&g1g"
-  let pk = $g1 - $g10
-  echo "info: ctle code $code gain10m $g10 dB gain1g $g1 dB peaking $&pk dB, cm error $cme mV, vga out cm $vcm mV"
-  if $cme > $cmmax
-    set cmmax = $cme
-  end
-  if pk > $pkmax
-    set pkmax = "$&pk"
-  end
-end
-* ---- CTLE + VGA boost over all 64 code pairs, from the termination's input
 set bmax = -100
 foreach code 0 1 2 3 4 5 6 7
   let v2 = floor($code/4)*$vs
@@ -101,6 +64,39 @@ foreach code 0 1 2 3 4 5 6 7
     alter vg1 dc = $&w1
     alter vg0 dc = $&w0
     ac lin 3 10meg 1g
+*   ---- at VGA code 0, the CTLE code's figures: output CM against vtrip, CTLE peaking, VGA output CM
+    if $gcode = 0
+      let gcc = db((v(cp)-v(cn))/(v(padp)-v(padn)))
+      let g10m = gcc[0]
+      set g10 = "$&g10m"
+      let g1g = gcc[2]
+      set g1 = "$&g1g"
+      let pk = $g1 - $g10
+      setplot previous
+      let cmerr = abs((v(cp)+v(cn))/2 - v(vtrip))*1000
+      set cme = "$&cmerr"
+      let vgacm = (v(sp)+v(sn))/2*1000
+      set vcm = "$&vgacm"
+      if $code = 0
+        let ictle = -i(vdd_ctle)*1000
+        let ibias = -i(vdd_bias)*1000
+        let ivga = (i(vmr)-i(vdd_vga))*1000
+        let ibias = ibias - i(vmr)*1000
+        let vcmt = v(vcm_t)
+        let vtr = v(vtrip)
+        let vrg = v(vreg)
+        echo "info: vcm_t $&vcmt V, vtrip $&vtr V, vreg $&vrg V, supply ctle $&ictle mA, bias $&ibias mA (rail regulator included), vga $&ivga mA (its rail and vdd pin)"
+      end
+      setplot next
+      echo "info: ctle code $code gain10m $g10 dB gain1g $g1 dB peaking $&pk dB, cm error $cme mV, vga out cm $vcm mV"
+      if $cme > $cmmax
+        set cmmax = $cme
+      end
+      if pk > $pkmax
+        set pkmax = "$&pk"
+      end
+    end
+*   ---- CTLE + VGA boost over all 64 code pairs, from the termination's input
     let gss = db((v(sp)-v(sn))/(v(padp)-v(padn)))
     let g10m = gss[0]
     set g10 = "$&g10m"
@@ -109,33 +105,24 @@ foreach code 0 1 2 3 4 5 6 7
     if bst > $bmax
       set bmax = "$&bst"
       set bpair = "ctle $code vga $gcode gain10m $g10 dB gain1g $&g1g dB"
-      set bc = $code
-      set bg = $gcode
+*     VGA output CM and CTLE CM error at the best pair so far, from its operating point
+      setplot previous
+      let vgacm = (v(sp)+v(sn))/2*1000
+      set vgacmb = "$&vgacm"
+      let vgadiff = (v(sp)-v(sn))*1000
+      set vgadiffb = "$&vgadiff"
+      let ctlecm = abs((v(cp)+v(cn))/2 - v(vtrip))*1000
+      set ctlecmb = "$&ctlecm"
+      setplot next
     end
+    destroy all
   end
 end
 echo "info: best boost pair: $bpair"
-* ---- VGA output CM (and CTLE CM error) at the best pair
-let v2 = floor($bc/4)*$vs
-let v1 = (floor($bc/2) - 2*floor($bc/4))*$vs
-let v0 = ($bc - 2*floor($bc/2))*$vs
-let w2 = floor($bg/4)*$vs
-let w1 = (floor($bg/2) - 2*floor($bg/4))*$vs
-let w0 = ($bg - 2*floor($bg/2))*$vs
-alter vc2 dc = $&v2
-alter vc1 dc = $&v1
-alter vc0 dc = $&v0
-alter vg2 dc = $&w2
-alter vg1 dc = $&w1
-alter vg0 dc = $&w0
-op
-let vgacm = (v(sp)+v(sn))/2*1000
-let vgadiff = (v(sp)-v(sn))*1000
-let ctlecm = abs((v(cp)+v(cn))/2 - v(vtrip))*1000
-echo "info: at the best pair: ctle cm error $&ctlecm mV, vga output differential $&vgadiff mV"
+echo "info: at the best pair: ctle cm error $ctlecmb mV, vga output differential $vgadiffb mV"
 echo "ctle_cm_error_mv = $cmmax"
 echo "ctle_peaking_db = $pkmax"
 echo "boost_db = $bmax"
-echo "vga_cm_mv = $&vgacm"
+echo "vga_cm_mv = $vgacmb"
 .endc
 .end
