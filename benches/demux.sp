@@ -72,8 +72,9 @@ cw_y y vss 3f
 
 .control
 save v(ck) v(de) v(clk250) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(half) i(vdmx)
-* a 20 ps step limit: demux_errors, q_setup_ps and q_hold_ps the same at tt, slow and fast as at 10 ps, 29 % less CPU
-tran 2p 96n 0 20p
+* a 20 ps step limit: demux_errors, q_setup_ps and q_hold_ps the same at tt, slow and fast as at 10 ps, 29 % less CPU;
+* stopped just past 92 ns, the end of the supply window (the last word is read near 89 ns)
+tran 2p 92.2n 0 20p
 * where the drivers put ck and de at the demux: ck's rise after 20 ns, de's first change after it
 meas tran tckr when v(ck)=0.9 rise=1 td=20n > /dev/null
 meas tran tdex when v(de)=0.9 cross=1 td=20n > /dev/null
