@@ -268,6 +268,8 @@ while code < 8
     end
   end
   let const.code = code + 1
+* each code's plots, once read (the accumulators are in const)
+  destroy all
 end
 * ---- offset settling after single-code steps, loop closed, mismatch samples only; a tighter reltol resolves
 *      the differential offset well below the tolerance (the default 1e-3 of 0.85 V moved it by 0.1 mV)
@@ -275,6 +277,8 @@ alter rqp = 1e15
 alter rqn = 1e15
 option reltol=1e-5
 if mm > 0.5
+* the outputs alone are kept, and each step's plot is destroyed once read
+save v(outp) v(outn)
 foreach cbs 1 2 3 4 5 4 3 2 1 0
   let const.cb = $cbs
   let const.ua = floor(ca/4)*vd
@@ -315,6 +319,7 @@ foreach cbs 1 2 3 4 5 4 3 2 1 0
     let const.wmax = w
   end
   let const.ca = cb
+  destroy all
 end
 end
 let bwg = bwmin/1e9
