@@ -829,3 +829,46 @@ Runs: bench lane through `signoff sim ... lane -j 1` at tt, slow and fast on 5dd
   gave 3907 / 993 / 13035 iterations (6 / 1 / 19 by gmin stepping), with transfers up to 0.0034 dB and 0.013 deg from
   the deck without them (another point within Newton's tolerance): not used, since the model's figures would not stay
   the same to the digit.
+
+## Bench CPU, second round: frontend, slicer, demux, vga's samples (design review FR17, branch cpumore)
+
+Runs: `signoff sim` of each bench on main's tree (0d3ad69, a scratch clone) and on this branch, one thread, and
+scratch decks made from those run folders, 2026-12-21 (/work/runs/cpumore). CPU seconds on a shared machine move by
+10 to 20 %; ngspice's own counts (rusage) are the steadier measure.
+- **Bench frontend ran 82 operating points for 64 distinct states,** and kept every plot: an `op` before each CTLE
+  code's ac (which solves the same point again), the VGA-code-0 pairs of the boost loop (the CTLE loop's states
+  again), an `op` for vdd and one at the best pair. The 128 plots kept took 16 of a 42 s run at tt (rusage: total
+  time against analysis time). Fix: one ac a pair; `keepopinfo` leaves each ac's operating point as a plot beside
+  it (the same node voltages to 16 digits as an `op` at the same codes, after any other analysis), read there for
+  the CTLE's and the best pair's figures; each pair's plots destroyed once read. 32831 iterations for 42066 at tt;
+  every info line and figure the same at tt, tt -20 C, slow, fast and ss, 1.71 V, -20 C.
+- **Frontend's operating points fall back on gmin stepping (about 500 to 700 iterations each)** because of the
+  CTLE's common-mode loop: a guess for the CTLE's nodes alone (pcm 0.6, cmda 0.85, cmtail 0.12, cmcx 0.7, sources
+  and degeneration nodes 0.31, capacitor legs 0.04 V) converged directly at every pair at tt and at 40 / 32 / 32 of
+  the 64 at slow / fast / ss, 1.71 V, -20 C (ctle 7 with VGA 7 at fast still fell back, for one); the VGA's
+  named nets (tt), rx_bias's nodes (slow and fast, even at their own levels) and the CTLE's four CM nodes alone
+  (slow and fast) did not. tt's own levels for the VGA's
+  resistor body nodes also converged at tt and slow, but those names come from the extraction. Newton from the guess
+  stops within reltol (1e-3): up to 0.65 uV from gmin stepping's point on cp and 2 uV on sp (fast), more than
+  ctle_cm_error_mv's printed 10 nV. With reltol 1e-6 it lands within 1e-11 V of gmin stepping's point where gmin stepping ran; but
+  at slow the old deck itself converged directly at some pairs (ctle 7 with VGA 0 and 7: 50 and 52 iterations) and stopped
+  within 1e-3 there (qp 5.3 uV, sp 78 nV from the converged point), so vga_cm_mv at slow moved from 744.961 to
+  744.953 (the same with reltol 1e-6 and no guess), and info-line gains by 1e-5 dB. ngspice's
+  elapsed 4.3 / 12.5 / 18.1 / 20.4 s at tt / slow / fast / ss -20 C (scratch decks) against 25.9 s at tt (scratch)
+  and 28.2 / 43.8 / 29.5 CPU s for the kept deck's signoff runs at slow / fast / ss -20 C. Not used: a printed figure
+  moves (the old one is the loosely converged one).
+- **Bench slicer's offset transients are paced by their 5 ps print step:** ngspice's largest step is the smaller of
+  tstep and a fiftieth of the span, so `tran 5p 1.2n` takes 263 time points a decision (6838 for 26 transients,
+  16.6 CPU s of a 21 s sample at tt), 20 % more since the read moved from 1.0 to 1.2 ns. A 10 ps or 20 ps step
+  limit gives 3744 or 2262 points (9.2 or 7.3 s), but the data slicer's raw threshold of sample 1 at tt, searched
+  to 0.15 uV, moves from 6317.06 to 6348.95 uV at 10 ps: a fifth of the search's 156 uV grid, so some of the 31 runs'
+  printed thresholds would move a grid step. Not used. Each decision's read is the transient's last point, and
+  saving only q/qb and destroying each plot gave no measurable gain (26 transients a sample).
+- **Bench demux ran 4 ns past its last read** (the supply window ends at 92 ns): stopped at 92.2 ns, 26444
+  transient iterations for 27552, every figure the same at tt, slow (and its -20 and 27 C runs) and fast.
+- **Bench vga kept every plot:** in the mismatch samples every node of their ten 201 us step transients, in the
+  corners' own runs each code's operating points, ac and compression sweeps. With each code's plots and each step's
+  plot destroyed once read, and the step transients saving the outputs alone: 11.1 to 11.3 s for 11.9 to 12.9 s a
+  sample with the step transients' part alone (scratch copy of sample 1 at tt), 24.6 to 25.0 s for 27.8 to 28.8 s a tt run (scratch copy), the same
+  iterations and time points; signoff sim vga at tt with 3 samples (tt, tt -20 C, 27 C, 100 C at 1.71 V and the
+  samples) 113.9 CPU s for 162.2, every info, code, step and figure line the same.
