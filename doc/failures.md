@@ -870,5 +870,6 @@ scratch decks made from those run folders, 2026-12-21 (/work/runs/cpumore). CPU 
   corners' own runs each code's operating points, ac and compression sweeps. With each code's plots and each step's
   plot destroyed once read, and the step transients saving the outputs alone: 11.1 to 11.3 s for 11.9 to 12.9 s a
   sample with the step transients' part alone (scratch copy of sample 1 at tt), 24.6 to 25.0 s for 27.8 to 28.8 s a tt run (scratch copy), the same
-  iterations and time points; signoff sim vga at tt with 3 samples (tt, tt -20 C, 27 C, 100 C at 1.71 V and the
-  samples) 113.9 CPU s for 162.2, every info, code, step and figure line the same.
+  iterations and time points; signoff sim vga at tt with 10 samples (tt, tt -20 C, 27 C, 100 C at 1.71 V and the
+  samples) 238.1 CPU s for 252.9 (with 3 samples 113.9 for 162.2, a load swing), at slow 48.1 for 56.6, at fast 48.1
+  for 48.2, at ss, 1.71 V, -20 C 178.4 for 195.5; every info, code, step and figure line the same in all of them.
