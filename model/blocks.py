@@ -245,11 +245,12 @@ PI_CHAIN = (2, 5, 10, 13, 18, 21, 26, 29, 34, 37, 42, 45, 50, 53, 58, 61)
 CK2_PERIOD_S = 2e-9
 FIND_CK2_S = (3e-9, 6e-9)    # the first run: a ck2 rise after 3 ns, as the pi bench finds one
 LEAD_S = 1e-9                # a code changes half a ck2 period before the rise that samples it
-STEP_PERIODS = 2             # 4 ns from a code's arrival to the next's, three rises read (1.6 to 3.9 ns after it):
-                             # on clkbuf 1149f06 (lvt limiter, replica-biased coupling) every read lay within 2.8 ps
-                             # of its code's settled value at tt, 3.8 at fast, 1.3 at slow and ss, 1.71 V, -20 and
-                             # 27 C (bench model, 2026-12-21); on the self-biased clkbuf before it code 10 at slow was
-                             # 3.5 ps from settled 3.7 ns after its arrival (it needed 3 periods there)
+STEP_PERIODS = 3             # 6 ns from a code's arrival to the next's, five rises read (1.7 to 5.7 ns after it):
+                             # on the final clkbuf (b1cb37f, self-biased lvt inverters behind the limiter) a chain
+                             # step of 3 or 5 cells at slow settles at ck with a tail of about 5 ns (the inverters'
+                             # self-bias recovering from the cells' switching transient), so at 2 periods code 5 was
+                             # still 3.8 ps from settled at its last read and the build stopped; at 3 periods its
+                             # reads come within 0.9 to 1.8 ps (bench model at slow, 2026-12-21)
 SETTLE_S = 1.0e-9            # the rises read: from 1 ns after the arrival (the first rise after the switch is partial)
 POWER_UP_HOLD_S = 24e-9      # the first code's rises creep from the operating point: at ss, 1.71 V, -20 C still
                              # 5.1 ps from settled at 20 ns, 0.78 a ns (scratch run of this table, clkbuf a39543b);
