@@ -42,7 +42,13 @@ cw_sn sn 0 20f
 * values to 16 digits, scratch decks of 2026-12-21); the CTLE's figures come from the pairs at VGA code 0. Each
 * pair's plots are destroyed once read (kept, 128 plots took 16 of the run's 42 s at tt)
 .nodeset v(xvga.qp)=0.77 v(xvga.qn)=0.77
-.options klu keepopinfo
+* a guess for the CTLE (its CM loop, tails, degeneration and switch nodes): Newton then converges directly at every
+* pair at tt and at about half the pairs elsewhere; reltol 1e-6 so that it ends where gmin stepping does
+.nodeset v(xctle.pcm)=0.6 v(xctle.cmda)=0.85 v(xctle.cmtail)=0.12 v(xctle.cmcx)=0.7
+.nodeset v(xctle.srcp)=0.31 v(xctle.srcn)=0.31 v(xctle.ra1)=0.31 v(xctle.ra2)=0.31 v(xctle.ra4)=0.31
+.nodeset v(xctle.rb1)=0.31 v(xctle.rb2)=0.31 v(xctle.rb4)=0.31
+.nodeset v(xctle.ca1)=0.04 v(xctle.ca2)=0.04 v(xctle.ca4)=0.04 v(xctle.cb1)=0.04 v(xctle.cb2)=0.04 v(xctle.cb4)=0.04
+.options klu keepopinfo reltol=1e-6
 .control
 let vsup = @vdd_ctle[dc]
 set vs = "$&vsup"
