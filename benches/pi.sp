@@ -260,6 +260,7 @@ let st = vector(4)*0
 let wf = vector(4)*0
 let spr = vector(4)*0
 let res = vector(4)*0
+let lost = 0
 let n = 0
 foreach nn ck ckb
   foreach dir rise fall
@@ -267,15 +268,26 @@ foreach nn ck ckb
     let w = vector(16)*0
     let m = 0
     let tx = sw[64]
-* one edge a period: only look for the next one while a whole period is left
+    let tq = sw[64]
+* one edge a period: only look for the next one while a whole period is left; each look starts half a period after
+* the last edge found (looking from that edge itself, meas can return it again a few ps early, and the loop never
+* ended: fast and ss, 1.71 V, 27 C), and a look that finds no later edge ends the trace and the run's figures
     while tx < tend - 1.1e-9
-      meas tran tx when v($nn)=$&vh $dir=1 td=$&tx > /dev/null
-      let tdi = tx - 1e-9
-      meas tran ti when v(ckip)=$&vcm rise=1 td=$&tdi > /dev/null
-      if m < 16
-        let e[m] = tx
-        let w[m] = tx - ti
-        let m = m + 1
+      let txo = tx
+      meas tran tx when v($nn)=$&vh $dir=1 td=$&tq > /dev/null
+      if tx <= txo
+        echo "info: after 63 -> 0, no $nn $dir found after $&tq s"
+        let lost = lost + 1
+        let tx = tend
+      else
+        let tq = tx + 0.5e-9
+        let tdi = tx - 1e-9
+        meas tran ti when v(ckip)=$&vcm rise=1 td=$&tdi > /dev/null
+        if m < 16
+          let e[m] = tx
+          let w[m] = tx - ti
+          let m = m + 1
+        end
       end
     end
     let last = m - 1
@@ -445,6 +457,10 @@ let resps = res*1e12
 echo "info: 63 -> 0 at each edge's earliest read (ck rise, ck fall, ckb rise, ckb fall), ps from settled at most: $&resps"
 if uns + uns0 > 0
   echo "info: $&uns codes read before ck settled within 1 ps from their step (the residual above), $&uns0 from the operating point ($&w0ps ps)"
+end
+if lost > 0
+  echo "pi bench: an edge of the settling trace after 63 -> 0 was not found; no figures"
+  let ok = 0
 end
 if tfirst < 20e-9
   echo "pi bench: the first read comes before 20 ns; no figures"
