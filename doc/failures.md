@@ -953,3 +953,24 @@ Runs of bench clkbuf (the reworked deck: vdd/2, after 20 ns, a code-like step, t
 - **The lane at ss, 1.71 V, 27 and -20 C now builds its model and runs** on the new table over clkbuf 1149f06 (signoff
   sim of bench lane at each crossing, run folders /work/runs/modelclock/lane_27 and lane_m20): 0 errors in 127 bits
   at both, eye 272.12 / 272.59 mV, model_eye_error 4.8 / 9.06 %, lock distance 0.2 / 1.39 codes.
+
+## ckb's duty from the real PI (clkbuf_drive's ckb pre-driver)
+
+Runs of bench pi and bench clkbuf, and scratch runs of pi + clkbuf holding codes 0 and 8, in /work/runs/ckbduty.
+
+- **ckb high 484 to 496 ps from the real pi at every condition, ck 491 to 506** (bench pi, /work/runs/int/pi_*:
+  ckb_duty_error 15.7 ps at fast). clk_p and clk_n are both high short at the drive's input (485 ps at fast, 465 at
+  ss, 1.71 V, -20 C, scratch s/r_pis_v2_*), and each drive path stretches its high time back through its stages'
+  rise/fall imbalance; the ckb path's pre-driver (P 3 / N 0.95 against 0.8 x ck's 2.76 / 1.12) sped ckb's fall and
+  slowed its rise, so ckb got 5 to 10 ps less stretch than ck. Fix: P3b 2.9 / N3b 1.02 (0.8 x ck's, P 2.76 / N 1.12,
+  overshot: ckb 513 to 519 ps at ss -20 C): ckb 491 to 508 ps over the six conditions (bench pi, /work/runs/ckbduty/pi2_*).
+- **Stronger ga/gb keepers do not pull ckb to ck** (scratch s/r_pis_v3_*, keepers 2x): the code-dependent part of
+  ckb - ck at ss (4 to 12 ps, from clk_p and clk_n, code 0 against code 8) stayed, and ckb rose 12 ps at slow. Not
+  taken.
+- **Bench pi's settling trace never ended** (fast and ss, 1.71 V, 27 C, on this drive and on main's: ngspice past 8
+  CPU minutes, /work/runs/ckbduty/pi2_fast and /work/runs/int/pi_ss27): looking for the next edge from the last one
+  found, meas returned that edge again 3 ps early (ckb fall 164.476 ns after 164.479 ns), so the trace never passed
+  it. Fix: each look starts half a period after the last edge; no edge found ends the run without figures.
+- **Open: ckb's and ck's spread over the conditions** (ckb 491.4 ps at fast to 508.4 at slow; ck 491.0 at ss -20 C to
+  509.1 at ff, 1.71 V, 100 C): the drive's stretch grows with slow and hot silicon faster than clk_p's shortfall, and
+  at ss the pi's mid-quadrant codes move clk_p and clk_n apart; sizing the drive shifts the spread, it does not shrink it.
