@@ -963,10 +963,13 @@ Runs of bench pi and bench clkbuf, and scratch runs of pi + clkbuf holding codes
   ss, 1.71 V, -20 C, scratch s/r_pis_v2_*), and each drive path stretches its high time back through its stages'
   rise/fall imbalance; the ckb path's pre-driver (P 3 / N 0.95 against 0.8 x ck's 2.76 / 1.12) sped ckb's fall and
   slowed its rise, so ckb got 5 to 10 ps less stretch than ck. Fix: P3b 2.9 / N3b 1.02 (0.8 x ck's, P 2.76 / N 1.12,
-  overshot: ckb 513 to 519 ps at ss -20 C): ckb 491 to 508 ps over the six conditions (bench pi, /work/runs/ckbduty/pi2_*).
+  overshot: ckb 513 to 519 ps at ss -20 C): ckb 491.4 to 508.4 ps over the six conditions, ckb_duty_error at most 8.6 ps and skew at most 8.6 ps
+  (bench pi, /work/runs/ckbduty/pi3_*).
 - **Stronger ga/gb keepers do not pull ckb to ck** (scratch s/r_pis_v3_*, keepers 2x): the code-dependent part of
   ckb - ck at ss (4 to 12 ps, from clk_p and clk_n, code 0 against code 8) stayed, and ckb rose 12 ps at slow. Not
   taken.
+- **A larger second ckb stage trades duty for skew** (scratch s/r_pis_E_*, P2b 2.2 / N2b 0.75): ckb +1.7 ps at fast and
+  -4 ps at slow, as wanted, but the ckb path came 5 ps faster, ckb's fall 9.3 ps ahead of ck's rise at fast. Not taken.
 - **Bench pi's settling trace never ended** (fast and ss, 1.71 V, 27 C, on this drive and on main's: ngspice past 8
   CPU minutes, /work/runs/ckbduty/pi2_fast and /work/runs/int/pi_ss27): looking for the next edge from the last one
   found, meas returned that edge again 3 ps early (ckb fall 164.476 ns after 164.479 ns), so the trace never passed
