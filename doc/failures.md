@@ -963,8 +963,8 @@ Runs of bench pi and bench clkbuf, and scratch runs of pi + clkbuf holding codes
   ss, 1.71 V, -20 C, scratch s/r_pis_v2_*), and each drive path stretches its high time back through its stages'
   rise/fall imbalance; the ckb path's pre-driver (P 3 / N 0.95 against 0.8 x ck's 2.76 / 1.12) sped ckb's fall and
   slowed its rise, so ckb got 5 to 10 ps less stretch than ck. Fix: P3b 2.9 / N3b 1.02 (0.8 x ck's, P 2.76 / N 1.12,
-  overshot: ckb 513 to 519 ps at ss -20 C): ckb 491.4 to 508.4 ps over the six conditions, ckb_duty_error at most 8.6 ps and skew at most 8.6 ps
-  (bench pi, /work/runs/ckbduty/pi3_*).
+  overshot: ckb 513 to 519 ps at ss -20 C): ckb 491.4 to 508.4 ps over the six conditions, ckb_duty_error and
+  skew at most 8.6 ps (bench pi, /work/runs/ckbduty/pi3_*).
 - **Stronger ga/gb keepers do not pull ckb to ck** (scratch s/r_pis_v3_*, keepers 2x): the code-dependent part of
   ckb - ck at ss (4 to 12 ps, from clk_p and clk_n, code 0 against code 8) stayed, and ckb rose 12 ps at slow. Not
   taken.
@@ -975,5 +975,6 @@ Runs of bench pi and bench clkbuf, and scratch runs of pi + clkbuf holding codes
   found, meas returned that edge again 3 ps early (ckb fall 164.476 ns after 164.479 ns), so the trace never passed
   it. Fix: each look starts half a period after the last edge; no edge found ends the run without figures.
 - **Open: ckb's and ck's spread over the conditions** (ckb 491.4 ps at fast to 508.4 at slow; ck 491.0 at ss -20 C to
-  509.1 at ff, 1.71 V, 100 C): the drive's stretch grows with slow and hot silicon faster than clk_p's shortfall, and
-  at ss the pi's mid-quadrant codes move clk_p and clk_n apart; sizing the drive shifts the spread, it does not shrink it.
+  509.1 at ff, 1.71 V, 100 C): the drive's stretch follows temperature more than clk_p's shortfall does (3 to 7 ps
+  short cold, 2 to 6 ps long hot, scratch s/r_pis_v2_*), and at ss the pi's mid-quadrant codes move clk_p and clk_n
+  apart; sizing the drive shifts the spread, it does not shrink it.
