@@ -955,7 +955,7 @@ Runs of bench clkbuf (the reworked deck: vdd/2, after 20 ns, a code-like step, t
   sim of bench lane at each crossing, run folders /work/runs/modelclock/lane_27 and lane_m20): 0 errors in 127 bits
   at both, eye 272.12 / 272.59 mV, model_eye_error 4.8 / 9.06 %, lock distance 0.2 / 1.39 codes.
 
-## Bench CPU, second round: frontend, slicer, demux, vga's samples (design review FR17, branch cpumore)
+## Bench CPU, second round: frontend, slicer, demux, vga's samples (design review FR17)
 
 Runs: `signoff sim` of each bench on main's tree (0d3ad69, a scratch clone) and on this branch, one thread, and
 scratch decks made from those run folders, 2026-12-21 (/work/runs/cpumore). CPU seconds on a shared machine move by
@@ -1023,3 +1023,25 @@ Runs of bench pi and bench clkbuf, and scratch runs of pi + clkbuf holding codes
   509.1 at ff, 1.71 V, 100 C): the drive's stretch follows temperature more than clk_p's shortfall does (3 to 7 ps
   short cold, 2 to 6 ps long hot, scratch s/r_pis_v2_*), and at ss the pi's mid-quadrant codes move clk_p and clk_n
   apart; sizing the drive shifts the spread, it does not shrink it.
+
+## Integration of the slow-silicon clock path (issue 22)
+
+- **Bench pi printed no figures at slow, fast and ss, 1.71 V, -20 C on the final clkbuf** (the reworked deck withheld
+  them whenever a read came before its edge's 1 ps settle after 63 -> 0): at ss, 1.71 V, -20 C every code's ck rise
+  is read 1.67 to 2.69 ns after the code reached the cells, and the 63 -> 0 step settled there in 2.67 ns (ck rise)
+  to 3.18 ns (ck fall); at fast, code 0 before code 1 was 1.44 ps from its end place. Cause: on the 2 ns retime grid
+  a code's last edges come at most about 2.7 ns after it arrives, and clkbuf settles in 2.0 to 2.5 ns at the ss
+  crossings (bench clkbuf's settle rows). Holding each code two retime periods doubles the run (291 against 156 CPU
+  s in a scratch run). Fix: the reads stay on the grid; the run counts the reads before the 1 ps settle and prints,
+  from the 63 -> 0 trace, how far from settled each edge kind can be at its earliest read (at most 1.43 ps at ss,
+  1.71 V, -20 C, 0.9 ps at fast; bench pi runs of 2026-12-21).
+- **Bench model stopped at slow on the final clkbuf (b1cb37f): code 5 still settling, 3.8 ps to go** (4 ns hold; on
+  the earlier clkbuf 1149f06 the same table built). Cause, from a scratch copy of that run's table deck with clkbuf's
+  inner nodes saved: after each chain step (3 or 5 cells at once) the first inverters' input mean (ap) is back within
+  a cycle, but their output mean (bp) recovers over about 5 ns, and ck's phase with it (5.7, 4.6, 3.8 ps from
+  settled 1.7, 2.7 and 3.7 ns after the arrival). A switching inverter's gain about its mean is small, so the
+  self-bias recovers with about Rf C, not Rf C / (1 + A); bench clkbuf's code-like step of a sine (amplitude and phase
+  alone) does not excite it, the cells' switching transient does. Fix: the table holds each chain code three retime
+  periods (6 ns): bench model at tt, slow, fast and ss, 1.71 V, -20 and 27 C built, with the same codes and figures
+  as the CI run on ef51a42 at the three corners. Open: the clock's tail after a multi-cell step (the lane's CDR steps
+  one code, one cell, at a time).
