@@ -4,7 +4,7 @@ Design review table
 Each finding of the design review of the plan (DR1 to DR13), of the second review of the plan (R2-1 to
 R2-3: cases found by reading the plan, entered here where they held for it), of the review of the training,
 logic and model plan (LR1 to LR8), of the review of the slow-silicon, flow and logic-repair plan (SR1 to SR5) and
-of the review of the built lane (BR1 to BR15; rows whose repair belongs to a later issue say so): the failing case, its severity, the fix or the reason for none, and the test
+of the review of the built lane (BR1 to BR15), of the review of the slow-silicon data path, the flow and the logic repairs (FR1 to FR17) and of the review of the plan for the next work (PR1 to PR5); rows whose repair belongs to a later issue say so: the failing case, its severity, the fix or the reason for none, and the test
 or run that shows it. Severity: **high** breaks the lane or a binding row; **medium** breaks a mode, a
 corner or a review case; **low** costs margin, time or clarity.
 
@@ -210,9 +210,9 @@ reason and best figure.
    * - BR2
      - high
      - The PI stalls at the end of each quadrant and the clock's duty error is 21.9 ps at ss, 1.71 V, -20 C (clkbuf's self-biased first stage at 3 uA).
-     - Repair to come (issue "Slow silicon, clock path").
-     - PI and clock rows at the crossings (not built).
-     - Open: pending crossed_ss_cold_pi, crossed_ss_cold_clkbuf.
+     - clkbuf rebuilt on lvt input stages behind an lvt limiter (FR6 to FR8); the PI's tail headroom was not the cause (FR6).
+     - Bench pi's pi_monotonic_ss and pi_inl_ss and bench clkbuf's duty, skew, slope and settle rows at ss, 1.71 V, -20 and 27 C (own rows); `make crossings`.
+     - Built; met in the CI run on 0368fc3 (the README's results) (smallest step 2.52 deg, INL 6.23 deg and duty at most 9.0 ps at ss, 1.71 V, -20 C).
    * - BR3
      - high
      - The slicer resolves 5 mV in 392 ps and trims +-44.5 mV at ss cold (17 mV of overdrive on its NMOS pair).
@@ -228,9 +228,9 @@ reason and best figure.
    * - BR5
      - medium
      - The clock-duty row reads inside the AC-coupled bias's settling; no bench measures ck's duty or ckb's phase from the real PI over its codes; slicer benches skip the NOR stage.
-     - Repair to come (issue "Slow silicon, clock path").
-     - Bench pi or its own bench over 64 codes after settling (not built).
-     - Open (issue "Slow silicon, clock path").
+     - Bench clkbuf reads at half the supply from 20 ns; bench pi reads ck and ckb at half the supply over the 64 codes from 30 ns, each code on the last edges before the next reaches the cells, and prints the residual of the settling at its reads; the slicer and threshold benches clock their slicers through clkbuf_drive (the gate and drivers).
+     - Bench pi's pi_ck_duty, pi_ckb_duty, pi_ck_ckb_skew at every corner and at ss, 1.71 V, -20 and 27 C (own rows); bench slicer and thr rows as before.
+     - Built; met in the CI run on 0368fc3 (the README's results).
    * - BR6
      - high
      - rx_logic missed setup at slow by 7.42 ns before placement and 4.05 ns after resizing; the stock adder map made it worse.
@@ -291,3 +291,135 @@ reason and best figure.
      - Repair to come (issue "Model repairs"): the datasheet names it; a dielectric-heavy channel as a stretch row.
      - Datasheet and bench model's stretch row (not built).
      - Open.
+   * - FR1
+     - high
+     - The regulated rail turns its replica's mismatch into the whole VGA's gain: at slow over 30 samples the code-0 gain spans -11.3 to +2.6 dB (nominal -4.91); 14 of 30 samples need a VGA code outside 2..5.
+     - Repair to come (issue "The data path under mismatch and with its real loads"): the replica and sense sized from the trip's sd, or a trained rail code.
+     - Rows of the pair's gain over the 30 samples at slow and ff, 1.71 V, 100 C (not built).
+     - Open: pending vga_gain_mismatch.
+   * - FR2
+     - high
+     - The VGA's current follows the same rail: 2.94 to 9.78 mA at ff, 1.71 V, 100 C over 30 samples, 7 on rx_bias's floor.
+     - Repair to come (issue "The data path under mismatch and with its real loads"); ceiling 6.0 mA anywhere.
+     - The VGA's current as a row over the samples (not built).
+     - Open: pending vga_current.
+   * - FR3
+     - medium
+     - No bench has the slicers' kickback on the shared VGA output (11 mV differential, 50 mV CM, 17.6 mVpp on vtrip at tt); benches load the VGA with ideal capacitors and drive the slicer from an ideal 200 ohm.
+     - Repair to come (issue "The data path under mismatch and with its real loads"): a kickback bench and real loads.
+     - Kickback bench (not built).
+     - Open: pending thr_bench_cm and the issue's items.
+   * - FR4
+     - low
+     - A slicer draws 409 uA at tt: four and two DACs take 1.72 mA against the 1.5 mA budget.
+     - Repair to come (issue "The data path under mismatch and with its real loads").
+     - Bench slicer's idd_ua (information).
+     - Open: pending slicer_current.
+   * - FR5
+     - low
+     - Not a fault: the VGA does not power up into its second DC state; open around it: slow recovery from a saturated integrator, vreg's start-up overshoot to 1.59 V, the regulator's phase margin on the schematic at four conditions only.
+     - Repair to come (issue "The data path under mismatch and with its real loads"): the start-up run in the project.
+     - A supply-ramp start-up run (not built).
+     - Open: pending vga_second_dc_state.
+   * - FR6
+     - high
+     - At ss, 1.71 V, -20 C the PI is monotonic at its own output but not after clkbuf (-1.59 deg, INL 19.9 deg): clkbuf's self-biased regular-threshold input inverters have about zero overdrive, so its delay follows the PI's amplitude (0.60 to 0.79 ps/mV against at most 0.27).
+     - clkbuf rebuilt: an lvt CML limiter DC-coupled to the PI (it switches fully at the smallest code, so what follows no longer sees the amplitude), then AC-coupled self-biased lvt inverters and lvt keepers.
+     - Bench clkbuf's delay_slope_ps_per_mv at every corner and at ss, 1.71 V, -20 and 27 C and ff, 1.71 V, 100 C (own rows, at most 0.27); bench pi's pi_monotonic and pi_inl at the locked corners (specification) and at ss, 1.71 V, -20 and 27 C (own rows pi_monotonic_ss, pi_inl_ss).
+     - Built; met in the CI run on 0368fc3 (the README's results): slope at most 0.045 ps/mV at every corner and crossing; smallest step 2.52 deg and INL at most 7.75 deg over the locked corners and ss, 1.71 V, -20 and 27 C.
+   * - FR7
+     - high
+     - A code step's change of amplitude settles through clkbuf's AC-coupling bias in 5.73 ns at ss cold, longer than the model's 5.2 ns hold, and ck first moves 11.4 ps for a 51.7 ps step, so the model's arrival test fails ("code 13 does not arrive").
+     - The limiter takes the amplitude change out of the coupling; the model's PI table applies its codes on the PI's retime clock, reads each code's arrival from the leg select of a cell its step moves, and holds each code 6 ns (a step of 3 or 5 cells leaves a tail of about 5 ns at slow through the inverters' self-bias).
+     - Bench clkbuf's settle_ns (own rows, at most 3 ns, a code-like step of amplitude and phase) at every corner and crossing; bench pi prints the 63 -> 0 step's settling at ck and the residual at its reads; bench model and bench lane build at every corner, and `make crossings` at ss, 1.71 V, 27 and -20 C.
+     - Built; clkbuf's settle rows met in the CI run on 0368fc3 (the README's results) (at most 2.52 ns, ss, 1.71 V, -20 C); the model builds at every corner there and at both crossings (`make crossings` on 7ec2e2c: 0 errors in 127 bits at ss, 1.71 V, 27 and -20 C). The real interpolator's step at ss cold settles in up to 3.18 ns, and a multi-cell step leaves a tail of about 5 ns at slow: pending clock_step_settle.
+   * - FR8
+     - medium
+     - The duty error came from the NOR and drivers (ck -16.9 ps, ckb -27.0 ps settled at ss cold); bench clkbuf read at 0.9 V, 3 to 7 ns after the operating point, and no row covered ckb.
+     - clkbuf_drive rebuilt as a NAND or NOR and three inverters a path, fan-out balanced stage against stage; bench clkbuf and bench pi read at half the supply after 20 ns (bench pi after 30 ns), ck and ckb both; the slicer and threshold benches clock their slicers through clkbuf_drive.
+     - Bench clkbuf's duty_error_ps and ck_skew_ps (rows clkbuf_duty and own skew rows) and bench pi's ck_duty_error_ps, ckb_duty_error_ps and ck_ckb_skew_ps over the 64 codes (own rows, at most 15 ps), at every corner and at ss, 1.71 V, -20 and 27 C.
+     - Built; met in the CI run on 0368fc3 (the README's results): clkbuf duty at most 6.94 ps and skew at most 6.99 ps; from the real interpolator ck's duty at most 9.0 ps, ckb's 8.6 ps, skew 8.6 ps.
+   * - FR9
+     - high
+     - A closed eye, or noise with no data, trains to done: a scan that still sees data-1 samples at the 0 V code scores an edge of 0 and can be the best pair (the planted CTLE fault's training ends done on an 11.5 mV eye).
+     - Repair to come (issue "The logic: a training that refuses a closed eye ..."): a floor on the best pair's edge, FAIL below it, in the RTL and the model.
+     - Logic-bench cases with noise alone and the closed-eye lane (not built).
+     - Open: pending training_closed_eye.
+   * - FR10
+     - medium
+     - The flow times its slow and fast Liberty on one nominal-RC extraction and bench flow does not read check_setup; cold slow silicon is not timed (clk125 -0.76 ns at ss, 1.60 V, -40 C before placement).
+     - Repair to come (issue "The logic ..."): setup at ss 100 C and ss -40 C and hold at ff -40 C, each with its RC corner; check_setup read.
+     - Bench flow (not built for these corners).
+     - Open.
+   * - FR11
+     - low
+     - rx_logic is 43,310 um2 after synthesis against the 25,000 aim.
+     - Repair to come (issue "The logic ..."): the review's list of area cuts.
+     - Bench flow's area info lines.
+     - Open: pending logic_area.
+   * - FR12
+     - medium
+     - Time-outs are fitted to the model's runs, not bounded by the algorithm; a CAL time-out leaves the trims at trial codes; CTRL bit 0's reset reads 1 against the map's 0.
+     - Repair to come (issue "The logic ...").
+     - Logic-bench time-out cases and the reset test against the register map (not built).
+     - Open.
+   * - FR13
+     - medium
+     - The model's slicer deck starts with ck high and reads its decision before the trim settles: 5.55 mV a trim code against bench slicer's 3.0 to 3.27.
+     - Repair to come (issue "Model repairs ...").
+     - Bench model's trim step and span as rows (not built).
+     - Open: pending slicer_trim_model.
+   * - FR14
+     - medium
+     - model_eye_error compares each eye at its own best instant, so the PI table, the slicer's delay, the trims and ckb's edge never enter it.
+     - Repair to come (issue "Model repairs ...").
+     - model_eye_error at the lane's own sampling instant (not built).
+     - Open.
+   * - FR15
+     - medium
+     - Benches lane, model and logic share one model a run and corner, and a fault's rerun loads the main run's model.
+     - Repair to come (issue "Model repairs ..."): each bench builds its own model.
+     - Not built.
+     - Open.
+   * - FR16
+     - low
+     - A test that cannot fail (tests/test_model_eye.py); the README's results open over outside-CI figures; the datasheet's PRBS range is wider than the lane carries.
+     - Repair to come (issue "Model repairs ..."); the README's results and the datasheet's range are this session's part (see the README).
+     - Not built.
+     - Open.
+   * - FR17
+     - medium
+     - CI at its ceiling (188.8 CPU minutes on a quiet machine); the review's savings untimed.
+     - Timed and cut, each against the old deck at tt, slow and fast with the same figures: bench vga's step transients in its mismatch samples only and its compression sweeps stopped past the 1 dB point (its run at ss, 1.71 V, -20 C was the held sweeps' gmin fallbacks); dr5's and idle_wake's idle time; the lane's stop at its last read; bench frontend's operating points (one ac a pair, a CTLE guess); demux's stop. Tried and not used: the model's compression as a held-loop DC sweep (another fit), a DCOC nodeset for the lane's operating point (no change).
+     - The CPU minutes of the CI run named in the README, by bench.
+     - Partly met: on this machine the CI run on 0368fc3 took 97.4 CPU minutes and 15.1 minutes, a056358's 101.0 and 17.1; before the new crossing rows (5.8 CPU minutes) 9.4 CPU minutes came off against the 25 asked: pending ci_cpu_cut.
+   * - PR1
+     - high
+     - With each bench building its own model and a 64-code PI table, model builds would grow from about 22 to 110 CPU minutes against 11 of headroom.
+     - The clock path first takes CPU off (FR17); a code step settles at ck fast enough for the PI table's hold; later work pays for what it adds.
+     - As FR17.
+     - Partly met: 9.4 CPU minutes off on this machine (FR17); pending ci_cpu_cut.
+   * - PR2
+     - medium
+     - "The model's trim step within 10 % of bench slicer's" cannot be a row once benches share nothing.
+     - Repair to come (issue "Model repairs ..."): fixed-window rows of bench model and a recorded make target comparing the table and trims with the block benches.
+     - Not built.
+     - Open.
+   * - PR3
+     - high
+     - The +-1.5 dB gain window has no room for mismatch (nominal gains 0.32 and 0.09 dB from its edges; sd 3.4 dB over samples).
+     - Repair to come (issue "The data path under mismatch and with its real loads"): the window split into a PVT share (the crossing rows, built) and a mismatch share.
+     - The PVT share: bench vga's gain rows at the corners and crossings; the mismatch share not built.
+     - Partly built: pending vga_gain_mismatch.
+   * - PR4
+     - low
+     - A typical budget used as a gate, and two energy targets.
+     - The architecture states one target (10 pJ/bit at tt) and worst-case ceilings as gates.
+     - Rows energy (tt) and energy_all (stretch).
+     - Built in the plan; the VGA's 6.0 mA ceiling over samples is pending vga_current.
+   * - PR5
+     - high
+     - The lane at ss, 1.71 V cannot close inside the clock-path work without a settling target and the model's PI table hold and arrival check.
+     - clkbuf settles a code-like step within 3 ns (own rows); the model's table applies codes on the retime clock and reads arrival from the cells.
+     - `make crossings`: the lane at ss, 1.71 V, 27 and -20 C, trained through the RTL on its own model.
+     - Built: the lane at both crossings carries 127 bits with no error (the README's "Outside CI").
