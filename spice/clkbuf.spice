@@ -21,7 +21,7 @@ Cw_oq oq vss 3f
 * ---- AC coupling: each side's inverter input settles at its own trip, so it crosses at the limiter's mean
 XCp op ap sky130_fd_pr__cap_mim_m3_1 w=8 l=8             $ coupling, large against the inverter's gate
 XCn oq an sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XRfp bp ap vss sky130_fd_pr__res_high_po w=0.35 l=40           $ self-bias, Rf C / (1 + A) ~1 ns: start-up offsets go, code steps leave little
+XRfp bp ap vss sky130_fd_pr__res_high_po w=0.35 l=40           $ self-bias: Rf C / (1 + A) ~1 ns about the trip; a switching inverter recovers a large move nearer Rf C
 XRfn bn an vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * ---- first inverters (lvt): Vtn + |Vtp| ~1.2 V leaves overdrive at ss, 1.71 V, -20 C
