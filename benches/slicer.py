@@ -64,15 +64,22 @@ def param_names(lines):
     return {m.group(1).lower() for m in map(PARAM_RE.match, lines) if m}
 
 
+def root_include(line):
+    """An .include line of a template with a relative path made absolute from the project's root: the deck runs in
+    the run's folder (signoff resolves a plain deck's includes the same way)."""
+    m = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
+    return f".include {ROOT / m.group(1)}" if m and not Path(m.group(1)).is_absolute() else line
+
+
 def deck_with_corner(template, header, netlist, params=None):
     """The template's title line, then the corner's header and cells, then params (name: value) as .param lines,
-    then the rest of the template. A .param of the template that the header or params also set (vga_cm from --at
+    then the rest of the template (its relative .include paths from the project's root). A .param of the template that the header or params also set (vga_cm from --at
     or from vga_output_cm) is left out: ngspice keeps the last definition, so the template's default would
     override the given value."""
     params = params or {}
     lines = Path(template).read_text().splitlines()
     given = param_names(Path(header).read_text().splitlines()) | {k.lower() for k in params}
-    body = [ln for ln in lines[1:] if not param_names([ln]) & given]
+    body = [root_include(ln) for ln in lines[1:] if not param_names([ln]) & given]
     extra = [f".param {k} = {v:.6g}" for k, v in params.items()]
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + extra + body) + "\n"
 

@@ -22,6 +22,7 @@ Vddc vddc 0 {vdd}
 * 304 at fast), so ck comes 66 ps later at slow and 56 ps earlier at fast than before, and the read 0.34 ns after it at slow
 Vckp ckpi 0 PULSE(0 {vdd} 0.18n 20p 20p 480p 1n)
 Vckn ckni 0 PULSE({vdd} 0 0.18n 20p 20p 480p 1n)
+.include benches/clk_in.spice
 Xip ckpi clkp vddc 0 clk_in
 Xin ckni clkn vddc 0 clk_in
 * clkp/clkn: clkbuf's 5 fF wire and the retiming flop's and keepers' clock gates (4.2 um, about 8 fF)
@@ -57,16 +58,6 @@ XS inp inn thp thn ck q qb cal trim5 trim4 trim3 trim2 trim1 trim0 vdd vss slice
 Cq q 0 5f
 Cqb qb 0 5f
 
-* clkbuf's input stage as clkp/clkn see it: complementary CMOS edges of 112 to 118 ps (10-90 %) into clkbuf_drive at tt,
-* as clkp/clkn show in bench clkbuf (116 / 112 ps rise / fall). Elsewhere 85 to 167 ps against clkbuf's 97 to 157, but
-* 127 to 146 ps at ss, 1.71 V, -20 C against 203 to 207 (clkbuf's starved first stage): ck's edge at the pin does not
-* follow this edge (the same within 0.1 ps from 207 to 232 ps edges there), only its time (56 ps later)
-.subckt clk_in a y vdd vss
-XMp1 an a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ buffers the ideal edge
-XMn1 an a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp2 y an vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ P 2.1 / N 0.7: clkp's edges at tt
-XMn2 y an vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-.ends clk_in
 
 .control
 set num_threads=1

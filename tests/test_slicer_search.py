@@ -169,6 +169,14 @@ def test_a_given_parameter_replaces_the_templates_default(tmp_path):
     assert not any(x.startswith(".param vga_cm") for x in lines)
 
 
+def test_a_templates_relative_include_is_read_from_the_project_root(tmp_path):
+    t, h, n = deck_files(tmp_path, "* tt\n")
+    t.write_text(f"title line\n.include benches/clk_in.spice\n.include {h}\nR1 a 0 1k\n.end\n")
+    lines = slicer.deck_with_corner(t, h, n).splitlines()
+    assert f".include {slicer.ROOT / 'benches' / 'clk_in.spice'}" in lines
+    assert lines.count(f".include {h}") == 2
+
+
 def test_pipe_ngspice_returns_what_a_command_prints_and_raises_on_an_error(tmp_path):
     deck = "rc\nV1 a 0 1\nR1 a b 1k\nC1 b 0 1p\n.end\n"
     spice = slicer.PipeNgspice(tmp_path, "rc", deck)
