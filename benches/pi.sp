@@ -82,7 +82,7 @@ set ts2s = "$&ts2"
 set vhs = "$&vhp"
 setplot const
 let vh = $vhs
-* retime periods a code is held: a step's settling at ck is checked against its reads below
+* retime periods a code is held (1: the 2 ns grid); how far a step's settling at ck is at the reads is printed below
 let nh = 1
 let tcv = nh*2e-9 + 15.625e-12
 let t1 = $ts2s - 1e-9
@@ -376,7 +376,7 @@ while k < 64
   let k = k + 1
 end
 * code 0's ck rise over the three cycles before code 1 reaches the cells against its place at the end (the same mean
-* of three), what is left of the operating point's settling: more than 1 ps + sp leaves the run without figures
+* of three), what is left of the operating point's settling: more than 1 ps + sp is counted and printed
 let dw0 = w0 - wf[0]
 let dw0 = dw0 - 1e-9*floor(dw0/1e-9 + 0.5)
 let w0ps = dw0*1e12
