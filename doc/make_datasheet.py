@@ -54,6 +54,7 @@ class Row:
     lo: float | None
     hi: float | None
     spec: bool                    # a row of the specification (the locked file), else the project's own
+    at: dict                      # the row's `at` (temp, vdd: a value or a list): its crossings of each corner
 
 
 @dataclass
@@ -94,7 +95,8 @@ def read_config(path):
             bench, _, figure = s["figure"].partition(".")
             cfg.rows[s["name"]] = Row(s["name"], bench, figure, s.get("unit", ""), s.get("about", s["name"]),
                                       list(s.get("corners", [])), int(s.get("samples", 0)),
-                                      bool(s.get("stretch", False)), s.get("min"), s.get("max"), is_spec)
+                                      bool(s.get("stretch", False)), s.get("min"), s.get("max"), is_spec,
+                                      dict(s.get("at", {})))
     if not cfg.corners:
         raise DatasheetError(f"{path} (and what it includes) names no [[corner]]")
     return cfg
@@ -406,10 +408,24 @@ def corners_text(cfg, names):
     known = [cfg.corners[n] for n in names if n in cfg.corners]
     if not known:
         return ", ".join(names)
-    vdd = sorted(c["vdd"] for c in known)
-    temp = sorted(c["temp"] for c in known)
-    return (f"{', '.join(names)} ({fmt(vdd[0])} to {fmt(vdd[-1])} V, "
-            f"{fmt(temp[0])} to {fmt(temp[-1])} C)")
+    # each corner's own process, supply and temperature: the figure holds at these points, not over the box they span
+    each = "; ".join(f"{c.get('process', c['name'])}, {fmt(c['vdd'])} V, {fmt(c['temp'])} C" for c in known)
+    return f"{', '.join(names)} ({each})"
+
+
+def crossings(cfg, names, at):
+    """[(where, words)] of a row with `at`: each corner with each combination of its values, as signoff names the
+    run ("slow temp=-20", "fast temp=100 vdd=1.71") and in words ("ss, 1.71 V, -20 C, R/C high")."""
+    combos = [{}]
+    for k, v in at.items():
+        combos = [dict(c, **{k: x}) for c in combos for x in (v if isinstance(v, list) else [v])]
+    out = []
+    for n in names:
+        c = cfg.corners.get(n, {"name": n, "vdd": 0, "temp": 0})
+        for combo in combos:
+            where = " ".join([n] + [f"{k}={x}" for k, x in combo.items()])
+            out.append((where, corner_words(dict(c, **{k: x for k, x in combo.items() if k in ("vdd", "temp")}))))
+    return out
 
 
 def limit_text(row):
@@ -487,6 +503,10 @@ class Sheet:
             sample_corners = row.corners or (["tt"] if "tt" in self.cfg.corners else [next(iter(self.cfg.corners))])
             want = [f"{c} sample {k}" for c in sample_corners for k in range(1, row.samples + 1)]
             conds = [f"{corners_text(self.cfg, sample_corners)}, {row.samples} mismatch samples, typ = median"]
+        elif row.at:
+            cross = crossings(self.cfg, row.corners or list(self.cfg.corners), row.at)
+            want = [w for w, _ in cross]
+            conds = ["; ".join(words for _, words in cross)]
         else:
             want = row.corners or list(self.cfg.corners)
             conds = [corners_text(self.cfg, want)]
@@ -623,10 +643,12 @@ def build(run, cfg, pending, run_name, out, cfg_path):
     vdd = sorted(c["vdd"] for c in cfg.corners.values())
     temp = sorted(c["temp"] for c in cfg.corners.values())
     typ = cfg.corners.get("tt", next(iter(cfg.corners.values())))
-    L.append(f"| Supply | {fmt(vdd[0])} to {fmt(vdd[-1])} V, {fmt(typ['vdd'])} V typical | corners of "
-             f"`{rel(cfg_path)}` |")
-    L.append(f"| Temperature | {fmt(temp[0])} to {fmt(temp[-1])} C, {fmt(typ['temp'])} C typical | corners of "
-             f"`{rel(cfg_path)}` |")
+    L.append(f"| Supply | {fmt(vdd[0])} to {fmt(vdd[-1])} V at the corners below, {fmt(typ['vdd'])} V typical | "
+             f"corners of `{rel(cfg_path)}` |")
+    L.append(f"| Temperature | {fmt(temp[0])} to {fmt(temp[-1])} C at the corners below, {fmt(typ['temp'])} C "
+             f"typical | corners of `{rel(cfg_path)}` |")
+    L.append("| Range | each figure holds at the corners (and crossings) that its row names, not over every "
+             "combination of supply and temperature between them | this page |")
     L += [f"| {k} | {v} | specification |" for k, v in OPERATING]
     L += ["", "| Corner | Process | Supply | Temperature | Resistors | Capacitors |", "|---|---|---|---|---|---|"]
     L += [f"| {n} | {c.get('process', n)} | {fmt(c['vdd'])} V | {fmt(c['temp'])} C | {c.get('res', 'typical')} | "

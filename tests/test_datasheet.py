@@ -151,3 +151,12 @@ def test_command_line_exit_code(tmp_path):
                           "--config", str(CASE / "config.toml")], capture_output=True, text=True)
     assert res.returncode == 2
     assert "make_datasheet: error:" in res.stderr and not (tmp_path / "d.md").exists()
+
+
+def test_a_crossing_row_is_named_as_signoff_names_its_runs():
+    cfg = ds.Config("rx", {"slow": {"name": "slow", "process": "ss", "vdd": 1.71, "temp": 100, "res": "high"},
+                           "fast": {"name": "fast", "process": "ff", "vdd": 1.89, "temp": -20, "res": "low"}}, {})
+    assert ds.crossings(cfg, ["slow"], {"temp": [-20, 27]}) == [
+        ("slow temp=-20", "ss, 1.71 V, -20 C, R/C high"), ("slow temp=27", "ss, 1.71 V, 27 C, R/C high")]
+    assert ds.crossings(cfg, ["fast"], {"temp": 100, "vdd": 1.71}) == [
+        ("fast temp=100 vdd=1.71", "ff, 1.71 V, 100 C, R/C low")]

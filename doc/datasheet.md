@@ -12,8 +12,9 @@ Typ is the value at the tt corner; for a row over mismatch samples it is the sam
 
 | Parameter | Value | From |
 |---|---|---|
-| Supply | 1.71 to 1.89 V, 1.8 V typical | corners of `signoff/rx.toml` |
-| Temperature | -20 to 100 C, 27 C typical | corners of `signoff/rx.toml` |
+| Supply | 1.71 to 1.89 V at the corners below, 1.8 V typical | corners of `signoff/rx.toml` |
+| Temperature | -20 to 100 C at the corners below, 27 C typical | corners of `signoff/rx.toml` |
+| Range | each figure holds at the corners (and crossings) that its row names, not over every combination of supply and temperature between them | this page |
 | Data rate | 2 GBd NRZ; half-rate clocking from quadrature 1 GHz clocks | specification |
 | Output | 16-bit word at 125 MHz (8 ns a word) | specification |
 | Input | PRBS7 at 800 mVppd, 50 ohm a side, 40 ps edges (bench transmitter) | specification |
@@ -40,55 +41,47 @@ The codes that the RTL's training (rx_logic in Icarus, on the model built at the
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | From |
 |---|---|---|---|---|---|---|---|
-| Channel loss at 1 GHz (`channel_loss`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); 30 cm stripline, 2 connectors, pads excluded, -SDD21 | 14.26 | 14.26 | 14.26 | dB | 14 to 14.5 (spec) | channel SPICE model through scikit-rf |
-| PRBS7 errors (`prbs_errors`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); 2 GBd, 800 mVppd; 127 bits after a 16-bit preamble; RTL-trained codes (table above) | 0 | 0 | 0 | bits | at most 0 (spec) | transistors, whole lane; vga extracted (C only), other blocks schematic |
+| Channel loss at 1 GHz (`channel_loss`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); 30 cm stripline, 2 connectors, pads excluded, -SDD21 | 14.26 | 14.26 | 14.26 | dB | 14 to 14.5 (spec) | channel SPICE model through scikit-rf |
+| PRBS7 errors (`prbs_errors`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); 2 GBd, 800 mVppd; 127 bits after a 16-bit preamble; RTL-trained codes (table above) | 0 | 0 | 0 | bits | at most 0 (spec) | transistors, whole lane; vga extracted (C only), other blocks schematic |
 | PRBS7 errors, typical corner (`prbs_errors_tt`) | tt (tt, 1.8 V, 27 C); 2 GBd, 800 mVppd; 127 bits after a 16-bit preamble; RTL-trained codes (table above) | 0 | 0 | 0 | bits | at most 0 (spec) | transistors, whole lane; vga extracted (C only), other blocks schematic |
-| PRBS7 bits counted (`prbs_bits`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); after the 16-bit preamble | 127 | 127 | 127 | bits | at least 127 (spec) | transistors, whole lane; vga extracted (C only), other blocks schematic |
+| PRBS7 bits counted (`prbs_bits`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); after the 16-bit preamble | 127 | 127 | 127 | bits | at least 127 (spec) | transistors, whole lane; vga extracted (C only), other blocks schematic |
 | Eye height at the slicer input (`eye_height`) | slow (ss, 1.71 V, 100 C, R/C high); differential, best phase, counted bits; RTL-trained codes (table above) | 207.1 | - | 207.1 | mV | at least 80 (spec) | transistors, whole lane; vga extracted (C only), other blocks schematic |
-| Eye height at the slicer input, every corner (`eye_height_all`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); differential, best phase, counted bits; RTL-trained codes (table above) | 207.1 | 263.6 | 263.6 | mV | at least 80 (spec, stretch) | transistors, whole lane; vga extracted (C only), other blocks schematic |
-| Model eye height at the slicer input (`model_eye_height`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); counted bits, no noise; codes of the model's own training | 218.6 | 282.7 | 282.7 | mV | at least 80 (spec) | model (NumPy) from block simulations at the corner; vga extracted (C only), other blocks schematic |
-| Model eye against the transistor eye (`model_eye_error`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); same bits, same codes | 1.48 | 7.23 | 7.23 | % | at most 20 (spec) | transistor lane against the model; vga extracted (C only), other blocks schematic |
-| Handed PI code from the transistor lane's Mueller-Muller lock point (`lane.pi_lock_distance_codes`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); mean PI code of the RTL's last 256 locked words | 0.03 | 0.48 | 0.62 | codes | arch.: within 2 | transistors, whole lane; vga extracted (C only), other blocks schematic |
-| Timing margin (eye width at BER 1e-12) (`timing_margin`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); 0.02 UI rms RJ, 2 mV rms noise | 0.672 | 0.672 | 0.702 | UI | at least 0.3 (spec, stretch) | model (NumPy) from block simulations at the corner; vga extracted (C only), other blocks schematic |
-| Sinusoidal jitter tolerance at 10 MHz (`jtol_10mhz`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); BER 1e-12 | 0.44 | 0.55 | 0.55 | UIpp | at least 0.2 (spec, stretch) | model (NumPy) from block simulations at the corner; vga extracted (C only), other blocks schematic |
+| Eye height at the slicer input, every corner (`eye_height_all`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); differential, best phase, counted bits; RTL-trained codes (table above) | 207.1 | 263.6 | 263.6 | mV | at least 80 (spec, stretch) | transistors, whole lane; vga extracted (C only), other blocks schematic |
+| Model eye height at the slicer input (`model_eye_height`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); counted bits, no noise; codes of the model's own training | 218.6 | 282.7 | 282.7 | mV | at least 80 (spec) | model (NumPy) from block simulations at the corner; vga extracted (C only), other blocks schematic |
+| Model eye against the transistor eye (`model_eye_error`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); same bits, same codes | 1.48 | 7.23 | 7.23 | % | at most 20 (spec) | transistor lane against the model; vga extracted (C only), other blocks schematic |
+| Handed PI code from the transistor lane's Mueller-Muller lock point (`lane.pi_lock_distance_codes`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); mean PI code of the RTL's last 256 locked words | 0.03 | 0.48 | 0.62 | codes | arch.: within 2 | transistors, whole lane; vga extracted (C only), other blocks schematic |
+| Timing margin (eye width at BER 1e-12) (`timing_margin`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); 0.02 UI rms RJ, 2 mV rms noise | 0.672 | 0.672 | 0.702 | UI | at least 0.3 (spec, stretch) | model (NumPy) from block simulations at the corner; vga extracted (C only), other blocks schematic |
+| Sinusoidal jitter tolerance at 10 MHz (`jtol_10mhz`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); BER 1e-12 | 0.44 | 0.55 | 0.55 | UIpp | at least 0.2 (spec, stretch) | model (NumPy) from block simulations at the corner; vga extracted (C only), other blocks schematic |
 | Model eye height at the slicer input at the typical corner (model) (`model_eye_height_tt`) | tt (tt, 1.8 V, 27 C) | 282.7 | 282.7 | 282.7 | mV | at least 80 (spec) | model (NumPy) from block simulations at the corner; vga extracted (C only), other blocks schematic |
-| Design review DR3 and SR5: the locked PI code's wrapped peak-to-peak over the last 1000 of the 1024 mission words after the model's own training at the corner, the worst over 8 training seeds (1 to 8) (the logic bench's 1000-word case gives the RTL's at tt) (`dr3_pi_pp`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C) | 1 | 1 | 2 | codes | at most 2 (own row) | model (NumPy) from block simulations at the corner; vga extracted (C only), other blocks schematic |
+| Design review DR3 and SR5: the locked PI code's wrapped peak-to-peak over the last 1000 of the 1024 mission words after the model's own training at the corner, the worst over 8 training seeds (1 to 8) (the logic bench's 1000-word case gives the RTL's at tt) (`dr3_pi_pp`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C) | 1 | 1 | 2 | codes | at most 2 (own row) | model (NumPy) from block simulations at the corner; vga extracted (C only), other blocks schematic |
 
 ## Front end
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | From |
 |---|---|---|---|---|---|---|---|
-| Termination resistance, each side (`termination`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); DC, 1 mA differential | 42.44 | 50.05 | 58.42 | ohm | 45 to 55 (spec, stretch) | transistors, block bench; schematic |
+| Termination resistance, each side (`termination`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); DC, 1 mA differential | 42.44 | 50.05 | 58.42 | ohm | 45 to 55 (spec, stretch) | transistors, block bench; schematic |
 | CTLE + VGA boost, 1 GHz over 10 MHz (`boost`) | slow (ss, 1.71 V, 100 C, R/C high); best CTLE/VGA code pair, from the termination's input | 14.77 | - | 14.77 | dB | at least 8 (spec) | transistors, block bench; vga extracted (C only), other blocks schematic |
-| CTLE peaking at 1 GHz (`frontend.ctle_peaking_db`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); largest over the 8 CTLE codes | 13.32 | 13.99 | 13.99 | dB | arch.: 0 to 13 by code | transistors, block bench; vga extracted (C only), other blocks schematic |
-| CTLE output common mode against vtrip (`dr1_ctle_cm`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); worst of the 8 CTLE codes | 0.5302 | 2.405 | 6.254 | mV | at most 15 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
-| VGA output common mode (`frontend.vga_cm_mv`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); at the best boost pair | 696.1 | 721.8 | 745 | mV | - | transistors, block bench; vga extracted (C only), other blocks schematic |
-| VGA pair gain, highest (`vga.gain_max_db`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); largest over the 8 VGA codes | 7.173 | 7.694 | 7.779 | dB | arch.: about +8 | transistors, block bench; vga extracted (C only), other blocks schematic |
-| VGA pair gain, lowest (`vga.gain_min_db`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); smallest over the 8 VGA codes | -7.057 | -6.09 | -4.911 | dB | arch.: about -6 | transistors, block bench; vga extracted (C only), other blocks schematic |
-| VGA -3 dB bandwidth a stage (`vga.bw_stage_ghz`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); lowest over codes and stages; 4 slicer inputs of 20 fF a side | 2.838 | 3.298 | 3.771 | GHz | arch.: at least 3 | transistors, block bench; vga extracted (C only), other blocks schematic |
-| VGA output 1 dB compression (`vga.out_1db_mvppd`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); lower of codes 0 and 7 | 452 | 645.5 | 908.9 | mVppd | arch.: at least 500 | transistors, block bench; vga extracted (C only), other blocks schematic |
-| DCOC low-frequency corner (`dcoc_corner`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); loop closed, highest over the 8 VGA codes | 23681 | 30932 | 40586 | Hz | at most 1000000 (spec) | transistors, block bench; vga extracted (C only), other blocks schematic |
+| CTLE peaking at 1 GHz (`frontend.ctle_peaking_db`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); largest over the 8 CTLE codes | 13.32 | 13.99 | 13.99 | dB | arch.: 0 to 13 by code | transistors, block bench; vga extracted (C only), other blocks schematic |
+| CTLE output common mode against vtrip (`dr1_ctle_cm`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); worst of the 8 CTLE codes | 0.5302 | 2.405 | 6.254 | mV | at most 15 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
+| VGA output common mode (`frontend.vga_cm_mv`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); at the best boost pair | 696.1 | 721.8 | 745 | mV | - | transistors, block bench; vga extracted (C only), other blocks schematic |
+| VGA pair gain, highest (`vga.gain_max_db`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); largest over the 8 VGA codes | 7.173 | 7.694 | 7.779 | dB | arch.: about +8 | transistors, block bench; vga extracted (C only), other blocks schematic |
+| VGA pair gain, lowest (`vga.gain_min_db`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); smallest over the 8 VGA codes | -7.057 | -6.09 | -4.911 | dB | arch.: about -6 | transistors, block bench; vga extracted (C only), other blocks schematic |
+| VGA -3 dB bandwidth a stage (`vga.bw_stage_ghz`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); lowest over codes and stages; 4 slicer inputs of 20 fF a side | 2.838 | 3.298 | 3.771 | GHz | arch.: at least 3 | transistors, block bench; vga extracted (C only), other blocks schematic |
+| VGA output 1 dB compression (`vga.out_1db_mvppd`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); lower of codes 0 and 7 | 452 | 645.5 | 908.9 | mVppd | arch.: at least 500 | transistors, block bench; vga extracted (C only), other blocks schematic |
+| DCOC low-frequency corner (`dcoc_corner`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); loop closed, highest over the 8 VGA codes | 23681 | 30932 | 40586 | Hz | at most 1000000 (spec) | transistors, block bench; vga extracted (C only), other blocks schematic |
 | VGA output offset, DCOC settled (`vga_offset`) | tt (tt, 1.8 V, 27 C), 30 mismatch samples, typ = median; inputs shorted at vtrip, largest over the 8 codes | 0.3267 | 2.03 | 6.267 | mV | at most 15 (spec) | transistors, block bench; vga extracted (C only), other blocks schematic |
 | VGA output offset, DCOC open (`vga_offset_open`) | tt (tt, 1.8 V, 27 C), 30 mismatch samples, typ = median; inputs shorted at vtrip, largest over the 8 codes | 2.899 | 26.78 | 133.2 | mV | no limit (spec, stretch) | transistors, block bench; vga extracted (C only), other blocks schematic |
 | VGA offset settling after a code step (`vga_step_settle`) | tt (tt, 1.8 V, 27 C), 30 mismatch samples, typ = median; words of 8 ns to within 2.38 mV; single steps over codes 0 to 5 | 1 | 1 | 243 | words | no limit (own row, stretch) | transistors, block bench; vga extracted (C only), other blocks schematic |
-| VGA pair gain at code 0 (the least) within +-1.5 dB of its tt value (architecture, Devices and corners) (`vga_gain_code0`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C) | -7.057 | -6.09 | -4.911 | dB | -7.59 to -4.59 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
-| VGA pair gain at code 7 (the most) within +-1.5 dB of its tt value (`vga_gain_code7`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C) | 7.173 | 7.694 | 7.779 | dB | 6.2 to 9.2 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
-| VGA pair gain at code 0 at ss, 1.71 V, -20 and 27 C, within +-1.5 dB of its tt value (`vga_gain_code0_ss`) | slow (ss, 1.71 V, 100 C, R/C high); not measured in this run at slow (note 1) | -4.917 | - | -4.909 | dB | -7.59 to -4.59 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
-| VGA pair gain at code 7 at ss, 1.71 V, -20 and 27 C, within +-1.5 dB of its tt value (`vga_gain_code7_ss`) | slow (ss, 1.71 V, 100 C, R/C high); not measured in this run at slow (note 2) | 7.958 | - | 7.992 | dB | 6.2 to 9.2 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
-| VGA pair gain at code 0 at ff, 1.71 V, 100 C, within +-1.5 dB of its tt value (`vga_gain_code0_ff_hot`) | fast (ff, 1.89 V, -20 C, R/C low); not measured in this run at fast (note 3) | -6.882 | - | -6.882 | dB | -7.59 to -4.59 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
-| VGA pair gain at code 7 at ff, 1.71 V, 100 C, within +-1.5 dB of its tt value (`vga_gain_code7_ff_hot`) | fast (ff, 1.89 V, -20 C, R/C low); not measured in this run at fast (note 4) | 6.286 | - | 6.286 | dB | 6.2 to 9.2 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
-| DCOC corner (the specification's dcoc_corner row) at ss, 1.71 V, -20 and 27 C (`dcoc_corner_ss`) | slow (ss, 1.71 V, 100 C, R/C high); not measured in this run at slow (note 5) | 24015 | - | 24054 | Hz | at most 1000000 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
-| VGA output 1 dB compression at codes 0 and 7, the smaller, both polarities (architecture budget: >= 400 mVppd at every corner and crossing, dLev's 150 mV plus the residual ISI; 500 the aim) (`vga_compression`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C) | 452 | 645.5 | 908.9 | mVppd | at least 400 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
-| VGA output 1 dB compression at ff, 1.71 V, 100 C (`vga_compression_ff_hot`) | fast (ff, 1.89 V, -20 C, R/C low); not measured in this run at fast (note 6) | 529.1 | - | 529.1 | mVppd | at least 400 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
-| Combined CTLE and VGA boost at 1 GHz over DC (the specification's boost row) at ss, 1.71 V, -20 C (`boost_ss_cold`) | slow (ss, 1.71 V, 100 C, R/C high); not measured in this run at slow (note 7) | 16.07 | - | 16.07 | dB | at least 8 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
-
-1. `vga_gain_code0_ss`: bench vga left no value at slow
-2. `vga_gain_code7_ss`: bench vga left no value at slow
-3. `vga_gain_code0_ff_hot`: bench vga left no value at fast
-4. `vga_gain_code7_ff_hot`: bench vga left no value at fast
-5. `dcoc_corner_ss`: bench vga left no value at slow
-6. `vga_compression_ff_hot`: bench vga left no value at fast
-7. `boost_ss_cold`: bench frontend left no value at slow
+| VGA pair gain at code 0 (the least) within +-1.5 dB of its tt value (architecture, Devices and corners) (`vga_gain_code0`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C) | -7.057 | -6.09 | -4.911 | dB | -7.59 to -4.59 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
+| VGA pair gain at code 7 (the most) within +-1.5 dB of its tt value (`vga_gain_code7`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C) | 7.173 | 7.694 | 7.779 | dB | 6.2 to 9.2 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
+| VGA pair gain at code 0 at ss, 1.71 V, -20 and 27 C, within +-1.5 dB of its tt value (`vga_gain_code0_ss`) | ss, 1.71 V, -20 C, R/C high; ss, 1.71 V, 27 C, R/C high | -4.917 | - | -4.909 | dB | -7.59 to -4.59 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
+| VGA pair gain at code 7 at ss, 1.71 V, -20 and 27 C, within +-1.5 dB of its tt value (`vga_gain_code7_ss`) | ss, 1.71 V, -20 C, R/C high; ss, 1.71 V, 27 C, R/C high | 7.958 | - | 7.992 | dB | 6.2 to 9.2 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
+| VGA pair gain at code 0 at ff, 1.71 V, 100 C, within +-1.5 dB of its tt value (`vga_gain_code0_ff_hot`) | ff, 1.71 V, 100 C, R/C low | -6.882 | - | -6.882 | dB | -7.59 to -4.59 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
+| VGA pair gain at code 7 at ff, 1.71 V, 100 C, within +-1.5 dB of its tt value (`vga_gain_code7_ff_hot`) | ff, 1.71 V, 100 C, R/C low | 6.286 | - | 6.286 | dB | 6.2 to 9.2 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
+| DCOC corner (the specification's dcoc_corner row) at ss, 1.71 V, -20 and 27 C (`dcoc_corner_ss`) | ss, 1.71 V, -20 C, R/C high; ss, 1.71 V, 27 C, R/C high | 24015 | - | 24054 | Hz | at most 1000000 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
+| VGA output 1 dB compression at codes 0 and 7, the smaller, both polarities (architecture budget: >= 400 mVppd at every corner and crossing, dLev's 150 mV plus the residual ISI; 500 the aim) (`vga_compression`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C) | 452 | 645.5 | 908.9 | mVppd | at least 400 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
+| VGA output 1 dB compression at ff, 1.71 V, 100 C (`vga_compression_ff_hot`) | ff, 1.71 V, 100 C, R/C low | 529.1 | - | 529.1 | mVppd | at least 400 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
+| Combined CTLE and VGA boost at 1 GHz over DC (the specification's boost row) at ss, 1.71 V, -20 C (`boost_ss_cold`) | ss, 1.71 V, -20 C, R/C high | 16.07 | - | 16.07 | dB | at least 8 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
 
 ## Slicers and thresholds
 
@@ -99,85 +92,65 @@ The codes that the RTL's training (rx_logic in Icarus, on the model built at the
 | Slicer trim step (`slicer_trim_lsb`) | tt (tt, 1.8 V, 27 C); average | 3.292 | 3.292 | 3.292 | mV | at most 4 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
 | Slicer trim range (`slicer_trim_range`) | tt (tt, 1.8 V, 27 C); the smaller end, as a magnitude | 101.8 | 101.8 | 101.8 | mV | at least 50 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
 | Slicer resolve time, 5 mV input (`slicer_resolve`) | slow (ss, 1.71 V, 100 C, R/C high); ck rise to q at vdd/2 | 227.3 | - | 227.3 | ps | at most 300 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
-| Error-slicer threshold, top code (`thr_high`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); code 63, input-referred | 283.7 | 320.9 | 327.1 | mV | at least 250 (spec) | transistors, block bench; schematic |
-| Error-slicer threshold, bottom code (`thr_low`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); code 0, magnitude below zero | 283.7 | 320.9 | 327.1 | mV | at least 250 (spec) | transistors, block bench; schematic |
-| Threshold DAC smallest step (`thr_monotonic`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); 6 bits, input-referred | 6.377 | 7.517 | 7.795 | mV | at least 0 (spec) | transistors, block bench; schematic |
-| Slicer: ck rise to q at vdd/2 for a 5 mV input, at ss, 1.71 V, -20 and 27 C (`slicer_resolve_ss`) | slow (ss, 1.71 V, 100 C, R/C high); not measured in this run at slow (note 8) | 263.3 | - | 286.1 | ps | at most 300 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
-| Slicer trim range, the smaller end as a magnitude, at ss, 1.71 V, -20 and 27 C (`slicer_trim_range_ss`) | slow (ss, 1.71 V, 100 C, R/C high); not measured in this run at slow (note 9) | 80.86 | - | 87.3 | mV | at least 50 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
-
-8. `slicer_resolve_ss`: bench slicer left no value at slow
-9. `slicer_trim_range_ss`: bench slicer left no value at slow
+| Error-slicer threshold, top code (`thr_high`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); code 63, input-referred | 283.7 | 320.9 | 327.1 | mV | at least 250 (spec) | transistors, block bench; schematic |
+| Error-slicer threshold, bottom code (`thr_low`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); code 0, magnitude below zero | 283.7 | 320.9 | 327.1 | mV | at least 250 (spec) | transistors, block bench; schematic |
+| Threshold DAC smallest step (`thr_monotonic`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); 6 bits, input-referred | 6.377 | 7.517 | 7.795 | mV | at least 0 (spec) | transistors, block bench; schematic |
+| Slicer: ck rise to q at vdd/2 for a 5 mV input, at ss, 1.71 V, -20 and 27 C (`slicer_resolve_ss`) | ss, 1.71 V, -20 C, R/C high; ss, 1.71 V, 27 C, R/C high | 263.3 | - | 286.1 | ps | at most 300 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
+| Slicer trim range, the smaller end as a magnitude, at ss, 1.71 V, -20 and 27 C (`slicer_trim_range_ss`) | ss, 1.71 V, -20 C, R/C high; ss, 1.71 V, 27 C, R/C high | 80.86 | - | 87.3 | mV | at least 50 (own row) | transistors, block bench; vga extracted (C only), other blocks schematic |
 
 ## Clocking
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | From |
 |---|---|---|---|---|---|---|---|
 | PI resolution | 64 codes per 1 GHz period (15.6 ps a code) |  | 5.625 |  | deg | - | architecture (design value, 64 codes) |
-| PI smallest phase step (`pi_monotonic`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); 64 codes, 63 to 0 wrapping | 2.552 | 3.024 | 3.024 | deg | at least 0 (spec) | transistors, block bench; schematic |
-| PI largest phase step (`pi.max_step_deg`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); 64 codes, 63 to 0 wrapping | 7.668 | 8.496 | 9.148 | deg | - | transistors, block bench; schematic |
-| PI INL (`pi_inl`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); 64 codes, mean offset removed | 5.256 | 6.147 | 7.752 | deg | at most 15 (spec) | transistors, block bench; schematic |
-| Clock duty-cycle error (`clkbuf_duty`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); ck into 2 slicers, 2 demuxes and clkdiv | 2.868 | 4.232 | 6.94 | ps | at most 15 (own row) | transistors, block bench; schematic |
-| ck to ckb skew (`clkbuf.ck_skew_ps`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C) | 5.49 | 5.49 | 6.99 | ps | - | transistors, block bench; schematic |
-| Runt ck pulses, gate enable toggled asynchronously (`clkbuf_runts`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C) | 0 | 0 | 0 | pulses | at most 0 (own row) | transistors, block bench; schematic |
-| Divider edge errors (`clkdiv_errors`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); /2 /4 /8 after reset | 0 | 0 | 0 | edges | at most 0 (own row) | transistors, block bench; schematic |
-| Dividers keep state with the clock stopped (`clkdiv_state`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); 20 ns stops, low and high (1 = kept) | 1 | 1 | 1 | flag | at least 1 (own row) | transistors, block bench; schematic |
-| clk125 edge errors, PI code over quadrant boundaries and wrap (`dr5_clk125_edges`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); running clock | 0 | 0 | 0 | edges | at most 0 (own row) | transistors, block bench; schematic |
-| ck pulses under 350 ps, same run (`dr5_ck_runts`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C) | 0 | 0 | 0 | pulses | at most 0 (own row) | transistors, block bench; schematic |
-| clk125 edge errors through idle entries and asynchronous wakes (`r2_3_idle_clk125_edges`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C) | 0 | 0 | 0 | edges | at most 0 (own row) | transistors, block bench; schematic |
-| ck pulses under 350 ps, same run (`r2_3_idle_ck_runts`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C) | 0 | 0 | 0 | pulses | at most 0 (own row) | transistors, block bench; schematic |
-| Wake: enable rise to the first ck rise (`idle_wake.wake_ck_delay_ps`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); worst of 5 wakes | 1717 | 1804 | 1918 | ps | - | transistors, block bench; schematic |
-| Demultiplexed bit errors (`demux_errors`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); after word alignment | 0 | 0 | 0 | bits | at most 0 (own row) | transistors, block bench; schematic |
-| Demux q setup to clk250's rising edge (`demux.q_setup_ps`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C) | 1280 | 1472 | 1600 | ps | - | transistors, block bench; schematic |
-| Demux q hold to clk250's rising edge (`demux.q_hold_ps`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C) | 2334 | 2438 | 2594 | ps | - | transistors, block bench; schematic |
-| Divider edges not where a /2 /4 /8 counter puts them, clk125 rising with clk250, at ss, 1.71 V, -20 and 27 C (`clkdiv_errors_ss`) | slow (ss, 1.71 V, 100 C, R/C high); not measured in this run at slow (note 10) | 0 | - | 0 | edges | at most 0 (own row) | transistors, block bench; schematic |
-| The dividers continue from their state after the clock stops for 20 ns (static), at ss, 1.71 V, -20 and 27 C (`clkdiv_state_ss`) | slow (ss, 1.71 V, 100 C, R/C high); not measured in this run at slow (note 11) | 1 | - | 1 | flag | at least 1 (own row) | transistors, block bench; schematic |
-| Demultiplexed bits wrong after word alignment at ss, 1.71 V, -20 and 27 C (the run also prints q_setup_ps and q_hold_ps) (`demux_errors_ss`) | slow (ss, 1.71 V, 100 C, R/C high); not measured in this run at slow (note 12) | 0 | - | 0 | bits | at most 0 (own row) | transistors, block bench; schematic |
-| ckb's edges against ck's opposite edges at vdd/2, settled, at the largest and the smallest code's amplitude (architecture, clkbuf) (`clkbuf_skew`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C) | 5.49 | 5.49 | 6.99 | ps | at most 15 (own row) | transistors, block bench; schematic |
-| Change of clkbuf's delay with the pi's amplitude over 408 to 535 mVpp a side, as a magnitude; 0.27 keeps ck monotonic over the pi's codes (design review FR6) (`clkbuf_delay_slope`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C) | 0.03005 | 0.03449 | 0.04505 | ps/mV | at most 0.27 (own row) | transistors, block bench; schematic |
-| After a code-like step of the input (amplitude -6 %, phase one code), the time until every ck edge stays within 1 ps of its final phase (design review FR7, PR5) (`clkbuf_settle`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C) | 0.8593 | 0.8593 | 1.236 | ns | at most 3 (own row) | transistors, block bench; schematic |
-| Clock duty-cycle error of ck and ckb at vdd/2, settled, at ss, 1.71 V, -20 and 27 C (`clkbuf_duty_ss`) | slow (ss, 1.71 V, 100 C, R/C high); not measured in this run at slow (note 13) | 1.055 | - | 3.172 | ps | at most 15 (own row) | transistors, block bench; schematic |
-| ck-to-ckb skew at vdd/2, settled, at ss, 1.71 V, -20 and 27 C (`clkbuf_skew_ss`) | slow (ss, 1.71 V, 100 C, R/C high); not measured in this run at slow (note 14) | 4.45 | - | 5.97 | ps | at most 15 (own row) | transistors, block bench; schematic |
-| Change of clkbuf's delay with the pi's amplitude at ss, 1.71 V, -20 and 27 C (`clkbuf_delay_slope_ss`) | slow (ss, 1.71 V, 100 C, R/C high); not measured in this run at slow (note 15) | 0.04074 | - | 0.04145 | ps/mV | at most 0.27 (own row) | transistors, block bench; schematic |
-| Settling of ck to 1 ps after a code-like step at ss, 1.71 V, -20 and 27 C (`clkbuf_settle_ss`) | slow (ss, 1.71 V, 100 C, R/C high); not measured in this run at slow (note 16) | 2.023 | - | 2.516 | ns | at most 3 (own row) | transistors, block bench; schematic |
-| Clock duty-cycle error of ck and ckb at vdd/2, settled, at ff, 1.71 V, 100 C (`clkbuf_duty_ff`) | fast (ff, 1.89 V, -20 C, R/C low); not measured in this run at fast (note 17) | 6.468 | - | 6.468 | ps | at most 15 (own row) | transistors, block bench; schematic |
-| ck-to-ckb skew at vdd/2, settled, at ff, 1.71 V, 100 C (`clkbuf_skew_ff`) | fast (ff, 1.89 V, -20 C, R/C low); not measured in this run at fast (note 18) | 6.45 | - | 6.45 | ps | at most 15 (own row) | transistors, block bench; schematic |
-| Change of clkbuf's delay with the pi's amplitude at ff, 1.71 V, 100 C (`clkbuf_delay_slope_ff`) | fast (ff, 1.89 V, -20 C, R/C low); not measured in this run at fast (note 19) | 0.04222 | - | 0.04222 | ps/mV | at most 0.27 (own row) | transistors, block bench; schematic |
-| Settling of ck to 1 ps after a code-like step at ff, 1.71 V, 100 C (`clkbuf_settle_ff`) | fast (ff, 1.89 V, -20 C, R/C low); not measured in this run at fast (note 20) | 1.344 | - | 1.344 | ns | at most 3 (own row) | transistors, block bench; schematic |
-| ck's high time against 500 ps from the real PI, the worst of the 64 codes, at half the supply, each code on its last edges before the next (architecture: clkbuf, duty error <= 15 ps at every PI code, corner and crossing) (`pi_ck_duty`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C) | 2.9 | 5.6 | 7.4 | ps | at most 15 (own row) | transistors, block bench; schematic |
-| ckb's high time against 500 ps (the odd slicers sample on its rise), the worst of the 64 codes, at half the supply, each code on its last edges before the next (`pi_ckb_duty`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C) | 3.45 | 3.45 | 8.6 | ps | at most 15 (own row) | transistors, block bench; schematic |
-| ck-to-ckb skew: ckb's rise against ck's fall and ckb's fall against ck's rise, the worst of the 64 codes, at half the supply, each code on its last edges before the next (architecture: clkbuf, <= 15 ps) (`pi_ck_ckb_skew`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C) | 5.85 | 5.85 | 8.6 | ps | at most 15 (own row) | transistors, block bench; schematic |
-| PI phase at ck (the specification's pi_monotonic row) at ss, 1.71 V, -20 and 27 C, the smallest step (`pi_monotonic_ss`) | slow (ss, 1.71 V, 100 C, R/C high); not measured in this run at slow (note 21) | 2.52 | - | 2.952 | deg | at least 0 (own row) | transistors, block bench; schematic |
-| PI phase INL at ck (the specification's pi_inl row) at ss, 1.71 V, -20 and 27 C (`pi_inl_ss`) | slow (ss, 1.71 V, 100 C, R/C high); not measured in this run at slow (note 22) | 5.98 | - | 6.234 | deg | at most 15 (own row) | transistors, block bench; schematic |
-| ck's duty error from the real PI, the worst of the 64 codes, at ss, 1.71 V, -20 and 27 C (`pi_ck_duty_ss`) | slow (ss, 1.71 V, 100 C, R/C high); not measured in this run at slow (note 23) | 6.8 | - | 9 | ps | at most 15 (own row) | transistors, block bench; schematic |
-| ckb's duty error from the real PI, the worst of the 64 codes, at ss, 1.71 V, -20 and 27 C (`pi_ckb_duty_ss`) | slow (ss, 1.71 V, 100 C, R/C high); not measured in this run at slow (note 24) | 4.5 | - | 6.1 | ps | at most 15 (own row) | transistors, block bench; schematic |
-| ck-to-ckb skew from the real PI, the worst of the 64 codes, at ss, 1.71 V, -20 and 27 C (`pi_ck_ckb_skew_ss`) | slow (ss, 1.71 V, 100 C, R/C high); not measured in this run at slow (note 25) | 5.11 | - | 6.8 | ps | at most 15 (own row) | transistors, block bench; schematic |
-
-10. `clkdiv_errors_ss`: bench clkdiv left no value at slow
-11. `clkdiv_state_ss`: bench clkdiv left no value at slow
-12. `demux_errors_ss`: bench demux left no value at slow
-13. `clkbuf_duty_ss`: bench clkbuf left no value at slow
-14. `clkbuf_skew_ss`: bench clkbuf left no value at slow
-15. `clkbuf_delay_slope_ss`: bench clkbuf left no value at slow
-16. `clkbuf_settle_ss`: bench clkbuf left no value at slow
-17. `clkbuf_duty_ff`: bench clkbuf left no value at fast
-18. `clkbuf_skew_ff`: bench clkbuf left no value at fast
-19. `clkbuf_delay_slope_ff`: bench clkbuf left no value at fast
-20. `clkbuf_settle_ff`: bench clkbuf left no value at fast
-21. `pi_monotonic_ss`: bench pi left no value at slow
-22. `pi_inl_ss`: bench pi left no value at slow
-23. `pi_ck_duty_ss`: bench pi left no value at slow
-24. `pi_ckb_duty_ss`: bench pi left no value at slow
-25. `pi_ck_ckb_skew_ss`: bench pi left no value at slow
+| PI smallest phase step (`pi_monotonic`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); 64 codes, 63 to 0 wrapping | 2.552 | 3.024 | 3.024 | deg | at least 0 (spec) | transistors, block bench; schematic |
+| PI largest phase step (`pi.max_step_deg`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); 64 codes, 63 to 0 wrapping | 7.668 | 8.496 | 9.148 | deg | - | transistors, block bench; schematic |
+| PI INL (`pi_inl`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); 64 codes, mean offset removed | 5.256 | 6.147 | 7.752 | deg | at most 15 (spec) | transistors, block bench; schematic |
+| Clock duty-cycle error (`clkbuf_duty`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); ck into 2 slicers, 2 demuxes and clkdiv | 2.868 | 4.232 | 6.94 | ps | at most 15 (own row) | transistors, block bench; schematic |
+| ck to ckb skew (`clkbuf.ck_skew_ps`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C) | 5.49 | 5.49 | 6.99 | ps | - | transistors, block bench; schematic |
+| Runt ck pulses, gate enable toggled asynchronously (`clkbuf_runts`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C) | 0 | 0 | 0 | pulses | at most 0 (own row) | transistors, block bench; schematic |
+| Divider edge errors (`clkdiv_errors`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); /2 /4 /8 after reset | 0 | 0 | 0 | edges | at most 0 (own row) | transistors, block bench; schematic |
+| Dividers keep state with the clock stopped (`clkdiv_state`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); 20 ns stops, low and high (1 = kept) | 1 | 1 | 1 | flag | at least 1 (own row) | transistors, block bench; schematic |
+| clk125 edge errors, PI code over quadrant boundaries and wrap (`dr5_clk125_edges`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); running clock | 0 | 0 | 0 | edges | at most 0 (own row) | transistors, block bench; schematic |
+| ck pulses under 350 ps, same run (`dr5_ck_runts`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C) | 0 | 0 | 0 | pulses | at most 0 (own row) | transistors, block bench; schematic |
+| clk125 edge errors through idle entries and asynchronous wakes (`r2_3_idle_clk125_edges`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C) | 0 | 0 | 0 | edges | at most 0 (own row) | transistors, block bench; schematic |
+| ck pulses under 350 ps, same run (`r2_3_idle_ck_runts`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C) | 0 | 0 | 0 | pulses | at most 0 (own row) | transistors, block bench; schematic |
+| Wake: enable rise to the first ck rise (`idle_wake.wake_ck_delay_ps`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); worst of 5 wakes | 1717 | 1804 | 1918 | ps | - | transistors, block bench; schematic |
+| Demultiplexed bit errors (`demux_errors`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); after word alignment | 0 | 0 | 0 | bits | at most 0 (own row) | transistors, block bench; schematic |
+| Demux q setup to clk250's rising edge (`demux.q_setup_ps`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C) | 1280 | 1472 | 1600 | ps | - | transistors, block bench; schematic |
+| Demux q hold to clk250's rising edge (`demux.q_hold_ps`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C) | 2334 | 2438 | 2594 | ps | - | transistors, block bench; schematic |
+| Divider edges not where a /2 /4 /8 counter puts them, clk125 rising with clk250, at ss, 1.71 V, -20 and 27 C (`clkdiv_errors_ss`) | ss, 1.71 V, -20 C, R/C high; ss, 1.71 V, 27 C, R/C high | 0 | - | 0 | edges | at most 0 (own row) | transistors, block bench; schematic |
+| The dividers continue from their state after the clock stops for 20 ns (static), at ss, 1.71 V, -20 and 27 C (`clkdiv_state_ss`) | ss, 1.71 V, -20 C, R/C high; ss, 1.71 V, 27 C, R/C high | 1 | - | 1 | flag | at least 1 (own row) | transistors, block bench; schematic |
+| Demultiplexed bits wrong after word alignment at ss, 1.71 V, -20 and 27 C (the run also prints q_setup_ps and q_hold_ps) (`demux_errors_ss`) | ss, 1.71 V, -20 C, R/C high; ss, 1.71 V, 27 C, R/C high | 0 | - | 0 | bits | at most 0 (own row) | transistors, block bench; schematic |
+| ckb's edges against ck's opposite edges at vdd/2, settled, at the largest and the smallest code's amplitude (architecture, clkbuf) (`clkbuf_skew`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C) | 5.49 | 5.49 | 6.99 | ps | at most 15 (own row) | transistors, block bench; schematic |
+| Change of clkbuf's delay with the pi's amplitude over 408 to 535 mVpp a side, as a magnitude; 0.27 keeps ck monotonic over the pi's codes (design review FR6) (`clkbuf_delay_slope`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C) | 0.03005 | 0.03449 | 0.04505 | ps/mV | at most 0.27 (own row) | transistors, block bench; schematic |
+| After a code-like step of the input (amplitude -6 %, phase one code), the time until every ck edge stays within 1 ps of its final phase (design review FR7, PR5) (`clkbuf_settle`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C) | 0.8593 | 0.8593 | 1.236 | ns | at most 3 (own row) | transistors, block bench; schematic |
+| Clock duty-cycle error of ck and ckb at vdd/2, settled, at ss, 1.71 V, -20 and 27 C (`clkbuf_duty_ss`) | ss, 1.71 V, -20 C, R/C high; ss, 1.71 V, 27 C, R/C high | 1.055 | - | 3.172 | ps | at most 15 (own row) | transistors, block bench; schematic |
+| ck-to-ckb skew at vdd/2, settled, at ss, 1.71 V, -20 and 27 C (`clkbuf_skew_ss`) | ss, 1.71 V, -20 C, R/C high; ss, 1.71 V, 27 C, R/C high | 4.45 | - | 5.97 | ps | at most 15 (own row) | transistors, block bench; schematic |
+| Change of clkbuf's delay with the pi's amplitude at ss, 1.71 V, -20 and 27 C (`clkbuf_delay_slope_ss`) | ss, 1.71 V, -20 C, R/C high; ss, 1.71 V, 27 C, R/C high | 0.04074 | - | 0.04145 | ps/mV | at most 0.27 (own row) | transistors, block bench; schematic |
+| Settling of ck to 1 ps after a code-like step at ss, 1.71 V, -20 and 27 C (`clkbuf_settle_ss`) | ss, 1.71 V, -20 C, R/C high; ss, 1.71 V, 27 C, R/C high | 2.023 | - | 2.516 | ns | at most 3 (own row) | transistors, block bench; schematic |
+| Clock duty-cycle error of ck and ckb at vdd/2, settled, at ff, 1.71 V, 100 C (`clkbuf_duty_ff`) | ff, 1.71 V, 100 C, R/C low | 6.468 | - | 6.468 | ps | at most 15 (own row) | transistors, block bench; schematic |
+| ck-to-ckb skew at vdd/2, settled, at ff, 1.71 V, 100 C (`clkbuf_skew_ff`) | ff, 1.71 V, 100 C, R/C low | 6.45 | - | 6.45 | ps | at most 15 (own row) | transistors, block bench; schematic |
+| Change of clkbuf's delay with the pi's amplitude at ff, 1.71 V, 100 C (`clkbuf_delay_slope_ff`) | ff, 1.71 V, 100 C, R/C low | 0.04222 | - | 0.04222 | ps/mV | at most 0.27 (own row) | transistors, block bench; schematic |
+| Settling of ck to 1 ps after a code-like step at ff, 1.71 V, 100 C (`clkbuf_settle_ff`) | ff, 1.71 V, 100 C, R/C low | 1.344 | - | 1.344 | ns | at most 3 (own row) | transistors, block bench; schematic |
+| ck's high time against 500 ps from the real PI, the worst of the 64 codes, at half the supply, each code on its last edges before the next (architecture: clkbuf, duty error <= 15 ps at every PI code, corner and crossing) (`pi_ck_duty`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C) | 2.9 | 5.6 | 7.4 | ps | at most 15 (own row) | transistors, block bench; schematic |
+| ckb's high time against 500 ps (the odd slicers sample on its rise), the worst of the 64 codes, at half the supply, each code on its last edges before the next (`pi_ckb_duty`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C) | 3.45 | 3.45 | 8.6 | ps | at most 15 (own row) | transistors, block bench; schematic |
+| ck-to-ckb skew: ckb's rise against ck's fall and ckb's fall against ck's rise, the worst of the 64 codes, at half the supply, each code on its last edges before the next (architecture: clkbuf, <= 15 ps) (`pi_ck_ckb_skew`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C) | 5.85 | 5.85 | 8.6 | ps | at most 15 (own row) | transistors, block bench; schematic |
+| PI phase at ck (the specification's pi_monotonic row) at ss, 1.71 V, -20 and 27 C, the smallest step (`pi_monotonic_ss`) | ss, 1.71 V, -20 C, R/C high; ss, 1.71 V, 27 C, R/C high | 2.52 | - | 2.952 | deg | at least 0 (own row) | transistors, block bench; schematic |
+| PI phase INL at ck (the specification's pi_inl row) at ss, 1.71 V, -20 and 27 C (`pi_inl_ss`) | ss, 1.71 V, -20 C, R/C high; ss, 1.71 V, 27 C, R/C high | 5.98 | - | 6.234 | deg | at most 15 (own row) | transistors, block bench; schematic |
+| ck's duty error from the real PI, the worst of the 64 codes, at ss, 1.71 V, -20 and 27 C (`pi_ck_duty_ss`) | ss, 1.71 V, -20 C, R/C high; ss, 1.71 V, 27 C, R/C high | 6.8 | - | 9 | ps | at most 15 (own row) | transistors, block bench; schematic |
+| ckb's duty error from the real PI, the worst of the 64 codes, at ss, 1.71 V, -20 and 27 C (`pi_ckb_duty_ss`) | ss, 1.71 V, -20 C, R/C high; ss, 1.71 V, 27 C, R/C high | 4.5 | - | 6.1 | ps | at most 15 (own row) | transistors, block bench; schematic |
+| ck-to-ckb skew from the real PI, the worst of the 64 codes, at ss, 1.71 V, -20 and 27 C (`pi_ck_ckb_skew_ss`) | ss, 1.71 V, -20 C, R/C high; ss, 1.71 V, 27 C, R/C high | 5.11 | - | 6.8 | ps | at most 15 (own row) | transistors, block bench; schematic |
 
 ## Logic and training
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | From |
 |---|---|---|---|---|---|---|---|
-| Training time, reset to done | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); RTL on the corner's model (bench lane); words of 8 ns in the codes table | 128.5 | 163.7 | 163.7 | us | - | logic simulation (rx_train in Icarus) on the model built at the corner |
-| VGA code the AGC ends at (`model.agc_vga_code`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); codes of the model's own training | 2 | 4 | 5 | code | - | model (NumPy) from block simulations at the corner; vga extracted (C only), other blocks schematic |
-| VGA codes to spare both ways (`agc_spare`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); codes of the model's own training | 2 | 3 | 3 | codes | at least 2 (own row) | model (NumPy) from block simulations at the corner; vga extracted (C only), other blocks schematic |
+| Training time, reset to done | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); RTL on the corner's model (bench lane); words of 8 ns in the codes table | 128.5 | 163.7 | 163.7 | us | - | logic simulation (rx_train in Icarus) on the model built at the corner |
+| VGA code the AGC ends at (`model.agc_vga_code`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); codes of the model's own training | 2 | 4 | 5 | code | - | model (NumPy) from block simulations at the corner; vga extracted (C only), other blocks schematic |
+| VGA codes to spare both ways (`agc_spare`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); codes of the model's own training | 2 | 3 | 3 | codes | at least 2 (own row) | model (NumPy) from block simulations at the corner; vga extracted (C only), other blocks schematic |
 | Final data level dLev (`logic.final_dlev_mv`) | tt (tt, 1.8 V, 27 C); logic bench, model built at tt | 163.2 | 163.2 | 163.2 | mV | DR2: 100 to 200 | logic simulation (rtl/ in Icarus, around the model built at tt) |
-| Words from wake to error-free (`wake_model`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); idle 10 us, far end moved 0 and +-0.25 UI | 0 | 0 | 0 | words | at most 256 (spec) | model (NumPy) from block simulations at the corner; vga extracted (C only), other blocks schematic |
+| Words from wake to error-free (`wake_model`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); idle 10 us, far end moved 0 and +-0.25 UI | 0 | 0 | 0 | words | at most 256 (spec) | model (NumPy) from block simulations at the corner; vga extracted (C only), other blocks schematic |
 | Words from wake to error-free (`wake_logic`) | tt (tt, 1.8 V, 27 C); idle 10 us, far end moved 0 and +-0.25 UI | 0 | 0 | 0 | words | at most 256 (spec) | logic simulation (rtl/ in Icarus, around the model built at tt) |
 | Training states entered after wake (`wake_no_retrain`) | tt (tt, 1.8 V, 27 C) | 0 | 0 | 0 | entries | at most 0 (spec) | logic simulation (rtl/ in Icarus, around the model built at tt) |
 | Failed checks of the logic bench (`logic_failures`) | tt (tt, 1.8 V, 27 C) | 0 | 0 | 0 | checks | at most 0 (spec) | logic simulation (rtl/ in Icarus, around the model built at tt) |
@@ -191,15 +164,15 @@ The codes that the RTL's training (rx_logic in Icarus, on the model built at the
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | From |
 |---|---|---|---|---|---|---|---|
 | Receiver energy (`energy`) | tt (tt, 1.8 V, 27 C); 2 GBd, clock buffers included | 9.73 | 9.73 | 9.73 | pJ/bit | at most 25 (spec) | transistors, whole lane; vga extracted (C only), other blocks schematic |
-| Receiver energy, every corner (`energy_all`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); 2 GBd, clock buffers included | 8.749 | 9.73 | 11.06 | pJ/bit | at most 25 (spec, stretch) | transistors, whole lane; vga extracted (C only), other blocks schematic |
-| Receiver power | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); energy x 2 Gb/s | 17.5 | 19.46 | 22.12 | mW | arch.: 27 budget | worked out from the energy rows (transistors, whole lane) |
-| VGA with DCOC, supply current (`vga.idd_ma`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); inputs at vtrip | 3.033 | 3.067 | 3.411 | mA | arch.: 5.0 budget | transistors, block bench; vga extracted (C only), other blocks schematic |
-| PI supply current (`pi.i_pi_ma`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); running over the 64 codes | 2.514 | 2.684 | 2.762 | mA | arch.: 3.0 budget | transistors, block bench; schematic |
-| Clock buffer supply current (`clkbuf.i_clkbuf_ma`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); 1 GHz | 1.07 | 1.169 | 1.306 | mA | arch.: 2.0 budget | transistors, block bench; schematic |
-| Slicer supply current, one of 4 (`slicer.idd_ua`) | tt, slow (1.71 to 1.8 V, 27 to 100 C); 1 GHz clock, clock driver excluded | 345.9 | 407.4 | 407.4 | uA | arch.: 1.5 mA with the DACs | transistors, block bench; vga extracted (C only), other blocks schematic |
-| Threshold DAC supply current, one of 2 (`thr.dac_idd_ua`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C) | 34.34 | 44.05 | 60.38 | uA | - | transistors, block bench; schematic |
-| Divider supply current (`clkdiv.idd_ua`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); 1 GHz ck | 142.9 | 148.6 | 155.2 | uA | arch.: 1.2 mA with the demuxes | transistors, block bench; schematic |
-| Demux supply current, one of 2 (`demux.idd_ua`) | tt, slow, fast (1.71 to 1.89 V, -20 to 100 C); 2 GBd PRBS7 | 207.5 | 217.1 | 228.8 | uA | - | transistors, block bench; schematic |
+| Receiver energy, every corner (`energy_all`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); 2 GBd, clock buffers included | 8.749 | 9.73 | 11.06 | pJ/bit | at most 25 (spec, stretch) | transistors, whole lane; vga extracted (C only), other blocks schematic |
+| Receiver power | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); energy x 2 Gb/s | 17.5 | 19.46 | 22.12 | mW | arch.: 27 budget | worked out from the energy rows (transistors, whole lane) |
+| VGA with DCOC, supply current (`vga.idd_ma`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); inputs at vtrip | 3.033 | 3.067 | 3.411 | mA | arch.: 5.0 budget | transistors, block bench; vga extracted (C only), other blocks schematic |
+| PI supply current (`pi.i_pi_ma`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); running over the 64 codes | 2.514 | 2.684 | 2.762 | mA | arch.: 3.0 budget | transistors, block bench; schematic |
+| Clock buffer supply current (`clkbuf.i_clkbuf_ma`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); 1 GHz | 1.07 | 1.169 | 1.306 | mA | arch.: 2.0 budget | transistors, block bench; schematic |
+| Slicer supply current, one of 4 (`slicer.idd_ua`) | tt, slow (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C); 1 GHz clock, clock driver excluded | 345.9 | 407.4 | 407.4 | uA | arch.: 1.5 mA with the DACs | transistors, block bench; vga extracted (C only), other blocks schematic |
+| Threshold DAC supply current, one of 2 (`thr.dac_idd_ua`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C) | 34.34 | 44.05 | 60.38 | uA | - | transistors, block bench; schematic |
+| Divider supply current (`clkdiv.idd_ua`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); 1 GHz ck | 142.9 | 148.6 | 155.2 | uA | arch.: 1.2 mA with the demuxes | transistors, block bench; schematic |
+| Demux supply current, one of 2 (`demux.idd_ua`) | tt, slow, fast (tt, 1.8 V, 27 C; ss, 1.71 V, 100 C; ff, 1.89 V, -20 C); 2 GBd PRBS7 | 207.5 | 217.1 | 228.8 | uA | - | transistors, block bench; schematic |
 | Area of the drawn vga | bounding box 102.1 x 91.4 um |  | 9332 |  | um2 | - | layout (cells/vga/flat.gds of this run, Magic Tcl from the kit's generators) |
 
 ## Plots
