@@ -192,7 +192,7 @@ settled at its earliest reads, and the run prints how far it can be there from i
 
 The run took 15.1 minutes of wall time and 97.4 CPU minutes (within the 30 minutes that CI aims at and the 200 CPU
 minutes of the work's rules, on this machine). By bench, in CPU minutes from the run folders' CPU lines (or, for the
-plain decks vga and frontend, their run folders' times): lanes and their model builds 31.5 (lane and model at tt /
+plain decks vga and frontend, their run folders' times; `doc/bench_cpu.py` on the run folder): lanes and their model builds 31.5 (lane and model at tt /
 slow / fast 10.0 / 10.3 / 11.2), pi 12.6, slicer 12.4, flow 9.1, vga 8.0, dr5 5.8, idle_wake 4.8, demux 2.1, thr 1.8,
 frontend 1.1, clkdiv 0.8, logic 0.6, clkbuf 0.4, and the faults' reruns 7.6. This machine is faster than the one of
 the earlier CI runs: `.ci/run` on a clean clone of a056358 (the last session's tree) took 17.1 minutes and 101.0 CPU
@@ -218,6 +218,11 @@ Also outside CI on the same clkbuf (394f00d, as in 0368fc3; signoff sim, 2026-12
 ss, 1.71 V, -20 C gave 0 clk125 edge errors and 0 ck runts (design review DR5 and R2-3; idle_wake's wake_ck_delay
 2052.4 ps); bench thr at ff, 1.71 V, 100 C, a crossing that no row of it names, gives a threshold span of 242.1 mV
 each way against 250 (pending crossed_ff_hot_thr). These are not in the table above.
+
+Not run in this session: the clock path over mismatch samples (bench clkbuf and bench pi run at nominal devices only;
+pending clock_mismatch); bench frontend, dr5 and idle_wake at ss, 1.71 V, 27 C on the final clkbuf; the whole of CI
+on the commits after 0368fc3, which change text, the datasheet's generator, one comment in spice/clkbuf.spice and the
+slicer and thr benches' shared clk_in include (bench slicer and bench thr at tt gave the same figures as the CI run).
 
 ## The two commands
 
