@@ -70,7 +70,7 @@ class TrainParams:
     w_vga: int = 2048                # words after a VGA step
     cal_decisions: int = 256         # decisions a calibration step
     thr_zero_code: int = 32          # threshold DAC's 0 V code
-    dlev_target_code: int = 46       # threshold code at 150 mV (152 / 133 / 152 mV at tt / slow / fast)
+    dlev_target_code: int = 45       # threshold code at 150 mV (bench model prints each corner's)
     vga_db_per_code: float = VGA_DB_PER_CODE
 
     def __post_init__(self):

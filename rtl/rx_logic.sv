@@ -15,7 +15,7 @@ module rx_logic #(
   parameter int unsigned W_VGA            = 2048,  // words after a VGA step (rx_train)
   parameter int unsigned CAL_DECISIONS    = 256,   // decisions a calibration step (LR3)
   parameter int unsigned THR_ZERO_CODE    = 32,    // the threshold DAC's 0 V code
-  parameter int unsigned DLEV_TARGET_CODE = 46     // the 150 mV code (rx_train)
+  parameter int unsigned DLEV_TARGET_CODE = 45     // the 150 mV code (rx_train)
 ) (
   input  logic        clk250,
   input  logic        clk125,

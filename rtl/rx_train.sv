@@ -7,7 +7,7 @@ module rx_train #(
   parameter int unsigned W_VGA            = 2048,   // words after a VGA step (vga bench: offset settling at slow)
   parameter int unsigned CAL_DECISIONS    = 256,    // decisions a calibration step
   parameter logic [5:0]  THR_ZERO_CODE    = 6'd32,  // threshold DAC's 0 V code (thr_dac: +half a step)
-  parameter logic [5:0]  DLEV_TARGET_CODE = 6'd46,  // 150 mV: about 152 / 133 / 152 mV at tt / slow / fast (bench model's threshold runs)
+  parameter logic [5:0]  DLEV_TARGET_CODE = 6'd45,  // 150 mV (bench model's threshold runs print each corner's)
   parameter real         VGA_DB_PER_CODE  = 1.85    // VGA gain a code: the saved models' mean main-cursor step
 ) (
   input  logic        clk_i,          // clk125

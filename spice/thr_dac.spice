@@ -1,7 +1,6 @@
 * thr_dac: 6-bit differential threshold for an error slicer: two R-2R ladders (code, complement), shunt-attenuated.
-* In: thr5..thr0 CMOS (binary, 63 = most positive). Out: thp/thn, CM near an inverter trip (0.85-0.89 V at tt), thp - thn = vdd x (2 code - 63)/64 / 5.
-* Budget: 44 uA (tt), 60 uA (fast), bench thr; span a ratio of vdd (+-5 % with vdd, not with the resistor corner): +-410 mV input-referred at tt, 374 slow, 431 fast
-* (bench thr in the sign-off run on 14bf10b, with the final slicer: junction areas, inputs through 200 ohm, ck through clkbuf's driver).
+* In: thr5..thr0 CMOS (binary, 63 = most positive). Out: thp/thn, CM near an inverter trip (0.85-0.89 V at tt), thp - thn = vdd x (2 code - 63)/64 x 3/14.
+* Budget: about 44 uA (tt), 60 uA (fast); span a ratio of vdd (+-5 % with vdd, not with the resistor corner).
 .subckt thr_dac thr5 thr4 thr3 thr2 thr1 thr0 thp thn vdd vss
 
 * ---- bit drivers: ladder A (thp) is driven by the code, ladder B (thn) by its complement, through equal
@@ -30,15 +29,22 @@ XDb0 db0 thr0 vdd vss thr_dac_drv
 XLa thp da5 da4 da3 da2 da1 da0 vss thr_dac_ladder
 XLb thn db5 db4 db3 db2 db1 db0 vss thr_dac_ladder
 
-* ---- attenuator: the shunt Rsh = R/2 is split into two halves of R/4 (four units in parallel each) whose
-* centre thcm is a virtual ground for the difference: k = Rsh / (Rsh + 2R) = 0.5/2.5 = 1/5, every term the
-* same unit, so k follows no resistor corner. thcm is held at an inverter trip point by a shorted replica of
+* ---- attenuator: each output goes to thcm through S = R/3 || 3R/2 = 3R/11 (three units in parallel beside
+* three series pairs of parallel units); thcm is a virtual ground for the difference: k = S / (S + R) = 3/14,
+* every term the same unit, so k follows no resistor corner. thcm is held at an inverter trip point by a shorted replica of
 * the VGA's input inverter (Wp = 2 Wn, L 0.15), so the output CM sits within about a quarter of
 * (vdd x 63/128 - trip) of the slicer's input CM, so the threshold pair runs near the main pair's CM. The slicer
-* refers (thp - thn) x 1.11 at tt, 1.47 at slow and 0.89 at fast (bench thr); with k = 1/6 the same bench gave
-* 250 mV at tt, under the 265 mV that the architecture asks, so k is 1/5.
-XRh1 thp thcm vss sky130_fd_pr__res_high_po w=0.69 l=82 m=4 mult=4
-XRh2 thn thcm vss sky130_fd_pr__res_high_po w=0.69 l=82 m=4 mult=4
+* refers (thp - thn) x 0.74 at ff, 1.71 V, 100 C, where the VGA's CM is lowest and the DAC's span is smallest
+* (vdd): k = 1/5 left 247 mV there against 250 (bench thr), so k is 3/14, 15/14 of it; code 45 then sits where
+* code 46 did (27 x 15/14 = 28.9 half steps against 29), and the training's dLev code moves with it.
+XRh1 thp thcm vss sky130_fd_pr__res_high_po w=0.69 l=82 m=3 mult=3
+XRs1a thp sa1 vss sky130_fd_pr__res_high_po w=0.69 l=82 m=2 mult=2
+XRs2a sa1 sa2 vss sky130_fd_pr__res_high_po w=0.69 l=82 m=2 mult=2
+XRs3a sa2 thcm vss sky130_fd_pr__res_high_po w=0.69 l=82 m=2 mult=2
+XRh2 thn thcm vss sky130_fd_pr__res_high_po w=0.69 l=82 m=3 mult=3
+XRs1b thn sb1 vss sky130_fd_pr__res_high_po w=0.69 l=82 m=2 mult=2
+XRs2b sb1 sb2 vss sky130_fd_pr__res_high_po w=0.69 l=82 m=2 mult=2
+XRs3b sb2 thcm vss sky130_fd_pr__res_high_po w=0.69 l=82 m=2 mult=2
 * replica: Wn 0.42 Wp 0.84, the smallest copy of the ratio; a few kohm at the trip point
 XMrn thcm thcm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrp thcm thcm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -1045,3 +1045,24 @@ Runs of bench pi and bench clkbuf, and scratch runs of pi + clkbuf holding codes
   periods (6 ns): bench model at tt, slow, fast and ss, 1.71 V, -20 and 27 C built, with the same codes and figures
   as the CI run on ef51a42 at the three corners. Open: the clock's tail after a multi-cell step (the lane's CDR steps
   one code, one cell, at a time).
+
+## Crossed corners on the slow-silicon tree (issue "Crossed corners", 2026-12-22)
+
+Each block's shortest bench (term, frontend, vga, slicer, thr, pi, clkbuf, clkdiv, demux, dr5, idle_wake) once at
+four crossings, signoff sim with samples 0 on 6b86249's tree: ss, 1.71 V, -20 C (R and C high); ff, 1.71 V, 100 C
+(R and C low); and the passives against the transistors at 1.8 V, 27 C, ss with R and C low and ff with R and C
+high (a scratch configuration that includes signoff/rx.toml and adds those two corners, since kept as
+signoff/crossed.toml for `make crossed`).
+
+- **Threshold span 247.4 mV at ff, 1.71 V, 100 C** (bench thr, thr_high and thr_low against 250; 242.1 in the
+  last session's record, before ckb's pre-driver was resized). Cause: the DAC's span follows vdd (333.6 mV there
+  against 369.2 at fast) and the slicer refers it at its lowest ratio there (0.742 against 0.913 at tt): the
+  VGA's output CM is lowest there (bench thr's estimate 0.603 V, the VGA's own 0.676 V in bench vga), so the main
+  PMOS pair has the most overdrive against the threshold pair at the DAC's 0.861 V CM. Tried first: the
+  bandgap-referenced DAC of the last sessions (spice/thr_dac_bandgap.spice) on a scratch copy: 191.2 mV there
+  (its span 255.9 mV, ratio 0.747): its +-300 mV at tt was set for a ratio of 1.10 at fast that the slicer no
+  longer gives, so it is no repair as it stands. Fix: the attenuator from 1/5 to 3/14 (each side to thcm through
+  R/3 || 3R/2, all one unit): bench thr 264.7 mV at ff, 1.71 V, 100 C, 343.2 / 308.6 / 349.1 mV at tt / slow /
+  fast, 418.2 / 365.5 mV at ss, 1.71 V, -20 / 27 C; the training's dLev target code from 46 to 45 (27 half steps x
+  15/14 = 28.9 against 29), so the AGC ends where it did (bench model at tt / slow / fast: VGA 4 / 2 / 5, codes to
+  spare 3 / 2 / 2, as in the CI run on 0368fc3). Rows thr_*_ff_hot and thr_*_ss keep the crossings.

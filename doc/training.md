@@ -31,13 +31,14 @@ logic-repair plan (SR4).
     round(s / 256) = floor((s + 128) / 256), an arithmetic shift right by 8 of s + 128 in the RTL.
     Over the codes 63, 0, 1 (as one window) the mean is 0.
 - A higher PI code delays the slicer clock (PI phase: the specification's definitions), so it samples later.
-- The threshold DAC's 0 V code is `THR_ZERO_CODE` (32: the DAC's transfer is vdd (2 code - 63) / 384, so
+- The threshold DAC's 0 V code is `THR_ZERO_CODE` (32: the DAC's transfer is vdd (2 code - 63) x 3/896, so
   code 32 lies half a step, about +5 mV at tt, above 0 V; thr_dac header). The 150 mV code is
-  `DLEV_TARGET_CODE` (46: about 152 / 133 / 152 mV at tt / slow / fast from the input-referred threshold spans
-  of -345 to +336 / -285 to +288 / -345 to +336 mV that bench model measured on the PMOS-input slicer and the
-  threshold DAC; 43 on the NMOS-input slicer, whose spans were +-406 / +-381 / +-408 mV, gave 148 / 139 / 149 mV
-  there and 120 / 106 / 120 mV on the PMOS-input one, where the AGC then left the VGA at code 1 at slow, one code to
-  spare; the first value, 47, gave 199 mV at tt on the NMOS-input slicer once the DAC's attenuator moved to 1/5). Both are parameters of `rx_train`.
+  `DLEV_TARGET_CODE` (45: about 151 / 128 / 150 mV at tt / slow / fast from the input-referred threshold spans
+  of -367 to +358 / -304 to +301 / -367 to +357 mV that bench model measured on the DAC's 3/14 attenuator, signoff
+  sim of bench model on 2026-12-22; 46 on the former 1/5 attenuator gave about 152 / 133 / 152 mV; 43 on the
+  NMOS-input slicer, whose spans were +-406 / +-381 / +-408 mV, gave 148 / 139 / 149 mV there and 120 / 106 / 120 mV
+  on the PMOS-input one, where the AGC then left the VGA at code 1 at slow, one code to spare; the first value, 47,
+  gave 199 mV at tt on the NMOS-input slicer once the DAC's attenuator moved to 1/5). Both are parameters of `rx_train`.
 
 ## States of rx_train
 
@@ -279,8 +280,8 @@ n = x rounded half away from zero, within -7..7; at least +1 below the dead band
     no level (m < THR_ZERO_CODE) asks for +7
 ```
 
-At THR_ZERO_CODE = 32 and DLEV_TARGET_CODE = 46 the table reads, for m = 32 .. 63: +7 7 7 7 5 5 4 3 3 2 2 1 1,
-0 0 0 (the dead band, 45 to 47), -1 -1 -1 -1 -2 -2 -2 -2 -2 -3 -3 -3 -3 -3 -3 -4 (and +7 below 32).
+At THR_ZERO_CODE = 32 and DLEV_TARGET_CODE = 45 the table reads, for m = 32 .. 63: +7 7 7 6 5 4 3 3 2 2 1 1,
+0 0 0 (the dead band, 44 to 46), -1 -1 -1 -1 -2 -2 -2 -2 -3 -3 -3 -3 -3 -4 -4 -4 -4 (and +7 below 32).
 rx_train computes it at elaboration (a constant function of its parameters, `AGC_STEPS`), model/train.py's
 `agc_step_table()` the same; in the logic it is a 64-entry table of 4 bits read from the window's mean,
 which is a flop.
@@ -437,7 +438,7 @@ instantiates `rx_cdr` and `rx_offset_cal`; `rx_logic` instantiates `rx_train` al
 
 Parameters: `W_VGA` = 2048 (words after a VGA step), `CAL_DECISIONS` = 256, `VGA_DB_PER_CODE` = 1.85 (the
 AGC's step table), `THR_ZERO_CODE` = 32,
-`DLEV_TARGET_CODE` = 46.
+`DLEV_TARGET_CODE` = 45.
 
 | Port | Dir | Width | Meaning |
 |---|---|---|---|
