@@ -37,6 +37,28 @@ crossings: venv layout
 	@tail -40 build/crossings.log
 	$(PYTHON) benches/crossings.py $(CROSS_OUT) $(CROSS_TEMPS)
 
+# Each block's shortest bench once at the four crossings that the specification's ranges allow beyond the locked
+# corners (issue "Crossed corners"): ss, 1.71 V, -20 C, R and C high; ff, 1.71 V, 100 C, R and C low; and the passives
+# against the transistors at 1.8 V, 27 C (signoff/crossed.toml: ss with R and C low, ff with R and C high). A bench
+# also runs the `at` points of its rows at a passive corner. Outside CI for its cost (about 75 CPU minutes); each
+# crossing's log is build/crossed_NAME.log, and the rows it misses are printed at the end (signoff sim's own lines).
+CROSSED_BENCHES ?= term frontend vga slicer thr pi clkbuf clkdiv demux dr5 idle_wake
+CROSSED_OUT     ?= build/signoff/rx.crossed
+.PHONY: crossed
+crossed: venv layout
+	@mkdir -p build
+	-$(SIGNOFF) sim signoff/rx.toml $(CROSSED_BENCHES) --corner slow --at temp=-20 --samples 0 -j 2 \
+	    --out $(CROSSED_OUT)/ss_cold > build/crossed_ss_cold.log 2>&1 & \
+	$(SIGNOFF) sim signoff/rx.toml $(CROSSED_BENCHES) --corner fast --at temp=100 --at vdd=1.71 --samples 0 -j 2 \
+	    --out $(CROSSED_OUT)/ff_hot > build/crossed_ff_hot.log 2>&1 & \
+	$(SIGNOFF) sim signoff/crossed.toml $(CROSSED_BENCHES) --corner ss_rclo --samples 0 -j 2 \
+	    --out $(CROSSED_OUT)/ss_rclo > build/crossed_ss_rclo.log 2>&1 & \
+	$(SIGNOFF) sim signoff/crossed.toml $(CROSSED_BENCHES) --corner ff_rchi --samples 0 -j 2 \
+	    --out $(CROSSED_OUT)/ff_rchi > build/crossed_ff_rchi.log 2>&1 & wait
+	@ok=1; for c in ss_cold ff_hot ss_rclo ff_rchi; do echo "== $$c"; grep -E '^row .*missed|rror' build/crossed_$$c.log; \
+	    grep -q '^Not a sign-off' build/crossed_$$c.log || { echo "crossed: $$c did not finish"; ok=0; }; done; \
+	    test $$ok = 1
+
 model: venv layout
 	$(SIGNOFF) sim signoff/rx.toml model --corner $(CORNER)
 
