@@ -24,7 +24,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model.cdr import Cdr, CdrControl, bits_to_word, circular_mean, wrapped_spread
+from model.cdr import DLEV_FRAC_BITS, FRAC_BITS, Cdr, CdrControl, bits_to_word, circular_mean, wrap, \
+    wrapped_spread
 from model.lane import Codes
 from model.offset_cal import OffsetCal
 from model.prbs import prbs7_errors, stuck_word
@@ -436,6 +437,36 @@ def train(lane, params=None, *, mission_words=1024, max_words=400000, code_delay
                        pi_mean=circular_mean(pis), pi_pp=wrapped_spread(last), words=words,
                        scores=dict(tr.scores), state_words=state_words, vga_steps=steps, trainer=tr,
                        pipe=pipe)
+
+
+def settled_lock_s(lane, codes, dlev_code, *, seed, far_phase_ui=0.0, settle_words=2048, words=4096):
+    """The lock point of the CDR (rx_cdr's loops, model/cdr.py) on `lane` at fixed codes (CTLE, VGA, trims;
+    `codes.pi` the start), dLev and the phase loop on, once the loop's integral has settled: returns
+    (t_s, k), the mean sampling instant as ck's rise (ModelLane.ck_time_s) over the `words` words after the
+    first `settle_words`, and the PI code's circular mean over them (a float).
+
+    A lock window that ends a pull-in is not settled: the integral still holds the pull-in's slope (about a
+    quarter of KP after ACQUIRE's 9-code pull-in at tt), and the proportional path offsets the dither against
+    it, early after a pull-in downwards. The instant (not the mean code) is the lock point: the PI table's
+    steps are uneven, so that the same instant is a different fraction of a code at another code."""
+    lane.configure(seed=seed, far_phase_ui=far_phase_ui)
+    c = Codes(ctle=codes.ctle, vga=codes.vga, pi=int(codes.pi) % 64, thr_e=int(dlev_code), thr_o=int(dlev_code),
+              trim=tuple(codes.trim))
+    cdr = Cdr()
+    cdr.phase = c.pi << FRAC_BITS
+    cdr.gray = c.pi ^ (c.pi >> 1)
+    cdr.dlev = int(dlev_code) << DLEV_FRAC_BITS
+    ctl = CdrControl(pd_en=True, dlev_en=True)
+    ks = []
+    for w in range(int(settle_words) + int(words)):
+        c.pi, c.thr_e, c.thr_o = cdr.pi, cdr.dlev_code, cdr.dlev_code
+        d, e = lane.word(c)
+        cdr.step(bits_to_word(d), bits_to_word(e), ctl)
+        if w >= settle_words:
+            ks.append(cdr.pi)
+    unwrapped = [ks[0] + wrap(k - ks[0]) for k in ks]       # ck_time_s takes an unwrapped code
+    t_s = float(np.mean([lane.ck_time_s(k) for k in unwrapped]))
+    return t_s, float(np.mean(unwrapped)) % 64
 
 
 def _far_phase_ui(lane):

@@ -37,9 +37,9 @@ from logic_bench import (A_CTLE, A_CTRL, A_DLEV, A_ID, A_PI, A_PI_WIN, A_PRBS, A
                          ST_FAIL, ST_FROZEN, ST_LOCK, ST_NOPAIR, ST_PRBS_ERR, ST_WR_REFUSED, STATE_NAMES,
                          TRAINING_STATES, LaneLoop, StuckAfterCal, bench_lane, circular_mean, field_of,
                          gray_to_bin, unpack, vga_step_lane, weak_lane, wrap, wrapped_spread)
-from model.lane import UI_S, ModelLane  # noqa: E402
+from model.lane import UI_S, Codes, ModelLane  # noqa: E402
 from model.offset_cal import sar_trim_code  # noqa: E402
-from model.train import TrainParams  # noqa: E402
+from model.train import TrainParams, settled_lock_s  # noqa: E402
 
 OUT = Path(os.environ.get("LOGIC_OUT", ROOT / "build" / "logic"))
 MODEL = os.environ.get("LOGIC_MODEL", "synthetic")
@@ -134,6 +134,7 @@ class Bench:
         self.loop = LaneLoop(dut, self.lane)
         self.trained = None          # codes of the first training (dict)
         self.p0_acquire = None       # circular mean PI code of ACQUIRE's last window in the first training
+        self.lock_ref_s = None       # the settled lock instant at ACQUIRE's codes, far phase 0 (lock_at places by it)
 
     # ------------------------------------------------------------------------------------ helpers
     async def until_trained(self, limit=TRAIN_MAX_WORDS):
@@ -234,7 +235,17 @@ class Bench:
         acq = np.flatnonzero(states == S_ACQUIRE)
         if acq.size >= 256:
             self.p0_acquire = circular_mean(np.asarray(trace["pi"])[acq[-256:]])
-            b.info(f"ACQUIRE's last window: PI mean {self.p0_acquire:.2f}")
+            # LR2's cases place the far end by the lock point at ACQUIRE's codes. ACQUIRE's last window ends its
+            # pull-in (from code 0) with the integral still on the pull-in's slope, the dither early against it:
+            # the settled point is the model's CDR (rx_cdr's loops, DR10) at ACQUIRE's last codes, from its lock
+            last = int(acq[-1])
+            codes = Codes(ctle=trace["ctle"][last], vga=trace["vga"][last], pi=round(self.p0_acquire) % 64,
+                          trim=tuple(field_of(p, f) for f in F_TRIM))
+            self.lock_ref_s, k_ref = settled_lock_s(load_lane(), codes, trace["dlev"][last], seed=SEED_MAIN,
+                                                    far_phase_ui=0.0)
+            b.info(f"ACQUIRE's last window: PI mean {self.p0_acquire:.2f}; settled at its codes (CTLE "
+                   f"{codes.ctle}, VGA {codes.vga}, dLev {trace['dlev'][last]} from), model's CDR: PI mean "
+                   f"{k_ref:.2f}, ck at {self.lock_ref_s * 1e12:.1f} ps")
         self.train_words = words
 
     async def mission(self):
@@ -756,17 +767,23 @@ class Bench:
         """LR2: the far end's phase placed so that lock sits at PI code `target`: lock declared, the
         window's circular mean within one code of the target, peak-to-peak <= 2 codes.
 
-        The far end's phase is placed through the lane's PI table. A 1 UI move of the far end is about 32
-        codes, so the codes k and about k + 32 are both lock points (even and odd slicers swap bits) and the
-        CDR takes the one nearer its start. From reset the PI code starts at 0, on the lock point of the case
+        The far end's phase is placed through the lane's PI table: the far end moves by the time from the
+        settled lock instant at ACQUIRE's codes with the far end at 0 (lock_ref_s; ACQUIRE's own last window is
+        early, its integral still on the pull-in's slope) to the instant midway between ck's rises at the codes
+        target - 1 and target. The code then dithers over both, at code 0 over the wrap (63 | 0) that the case
+        is for, and the window's mean is target - 1 or target. The instant, not the code, is what moves with
+        the far end: the table's steps are uneven (at tt about 21 ps a code at 55, 10 ps at 0). A 1 UI move of
+        the far end is about 32 codes, so the codes k and about k + 32 are both lock points (even and odd
+        slicers swap bits) and the CDR takes the one nearer its start. From reset the PI code starts at 0, on the lock point of the case
         at code 0; the case at code 32 starts the same way on its own lock point: a training through
         CTRL.train from the FAIL that the no-signal case leaves, with the PI code first written (ramped) to 32.
         (A pull-in of 8 codes is the wake cases' +-0.25 UI.)"""
         b, L = self.book, self.loop
-        if self.p0_acquire is None:
+        if self.lock_ref_s is None:
             raise RuntimeError("no ACQUIRE lock point from the first training to place the phase by")
-        # the far end moved by the PI table's phase from ACQUIRE's lock to the target (not 32 codes a UI)
-        move_s = (self.ck_time_of(target) - self.ck_time_of(self.p0_acquire)) % (2 * UI_S)
+        # the far end moved by the PI table's phase from the settled lock to the target's lower edge (not 32
+        # codes a UI); the first training's far end was at 0
+        move_s = (self.ck_time_of(target - 0.5) - self.lock_ref_s) % (2 * UI_S)
         phase_ui = move_s / UI_S - (2.0 if move_s >= UI_S else 0.0)
         self.lane.configure(seed=SEED_LOCK, far_phase_ui=phase_ui)
         if from_fail:
@@ -792,7 +809,9 @@ class Bench:
         last = acq_pi[-256:]
         b.info(f"lock at {target}: ACQUIRE {len(acq_pi)} words; PI over its last window, by 32 words: "
                + " ".join(f"{wrapped_spread(last[i:i + 32])}@{round(circular_mean(last[i:i + 32])) % 64}"
-                          for i in range(0, len(last), 32)) + " (spread@mean)")
+                          for i in range(0, len(last), 32)) + " (spread@mean); words at each code: "
+               + ", ".join(f"{k}: {n}" for k, n in sorted(
+                   {int(k): last.count(k) for k in set(last)}.items(), key=lambda kn: wrap(kn[0] - target))))
         win = await L.read(A_PI_WIN)
         st = await L.read(A_STATUS)
         train_reg = await L.read(A_TRAIN)

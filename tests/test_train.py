@@ -14,9 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model.cdr import wrap  # noqa: E402
-from model.lane import UI_S, ModelLane  # noqa: E402
+from model.lane import UI_S, Codes, ModelLane  # noqa: E402
 from model.train import (ACQUIRE, AGC, CAL, FAIL, MISSION, SCAN, Trainer, TrainParams,  # noqa: E402
-                         agc_step_table, better, plus_quarter, train, wake)
+                         agc_step_table, better, plus_quarter, settled_lock_s, train, wake)
 
 
 def mm_lock_code(lane, ctle, vga, far_phase_ui=0.0, light=False):
@@ -104,6 +104,60 @@ def test_lock_at_code_0_and_32(lane, target):
     assert r.status["done"]
     assert min(abs(wrap(round(k) - r.pi_mean)) for k in locks) <= 1
     assert r.pi_pp <= 2
+
+
+def _acquire(lane, seed, far_phase_ui, start_pi=0):
+    """A training from reset to ACQUIRE's end, the PI code starting at start_pi: (trainer, ACQUIRE's PI codes,
+    its last word's codes)."""
+    lane.configure(seed=seed, far_phase_ui=far_phase_ui)
+    tr = Trainer()
+    tr.cdr.phase = int(start_pi) << 13
+    pis, codes = [], None
+    while tr.state in (CAL, ACQUIRE):
+        if tr.state == ACQUIRE:
+            pis.append(tr.cdr.pi)
+            codes = tr.codes()
+        bits_d, bits_e = lane.word(tr.codes())
+        tr.step(int(np.dot(bits_d.astype(np.int64), 1 << np.arange(16))),
+                int(np.dot(bits_e.astype(np.int64), 1 << np.arange(16))))
+        assert len(pis) < 10000
+    return tr, pis, codes
+
+
+def test_settled_lock_follows_the_far_end(lane):
+    """settled_lock_s: the lock instant moves with the far end (modulo 1 UI: even and odd slicers swap)."""
+    codes = Codes(ctle=4, vga=0, pi=5, trim=(32, 32, 32, 32))
+    t0, k0 = settled_lock_s(lane, codes, 45, seed=1)
+    codes.pi = round(k0 + 8) % 64
+    t1, k1 = settled_lock_s(lane, codes, 45, seed=1, far_phase_ui=0.25)
+    move = ((t1 - t0) % UI_S) / UI_S
+    print(f"settled lock: code {k0:.2f}, far end +0.25 UI: code {k1:.2f}, instant moved {move:.4f} UI")
+    assert abs(move - 0.25) < 0.01
+
+
+@pytest.mark.parametrize("target", [0, 32])
+def test_lock_at_the_wrap_from_the_settled_lock(lane, target):
+    """The logic bench's LR2 cases (tb/logic_cases.py lock_at) on the model: the far end moved from the settled
+    lock of ACQUIRE's codes (far end at 0) to the instant midway between ck's rises at codes target - 1 and
+    target, ACQUIRE started on that code: the window's codes dither over both (at 0 across the wrap) and its
+    circular mean is within one code of the target."""
+    _, pis, codes = _acquire(lane, 1, 0.0)
+    d = [wrap(k - pis[-1]) for k in pis[-256:]]
+    codes.pi = round(pis[-1] + float(np.mean(d))) % 64
+    t_ref, k_ref = settled_lock_s(lane, codes, 45, seed=1)
+
+    def ck(x):
+        k = int(np.floor(x))
+        return lane.ck_time_s(k % 64) + (x - k) * (lane.ck_time_s(k % 64 + 1) - lane.ck_time_s(k % 64))
+    move = (ck(target - 0.5) - t_ref) % (2 * UI_S)
+    far = move / UI_S - (2.0 if move >= UI_S else 0.0)
+    tr, pis, _ = _acquire(lane, 5, far, start_pi=target)
+    last = pis[-256:]
+    counts = {k: last.count(k) for k in sorted(set(last))}
+    print(f"lock at {target}: settled {k_ref:.2f}, far {far:+.3f} UI, window mean {tr.cdr.mean}, codes {counts}")
+    assert tr.state == AGC and tr.cdr.lock
+    assert abs(wrap(tr.cdr.mean - target)) <= 1
+    assert counts.get((target - 1) % 64, 0) >= 16 and counts.get(target, 0) >= 16
 
 
 def test_better_is_strict_and_cross_multiplied():

@@ -1066,3 +1066,33 @@ signoff/crossed.toml for `make crossed`).
   fast, 418.2 / 365.5 mV at ss, 1.71 V, -20 / 27 C; the training's dLev target code from 46 to 45 (27 half steps x
   15/14 = 28.9 against 29), so the AGC ends where it did (bench model at tt / slow / fast: VGA 4 / 2 / 5, codes to
   spare 3 / 2 / 2, as in the CI run on 0368fc3). Rows thr_*_ff_hot and thr_*_ss keep the crossings.
+
+## Logic bench: lock at PI 0 one code late (LR2)
+
+- **`[lock at PI 0] LR2 lock at 0: mean within one code` missed, window mean 2** (logic bench at tt on 6299426:
+  far phase +0.285 UI, the code dithering 1 | 2; on 6b86249 +0.280 UI and mean 1, already a code late; the case
+  at 32 read 33 on both). The case placed the far end through the PI table from ACQUIRE's last window of the
+  first training (PI mean 55.00; 55.13 on 6b86249). Cause, by the model's CDR replaying the cases on the bench's
+  saved lane (the same words as the RTL, DR10): that window ends a 9-code pull-in downwards from code 0, and the
+  loop's integral still holds its slope (mean -96/8192 code a word over the window, a quarter of KP), so the
+  proportional path keeps the dither early against it. Run on at the same codes, the integral decays in about
+  2000 words and the lock settles at PI mean 55.67 (55.53 on 6b86249): the reference was 0.67 code early (0.40
+  before). The PI table turns that into more at the target: its steps are 21.2 ps a code at 53..57 and 9.95 ps
+  at 61..1 (tt), so 14.2 ps early at 55 is 1.43 codes at 0 (0.85 before), and the case's own short ACQUIRE adds
+  about +0.3 (its dLev settling from the loaded 45 to 37.6): window code mean 1.74, rounded 2. Not the cause: the
+  loop itself (settled at far phases 0 and +0.285 UI, the mean sampling instants lie 0.2848 UI apart; the
+  RTL's window mean is the rounded mean of the code, half a code either way); the placement by ck alone (the
+  lane samples odd bits at ck + 1 UI, it has no ckb table); the DAC change as such (it moves the pull-in's end
+  by 0.13 code and the settled point by 0.14: the margin was already gone). Also, neither placement (old: codes
+  1 | 2 and 0 | 1) had the lock cross the 63/0 wrap that LR2's case is for.
+  Fix (tb/logic_cases.py, model/train.py `settled_lock_s`): the reference is the settled lock at ACQUIRE's last
+  codes (CTLE, VGA, trims, dLev start) with the far end at 0, from the model's CDR (rx_cdr's loops) run 2048
+  words to settle and 4096 to average, taken as the mean sampling instant (ck time), not the mean code; the far
+  end moves from it to the instant midway between ck's rises at codes target - 1 and target, so that the code
+  dithers over both: at 0 over the wrap, 63 | 0. Logic bench at tt: settled 55.64; lock at 0: far +0.248 UI, 78
+  words at 63 and 178 at 0, window mean 0, spread 1; lock at 32: far -0.753 UI, 31 | 32 (89 / 167), mean 32;
+  171 checks, 0 missed. The bound (one code) and the case are as they were. On the model at tt / slow / fast,
+  lock seeds 5 to 10: the code dithers over 63 | 0 at every seed, the window's code mean -0.17 to -0.96 (window
+  mean 0 or 63); centred on code 0's rise instead, the means lie at -0.3 to +0.46 but the wrap is crossed at
+  only about half the seeds (the dither is a code wide). Tests: the settled lock follows the far end, and the
+  case's placement on the model's training (synthetic lane, 63 | 0 at 127 / 129 words).
