@@ -774,10 +774,10 @@ class Bench:
         is for, and the window's mean is target - 1 or target. The instant, not the code, is what moves with
         the far end: the table's steps are uneven (at tt about 21 ps a code at 55, 10 ps at 0). A 1 UI move of
         the far end is about 32 codes, so the codes k and about k + 32 are both lock points (even and odd
-        slicers swap bits) and the CDR takes the one nearer its start. From reset the PI code starts at 0, on the lock point of the case
-        at code 0; the case at code 32 starts the same way on its own lock point: a training through
-        CTRL.train from the FAIL that the no-signal case leaves, with the PI code first written (ramped) to 32.
-        (A pull-in of 8 codes is the wake cases' +-0.25 UI.)"""
+        slicers swap bits) and the CDR takes the one nearer its start. From reset the PI code starts at 0, on
+        the lock point of the case at code 0; the case at code 32 starts the same way on its own lock point: a
+        training through CTRL.train from the FAIL that the no-signal case leaves, with the PI code first
+        written (ramped) to 32. (A pull-in of 8 codes is the wake cases' +-0.25 UI.)"""
         b, L = self.book, self.loop
         if self.lock_ref_s is None:
             raise RuntimeError("no ACQUIRE lock point from the first training to place the phase by")
